@@ -1,0 +1,25 @@
+* Common-emitter, common-base cascode
+.subckt cascode rfin base emit cbase coll gnd
+
+* INPUT DEVICE
+* Four units of ten emitters at 1.25 mA each, so Ropt lands near 50 ohm with Cex
+xq1a mid base emit gnd npn13G2 Nx=10
+xq1b mid base emit gnd npn13G2 Nx=10
+xq1c mid base emit gnd npn13G2 Nx=10
+xq1d mid base emit gnd npn13G2 Nx=10
+
+* CASCODE DEVICE
+* Same emitter count as Q1, for a low Vbe and Q1's headroom at slow_cold
+xq2a coll cbase mid gnd npn13G2 Nx=10
+xq2b coll cbase mid gnd npn13G2 Nx=10
+xq2c coll cbase mid gnd npn13G2 Nx=10
+xq2d coll cbase mid gnd npn13G2 Nx=10
+
+* INPUT NETWORK
+xcdc rfin base cap_cmim w=51.6u l=51.6u     ; 4 pF, 7.7 ohm at 5.2 GHz
+xcex base emit cap_cmim w=18.3u l=18.3u     ; 0.5 pF, for IIP3 at fast_cold
+
+* BLEED
+* Holds Q1 under 1.3 V when the reference current is absent or late
+xrbl mid gnd gnd rhigh w=1u l=13.4u         ; 20 kohm, 30 to 70 uA
+.ends cascode

@@ -1,0 +1,22 @@
+* Mirror bias for Q1
+.subckt mirror_bias iref base gnd
+
+* REFERENCE DEVICE
+* Two single-emitter units against Q1's forty, ratio 20 at equal density
+xqra iref bref eref gnd npn13G2 Nx=1
+xqrb iref bref eref gnd npn13G2 Nx=1
+
+* BASE-CURRENT COMPENSATION
+* Qref's base current is Q1's over 20, so 20 Rfeed here matches the feed's drop
+xrcomp iref bref gnd rhigh w=1u l=135.2u    ; 200 kohm
+xrbal eref gnd gnd rppd w=10u l=0.5u        ; 20 ohm, 20 times Le's DC resistance
+
+* MIRROR NODE
+* The series rppd keeps the loop's gain below one above its first pole
+xcma iref cmz cap_cmim w=57.7u l=57.7u      ; 5 pF
+xcmb iref cmz cap_cmim w=57.7u l=57.7u      ; 5 pF
+xrcm cmz gnd gnd rppd w=10u l=2u            ; about 50 ohm
+
+* FEED
+xrfeed iref base gnd rhigh w=2u l=14u       ; 10 kohm, wide for matching
+.ends mirror_bias
