@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 from ovafront import errors, stability, touchstone, worst
 
 
@@ -25,7 +27,6 @@ def main():
 
 
 if __name__ == "__main__":
-    import numpy as np
     try:
         main()
     except errors.InputError as error:
