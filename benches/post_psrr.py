@@ -1,0 +1,42 @@
+import os
+import sys
+
+import numpy as np
+
+from ovafront import errors, worst, wrdata
+
+
+def gain_db(path, name):
+    data = wrdata.read(path, names=["frequency", name], complex_vectors=True)
+    magnitude = np.abs(data[name])
+    if np.any(magnitude <= 0):
+        raise errors.InputError("%s: %s is zero at some frequency" % (path, name))
+    return data["frequency"].real, 20 * np.log10(magnitude)
+
+
+def figures(folder):
+    frequency, s21_db = gain_db(os.path.join(folder, "inband.txt"), "s21")
+    _, s21_min = worst.band_worst(frequency, s21_db, 5.1e9, 5.3e9, "min")
+
+    frequency, supply_db = gain_db(os.path.join(folder, "supply.txt"), "supply_gain")
+    peak, supply_max = worst.band_worst(frequency, supply_db, 10e6, 1e9, "max")
+
+    return {
+        "psrr_min_db": s21_min - supply_max,
+        "s21_inband_min_db": s21_min,
+        "supply_gain_max_db": supply_max,
+        "supply_gain_peak_mhz": peak / 1e6,
+    }
+
+
+def main():
+    results = figures(os.environ["SIGNOFF_DIR"])
+    for name in ("psrr_min_db", "s21_inband_min_db", "supply_gain_max_db", "supply_gain_peak_mhz"):
+        print("%s = %.4f" % (name, results[name]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except errors.InputError as error:
+        sys.exit("error: %s" % error)
