@@ -1,0 +1,65 @@
+import math
+import numbers
+
+import numpy as np
+
+from .errors import InputError
+
+
+def finite_number(name, value):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise InputError(f"{name} must be a real number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise InputError(f"{name} must be finite, got {value}")
+    return value
+
+
+def positive_number(name, value):
+    value = finite_number(name, value)
+    if value <= 0:
+        raise InputError(f"{name} must be positive, got {value:g}")
+    return value
+
+
+def finite_array(name, values, ndim=1, dtype=float):
+    try:
+        raw = np.asarray(values)
+    except (TypeError, ValueError):
+        raise InputError(f"{name} is not an array of numbers") from None
+    if raw.dtype.kind not in "iufc" or (raw.dtype.kind == "c" and dtype is not complex):
+        raise InputError(f"{name} is not an array of {'complex' if dtype is complex else 'real'} numbers")
+    array = raw.astype(dtype)
+    if array.ndim != ndim:
+        raise InputError(f"{name} must have {ndim} dimension(s), got shape {array.shape}")
+    if array.size == 0:
+        raise InputError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise InputError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def time_record(t, x, name="x"):
+    t = finite_array("t", t)
+    x = finite_array(name, x)
+    if t.shape != x.shape:
+        raise InputError(f"t and {name} differ in length ({t.size} and {x.size})")
+    if t.size < 2:
+        raise InputError("the record needs at least 2 time points")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise InputError("time points must increase")
+    return t, x
+
+
+def positive_values(name, values):
+    """Array of any shape whose every element is a positive finite real number."""
+    try:
+        raw = np.asarray(values)
+    except (TypeError, ValueError):
+        raise InputError(f"{name} is not a number or an array of numbers") from None
+    if raw.dtype.kind not in "iuf" or raw.size == 0:
+        raise InputError(f"{name} must be real numbers")
+    array = raw.astype(float)
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise InputError(f"{name} must be positive and finite")
+    return array

@@ -1,0 +1,2 @@
+class InputError(Exception):
+    """A missing, empty, garbled or out-of-range input."""
