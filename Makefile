@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending clean
+.PHONY: setup results test pytest pending circles clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -18,6 +18,15 @@ setup: $(VENV)/.installed
 results: setup
 	signoff run signoff/lna.toml
 	cat build/signoff/lna/spec/table.md
+
+# NOISE AND GAIN CIRCLES AT TT
+SIM := build/signoff/lna.sim
+circles: setup
+	signoff sim signoff/lna.toml sp --corner tt --samples 0
+	signoff sim signoff/lna.toml noiseparams --corner tt --samples 0
+	$(PYTHON) -m ovafront circles --s2p $(SIM).sp/spec/sp/tt/sp.s2p \
+	    --params $(SIM).noiseparams/spec/noiseparams/tt/noiseparams.json \
+	    --freq 5.2e9 --png doc/plots/circles_tt.png
 
 # TESTS
 pytest: setup

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+# TWO-PORT NETLIST
+# The load stands for the next stage, so it is noiseless, as in the noise bench.
+netlist="$SIGNOFF_DIR/lna_two_port.cir"
+cat > "$netlist" <<EOF_NETLIST
+* ovafront-lna as a two-port for its noise parameters
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PWD/circuits/lna_core.spice
+.include $PWD/circuits/lna.spice
+
+vemf emf 0 dc {vdd}
+rsup emf supply 1
+lsup supply vdd 1n
+iref vdd irefn dc 250u
+rref vdd irefn 200k
+cref vdd irefn 0.2p
+
+xdut nin nout vdd irefn 0 lna
+rload nout 0 50 noisy=0
+EOF_NETLIST
+
+# FIT AT THE PIN
+python3 -m ovafront noiseparams --netlist "$netlist" --freq 5.2e9 \
+    --workdir "$SIGNOFF_DIR/points" --json "$SIGNOFF_DIR/noiseparams.json"
