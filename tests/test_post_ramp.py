@@ -1,0 +1,170 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ovafront.errors import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post_ramp.py"
+
+spec = importlib.util.spec_from_file_location("post_ramp", POST)
+post_ramp = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post_ramp)
+
+RAMP_START = 5e-6
+RAMP_END = 6e-6
+VDD = 1.5
+CORE_FINAL = 5e-3
+SETTLE_TAU = 1e-6
+SUPPLY_FINAL = 5.2e-3
+DROP = 21.5e-3
+
+
+def record(q1_peak=0.8, q2_peak=0.7, peak_time=10e-6, end=50e-6):
+    """One run of the bench with known figures, sampled every 10 ns."""
+    t = np.linspace(0, end, int(round(end / 10e-9)) + 1)
+    emf = VDD * np.clip((t - RAMP_START) / (RAMP_END - RAMP_START), 0, 1)
+    after = np.clip(t - RAMP_END, 0, None)
+    core = np.where(t < RAMP_END, 0.5 * CORE_FINAL, CORE_FINAL * (1 + 0.1 * np.exp(-after / SETTLE_TAU)))
+    supply = np.where(t < 40e-6, 2 * SUPPLY_FINAL, SUPPLY_FINAL)
+    pin = 0.99 * emf
+    vtank = pin - np.where(t < 40e-6, 3 * DROP, DROP)
+    bump = np.exp(-(((t - peak_time) / 0.2e-6) ** 2))
+    vce_q1 = 0.6 + (q1_peak - 0.6) * bump
+    vce_q2 = 0.5 + (q2_peak - 0.5) * bump
+    return {"time": t, "supply_emf": emf, "vce_q1": vce_q1, "vce_q2": vce_q2,
+            "core": core, "supply": supply, "pin": pin, "vtank": vtank}
+
+
+def write(folder, order, vectors):
+    names = post_ramp.VECTORS
+    table = np.column_stack([vectors[name] for name in names])
+    np.savetxt(folder / ("ramp_%s.dat" % order), table, fmt="%.10e", header=" ".join(names), comments="")
+
+
+def write_all(folder, peaks=None):
+    peaks = peaks or {}
+    for order in post_ramp.ORDERS:
+        write(folder, order, record(*peaks.get(order, (0.8, 0.7))))
+
+
+# KNOWN ANSWERS
+
+def test_window_mean_of_a_line():
+    t = np.linspace(0, 10, 101)
+    assert post_ramp.window_mean(t, 2 * t, 4) == pytest.approx(16, rel=1e-12)
+    assert post_ramp.window_mean(t, 2 * t, 3.05) == pytest.approx(2 * (10 - 3.05 / 2), rel=1e-12)
+
+
+def test_window_mean_longer_than_record():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(InputError):
+        post_ramp.window_mean(t, t, 11)
+
+
+def test_ramp_end():
+    t = np.linspace(0, 50e-6, 5001)
+    emf = VDD * np.clip((t - RAMP_START) / 1e-6, 0, 1)
+    assert post_ramp.ramp_end(t, emf) == pytest.approx(RAMP_END, abs=1e-12)
+
+
+def test_ramp_end_refuses_a_supply_that_is_up_at_the_start():
+    t = np.linspace(0, 50e-6, 5001)
+    with pytest.raises(InputError):
+        post_ramp.ramp_end(t, np.full_like(t, VDD))
+
+
+def test_figures(tmp_path):
+    write_all(tmp_path)
+    figures = dict(post_ramp.figures(str(tmp_path)))
+    assert figures["vce_peak_v"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(SETTLE_TAU * math.log(10) * 1e6, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.99 * VDD * SUPPLY_FINAL * 1e3, rel=1e-9)
+    assert figures["filter_drop_mv"] == pytest.approx(DROP * 1e3, rel=1e-9)
+    for order in post_ramp.ORDERS:
+        assert figures["vce_q1_%s_v" % order] == pytest.approx(0.8, abs=1e-6)
+        assert figures["vce_q2_%s_v" % order] == pytest.approx(0.7, abs=1e-6)
+
+
+# WORST OF THE THREE ORDERS
+
+@pytest.mark.parametrize("peaks", [
+    {"with": (0.9, 0.7), "before": (0.8, 0.7), "after": (1.2, 0.7)},
+    {"with": (1.2, 0.7), "before": (0.8, 0.7), "after": (0.9, 0.7)},
+    {"with": (0.7, 0.9), "before": (0.7, 1.2), "after": (0.7, 0.8)},
+    {"with": (0.7, 0.8), "before": (0.7, 0.9), "after": (1.2, 0.7)},
+])
+def test_vce_peak_is_the_highest_of_either_device_in_any_order(tmp_path, peaks):
+    write_all(tmp_path, peaks)
+    figures = dict(post_ramp.figures(str(tmp_path)))
+    assert figures["vce_peak_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_settle_comes_from_the_run_with_the_supply(tmp_path):
+    write_all(tmp_path)
+    late = record()
+    late["core"] = CORE_FINAL * (1 + 0.1 * np.exp(-np.clip(late["time"] - 26e-6, 0, None) / SETTLE_TAU))
+    write(tmp_path, "after", late)
+    figures = dict(post_ramp.figures(str(tmp_path)))
+    assert figures["settle_us"] == pytest.approx(SETTLE_TAU * math.log(10) * 1e6, rel=1e-3)
+
+
+# BAD INPUT
+
+def test_missing_run(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "ramp_before.dat").unlink()
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
+def test_missing_column(tmp_path):
+    write_all(tmp_path)
+    path = tmp_path / "ramp_with.dat"
+    path.write_text(path.read_text().replace("vtank", "vtop", 1))
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
+def test_garbled_run(tmp_path):
+    write_all(tmp_path)
+    path = tmp_path / "ramp_after.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
+def test_stalled_run(tmp_path):
+    write_all(tmp_path)
+    write(tmp_path, "before", record(end=30e-6))
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment["PYTHONPATH"] = os.pathsep.join([str(ROOT)] + [p for p in sys.path if p])
+    return subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    write_all(tmp_path)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "vce_peak_v = 0.8" in result.stdout
+
+
+def test_script_fails_and_prints_no_number(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "ramp_with.dat").write_text("time vce_q1\n0 garbled\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
