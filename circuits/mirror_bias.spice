@@ -12,10 +12,11 @@ xrcomp iref bref gnd rhigh w=1u l=135.2u    ; 200 kohm
 xrbal eref gnd gnd rppd w=10u l=0.5u        ; 20 ohm, 20 times Le's DC resistance
 
 * MIRROR NODE
-* The series rppd keeps the loop's gain below one above its first pole
+* Qref drives its own base through xrcomp, so this node closes a loop. The series rppd puts
+* a zero near 270 MHz, which adds about 8 degrees of phase margin at fast_cold.
 xcma iref cmz cap_cmim w=57.7u l=57.7u      ; 5 pF
 xcmb iref cmz cap_cmim w=57.7u l=57.7u      ; 5 pF
-xrcm cmz gnd gnd rppd w=10u l=2u            ; about 50 ohm
+xrcm cmz gnd gnd rppd w=10u l=2u            ; 59 ohm
 
 * FEED
 xrfeed iref base gnd rhigh w=2u l=14u       ; 10 kohm, wide for matching
