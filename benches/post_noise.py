@@ -1,10 +1,9 @@
 import math
 import os
-import sys
 
 import numpy as np
 
-from ovafront import errors, noise, worst, wrdata
+from ovafront import errors, noise, post, worst, wrdata
 
 SOURCE_RESISTANCE = 50.0
 SOURCE_TOLERANCE = 0.002  # relative, on the density
@@ -45,14 +44,10 @@ def figures(path):
 
 
 def main():
-    results = figures(os.path.join(os.environ["SIGNOFF_DIR"], "noise.txt"))
-    print("nf_max_db = %.4f" % results["nf_max_db"])
-    print("nf_max_ghz = %.4f" % results["nf_max_ghz"])
-    print("source_noise_nv = %.5f" % results["source_noise_nv"])
+    results = figures(os.path.join(post.run_folder(), "noise.txt"))
+    post.print_figures((name, results[name]) for name in ("nf_max_db", "nf_max_ghz"))
+    post.print_figures([("source_noise_nv", results["source_noise_nv"])], "%.5f")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except errors.InputError as error:
-        sys.exit("error: %s" % error)
+    post.run(main)

@@ -1,9 +1,8 @@
 import os
-import sys
 
 import numpy as np
 
-from ovafront import errors, worst, wrdata
+from ovafront import errors, post, worst, wrdata
 
 
 def gain_db(path, name):
@@ -30,13 +29,10 @@ def figures(folder):
 
 
 def main():
-    results = figures(os.environ["SIGNOFF_DIR"])
-    for name in ("psrr_min_db", "s21_inband_min_db", "supply_gain_max_db", "supply_gain_peak_mhz"):
-        print("%s = %.4f" % (name, results[name]))
+    results = figures(post.run_folder())
+    names = ("psrr_min_db", "s21_inband_min_db", "supply_gain_max_db", "supply_gain_peak_mhz")
+    post.print_figures((name, results[name]) for name in names)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except errors.InputError as error:
-        sys.exit("error: %s" % error)
+    post.run(main)

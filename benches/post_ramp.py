@@ -1,9 +1,8 @@
 import os
-import sys
 
 import numpy as np
 
-from ovafront import errors, measure, worst, wrdata
+from ovafront import errors, measure, post, worst, wrdata
 
 ORDERS = ("with", "before", "after")
 VECTORS = ["time", "supply_emf", "vce_q1", "vce_q2", "core", "supply", "pin", "vtank"]
@@ -66,15 +65,8 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise errors.InputError("SIGNOFF_DIR is not set")
-    for name, value in figures(folder):
-        print("%s = %.6g" % (name, value))
+    post.print_figures(figures(post.run_folder()), "%.6g")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except errors.InputError as error:
-        sys.exit("error: %s" % error)
+    post.run(main)

@@ -1,7 +1,6 @@
 import os
-import sys
 
-from ovafront import errors, measure, wrdata
+from ovafront import measure, post, wrdata
 
 FREQUENCY = 5.2e9
 CYCLES = 10
@@ -26,13 +25,10 @@ def figures(path):
 
 
 def main():
-    results = figures(os.path.join(os.environ["SIGNOFF_DIR"], "tone.txt"))
-    for name in ("gain_db", "coll_swing_mv", "q2_vce_min_v", "q2_vce_max_v"):
-        print("%s = %.4f" % (name, results[name]))
+    results = figures(os.path.join(post.run_folder(), "tone.txt"))
+    names = ("gain_db", "coll_swing_mv", "q2_vce_min_v", "q2_vce_max_v")
+    post.print_figures((name, results[name]) for name in names)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except errors.InputError as error:
-        sys.exit("error: %s" % error)
+    post.run(main)

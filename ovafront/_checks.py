@@ -1,5 +1,6 @@
 import math
 import numbers
+from pathlib import Path
 
 import numpy as np
 
@@ -63,3 +64,31 @@ def positive_values(name, values):
     if not np.all(np.isfinite(array)) or np.any(array <= 0):
         raise InputError(f"{name} must be positive and finite")
     return array
+
+
+def read_text(path, what):
+    """Text of a file, or InputError naming the file and what it should have been."""
+    path = Path(path)
+    if not path.exists():
+        raise InputError(f"{path}: no such {what}")
+    if not path.is_file():
+        raise InputError(f"{path}: not a file")
+    try:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: {what} is not a text file") from None
+    except OSError as exc:
+        raise InputError(f"{path}: cannot be read ({exc.strerror})") from None
+
+
+def number_row(path, number, fields, columns):
+    """One line of a table as floats, all finite, exactly `columns` of them."""
+    if len(fields) != columns:
+        raise InputError(f"{path}: line {number}: {len(fields)} values for {columns} columns")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise InputError(f"{path}: line {number}: not a number in {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise InputError(f"{path}: line {number}: non-finite value (NaN or infinite)")
+    return values

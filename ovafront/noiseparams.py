@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import noise, wrdata
-from ._checks import positive_number
+from ._checks import positive_number, read_text
 from .errors import InputError
 
 NGSPICE = "ngspice"
@@ -91,12 +91,7 @@ class NoiseParameterRun:
 
 def check_netlist(path):
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such netlist")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise InputError(f"{path}: netlist is not a text file") from None
+    text = read_text(path, "netlist")
     lines = [line.strip().lower() for line in text.splitlines()]
     lines = [line for line in lines if line and not line.startswith("*")]
     if not lines:

@@ -1,10 +1,10 @@
-import math
 import warnings
 from pathlib import Path
 
 import numpy as np
 import skrf
 
+from ._checks import number_row, read_text
 from .errors import InputError
 
 TWO_PORT_COLUMNS = 9  # frequency and four complex pairs
@@ -19,16 +19,7 @@ def read(path):
     not increase, and assumes GHz and MA when the option line is missing.
     """
     path = Path(path)
-    if not path.exists():
-        raise InputError(f"{path}: no such Touchstone file")
-    if not path.is_file():
-        raise InputError(f"{path}: not a file")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise InputError(f"{path}: not a text file") from None
-    except OSError as exc:
-        raise InputError(f"{path}: cannot be read ({exc.strerror})") from None
+    text = read_text(path, "Touchstone file")
     if not text.strip():
         raise InputError(f"{path}: file is empty")
 
@@ -70,17 +61,7 @@ def _data_frequencies(path, text):
             continue
         if not option_seen:
             raise InputError(f"{path}: line {number}: data before the option line (# Hz S RI R 50)")
-        fields = content.split()
-        if len(fields) != TWO_PORT_COLUMNS:
-            raise InputError(
-                f"{path}: line {number}: {len(fields)} values, a 2-port row needs {TWO_PORT_COLUMNS}"
-            )
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}: line {number}: not a number in {content!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}: line {number}: non-finite value")
+        values = number_row(path, number, content.split(), TWO_PORT_COLUMNS)
         if values[0] < 0:
             raise InputError(f"{path}: line {number}: negative frequency")
         if frequencies and values[0] <= frequencies[-1]:

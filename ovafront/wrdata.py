@@ -1,9 +1,9 @@
-import math
 from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
+from ._checks import number_row, read_text
 from .errors import InputError
 
 
@@ -20,12 +20,7 @@ def read(path, names=None, complex_vectors=False):
     given, exactly those are returned.
     """
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such wrdata file")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise InputError(f"{path}: not a text file") from None
+    text = read_text(path, "wrdata file")
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
@@ -39,15 +34,7 @@ def read(path, names=None, complex_vectors=False):
     # rows
     rows = []
     for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise InputError(f"{path}: line {number}: {len(fields)} values for {len(header)} columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}: line {number}: not a number in {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise InputError(f"{path}: line {number}: NaN or infinite value")
-        rows.append(row)
+        rows.append(number_row(path, number, fields, len(header)))
     if not rows:
         raise InputError(f"{path}: no rows of data")
     table = np.array(rows)

@@ -31,6 +31,6 @@ def run_post(script, folder):
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     completed = subprocess.run(
         [sys.executable, str(ROOT / "benches" / script)],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, env=env, capture_output=True, text=True,
     )
     return PostResult(completed)

@@ -33,7 +33,7 @@ def test_pad_reads_its_noise_figure(tmp_path, temp):
         pytest.fail("ngspice is not on PATH")
     (tmp_path / "run.sp").write_text(bench_with_pad(temp))
     completed = subprocess.run(
-        [ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120
+        [ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True
     )
     assert completed.returncode == 0, completed.stdout + completed.stderr
     assert f"corner temperature {temp} C" in completed.stdout

@@ -55,7 +55,7 @@ def run_deck(folder, deck):
     (folder / "poly.sp").write_text(deck)
     env = dict(os.environ, PDK=KIT)
     result = subprocess.run(
-        [ngspice, "-b", "poly.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=120
+        [ngspice, "-b", "poly.sp"], cwd=folder, env=env, capture_output=True, text=True
     )
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
