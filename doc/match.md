@@ -18,7 +18,17 @@ The mirror sets Q1's collector current to 20 times the 250 uA reference. The Vbe
 
 The run is `signoff sim signoff/lna.toml match --corner tt --samples 0` (benches/match.sp). It takes h21 of two replicas of Q1 biased at the amplifier's own Vbe and Vce, one with Cex and one without.
 
-gm is Ic/VT = 4.92 mA / 25.9 mV = 0.19 S. The h21 figures give a total input capacitance of 0.27 pF for Q1 alone and 0.88 pF with Cex. Cex therefore takes omega_T from 2 pi 112 GHz down to 2 pi 34 GHz. That is what puts the optimum source resistance near 50 ohm at this emitter length and current, and it also lowers the base swing for a given source power (IIP3). The note doc/notes/cex-versus-noise.md shows what a larger Cex costs.
+gm is Ic/VT = 4.92 mA / 25.9 mV = 0.19 S. The h21 figures give a total input capacitance of 0.27 pF for Q1 alone and 0.88 pF with Cex. Cex therefore takes omega_T from 2 pi 112 GHz down to 2 pi 34 GHz. It lowers the base swing for a given source power, which is what it is there for (IIP3 at fast_cold, review finding R3), and it pulls the noise optimum down towards 50 ohm.
+
+Cex moves the optimum more than any other size. Scratch copies of the schematic at tt, with Lg and Le left as they are and a noisy 50 ohm load, gave these fits (the same 9-point fit as the tool, in a scratch script):
+
+| Cex | Fmin | Zopt | NF at 50 ohm |
+|---|---|---|---|
+| none | 0.74 dB | 130 + j39 ohm | 1.09 dB |
+| 0.3 pF | 1.19 dB | 60 + j11 ohm | 1.23 dB |
+| 0.5 pF | 1.58 dB | 43.5 - j3.1 ohm | 1.59 dB |
+
+Without Cex, four units would be too small for a 50 ohm optimum at this current, and about ten units would be needed. With 0.5 pF, four units put the optimum at 50 ohm, at the cost of 0.5 dB of NF against a bare device that is not noise-matched. We keep 0.5 pF, because R3 asks for the bare exponential to clear the IIP3 limit at fast_cold by 3 dB without credit for Le's feedback, and the NF stays far inside its limit. The note doc/notes/cex-versus-noise.md shows what a larger Cex costs.
 
 ## Input real part and Le
 
@@ -28,7 +38,7 @@ The real part of the input impedance is about
 
 with rb about 3 ohm for the four units in parallel, and the coil losses R = 2 pi 5.2 GHz L / 8 (0.98 ohm for Le and 5.7 ohm for Lg). Setting omega_T Le to 50 ohm gives Le = 0.23 nH (printed by the match bench as le_for_50_nh).
 
-We use Le = 0.25 nH. The sp bench at tt gives Zin = 43.8 - j2.3 ohm at the pin (S11 of -21.3 dB worst in band), less than the formula's 64 ohm. About 6 ohm of the difference is the 50 fF of estimated wire load on rfin and base, which shunts the input (a scratch copy of the schematic without those two capacitors read 49.4 ohm). The rest comes from the first-order model itself, which ignores Cmu and the current that Cex returns to the emitter. We keep Le at 0.25 nH, because the noise optimum below sits at the same real part.
+We use Le = 0.25 nH. The sp bench at tt gives Zin = 43.8 - j2.3 ohm at the pin (S11 of -21.3 dB worst in band), less than the formula's 64 ohm. About 6 ohm of the difference is the 50 fF of estimated wire load on rfin and base, which shunts the input (a scratch copy of the schematic without those two capacitors read 49.4 ohm). A scratch replica of the four Q1 units with Cex and an ideal 0.25 nH emitter coil reads 49.8 ohm at its base, against 57 ohm for omega_T Le + rb, so the first-order formula itself is about 7 ohm high here. We have not broken the remainder down further. We keep Le at 0.25 nH, because the noise optimum below sits at the same real part.
 
 ## Reactance and Lg
 
