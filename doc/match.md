@@ -20,7 +20,7 @@ The run is `signoff sim signoff/lna.toml match --corner tt --samples 0` (benches
 
 gm is Ic/VT = 4.92 mA / 25.9 mV = 0.19 S. The h21 figures give a total input capacitance of 0.27 pF for Q1 alone and 0.88 pF with Cex. Cex therefore takes omega_T from 2 pi 112 GHz down to 2 pi 34 GHz. It lowers the base swing for a given source power, which is what it is there for (IIP3 at fast_cold, review finding R3), and it pulls the noise optimum down towards 50 ohm.
 
-Cex moves the optimum more than any other size. Scratch copies of the schematic at tt, with Lg and Le left as they are and a noisy 50 ohm load, gave these fits (the same 9-point fit as the tool, in a scratch script):
+Cex moves the optimum more than any other size. Scratch copies of the schematic at tt, with Lg and Le left as they are and a noisy 50 ohm load, gave these fits (a 9-point least-squares fit in a scratch script, not the noiseparams bench):
 
 | Cex | Fmin | Zopt | NF at 50 ohm |
 |---|---|---|---|
