@@ -21,17 +21,6 @@ def ramp_end(t, emf):
     return float(t[reached[0]])
 
 
-def window_mean(t, x, window):
-    """Trapezoid mean of x over the last window seconds, x linear between points."""
-    start = t[-1] - window
-    if start < t[0]:
-        raise errors.InputError("record of %g s is shorter than the %g s window" % (t[-1] - t[0], window))
-    inside = t > start
-    t_part = np.concatenate([[start], t[inside]])
-    x_part = np.concatenate([[np.interp(start, t, x)], x[inside]])
-    return float(np.sum(np.diff(t_part) * (x_part[1:] + x_part[:-1]) / 2) / window)
-
-
 def load(folder, order):
     vectors = wrdata.read(os.path.join(folder, "ramp_%s.dat" % order), names=VECTORS)
     t = vectors["time"]
@@ -60,7 +49,7 @@ def figures(folder):
     settle = measure.settle_time(t, run["core"], ramp_end(t, run["supply_emf"]), 0.01, final_window=FINAL_WINDOW)
     lines.append(("settle_us", settle * 1e6))
     lines.append(("power_mw", measure.mean_power(t, run["pin"], run["supply"], FINAL_WINDOW) * 1e3))
-    lines.append(("filter_drop_mv", window_mean(t, run["pin"] - run["vtank"], FINAL_WINDOW) * 1e3))
+    lines.append(("filter_drop_mv", measure.window_mean(t, run["pin"] - run["vtank"], FINAL_WINDOW) * 1e3))
     return lines
 
 

@@ -64,6 +64,13 @@ def _integral_from(t, y, start):
     return float(np.sum(np.diff(t_part) * (y_part[1:] + y_part[:-1]) / 2))
 
 
+def window_mean(t, x, window):
+    """Trapezoid mean of x over the last window seconds, x linear between points."""
+    t, x = time_record(t, x)
+    start = _window_start(t, window)
+    return _integral_from(t, x, start) / (t[-1] - start)
+
+
 # SINE FIT
 
 @dataclass(frozen=True)
@@ -154,7 +161,7 @@ def settle_time(t, x, t_start, tolerance=0.01, *, final_window):
     if window_start < t_start:
         raise InputError(f"final window of {final_window:g} s reaches back before t_start")
 
-    final = _integral_from(t, x, window_start) / (t[-1] - window_start)
+    final = window_mean(t, x, final_window)
     if final == 0:
         raise InputError("final value is zero, so a relative band is undefined")
     band = tolerance * abs(final)
@@ -178,8 +185,7 @@ def mean_power(t, v, i, window):
     """Time average of v*i over the last window seconds."""
     t, v = time_record(t, v, "v")
     _, i = time_record(t, i, "i")
-    start = _window_start(t, window)
-    return _integral_from(t, v * i, start) / (t[-1] - start)
+    return window_mean(t, v * i, window)
 
 
 def peak(t, x, t_from=None):

@@ -149,6 +149,18 @@ def test_settle_final_value_zero(time_axis):
 
 # POWER AND PEAK
 
+def test_window_mean_of_a_line():
+    t = np.linspace(0, 10, 101)
+    assert measure.window_mean(t, 2 * t, 4) == pytest.approx(16, rel=1e-12)
+    assert measure.window_mean(t, 2 * t, 3.05) == pytest.approx(2 * (10 - 3.05 / 2), rel=1e-12)
+
+
+def test_window_mean_longer_than_record():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(InputError):
+        measure.window_mean(t, t, 11)
+
+
 def test_mean_power_of_known_v_i():
     t = uneven_time(10 * PERIOD, 2000)
     phase = math.radians(60)

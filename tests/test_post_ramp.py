@@ -56,18 +56,6 @@ def write_all(folder, peaks=None):
 
 # KNOWN ANSWERS
 
-def test_window_mean_of_a_line():
-    t = np.linspace(0, 10, 101)
-    assert post_ramp.window_mean(t, 2 * t, 4) == pytest.approx(16, rel=1e-12)
-    assert post_ramp.window_mean(t, 2 * t, 3.05) == pytest.approx(2 * (10 - 3.05 / 2), rel=1e-12)
-
-
-def test_window_mean_longer_than_record():
-    t = np.linspace(0, 10, 101)
-    with pytest.raises(InputError):
-        post_ramp.window_mean(t, t, 11)
-
-
 def test_ramp_end():
     t = np.linspace(0, 50e-6, 5001)
     emf = VDD * np.clip((t - RAMP_START) / 1e-6, 0, 1)
