@@ -1,10 +1,12 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from ovafront import noiseparams
+from ovafront.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror_loop"
@@ -98,11 +100,12 @@ def broken_mirror(short_cm_resistor=False):
 def run(folder, name, deck):
     path = folder / ("%s.sp" % name)
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / ("%s.log" % name)).write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|failed", log, re.MULTILINE | re.IGNORECASE):
-        sys.exit("error: %s at %s failed, see %s" % (name, folder.name, folder / ("%s.log" % name)))
+    try:
+        log = noiseparams.run_ngspice(path)
+    except InputError as error:
+        sys.exit("error: %s" % error)
+    if re.search(r"failed", log, re.IGNORECASE):
+        sys.exit("error: %s at %s failed, see %s" % (name, folder.name, path.with_suffix(".log")))
     values = {}
     for match in re.finditer(r"^(\w+)\s+=\s+(\S+)", log, re.MULTILINE):
         values[match.group(1)] = float(match.group(2))
