@@ -4,9 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from ovafront import errors, wrdata
+from ovafront import errors, measure
+from post_ramp import FINAL_WINDOW, ORDERS, load
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRATCH = ROOT / "build" / "selfheat"
@@ -39,11 +38,10 @@ def simulate(folder):
         sys.exit("error: ramp at tt gave no figures in %s:\n%s%s" % (folder, result.stdout, result.stderr))
     figures = dict(re.findall(r"(\w+)=([-0-9.eE+]+)", result.stdout.splitlines()[0]))
     steady = {}
-    for order in ("with", "before", "after"):
-        vectors = wrdata.read(folder / RUN / ("ramp_%s.dat" % order), names=["time", "vce_q1", "vce_q2"])
-        last = vectors["time"] >= vectors["time"][-1] - 5e-6
-        steady["vce_q1_%s_end_v" % order] = float(np.mean(vectors["vce_q1"][last]))
-        steady["vce_q2_%s_end_v" % order] = float(np.mean(vectors["vce_q2"][last]))
+    for order in ORDERS:
+        run = load(folder / RUN, order)
+        for vector in ("vce_q1", "vce_q2"):
+            steady["%s_%s_end_v" % (vector, order)] = measure.window_mean(run["time"], run[vector], FINAL_WINDOW)
     figures = {name: float(value) for name, value in figures.items() if name.startswith("vce_")}
     figures.update(steady)
     return figures
