@@ -1,6 +1,6 @@
 * Supply filter against the neighbouring logic
 .subckt supply_filter vdd vtank gnd
-xrf vdd vtank gnd rppd w=40u l=0.4u          ; 4.4 ohm, under 30 mV at the slow corner
+xrf vdd vtank gnd rppd w=46u l=0.5u          ; 4.35 ohm, under 30 mV at the slow corner; l at the SalBlock minimum
 
 * RESERVOIR
 * Thirteen units of 7.8 pF, since a cmim PCell stops at 8 pF
