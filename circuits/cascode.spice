@@ -15,6 +15,11 @@ xq2b coll cbase mid gnd npn13G2 Nx=10
 xq2c coll cbase mid gnd npn13G2 Nx=10
 xq2d coll cbase mid gnd npn13G2 Nx=10
 
+* DUMMIES
+* Ends of Q1's row, shorted, so that every Q1 and Qref unit has a neighbour on each side
+xqda gnd gnd gnd gnd npn13G2 Nx=10
+xqdb gnd gnd gnd gnd npn13G2 Nx=10
+
 * INPUT NETWORK
 xcdc rfin base cap_cmim w=51.6u l=51.6u     ; 4 pF, 7.7 ohm at 5.2 GHz
 xcex base emit cap_cmim w=18.3u l=18.3u     ; 0.5 pF, for IIP3 at fast_cold
