@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles clean
+.PHONY: setup results test pytest pending circles gds layout-plot clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -14,8 +14,21 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
+# DRAWN CORE
+# The GDS is rebuilt whenever a schematic or the script changes, and is never committed.
+GDS := build/gds/lna_core.gds
+
+$(GDS): layout/lna_core.py $(wildcard circuits/*.spice) | setup
+	$(PYTHON) layout/lna_core.py $@
+
+gds: $(GDS)
+
+layout-plot: $(GDS)
+	$(PYTHON) layout/plot.py $(GDS) doc/plots/lna_core_layout.png
+
 # MAIN JOB
-results: setup
+results: setup gds
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 	cat build/signoff/lna/spec/table.md
 
@@ -36,9 +49,12 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
-# The pending list is printed whatever the verdict, then the verdict decides.
-test: pytest
-	signoff run signoff/lna.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# The pending list is printed whatever the verdicts, then the verdicts decide.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: gds pytest
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 * ovafront-lna input match quantities at the bias point
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -13,7 +12,8 @@ v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
-xdut rfin rfout vdd irefn 0 lna
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 * Q1 REPLICAS FOR H21
 * Four units as in the cascode, biased at Q1's own Vbe and Vce, with and without Cex
@@ -41,9 +41,9 @@ set num_threads=1
 
 * BIAS POINT
 op
-let q1_vbe_v = v(xdut.xcore.base) - v(xdut.emit)
-let q1_vce_v = v(xdut.xcore.xcascode.mid) - v(xdut.emit)
-let q2_vce_v = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let q1_vbe_v = v(xdut.base) - v(emit)
+let q1_vce_v = v(xdut.xcascode.mid) - v(emit)
+let q2_vce_v = v(coll) - v(xdut.xcascode.mid)
 let supply_ma = -1000 * i(vemf)
 print q1_vbe_v q1_vce_v q2_vce_v supply_ma
 let vbe = q1_vbe_v

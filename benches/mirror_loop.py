@@ -10,7 +10,7 @@ from ovafront.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror_loop"
-CELLS = ["coil_q8", "cascode", "cascode_bias", "lc_load", "supply_filter", "lna_core", "lna"]
+CELLS = ["coil_q8", "coils", "cascode", "cascode_bias", "lc_load", "supply_filter", "lna_core", "lna"]
 FIGURES = ["loop_dc_db", "crossover_hz", "phase_margin_deg", "step_overshoot_pct", "step_settle_ns"]
 COLUMNS = FIGURES + ["margin_cm_shorted_deg"]
 

@@ -1,6 +1,5 @@
 * ovafront-lna noise figure, 5.1 to 5.3 GHz
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -15,7 +14,8 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout vdd irefn 0 lna
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control
 set num_threads=1

@@ -8,8 +8,7 @@ cat > "$netlist" <<EOF_NETLIST
 * ovafront-lna as a two-port for its noise parameters
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PWD/circuits/lna_core.spice
-.include $PWD/circuits/lna.spice
+.include $PWD/circuits/coils.spice
 
 vemf emf 0 dc {vdd}
 rsup emf supply 1
@@ -18,7 +17,8 @@ iref vdd irefn dc 250u
 rref vdd irefn 200k
 cref vdd irefn 0.2p
 
-xdut nin nout vdd irefn 0 lna
+xdut ncore emit coll vtank nout vdd irefn 0 lna_core
+xcoils nin ncore emit coll vtank 0 lna_coils
 rload nout 0 50 noisy=0
 EOF_NETLIST
 

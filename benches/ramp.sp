@@ -1,6 +1,5 @@
 * ovafront-lna supply ramp with the reference current before, with and after it
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 * The supply ramps over 5 to 6 us. The reference PWL is set per run in .control.
@@ -14,7 +13,8 @@ cref vdd irefn 0.2p
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout vddcore irefn 0 lna
+xdut rfcore emit coll vtank rfout vddcore irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 * Gear with a bounded step, so that the cold ramps do not stall in the HBT self-heating network
 .option method=gear
@@ -23,17 +23,17 @@ xdut rfin rfout vddcore irefn 0 lna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(vdd) v(xdut.vtank) v(xdut.xcore.xcascode.mid) v(xdut.emit) v(xdut.coll) vpin#branch vemf#branch
+save v(emf) v(vdd) v(vtank) v(xdut.xcascode.mid) v(emit) v(coll) vpin#branch vemf#branch
 
 * WITH THE SUPPLY
 alter @iref[pwl] = [ 0 0 5u 0 6u 250u ]
 tran 10n 50u 0 10n
-let vce_q1 = v(xdut.xcore.xcascode.mid) - v(xdut.emit)
-let vce_q2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let vce_q1 = v(xdut.xcascode.mid) - v(emit)
+let vce_q2 = v(coll) - v(xdut.xcascode.mid)
 let core = i(vpin)
 let supply = -i(vemf)
 let pin = v(vdd)
-let vtank = v(xdut.vtank)
+let vtank = v(vtank)
 let supply_emf = v(emf)
 wrdata ramp_with.dat supply_emf vce_q1 vce_q2 core supply pin vtank
 let end_with_us = time[length(time) - 1] * 1e6
@@ -42,12 +42,12 @@ echo "end_with_us = $&end_with_us"
 * 5 US BEFORE THE SUPPLY
 alter @iref[pwl] = [ 0 0 1u 250u ]
 tran 10n 50u 0 10n
-let vce_q1 = v(xdut.xcore.xcascode.mid) - v(xdut.emit)
-let vce_q2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let vce_q1 = v(xdut.xcascode.mid) - v(emit)
+let vce_q2 = v(coll) - v(xdut.xcascode.mid)
 let core = i(vpin)
 let supply = -i(vemf)
 let pin = v(vdd)
-let vtank = v(xdut.vtank)
+let vtank = v(vtank)
 let supply_emf = v(emf)
 wrdata ramp_before.dat supply_emf vce_q1 vce_q2 core supply pin vtank
 let end_before_us = time[length(time) - 1] * 1e6
@@ -56,12 +56,12 @@ echo "end_before_us = $&end_before_us"
 * 20 US AFTER THE SUPPLY
 alter @iref[pwl] = [ 0 0 25u 0 26u 250u ]
 tran 10n 50u 0 10n
-let vce_q1 = v(xdut.xcore.xcascode.mid) - v(xdut.emit)
-let vce_q2 = v(xdut.coll) - v(xdut.xcore.xcascode.mid)
+let vce_q1 = v(xdut.xcascode.mid) - v(emit)
+let vce_q2 = v(coll) - v(xdut.xcascode.mid)
 let core = i(vpin)
 let supply = -i(vemf)
 let pin = v(vdd)
-let vtank = v(xdut.vtank)
+let vtank = v(vtank)
 let supply_emf = v(emf)
 wrdata ramp_after.dat supply_emf vce_q1 vce_q2 core supply pin vtank
 let end_after_us = time[length(time) - 1] * 1e6

@@ -1,6 +1,5 @@
 * ovafront-lna S-parameters, 0.1 to 15 GHz
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -13,7 +12,8 @@ v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
-xdut rfin rfout vdd irefn 0 lna
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 * ovafront-lna single tone, -30 dBm at 5.2 GHz
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -16,21 +15,22 @@ vsrc src 0 dc 0 sin(0 20m 5.2e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vdd irefn 0 lna
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) v(xdut.coll) v(xdut.xcore.xcascode.mid)
+save v(src) v(rfout) v(coll) v(xdut.xcascode.mid)
 
 * tran runs without uic, so it starts from the DC operating point, in which
 * the mirror biases Q1 from iref.
 tran 1p 12n 0 2p
 let source = v(src)
 let output = v(rfout)
-let coll = v(xdut.coll)
-let mid = v(xdut.xcore.xcascode.mid)
+let coll = v(coll)
+let mid = v(xdut.xcascode.mid)
 wrdata tone.txt source output coll mid
 .endc
 .end
