@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles clean
+.PHONY: setup results test pytest pending circles rules clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -27,6 +27,10 @@ circles: setup
 	$(PYTHON) -m ovafront circles --s2p $(SIM).sp/spec/sp/tt/sp.s2p \
 	    --params $(SIM).noiseparams/spec/noiseparams/tt/noiseparams.json \
 	    --freq 5.2e9 --png doc/plots/circles_tt.png
+
+# RULE MARGINS ON THE DRAWN CORE
+rules: setup build/gds/lna_core.gds
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
 # TESTS
 pytest: setup
