@@ -5,20 +5,27 @@ import numpy as np
 from ovafront import errors, measure, post, worst, wrdata
 
 ORDERS = ("with", "before", "after")
-VECTORS = ["time", "supply_emf", "vce_q1", "vce_q2", "core", "supply", "pin", "vtank"]
+VECTORS = ["time", "supply_emf", "reference", "vce_q1", "vce_q2", "core", "supply", "pin", "vtank"]
 RUN_LENGTH = 50e-6
 FINAL_WINDOW = 5e-6
+FINAL_BAND = 1e-6  # relative, for the end of a source's ramp
+STEP_BOUND = 10e-9  # the bench's largest time step
 
 
-def ramp_end(t, emf):
-    """Time at which the supply EMF first reaches its final value."""
-    final = emf[-1]
+def ramp_end(t, wave, name="supply EMF"):
+    """Time at which a source's ramp first reaches its final value, which it then holds."""
+    final = wave[-1]
     if not final > 0:
-        raise errors.InputError("supply EMF ends at %g V, not above zero" % final)
-    if abs(emf[0]) > 1e-6 * final:
-        raise errors.InputError("supply EMF starts at %g V, not from zero" % emf[0])
-    reached = np.flatnonzero(emf >= final * (1 - 1e-6))
-    return float(t[reached[0]])
+        raise errors.InputError("%s ends at %g, not above zero" % (name, final))
+    if abs(wave[0]) > FINAL_BAND * final:
+        raise errors.InputError("%s starts at %g, not from zero" % (name, wave[0]))
+    band = FINAL_BAND * final
+    first = np.flatnonzero(wave >= final - band)[0]
+    if first == len(wave) - 1:
+        raise errors.InputError("%s is still ramping at the end of the run" % name)
+    if np.any(np.abs(wave[first:] - final) > band):
+        raise errors.InputError("%s leaves its final value after reaching it" % name)
+    return float(t[first])
 
 
 def load(folder, order):
@@ -29,8 +36,29 @@ def load(folder, order):
     return vectors
 
 
+def arrivals(run, order):
+    """Ends of the supply ramp and of the reference's ramp, checked against the run's order."""
+    t = run["time"]
+    supply = ramp_end(t, run["supply_emf"])
+    reference = ramp_end(t, run["reference"], "reference current")
+    if order == "before":
+        held = reference < supply - STEP_BOUND
+    elif order == "after":
+        held = reference > supply + STEP_BOUND
+    else:
+        held = abs(reference - supply) <= STEP_BOUND
+    if not held:
+        raise errors.InputError("run %s: the reference arrives at %.4g us and the supply at %.4g us" % (order, reference * 1e6, supply * 1e6))
+    return supply, reference
+
+
+def core_settle(run, start):
+    return measure.settle_time(run["time"], run["core"], start, 0.01, final_window=FINAL_WINDOW)
+
+
 def figures(folder):
     runs = {order: load(folder, order) for order in ORDERS}
+    ends = {order: arrivals(run, order) for order, run in runs.items()}
     lines = []
 
     # STRESS, EVERY ORDER
@@ -46,10 +74,13 @@ def figures(folder):
     # REFERENCE WITH THE SUPPLY
     run = runs["with"]
     t = run["time"]
-    settle = measure.settle_time(t, run["core"], ramp_end(t, run["supply_emf"]), 0.01, final_window=FINAL_WINDOW)
-    lines.append(("settle_us", settle * 1e6))
+    lines.append(("settle_us", core_settle(run, ends["with"][0]) * 1e6))
     lines.append(("power_mw", measure.mean_power(t, run["pin"], run["supply"], FINAL_WINDOW) * 1e3))
     lines.append(("filter_drop_mv", measure.window_mean(t, run["pin"] - run["vtank"], FINAL_WINDOW) * 1e3))
+
+    # REFERENCE BEFORE AND AFTER
+    lines.append(("settle_before_us", core_settle(runs["before"], ends["before"][0]) * 1e6))
+    lines.append(("settle_after_us", core_settle(runs["after"], ends["after"][1]) * 1e6))
     return lines
 
 

@@ -8,7 +8,11 @@ vemf emf 0 pwl(0 0 5u 0 6u {vdd})
 rsup emf sx 1
 lsup sx vdd 1n
 vpin vdd vddcore dc 0                       ; core current meter
-iref vdd irefn pwl(0 0 5u 0 6u 250u)
+iref vdd irefs pwl(0 0 5u 0 6u 250u)
+* Meter the source alone, ahead of rref and cref. The current into irefn also carries rref's
+* share, which follows the supply, so it would place the early reference's arrival at the end
+* of the supply ramp.
+vref irefs irefn dc 0                       ; reference current meter
 rref vdd irefn 200k
 cref vdd irefn 0.2p
 rsrc rfin 0 50
@@ -23,7 +27,7 @@ xdut rfin rfout vddcore irefn 0 lna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(vdd) v(xdut.vtank) v(xdut.xcore.xcascode.mid) v(xdut.emit) v(xdut.coll) vpin#branch vemf#branch
+save v(emf) v(vdd) v(xdut.vtank) v(xdut.xcore.xcascode.mid) v(xdut.emit) v(xdut.coll) vpin#branch vemf#branch vref#branch
 
 * WITH THE SUPPLY
 alter @iref[pwl] = [ 0 0 5u 0 6u 250u ]
@@ -35,7 +39,8 @@ let supply = -i(vemf)
 let pin = v(vdd)
 let vtank = v(xdut.vtank)
 let supply_emf = v(emf)
-wrdata ramp_with.dat supply_emf vce_q1 vce_q2 core supply pin vtank
+let reference = i(vref)
+wrdata ramp_with.dat supply_emf reference vce_q1 vce_q2 core supply pin vtank
 let end_with_us = time[length(time) - 1] * 1e6
 echo "end_with_us = $&end_with_us"
 
@@ -49,7 +54,8 @@ let supply = -i(vemf)
 let pin = v(vdd)
 let vtank = v(xdut.vtank)
 let supply_emf = v(emf)
-wrdata ramp_before.dat supply_emf vce_q1 vce_q2 core supply pin vtank
+let reference = i(vref)
+wrdata ramp_before.dat supply_emf reference vce_q1 vce_q2 core supply pin vtank
 let end_before_us = time[length(time) - 1] * 1e6
 echo "end_before_us = $&end_before_us"
 
@@ -63,7 +69,8 @@ let supply = -i(vemf)
 let pin = v(vdd)
 let vtank = v(xdut.vtank)
 let supply_emf = v(emf)
-wrdata ramp_after.dat supply_emf vce_q1 vce_q2 core supply pin vtank
+let reference = i(vref)
+wrdata ramp_after.dat supply_emf reference vce_q1 vce_q2 core supply pin vtank
 let end_after_us = time[length(time) - 1] * 1e6
 echo "end_after_us = $&end_after_us"
 .endc
