@@ -1,7 +1,9 @@
 # S22 misses its stretch limit at the slow corners
 
-S22 reaches -8.57 dB at slow_hot and -9.01 dB at slow_cold against the stretch limit of -10 dB, and meets it at tt (-13.3 dB) and at the fast corners (schematic, `signoff run signoff/lna.toml`). The row gates nothing.
+S22 reaches -8.57 dB at slow_hot and -9.01 dB at slow_cold against the stretch limit of -10 dB, and meets it at tt (-13.31 dB), fast_cold (-10.23 dB) and fast_hot (-10.67 dB). Each figure is s22_max_db from `signoff sim signoff/lna.toml sp --corner CORNER --samples 0` on the schematic. The row gates nothing.
 
-The cause is the partial tap. C1 and C2 present the 50 ohm port to the collector as about 320 ohm, while the tank's own loss resistance is about 520 ohm, so the output is not matched by design. At the slow corners the wcs capacitors pull the tank to about 4.9 GHz, and the band edge at 5.3 GHz sees the mismatch grow. A full tap to the tank would match the output, but for the same gain it raises the collector swing by about a third, which is what review finding R1 warns against.
+The cause is the partial tap. C1 and C2 present the 50 ohm port to the collector as about 320 ohm, while the tank's own loss resistance is about 520 ohm (both by hand, doc/match.md), so the output is not matched by design. At the slow corners the wcs capacitors pull the tank low, and S21 peaks at 4.92 GHz at slow_cold and 4.90 GHz at slow_hot in the sp.s2p of the same runs. The band edge at 5.3 GHz then sees the mismatch grow, and the worst in-band S22 of both slow corners lies there.
+
+A full tap to the tank would match the output, but it raises the collector swing, which is what review finding R1 warns against. For the same output power the swing goes with the square root of the resistance that the tap presents, so 520 ohm in place of 320 ohm raises it by about 27% (by hand).
 
 No attempt at the limit has been made yet. A resistive load in parallel with Ld would allow a matched tap at a lower swing, at the cost of gain, and would change the lc_load block that the plan describes.
