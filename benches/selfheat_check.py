@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRATCH = ROOT / "build" / "selfheat"
 RUN = Path("build/signoff/lna.sim.ramp/spec/ramp/tt")
 HBT_FILES = ["circuits/cascode.spice", "circuits/mirror_bias.spice"]
-LIMIT_MV = 5.0
+THRESHOLD_MV = 5.0
 
 
 def copy(name, selft):
@@ -32,7 +32,8 @@ def copy(name, selft):
 
 
 def simulate(folder):
-    command = ["signoff", "sim", "signoff/lna.toml", "ramp", "--corner", "tt", "--samples", "0"]
+    # The extraction carries no selft, so both copies simulate the schematic
+    command = ["signoff", "sim", "signoff/lna.toml", "ramp", "--corner", "tt", "--samples", "0", "--schematic"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if "vce_peak_v=" not in result.stdout:
         sys.exit("error: ramp at tt gave no figures in %s:\n%s%s" % (folder, result.stdout, result.stderr))
@@ -52,7 +53,7 @@ def main():
     isothermal = simulate(copy("off", False))
 
     print("# Self-heating on (kit default) and off (selft=0 on every npn13G2), ramp bench at tt")
-    print("# schematic with estimated wire loads")
+    print("# schematic, without wire loads")
     print("# made by: python3 benches/selfheat_check.py > runs/selfheat_tt.txt (bench Python first on PATH)")
     print("%-20s %10s %10s %10s" % ("figure", "on_v", "off_v", "diff_mv"))
     largest = 0.0
@@ -60,7 +61,7 @@ def main():
         difference = (heated[name] - isothermal[name]) * 1e3
         largest = max(largest, abs(difference))
         print("%-20s %10.5f %10.5f %10.2f" % (name, heated[name], isothermal[name], difference))
-    print("largest difference %.2f mV, limit %.1f mV: %s" % (largest, LIMIT_MV, "met" if largest < LIMIT_MV else "missed"))
+    print("largest difference %.2f mV, threshold %.1f mV: %s" % (largest, THRESHOLD_MV, "under" if largest < THRESHOLD_MV else "over"))
 
 
 if __name__ == "__main__":
