@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot rules clean
+.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -31,6 +31,21 @@ results: setup gds
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 	cat build/signoff/lna/spec/table.md
+
+# SCHEMATIC FIGURES
+# The rows on the schematic beside the extracted ones of signoff run, outside CI
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+RECORD := runs/schematic_rows.txt
+
+schematic-record: setup
+	@echo "# Every row's line from signoff sim on the schematic of lna_core (no wire loads)" > $(RECORD)
+	@echo "# made by: make schematic-record" >> $(RECORD)
+	for bench in sp noise psrr ramp tone; do for corner in $(CORNERS); do \
+	    signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 --schematic | grep '^row' >> $(RECORD) || exit 1; \
+	done; done
+	for bench in sp ramp; do \
+	    signoff sim signoff/lna.toml $$bench --corner tt --samples 16 --schematic | grep '^row .*_mismatch' >> $(RECORD) || exit 1; \
+	done
 
 # NOISE AND GAIN CIRCLES AT TT
 SIM := build/signoff/lna.sim

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, and each fault found was shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are the review's own worked case, figured by hand on the plan. In the fix column, sizes are the circuits' own values, a figure worked by hand says so, and a simulated figure names the bench or record that gives it and is from the schematic with estimated wire loads. A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``.
+The plan was read against the specification before any design work, and each fault found was shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are the review's own worked case, figured by hand on the plan. In the fix column, sizes are the circuits' own values, a figure worked by hand says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were worked on the schematic with estimated wire loads, and since the core is drawn every bench simulates its extraction. A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was read against the specification before any design work, and each fau
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
      - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak is 1.31 V at fast_hot (ramp at fast_hot on a scratch copy with tests/faults/no_bleed.patch applied), less than the case feared, because the 200 kohm across the reference source still feeds about 5 uA into the mirror (the core current of that run over the mirror ratio of 20). With it, 1.05 V (ramp at fast_hot).
-     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak, and does at fast_hot by 10 mV only.
+     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. It did at fast_hot by 10 mV on the schematic, and on the extracted core, with the GDS rebuilt, by 3.7 mV at 1.3037 V (``signoff run signoff/lna.toml --only faults``).
    * - R6
      - The cold ramps start from zero current at -40 C, where the kit's HBT self-heating network can stall ngspice, which voids the ramp rows at two corners.
      - risks the ramp rows
@@ -55,5 +55,35 @@ The plan was read against the specification before any design work, and each fau
    * - S1
      - Only S21 would be held on the extracted core. The other extracted-transistor rows (NF, S11, K, \|Delta\|, supply rejection, power) would stay in the configuration of kind models, whose benches load the schematic, and lose their wire loads once the core is drawn. A layout whose coupling pulls K below 1 or spoils S11 would pass.
      - binding rows missed at release
-     - Once the core is drawn, every transistor bench and the model comparison must run on the extracted lna_core netlist of the same CI run and fail if it is missing, and any schematic run keeps its wire loads. Not built yet, since the core is not drawn.
-     - pending extracted_benches, until the core is drawn.
+     - lna_core is the one leaf of signoff/lna.toml with its layout key, so sp, noise, psrr, ramp, tone, match and noiseparams simulate Magic's extraction of the GDS that the same run's ``make gds`` wrote. The benches instantiate the core directly, so that inner probes such as v(xdut.xcascode.mid) reach the extracted nets.
+     - ``signoff run signoff/lna.toml``, where every row reads "met" on the configured netlist rather than "met on the schematic".
+   * - R9
+     - A record of the transistor two-tone at tt and fast_cold only would miss the worst corner, and the lower IM3 product lies 4 to 10 dB above the upper one.
+     - risks iip3 and the model's agreement
+     - The two-tone is to be recorded at all five corners, with IIP3 read from the worse product. Comes with the model.
+     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart. Not built yet (pending two_tone).
+   * - R10
+     - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
+     - the faults check cannot fail, drift between views, a DRC error
+     - layout/lna_core.py takes every device's name, model, w, l and Nx from circuits/*.spice and fails if a device is in one view and not the other. Every circuit fault rebuilds the GDS (``build = "make gds"``), and no_bleed.patch removes Rbl from both. Rf is now 46 um by 0.5 um (4.347 ohm against 4.349 ohm before).
+     - tests/test_layout.py (a device added to or removed from a schematic alone fails the build, and a size changed in lc_load.spice reaches the drawn MIM); ``signoff run signoff/lna_core.toml`` (zero DRC errors, LVS match, its layout fault caught by lvs); the no_bleed fault caught on the extraction.
+   * - R11
+     - A model deck that defines its own lna_core after including the extracted netlist simulates the transistors, with only a "redefinition" warning, so the model rows cannot fail.
+     - model rows cannot fail
+     - The model will be the subcircuit lna_core_va, and its top level will use the same coils as the benches, now in circuits/coils.spice. The benches no longer include circuits/lna_core.spice beside the netlist that signoff supplies. Comes with the model.
+     - model bench failing on a "redefinition" warning. Not built yet (pending lna:spec:model_s21).
+   * - R12
+     - A model with g2 and g3 in the collector current only has no base current, so the 10 MHz beat never reaches the base network, and its IIP3 is off by about 2 dB. It also has no DC path for iref.
+     - model iip3 wrong
+     - Base current of i_C over beta from each corner's operating point, a DC-correct mirror and Q1's emitter resistance. Comes with the model.
+     - model two-tone against the transistors' at three spacings. Not built yet (pending two_tone).
+   * - R13
+     - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
+     - the faults check, pressure to weaken the design
+     - The model fault is to be a slip that fails a named row with margin and moves a model figure. Comes with the model.
+     - pending fault_model.
+   * - R14
+     - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.
+     - model noise wrong by about 1 dB
+     - The model's noise parameters are to be fitted at the core's own input, without Lg. Comes with the model.
+     - model NF at 50 ohm against the noise bench at every corner. Not built yet (pending model_noise).

@@ -18,28 +18,30 @@ The emitter length, the current density and a 0.5 pF capacitor across Q1's base 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn yet), from `signoff run signoff/lna.toml` with the circuits of this commit. The worst corner is the corner that comes closest to the limit. The model rows stand open until the Verilog-A model is built.
+The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core without wire loads, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The model rows stand open until the Verilog-A model is built.
 
-| Row | Limit | tt | Worst | Worst corner |
+| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz | at least 11 dB | 18.67 dB | 16.32 dB | slow_hot |
-| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.33 dB | -14.27 dB | slow_hot |
-| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -13.31 dB | -8.57 dB (missed) | slow_hot |
-| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.57 dB | 2.33 dB | slow_hot |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.57 dB | 1.57 dB | tt |
-| Rollett K, 0.1 to 15 GHz | above 1 | 9.99 | 7.33 | fast_cold |
-| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.980 | 0.986 | fast_cold |
-| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 45.2 dB | 43.2 dB | slow_hot |
-| Supply power at tt | at most 12 mW | 7.79 mW | 7.79 mW | tt |
-| Supply filter drop | at most 60 mV | 21.6 mV | 23.2 mV | slow_cold |
-| Highest Vce during the supply ramp | at most 1.3 V | 0.833 V | 1.053 V | fast_hot |
-| Bias settling after the ramp | at most 10 us | 0.0006 us | 0.0055 us | slow_hot |
-| Gain of a -30 dBm tone at tt | at least 11 dB | 18.77 dB | 18.77 dB | tt |
-| Gain of a -30 dBm tone | at least 11 dB | 18.77 dB | 16.60 dB | slow_hot |
-| S21 over 16 mismatch samples at tt | at least 11 dB | | 18.53 dB | sample 11 |
-| Power over 16 mismatch samples at tt | at most 12 mW | | 8.00 mW | sample 6 |
+| S21, 5.1 to 5.3 GHz | at least 11 dB | 18.68 dB | 16.48 dB (slow_hot) | 16.89 dB (slow_hot) |
+| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.04 dB | -14.11 dB (slow_hot) | -13.84 dB (fast_cold) |
+| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -13.58 dB | -8.66 dB, missed (fast_cold) | -6.84 dB, missed (fast_cold) |
+| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.58 dB | 2.35 dB (slow_hot) | 2.19 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.58 dB | 1.58 dB | 1.47 dB |
+| Rollett K, 0.1 to 15 GHz | above 1 | 7.84 | 6.12 (fast_cold) | 7.01 (fast_cold) |
+| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.980 | 0.986 (fast_cold) | 0.986 (fast_cold) |
+| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 45.2 dB | 43.4 dB (slow_hot) | 43.8 dB (slow_hot) |
+| Supply power at tt | at most 12 mW | 7.79 mW | 7.79 mW | 7.79 mW |
+| Supply filter drop | at most 60 mV | 21.6 mV | 23.2 mV (slow_cold) | 23.2 mV (slow_cold) |
+| Highest Vce during the supply ramp | at most 1.3 V | 0.833 V | 1.053 V (fast_hot) | 1.053 V (fast_hot) |
+| Bias settling after the ramp | at most 10 us | 0.0007 us | 0.0056 us (slow_hot) | 0.0056 us (slow_hot) |
+| Gain of a -30 dBm tone at tt | at least 11 dB | 18.72 dB | 18.72 dB | 18.76 dB |
+| Gain of a -30 dBm tone | at least 11 dB | 18.72 dB | 16.70 dB (slow_hot) | 17.01 dB (slow_hot) |
+| S21 over 16 mismatch samples at tt | at least 11 dB | | 18.54 dB (sample 14) | 18.36 dB (sample 16) |
+| Power over 16 mismatch samples at tt | at most 12 mW | | 8.11 mW (sample 1) | 7.95 mW (sample 11) |
 | IIP3 of the model, worst corner | at least -14 dBm | not built | | |
 | Model S21 against the transistors | within 0.5 dB | not built | | |
+
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every row, part and fault that is not met or not built yet, with its reason.
 
@@ -49,19 +51,20 @@ The project needs the `signoff` command (the project's sign-off, installed on th
 
 On a fresh machine, from the project's root:
 
-    make results     # Python environment, every bench at every corner, and the result table
-    make test        # the tests that CI runs: pytest, then signoff run, then the pending list
+    make results     # Python environment, the drawn core, every bench at every corner, and the result table
+    make test        # the tests that CI runs: the GDS, pytest, signoff run on each configuration, the pending list
 
-`make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit for each block, the core and the top level |
+| circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
+| layout/ | lna_core.py (the drawn core from the kit's PCells), rules.py (rule margins), plot.py (layout picture) |
 | benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams) |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements |
-| signoff/ | lna.toml (kind models), the locked lna.limits.toml and the pending list |
+| signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |
 | doc/ | the match derivation, the design review, failure notes and plots |
 | runs/ | records of runs outside CI, each with the command that made it |
