@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles clean
+.PHONY: setup results test pytest pending circles crossings clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -27,6 +27,20 @@ circles: setup
 	$(PYTHON) -m ovafront circles --s2p $(SIM).sp/spec/sp/tt/sp.s2p \
 	    --params $(SIM).noiseparams/spec/noiseparams/tt/noiseparams.json \
 	    --freq 5.2e9 --png doc/plots/circles_tt.png
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+# signoff sim exits 1 on a missed row as it does on a failed run, so its status is
+# dropped here and the collector tells the two apart from each log.
+CROSSINGS := build/crossings
+crossings: setup
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings.py plan benches/crossings.toml | while read case bench; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$case --samples 0 -j 1 \
+	        --out $(CROSSINGS)/$$case.$$bench < /dev/null > $(CROSSINGS)/$$case.$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) benches/crossings.py collect benches/crossings.toml $(CROSSINGS) runs/crossings.txt
+	cat runs/crossings.txt
 
 # TESTS
 pytest: setup
