@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles crossings clean
+.PHONY: setup results test pytest pending circles crossings tone-sweep clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -41,6 +41,18 @@ crossings: setup
 	done
 	$(PYTHON) benches/crossings.py collect benches/crossings.toml $(CROSSINGS) runs/crossings.txt
 	cat runs/crossings.txt
+
+# SINGLE-TONE SWEEP
+TONE_SWEEP := build/tone_sweep
+SWEEP_CORNERS := tt fast_cold fast_hot
+tone-sweep: setup
+	rm -rf $(TONE_SWEEP)
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/tone_sweep.toml tone_sweep --corner $$corner --samples 0 -j 1 \
+	        --out $(TONE_SWEEP)/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(SWEEP_CORNERS)
+	cat runs/tone_sweep.txt
 
 # TESTS
 pytest: setup

@@ -1,0 +1,42 @@
+* ovafront-lna single-tone sweep, -40 to -10 dBm at 5.2 GHz
+.include circuits/lna_core.spice
+.include circuits/lna.spice
+
+* FIXTURE
+vemf emf 0 dc {vdd}
+rsup emf sx 1
+lsup sx vdd 1n
+iref vdd irefn dc 250u
+rref vdd irefn 200k
+cref vdd irefn 0.2p
+
+* The amplitude is set per step in .control. The sine starts at zero phase,
+* so the source sits at 0 V in the operating point.
+vsrc src 0 dc 0 sin(0 20m 5.2e9)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout vdd irefn 0 lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rfout) v(xdut.coll) v(xdut.xcore.xcascode.mid)
+
+* Each step starts from the DC operating point and runs 200 ns, of which the last
+* 30 ns are kept. A strong tone rectifies in Q1's base, and its bias then moves with
+* the feed and the mirror node for about 100 ns.
+foreach pin -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10
+  let emf = sqrt(8 * 50 * 1e-3) * 10^($pin / 20)
+  alter @vsrc[sin] = [ 0 $&emf 5.2e9 ]
+  tran 1p 200n 170n 2p
+  let source = v(src)
+  let output = v(rfout)
+  let coll = v(xdut.coll)
+  let mid = v(xdut.xcore.xcascode.mid)
+  wrdata tone_{$pin}dbm.txt source output coll mid
+  destroy all
+end
+.endc
+.end
