@@ -52,7 +52,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, every bench at every corner, and the result table
     make test        # the tests that CI runs: pytest, then signoff run, then the pending list
 
-`make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the project
 
