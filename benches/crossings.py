@@ -47,8 +47,8 @@ def split_rows(rows):
     for row in rows:
         bench = row["figure"].split(".")[0]
         if bench not in BENCHES:
-            continue
-        if "samples" in row:
+            left_out.append((row["name"], "%s bench not run at the crossings" % bench))
+        elif "samples" in row:
             left_out.append((row["name"], "mismatch samples at typical"))
         elif "corners" in row:
             left_out.append((row["name"], "held at %s only" % ", ".join(row["corners"])))

@@ -80,14 +80,10 @@ def sweep(folder):
     return steps, point
 
 
-def label(level):
-    return ("m%d" % -level) if level < 0 else ("p%d" % level)
-
-
 def main():
     steps, point = sweep(post.run_folder())
     for row in steps:
-        name = label(int(row["pin_dbm"]))
+        name = "m%d" % -row["pin_dbm"]
         post.print_figures((f"{name}_{column}", row[column]) for column in COLUMNS[1:])
     post.print_figures([
         ("small_signal_gain_db", point.small_signal_gain_db),

@@ -97,7 +97,11 @@ def test_rows_left_out(tmp_path):
     write_logs(tmp_path)
     _, text = collect(tmp_path)
     left_out = dict(section(text, "ROWS NOT HELD AT THE CROSSINGS"))
-    assert left_out == {"power": "held at tt only", "power_mismatch": "mismatch samples at typical"}
+    assert left_out == {
+        "power": "held at tt only",
+        "power_mismatch": "mismatch samples at typical",
+        "function": "tone bench not run at the crossings",
+    }
     assert not any(name == "function" for name, _ in rows(text))
 
 
