@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record clean
+.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record crossings tone-sweep clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -59,6 +59,32 @@ circles: setup
 # RULE MARGINS ON THE DRAWN CORE
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+# signoff sim exits 1 on a missed row as it does on a failed run, so its status is
+# dropped here and the collector tells the two apart from each log.
+CROSSINGS := build/crossings
+crossings: setup
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings.py plan benches/crossings.toml | while read case bench; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$case --samples 0 -j 1 \
+	        --out $(CROSSINGS)/$$case.$$bench < /dev/null > $(CROSSINGS)/$$case.$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) benches/crossings.py collect benches/crossings.toml $(CROSSINGS) runs/crossings.txt
+	cat runs/crossings.txt
+
+# SINGLE-TONE SWEEP
+TONE_SWEEP := build/tone_sweep
+SWEEP_CORNERS := tt fast_cold fast_hot
+tone-sweep: setup
+	rm -rf $(TONE_SWEEP)
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/tone_sweep.toml tone_sweep --corner $$corner --samples 0 -j 1 \
+	        --out $(TONE_SWEEP)/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(SWEEP_CORNERS)
+	cat runs/tone_sweep.txt
 
 # TESTS
 pytest: setup
