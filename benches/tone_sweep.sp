@@ -1,6 +1,5 @@
 * ovafront-lna single-tone sweep, -40 to -10 dBm at 5.2 GHz
-.include circuits/lna_core.spice
-.include circuits/lna.spice
+.include circuits/coils.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -16,13 +15,14 @@ vsrc src 0 dc 0 sin(0 20m 5.2e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vdd irefn 0 lna
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) v(xdut.coll) v(xdut.xcore.xcascode.mid)
+save v(src) v(rfout) v(coll) v(xdut.xcascode.mid)
 
 * Each step starts from the DC operating point and runs 200 ns, of which the last
 * 30 ns are kept. A strong tone rectifies in Q1's base, and its bias then moves with
@@ -33,8 +33,8 @@ foreach pin -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10
   tran 1p 200n 170n 2p
   let source = v(src)
   let output = v(rfout)
-  let coll = v(xdut.coll)
-  let mid = v(xdut.xcore.xcascode.mid)
+  let coll = v(coll)
+  let mid = v(xdut.xcascode.mid)
   wrdata tone_{$pin}dbm.txt source output coll mid
   destroy all
 end

@@ -27,15 +27,23 @@ FIGURES = {
 }
 
 
-def write_logs(folder, figures=FIGURES):
+# signoff's verdicts as its logs print them, labelled by reading the figures above
+VERDICTS = {
+    "cold": {"sp": {"s21": "met", "s22": "missed"}, "noise": {"nf": "met"}, "ramp": {"vce_peak": "met", "power": "met"}},
+    "hot": {"sp": {"s21": "missed", "s22": "met"}, "noise": {"nf": "missed"}, "ramp": {"vce_peak": "missed", "power": "met"}},
+}
+
+
+def write_logs(folder, figures=FIGURES, verdicts=VERDICTS):
     for case, benches in figures.items():
         for bench, line in benches.items():
-            text = f"{bench} {case}: {line}\nrow x, met on the schematic: 1 (at most 2) at {case}\nNot a sign-off.\n"
+            said = "".join(f"row {row}, {word}: 1 (at most 2) at {case}\n" for row, word in verdicts[case][bench].items())
+            text = f"{bench} {case}: {line}\n{said}Not a sign-off. Configured netlists; runs in {folder}\n"
             (folder / f"{case}.{bench}.log").write_text(text)
 
 
 def swapped():
-    return {"cold": FIGURES["hot"], "hot": FIGURES["cold"]}
+    return {"cold": FIGURES["hot"], "hot": FIGURES["cold"]}, {"cold": VERDICTS["hot"], "hot": VERDICTS["cold"]}
 
 
 def collect(folder):
@@ -74,7 +82,7 @@ def test_figures_and_verdicts(tmp_path):
     status, text = collect(tmp_path)
     assert status == 0
     assert text.startswith("# made by: make crossings")
-    assert "schematic runs" in text.splitlines()[1]
+    assert "netlists: Configured netlists" in text.splitlines()[1]
     table = rows(text)
     assert table[("s21", "cold")] == ["12.5", "at least 11 dB", "met"]
     assert table[("s21", "hot")] == ["10.5", "at least 11 dB", "missed"]
@@ -107,7 +115,7 @@ def test_rows_left_out(tmp_path):
 
 @pytest.mark.parametrize("order", ["hot worse", "cold worse"])
 def test_worst_in_both_orders(tmp_path, order):
-    write_logs(tmp_path, FIGURES if order == "hot worse" else swapped())
+    write_logs(tmp_path, *((FIGURES, VERDICTS) if order == "hot worse" else swapped()))
     bad, good = ("hot", "cold") if order == "hot worse" else ("cold", "hot")
     _, text = collect(tmp_path)
     table = worst(text)
@@ -143,6 +151,33 @@ def test_garbled_log_fails(tmp_path, line, reason):
     status, text = collect(tmp_path)
     assert status
     assert reason in section(text, "FAILED RUNS")[0][2]
+
+
+def test_verdict_is_copied_from_the_log(tmp_path):
+    verdicts = {case: {bench: dict(rows) for bench, rows in benches.items()} for case, benches in VERDICTS.items()}
+    verdicts["cold"]["noise"]["nf"] = "missed on the schematic"
+    write_logs(tmp_path, FIGURES, verdicts)
+    _, text = collect(tmp_path)
+    assert rows(text)[("nf", "cold")][-1] == "missed on the schematic"
+    assert worst(text)["nf"][-1] == "cold, hot"
+
+
+def test_missing_verdict_fails(tmp_path):
+    write_logs(tmp_path)
+    log = tmp_path / "hot.sp.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("row s22")) + "\n")
+    status, text = collect(tmp_path)
+    assert status
+    assert "no verdict of row s22" in section(text, "FAILED RUNS")[0][2]
+
+
+def test_log_without_its_netlist_fails(tmp_path):
+    write_logs(tmp_path)
+    log = tmp_path / "cold.ramp.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("Not a sign-off")) + "\n")
+    status, text = collect(tmp_path)
+    assert status
+    assert "no line naming the simulated netlist" in section(text, "FAILED RUNS")[0][2]
 
 
 def test_two_figure_lines_fail(tmp_path):
