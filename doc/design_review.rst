@@ -16,7 +16,7 @@ The plan was read against the specification before any design work, and each fau
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
      - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.3 dB at fast_cold (sp at fast_cold), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.48 and 1.08 V at every corner, with a collector swing of 169 to 277 mV (tone at each corner). The transistor two-tone is not recorded yet and comes with its make target, so whether the output limits IIP3 at this gain is still open.
-     - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). The sweep puts the input P1dB at -17.05 to -16.46 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold.
+     - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -16.58 to -15.79 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.81 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.
      - bench measures the wrong figure

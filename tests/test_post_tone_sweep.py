@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bench_post import ROOT, run_post, write_table
+from ovafront import errors
 
 spec = importlib.util.spec_from_file_location("post_tone_sweep", ROOT / "benches" / "post_tone_sweep.py")
 post_tone_sweep = importlib.util.module_from_spec(spec)
@@ -95,15 +96,29 @@ def test_vce_extremes_over_last_cycles(sweep_folder):
     assert 0.85 - row["q2_vce_min_v"] > row["q2_vce_max_v"] - 0.85 + 0.005
 
 
+@pytest.mark.parametrize("header, kind", [("* lna_core", "schematic"), ("* lna_core, extracted by Magic", "extraction")])
+def test_record_names_the_netlist(tmp_path, header, kind):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* The cells of bench tone_sweep\n%s\n" % header)
+    assert post_tone_sweep.netlist(folder) == kind
+
+
+def test_record_without_a_cells_file_fails(tmp_path):
+    with pytest.raises(errors.InputError, match="no cells file"):
+        post_tone_sweep.netlist(tmp_path)
+
+
 @pytest.mark.parametrize("widest", [-30, -10])
 def test_record_takes_extremes_over_steps(tmp_path, widest):
     folder = tmp_path / "tt" / "spec" / "tone_sweep" / "tt"
     folder.mkdir(parents=True)
     changes = {level: {"swing": 0.3 if level == widest else 0.05} for level in LEVELS}
     write_sweep(folder, changes)
+    (folder / "cells.spice").write_text("* The cells of bench tone_sweep\n* lna_core, extracted by Magic\n")
     text = post_tone_sweep.record(tmp_path, ["tt"])
     assert text.startswith("# made by: make tone-sweep")
-    assert "schematic" in text.splitlines()[1]
+    assert "simulated as its extraction" in text.splitlines()[1]
     summary = text.split("COMPRESSION\n")[1].splitlines()[1].split()
     assert summary[0] == "tt"
     assert [float(value) for value in summary[1:4]] == pytest.approx([18.0, -17.0, 0.0], abs=0.01)
