@@ -43,6 +43,8 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 
 The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 
+Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at fast_hot_low (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.58 dBm at tt and -16.39 dBm at fast_cold on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md).
+
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every row, part and fault that is not met or not built yet, with its reason.
 
 ## Running it
@@ -62,9 +64,9 @@ On a fresh machine, from the project's root:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
 | layout/ | lna_core.py (the drawn core from the kit's PCells), rules.py (rule margins), plot.py (layout picture) |
-| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams) |
+| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep), and the crossings' configuration and collector |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |
-| doc/ | the match derivation, the design review, failure notes and plots |
+| doc/ | the match derivation, the layout, the design review, failure notes and plots |
 | runs/ | records of runs outside CI, each with the command that made it |
