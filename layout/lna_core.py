@@ -1,5 +1,3 @@
-"""Draws lna_core as one flat cell from the kit's PCells, sized from circuits/*.spice."""
-
 import os
 import re
 import sys
