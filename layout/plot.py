@@ -6,6 +6,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
+# make layout-plot renders doc/plots/lna_core_layout.png with this script
 def main(argv):
     if len(argv) != 3:
         print("usage: plot.py LAYOUT.gds OUTPUT.png", file=sys.stderr)
