@@ -33,18 +33,26 @@ results: setup gds
 	cat build/signoff/lna/spec/table.md
 
 # SCHEMATIC FIGURES
-# The rows on the schematic beside the extracted ones of signoff run, outside CI
+# The rows on the schematic beside the extracted ones of signoff run, outside CI. The
+# schematic keeps its estimated wire loads there, in a scratch copy, because LVS refuses
+# ideal capacitors in circuits/lna_core.spice.
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 RECORD := runs/schematic_rows.txt
+LOADED := build/schematic_loads
 
 schematic-record: setup
-	@echo "# Every row's line from signoff sim on the schematic of lna_core (no wire loads)" > $(RECORD)
+	rm -rf $(LOADED)
+	mkdir -p $(LOADED)
+	cp -r circuits benches signoff ovafront $(LOADED)/
+	sed -i '/^\.ends lna_core/e cat benches/wire_loads.spice' $(LOADED)/circuits/lna_core.spice
+	grep -q '^cw_base base gnd' $(LOADED)/circuits/lna_core.spice
+	@echo "# Every row's line from signoff sim on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice" > $(RECORD)
 	@echo "# made by: make schematic-record" >> $(RECORD)
 	for bench in sp noise psrr ramp tone; do for corner in $(CORNERS); do \
-	    signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 --schematic | grep '^row' >> $(RECORD) || exit 1; \
+	    (cd $(LOADED) && signoff sim signoff/lna.toml $$bench --corner $$corner --samples 0 --schematic) | grep '^row' >> $(RECORD) || exit 1; \
 	done; done
 	for bench in sp ramp; do \
-	    signoff sim signoff/lna.toml $$bench --corner tt --samples 16 --schematic | grep '^row .*_mismatch' >> $(RECORD) || exit 1; \
+	    (cd $(LOADED) && signoff sim signoff/lna.toml $$bench --corner tt --samples 16 --schematic) | grep '^row .*_mismatch' >> $(RECORD) || exit 1; \
 	done
 
 # NOISE AND GAIN CIRCLES AT TT

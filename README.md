@@ -18,25 +18,25 @@ The emitter length, the current density and a 0.5 pF capacitor across Q1's base 
 
 ## Results
 
-The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core without wire loads, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The model rows stand open until the Verilog-A model is built.
+The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The model rows stand open until the Verilog-A model is built.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz | at least 11 dB | 18.68 dB | 16.48 dB (slow_hot) | 16.89 dB (slow_hot) |
-| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.04 dB | -14.11 dB (slow_hot) | -13.84 dB (fast_cold) |
-| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -13.58 dB | -8.66 dB, missed (fast_cold) | -6.84 dB, missed (fast_cold) |
-| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.58 dB | 2.35 dB (slow_hot) | 2.19 dB (slow_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.58 dB | 1.58 dB | 1.47 dB |
-| Rollett K, 0.1 to 15 GHz | above 1 | 7.84 | 6.12 (fast_cold) | 7.01 (fast_cold) |
+| S21, 5.1 to 5.3 GHz | at least 11 dB | 18.68 dB | 16.48 dB (slow_hot) | 16.32 dB (slow_hot) |
+| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.04 dB | -14.11 dB (slow_hot) | -14.27 dB (slow_hot) |
+| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -13.58 dB | -8.66 dB, missed (fast_cold) | -8.57 dB, missed (slow_hot) |
+| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.58 dB | 2.35 dB (slow_hot) | 2.33 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.58 dB | 1.58 dB | 1.57 dB |
+| Rollett K, 0.1 to 15 GHz | above 1 | 7.84 | 6.12 (fast_cold) | 7.33 (fast_cold) |
 | \|Delta\|, 0.1 to 15 GHz | below 1 | 0.980 | 0.986 (fast_cold) | 0.986 (fast_cold) |
-| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 45.2 dB | 43.4 dB (slow_hot) | 43.8 dB (slow_hot) |
+| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 45.2 dB | 43.4 dB (slow_hot) | 43.2 dB (slow_hot) |
 | Supply power at tt | at most 12 mW | 7.79 mW | 7.79 mW | 7.79 mW |
 | Supply filter drop | at most 60 mV | 21.6 mV | 23.2 mV (slow_cold) | 23.2 mV (slow_cold) |
 | Highest Vce during the supply ramp | at most 1.3 V | 0.833 V | 1.053 V (fast_hot) | 1.053 V (fast_hot) |
 | Bias settling after the ramp | at most 10 us | 0.0007 us | 0.0056 us (slow_hot) | 0.0056 us (slow_hot) |
-| Gain of a -30 dBm tone at tt | at least 11 dB | 18.72 dB | 18.72 dB | 18.76 dB |
-| Gain of a -30 dBm tone | at least 11 dB | 18.72 dB | 16.70 dB (slow_hot) | 17.01 dB (slow_hot) |
-| S21 over 16 mismatch samples at tt | at least 11 dB | | 18.54 dB (sample 14) | 18.36 dB (sample 16) |
+| Gain of a -30 dBm tone at tt | at least 11 dB | 18.72 dB | 18.72 dB | 18.77 dB |
+| Gain of a -30 dBm tone | at least 11 dB | 18.72 dB | 16.70 dB (slow_hot) | 16.60 dB (slow_hot) |
+| S21 over 16 mismatch samples at tt | at least 11 dB | | 18.54 dB (sample 14) | 18.39 dB (sample 14) |
 | Power over 16 mismatch samples at tt | at most 12 mW | | 8.11 mW (sample 1) | 7.95 mW (sample 11) |
 | IIP3 of the model, worst corner | at least -14 dBm | not built | | |
 | Model S21 against the transistors | within 0.5 dB | not built | | |

@@ -47,4 +47,4 @@ No shape on Metal3 or Metal4 has a neighbour within 2.4 um, and no Metal1 to Met
 
 ## Cost of the layout
 
-The extraction adds about 15 fF from coll to gnd, 41 fF on base and 18 fF on emit (read from the cells.spice of the sp run at tt). Against the schematic without wire loads (runs/schematic_rows.txt), the worst S21 falls from 16.89 to 16.48 dB and the worst NF rises from 2.19 to 2.35 dB, both at slow_hot (README results). The extra collector capacitance also tunes the tank lower, which moves the S22 misses (doc/notes/s22-stretch.md).
+The extraction puts about 15 fF from coll to gnd, 41 fF on base and 18 fF on emit (read from the cells.spice of the sp run at tt), against the estimated 30, 20 and 30 fF of benches/wire_loads.spice. Against the schematic with its estimated wire loads (runs/schematic_rows.txt), the worst S21 is 16.48 dB against 16.32 dB and the worst NF 2.35 dB against 2.33 dB, both at slow_hot (README results). The extraction puts about half the estimated 30 fF on coll, which tunes the tank higher and moves the S22 misses from the slow to the fast corners (doc/notes/s22-stretch.md).
