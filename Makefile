@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record crossings tone-sweep clean
+.PHONY: setup results test pytest pending circles gds layout-plot model rules schematic-record crossings tone-sweep clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -26,8 +26,17 @@ gds: $(GDS)
 layout-plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/plots/lna_core_layout.png
 
+# MODEL
+OSDI := build/model/lna_core.osdi
+
+$(OSDI): model/lna_core.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
 # MAIN JOB
-results: setup gds
+results: setup gds model
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 	cat build/signoff/lna/spec/table.md
@@ -105,7 +114,7 @@ pending:
 # The pending list is printed whatever the verdicts, then the verdicts decide.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: gds pytest
+test: gds model pytest
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

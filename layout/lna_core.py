@@ -1,12 +1,13 @@
 import os
-import re
 import sys
 
 import klayout.db as db
 
+from ovafront import netlist
+from ovafront.errors import InputError
+
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
 CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
-BLOCKS = ["cascode", "mirror_bias", "cascode_bias", "lc_load", "supply_filter"]
 PORTS = ["rfin", "emit", "coll", "vtank", "rfout", "vdd", "iref", "gnd"]
 
 
@@ -16,74 +17,12 @@ class LayoutError(Exception):
 
 # SCHEMATIC DEVICES
 
-def _lines(path):
-    with open(path) as handle:
-        text = handle.read()
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        line = line.split(";")[0].strip()
-        if line and not line.startswith("*"):
-            yield line
-
-
-def read_subckts(paths):
-    """Subcircuits of the files as {name: (ports, [instance lines])}."""
-    subckts = {}
-    for path in paths:
-        current = None
-        for line in _lines(path):
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1]
-                subckts[current] = (words[2:], [])
-            elif head == ".ends":
-                current = None
-            elif current is not None:
-                subckts[current][1].append(words)
-    return subckts
-
-
-def _value(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(u?)", text.lower())
-    if not match:
-        raise LayoutError("size %r is not a number in um" % text)
-    return float(match.group(1)) * (1 if match.group(2) else 1e6)
-
-
-def read_devices(folder=CIRCUITS, top="lna_core"):
+def read_devices(folder=CIRCUITS):
     """Every kit device of the core, flattened, as {path: (model, nets, sizes)}."""
-    paths = [os.path.join(folder, name + ".spice") for name in [top] + BLOCKS]
-    for path in paths:
-        if not os.path.isfile(path):
-            raise LayoutError("missing schematic %s" % path)
-    subckts = read_subckts(paths)
-    if top not in subckts:
-        raise LayoutError("no .subckt %s in %s" % (top, folder))
-    devices = {}
-    ports, instances = subckts[top]
-    for words in instances:
-        if not words[0].lower().startswith("x"):
-            raise LayoutError("%s: %s is not a block instance; the drawn core holds no ideal elements" % (top, words[0]))
-        block = words[-1]
-        if block not in subckts:
-            raise LayoutError("%s: block %s has no .subckt" % (top, block))
-        block_ports, block_lines = subckts[block]
-        outer = dict(zip(block_ports, words[1:-1]))
-        for device in block_lines:
-            name = device[0].lower()
-            params = [word for word in device[1:] if "=" in word]
-            nodes = [word for word in device[1:] if "=" not in word]
-            if not name.startswith("x") or len(nodes) < 2:
-                raise LayoutError("%s: %s is not a kit device" % (block, device[0]))
-            model = nodes[-1]
-            nets = [outer.get(node, words[0].lower() + "." + node) for node in nodes[:-1]]
-            sizes = {}
-            for param in params:
-                key, text = param.split("=", 1)
-                sizes[key.lower()] = int(text) if key.lower() == "nx" else _value(text)
-            devices[words[0].lower() + "." + name] = (model, nets, sizes)
-    return devices
+    try:
+        return netlist.read_devices(folder)
+    except InputError as error:
+        raise LayoutError(str(error)) from None
 
 
 def compare(devices, placed):
@@ -444,7 +383,9 @@ def wire(canvas, parts):
     c.stack(-19.5, 12.0, "Metal3", "Metal5")
     c.box("Metal5", cex.bottom_plate().right - 0.4, 11.5, -19.5, 12.5)
     c.stack(middle(BASE_BUS), 32.0, "Metal2", "TopMetal1")
-    c.box("Metal5", cdc.bottom_plate().right - 0.4, 31.2, middle(BASE_BUS), 32.8)
+    plate = cdc.bottom_plate()
+    c.box("Metal5", plate.right - 2.0, 31.2, middle(BASE_BUS), 32.8)
+    c.box("Metal5", plate.right - 2.0, min(plate.center().y, 31.2), plate.right - 0.4, 32.8)
     c.box("TopMetal1", -32.0, 31.0, middle(BASE_BUS), 33.0)
     c.box("TopMetal1", -32.0, cex.top_plate().top - 1.0, -30.0, 33.0)
 

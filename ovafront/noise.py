@@ -89,6 +89,21 @@ class NoiseParameters:
     def factor_at_gamma(self, gamma_s):
         return self.factor_at_impedance(impedance_from_gamma(gamma_s, self.z0))
 
+    def correlation_form(self):
+        """The same two-port as a series noise voltage en and a shunt noise current
+        in = Ycor en + iu, as (Rn, Gu, Ycor) with <iu^2> = 4 k T0 Gu df."""
+        ycor = complex((self.fmin - 1) / (2 * self.rn) - self.yopt.real, -self.yopt.imag)
+        gu = self.rn * (self.yopt.real ** 2 - ycor.real ** 2)
+        if gu < 0:
+            raise InputError("noise parameters give a negative uncorrelated noise current (Gu %.3g S)" % gu)
+        return self.rn, gu, ycor
+
+    def factor_from_correlation(self, source_admittance):
+        """F = 1 + Gu/Gs + (Rn/Gs) |Ys + Ycor|^2, which equals factor() for the same two-port."""
+        rn, gu, ycor = self.correlation_form()
+        ys = np.asarray(source_admittance, dtype=complex)
+        return 1 + gu / ys.real + rn / ys.real * np.abs(ys + ycor) ** 2
+
 
 def fit(source_admittances, noise_factors, z0=Z0, max_condition=MAX_CONDITION):
     """Least-squares noise parameters from noise factors measured at one frequency.

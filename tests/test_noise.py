@@ -128,3 +128,27 @@ def test_nan_and_length_mismatch(truth, admittances):
         noise.fit(admittances, factors)
     with pytest.raises(InputError):
         noise.fit(admittances, truth.factor(admittances)[:-1])
+
+
+# CORRELATION FORM
+
+@pytest.mark.parametrize("fmin_db, zopt, rn", [(1.5, 43.1 - 3.3j, 7.8), (0.9, 25 + 40j, 20.0), (2.3, 80 - 30j, 40.0)])
+def test_correlation_form_gives_the_same_noise_factor(fmin_db, zopt, rn):
+    params = noise.NoiseParameters(fmin=10 ** (fmin_db / 10), yopt=1 / zopt, rn=rn)
+    sources = 1 / np.array([50, 20 + 30j, 100 - 50j, zopt, 10 + 0j])
+    assert params.factor_from_correlation(sources) == pytest.approx(params.factor(sources), rel=1e-12)
+    assert params.factor_from_correlation(1 / zopt) == pytest.approx(params.fmin, rel=1e-12)
+
+
+def test_correlation_form_known_answer():
+    # Fmin 2 (3.01 dB), Yopt 20 mS, Rn 50 ohm: Gcor = 1/100 - 0.02 = -10 mS, Gu = 50 (4e-4 - 1e-4)
+    params = noise.NoiseParameters(fmin=2.0, yopt=0.02 + 0.01j, rn=50.0)
+    rn, gu, ycor = params.correlation_form()
+    assert (rn, gu) == pytest.approx((50.0, 0.015), rel=1e-12)
+    assert ycor == pytest.approx(-0.01 - 0.01j, rel=1e-12)
+
+
+def test_correlation_form_refuses_an_impossible_two_port():
+    params = noise.NoiseParameters(fmin=3.0, yopt=0.001, rn=50.0)
+    with pytest.raises(InputError, match="negative uncorrelated"):
+        params.correlation_form()

@@ -1,0 +1,519 @@
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from ovafront import errors, netlist, noise, noiseparams, post, twotone, wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "lna_core.osdi"
+FREQUENCY = 5.2e9
+OMEGA = 2 * math.pi * FREQUENCY
+TONES = (5.195e9, 5.205e9)
+TONE_DBM = -30.0  # available power of each tone
+SOURCE_OHM = 50.0
+SWEEP_MV = 12.0  # half-width of Q1's intrinsic fit window
+
+# The model sees every net that it holds by name; the rest of the extracted core's nets
+# (the mirror's inner nodes) are AC ground for its wiring capacitance.
+MODEL_NETS = {"rfin", "base", "emit", "coll", "rfout", "vtank", "iref", "mid", "cbase"}
+COUPLINGS = {("base", "emit"): "cwbe", ("base", "rfin"): "cwrb", ("coll", "rfout"): "cwco"}
+TO_GROUND = {"rfin": "cwrfin", "base": "cwbase", "emit": "cwemit", "coll": "cwcoll",
+             "rfout": "cwrfout", "vtank": "cwvtank", "iref": "cwiref", "mid": "cwmid", "cbase": "cwcb"}
+
+FIXTURE = """\
+vemf emf 0 dc {vdd}
+rsup emf sx 1
+lsup sx vdd 1n
+iref vdd irefn dc 250u
+rref vdd irefn 200k
+cref vdd irefn 0.2p
+"""
+CORE = """\
+xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xcoils rfin rfcore emit coll vtank 0 lna_coils
+"""
+MODEL = "xdut rfin rfout vdd irefn 0 lna_va\n"
+
+
+# RUNS
+
+def run(folder, name, text):
+    """Run one deck and return its 'name = value' lines; a redefinition is an error."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    output = noiseparams.run_ngspice(deck)
+    if re.search(r"redefinition", output, re.IGNORECASE):
+        raise errors.InputError(f"{deck}: ngspice warns of a redefinition, see {deck.with_suffix('.log')}")
+    values = {}
+    for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.MULTILINE):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise errors.InputError(f"{deck}: {key} = {value} is not a number") from None
+    return values
+
+
+def need(values, names, where):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise errors.InputError(f"{where} printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def header(title, with_core):
+    lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}"]
+    if with_core:
+        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    lines.append(f".include {ROOT / 'circuits' / 'coils.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def model_header(title, folder):
+    if not OSDI.is_file():
+        raise errors.InputError(f"{OSDI}: the model is not compiled (make model)")
+    return (f"* {title}\n.control\npre_osdi {OSDI}\n.endc\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {Path(folder) / 'model_params.spice'}\n"
+            f".include {ROOT / 'model' / 'lna_core_va.spice'}\n"
+            f".include {ROOT / 'circuits' / 'coils.spice'}\n"
+            f".include {ROOT / 'model' / 'lna_va.spice'}\n")
+
+
+def echo(names):
+    return "".join(f'echo "{name} = $&{name}"\n' for name in names)
+
+
+# CORE OPERATING POINT
+
+def inner_nets(core_text):
+    """Inner nets of lna_core as the netlist names them, extracted or schematic."""
+    if re.search(r"\bxcascode_mid\b", core_text):
+        return {"mid": "xcascode_mid", "cbase": "cbase", "bref": "xmirror_bref", "eref": "xmirror_eref"}
+    return {"mid": "xcascode.mid", "cbase": "cbase", "bref": "xmirror.bref", "eref": "xmirror.eref"}
+
+
+def core_op(folder):
+    nets = inner_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    probes = {"v_base": "v(xdut.base)", "v_emit": "v(emit)", "v_mid": f"v(xdut.{nets['mid']})",
+              "v_coll": "v(coll)", "v_cbase": f"v(xdut.{nets['cbase']})", "v_vtank": "v(vtank)",
+              "v_iref": "v(irefc)", "v_bref": f"v(xdut.{nets['bref']})", "v_eref": f"v(xdut.{nets['eref']})",
+              "i_iref": "i(vmi)", "i_emit": "i(vme)", "i_coll": "i(vmc)"}
+    text = header("lna_core operating point for the model", True) + FIXTURE + """\
+rsrc rfin 0 50
+rload rfout 0 50
+vmi irefn irefc dc 0
+vme emit emitc dc 0
+vmc collc coll dc 0
+xdut rfcore emit coll vtank rfout vdd irefc 0 lna_core
+xcoils rfin rfcore emitc collc vtank 0 lna_coils
+.control
+set num_threads=1
+op
+""" + "".join(f"let {name} = {probe}\n" for name, probe in probes.items()) + echo(probes) + ".endc\n.end\n"
+    values = run(folder, "core_op", text)
+    return dict(zip(probes, need(values, list(probes), "core_op")))
+
+
+# BLOCK DEVICES
+
+def passive_values(folder, devices):
+    """Resistance (DC) and capacitance (at 5.2 GHz) of every passive of the core at this corner."""
+    lines, names = [], []
+    for index, (path, (model, _, sizes)) in enumerate(sorted(devices.items())):
+        if model not in ("rhigh", "rppd", "cap_cmim"):
+            continue
+        size = f"w={sizes['w']:g}u l={sizes['l']:g}u"
+        bulk = " 0" if model != "cap_cmim" else ""
+        lines.append(f"vp{index} p{index} 0 dc 0.1 ac 1")
+        lines.append(f"x{index} p{index} 0{bulk} {model} {size}")
+        names.append((index, path, model))
+    control = ["op"] + [f"let dc{index} = -i(vp{index})" for index, _, _ in names]
+    control += [f'echo "dc{index} = $&dc{index}"' for index, _, _ in names]
+    control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    control += [f"let ac{index} = imag(-i(vp{index}))" for index, _, _ in names]
+    control += [f'echo "ac{index} = $&ac{index}"' for index, _, _ in names]
+    text = (header("passives of lna_core at their sizes", False) + "\n".join(lines)
+            + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
+    values = run(folder, "passives", text)
+    result = {}
+    for index, path, model in names:
+        if model == "cap_cmim":
+            result[path] = need(values, [f"ac{index}"], "passives")[0] / OMEGA
+        else:
+            result[path] = 0.1 / need(values, [f"dc{index}"], "passives")[0]
+    return result
+
+
+def unit(devices, path):
+    model, _, sizes = devices[path]
+    if model != "npn13G2":
+        raise errors.InputError(f"{path} is {model}, not an npn13G2")
+    return f"npn13G2 Nx={sizes.get('nx', 1)}"
+
+
+def units(devices, prefix):
+    paths = sorted(path for path, (model, nets, _) in devices.items()
+                   if model == "npn13G2" and path.startswith(prefix) and set(nets) != {"gnd"})
+    if not paths:
+        raise errors.InputError(f"no npn13G2 units {prefix}*")
+    kinds = {unit(devices, path) for path in paths}
+    if len(kinds) != 1:
+        raise errors.InputError(f"units {prefix}* differ: {sorted(kinds)}")
+    return len(paths), kinds.pop()
+
+
+OP_VARS = ["ic", "ib", "gm", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp"]
+
+
+
+def model_columns(log, names):
+    """Model parameters from showmod's VBIC tables, as {device: {name: value}}."""
+    tables = log.split("VBIC models")[1:]
+    if not tables:
+        raise errors.InputError("showmod printed no VBIC models")
+    result = {}
+    for table in tables:
+        rows = {}
+        for line in table.splitlines()[1:]:
+            words = line.split()
+            if words and words[0] in ("model",) + tuple(names) and words[0] not in rows:
+                rows[words[0]] = words[1:]
+            elif not words and rows.get("model") and all(name in rows for name in names):
+                break
+        if "model" not in rows or any(name not in rows or len(rows[name]) != len(rows["model"]) for name in names):
+            raise errors.InputError("a showmod VBIC table lacks %s" % ", ".join(names))
+        for index, model in enumerate(rows["model"]):
+            result[model.split(":")[0]] = {name: float(rows[name][index]) for name in names}
+    return result
+
+
+def block_devices(folder, devices, op, q2_emitter_current):
+    """Q1, Q2 and Qref units at the core's operating point, and Q1's intrinsic sweep."""
+    q1_count, q1 = units(devices, "xcascode.xq1")
+    q2_count, q2 = units(devices, "xcascode.xq2")
+    qref_count, qref = units(devices, "xmirror.xqr")
+    vbe1 = op["v_base"] - op["v_emit"]
+    vce1 = op["v_mid"] - op["v_emit"]
+    text = header("Q1, Q2 and Qref units at the core's operating point", False) + f"""\
+vb1 b1 0 dc {vbe1:.9g}
+vc1 c1 0 dc {vce1:.9g}
+xq1 c1 b1 0 0 {q1}
+vb1s b1s 0 dc {vbe1:.9g}
+xq1s c1 b1s 0 0 {q1} selft=0
+vb2 b2 0 dc {op['v_cbase']:.9g}
+ie2 e2 0 dc {q2_emitter_current / q2_count:.9g}
+vc2 c2 0 dc {op['v_coll']:.9g} ac 1
+xq2 c2 b2 e2 0 {q2}
+vbr br 0 dc {op['v_bref'] - op['v_eref']:.9g}
+vcr cr 0 dc {op['v_iref'] - op['v_eref']:.9g}
+xqr cr br 0 0 {qref}
+vb1a b1a 0 dc {vbe1:.9g} ac 1
+vc1a c1a 0 dc {vce1:.9g}
+xq1a c1a b1a 0 0 {q1}
+vb1b b1b 0 dc {vbe1:.9g}
+vc1b c1b 0 dc {vce1:.9g} ac 1
+xq1b c1b b1b 0 0 {q1}
+vb2a b2a 0 dc {op['v_cbase']:.9g}
+ie2a e2a 0 dc {q2_emitter_current / q2_count:.9g} ac 1
+vc2a c2a 0 dc {op['v_coll']:.9g}
+xq2a c2a b2a e2a 0 {q2}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+"""
+    names = []
+    for device, tag in (("xq1", "q1"), ("xq2", "q2"), ("xqr", "qr")):
+        for var in OP_VARS:
+            text += f"let {tag}_{var} = @q.{device}.qnpn13g2[{var}]\n"
+            names.append(f"{tag}_{var}")
+    text += echo(names)
+    text += "showmod all : re rbx\n"
+    text += "ac lin 1 1e6 1e6\nlet ze_lf = -real(v(e2a))\n" + echo(["ze_lf"])
+    text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+    text += "let y22 = -i(vc2)\nlet q2_gout = real(y22)\nlet q2_cout = imag(y22) / (2 * pi * frequency)\n"
+    small_signal = {"y11": "-i(vb1a)", "y21": "-i(vc1a)", "y12": "-i(vb1b)", "ye2": "-1 / v(e2a)"}
+    for name, probe in small_signal.items():
+        text += f"let {name}_re = real({probe})\nlet {name}_im = imag({probe})\n"
+    ac_names = ["q2_gout", "q2_cout"] + [f"{name}_{part}" for name in small_signal for part in ("re", "im")]
+    text += echo(ac_names)
+    start, stop = vbe1 - 0.04, vbe1 + 0.04
+    text += f"save @q.xq1s.qnpn13g2[ic] @q.xq1s.qnpn13g2[vbe]\ndc vb1s {start:.6f} {stop:.6f} 0.0005\n"
+    text += "let ic = @q.xq1s.qnpn13g2[ic]\nlet vbi = @q.xq1s.qnpn13g2[vbe]\nwrdata q1_sweep.txt vbi ic\n"
+    text += ".endc\n.end\n"
+    values = run(folder, "blocks", text)
+    need(values, names + ac_names + ["ze_lf"], "blocks")
+    resistances = model_columns((Path(folder) / "blocks.log").read_text(), ("re", "rbx"))
+    for device in ("xq1", "xqr"):
+        if device not in resistances:
+            raise errors.InputError(f"showmod lists no model of {device}")
+
+    sweep = wrdata.read(Path(folder) / "q1_sweep.txt", names=["v-sweep", "vbi", "ic"])
+    return {"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
+            "values": values, "q1": resistances["xq1"], "qr": resistances["xqr"],
+            "sweep_v": sweep["vbi"], "sweep_ic": sweep["ic"]}
+
+
+def cubic_at(v, current, target, half_width):
+    """gm, g2 and g3 of current(v) where it crosses target, by a cubic fit over +-half_width."""
+    order = np.argsort(v)
+    v, current = np.asarray(v)[order], np.asarray(current)[order]
+    if not (current[0] < target < current[-1]):
+        raise errors.InputError(f"sweep from {current[0]:.4g} to {current[-1]:.4g} A misses {target:.4g} A")
+    v0 = float(np.interp(target, current, v))
+    window = np.abs(v - v0) <= half_width
+    if np.count_nonzero(window) < 8:
+        raise errors.InputError(f"{np.count_nonzero(window)} sweep points within {half_width * 1e3:g} mV, need 8")
+    coefficients = np.polyfit(v[window] - v0, current[window], 3)
+    g3, g2, gm, _ = coefficients
+    return float(gm), float(g2), float(g3)
+
+
+def q1_two_port(cpi, tau1, rb, re, gm, beta, cmu):
+    """y11 and y21 of the model's Q1 at 5.2 GHz, emitter and collector at AC ground."""
+    lag = 1 / (1 + 1j * OMEGA * tau1)
+    y_pi = 1j * OMEGA * cpi + gm / beta
+    degeneration = 1 + re * (y_pi + gm * lag)
+    x = 1 / (1 + rb * (y_pi / degeneration + 1j * OMEGA * cmu))
+    return (1 - x) / rb, gm * lag * x / degeneration
+
+
+def fit_q1(y11, y21, rb, re, gm, beta, cmu, cpi_start):
+    """Cpi and the excess-phase lag that give the units' own Im(y11) and phase of y21."""
+    def residual(unknown):
+        y11_model, y21_model = q1_two_port(unknown[0] * 1e-15, unknown[1] * 1e-12, rb, re, gm, beta, cmu)
+        return [(y11_model.imag - y11.imag) / abs(y11), np.angle(y21_model / y21)]
+
+    result = least_squares(residual, [cpi_start * 1e15, 0.0], bounds=([1.0, -5.0], [5e3, 50.0]))
+    if not result.success or max(abs(r) for r in result.fun) > 1e-6:
+        raise errors.InputError(f"Q1's Cpi and lag fit left residuals {list(result.fun)}")
+    return result.x[0] * 1e-15, result.x[1] * 1e-12
+
+
+# WIRING
+
+def wiring(core_text, nets):
+    """Capacitance of the extraction's wires, lumped onto the nets that the model holds."""
+    body = re.search(r"^\.subckt lna_core\b.*?^\.ends", core_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise errors.InputError("no .subckt lna_core in the netlist")
+    names = {"xcascode_mid": "mid", nets["cbase"]: "cbase"}
+    totals = {key: 0.0 for key in list(COUPLINGS.values()) + list(TO_GROUND.values())}
+    for a, b, value in re.findall(r"^C\w*\s+(\S+)\s+(\S+)\s+(\S+)", body.group(0), re.MULTILINE | re.IGNORECASE):
+        try:
+            farad = float(value)
+        except ValueError:
+            raise errors.InputError(f"wire capacitor value {value} is not a number") from None
+        a, b = names.get(a, a), names.get(b, b)
+        pair = tuple(sorted((a, b)))
+        if pair in COUPLINGS:
+            totals[COUPLINGS[pair]] += farad
+            continue
+        for side in (a, b):
+            if side in MODEL_NETS:
+                totals[TO_GROUND[side]] += farad
+    return totals
+
+
+# PARAMETERS
+
+def parameters(folder):
+    devices = netlist.read_devices(ROOT / "circuits")
+    core_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    op = core_op(folder)
+    value = passive_values(folder, devices)
+    rfeed = value["xmirror.xrfeed"]
+    rcomp = value["xmirror.xrcomp"]
+    rbl = value["xcascode.xrbl"]
+
+    # DC balance of the core's own operating point
+    ib1 = (op["v_iref"] - op["v_base"]) / rfeed
+    ic1 = op["i_emit"] - ib1
+    ibl = op["v_mid"] / rbl
+    ibr = (op["v_iref"] - op["v_bref"]) / rcomp
+    icr = op["i_iref"] - ib1 - ibr
+
+    blocks = block_devices(folder, devices, op, ic1 + ibl)
+    q = blocks["values"]
+    n1, nr = blocks["q1_count"], blocks["qref_count"]
+    re_q1 = blocks["q1"]["re"] / n1
+    rb_q1 = (blocks["q1"]["rbx"] + 1 / q["q1_gx"]) / n1
+    gm, g2, g3 = cubic_at(blocks["sweep_v"], blocks["sweep_ic"], ic1 / n1, SWEEP_MV * 1e-3)
+    y = {name: n1 * complex(q[f"{name}_re"], q[f"{name}_im"]) for name in ("y11", "y21", "y12")}
+    ye2 = blocks["q2_count"] * complex(q["ye2_re"], q["ye2_im"])
+    cmu = -y["y12"].imag / OMEGA
+    cpi, tau1 = fit_q1(y["y11"], y["y21"], rb_q1, re_q1, n1 * gm, ic1 / ib1, cmu, n1 * q["q1_cbe"])
+
+    run_noise = core_noise(folder)
+    rn, gu, ycor = run_noise.params.correlation_form()
+
+    p = {
+        "cdc": value["xcascode.xcdc"], "cex": value["xcascode.xcex"],
+        "rb": rb_q1, "re": re_q1,
+        "cpi": cpi, "cmu": cmu, "tau1": tau1,
+        "ic0": ic1, "vbe0": op["v_base"] - op["v_emit"] - ib1 * rb_q1 - op["i_emit"] * re_q1,
+        "gm": n1 * gm, "g2": n1 * g2, "g3": n1 * g3, "beta": ic1 / ib1,
+        "rfeed": rfeed, "rcomp": rcomp, "rbal": value["xmirror.xrbal"],
+        "icr0": icr, "vbr0": op["v_bref"] - op["v_eref"],
+        "nvtr": q["qr_ic"] / q["qr_gm"] + icr * blocks["qr"]["re"] / nr,
+        "betar": icr / ibr, "cpir": nr * (q["qr_cbe"] + q["qr_cbex"]),
+        "cm": value["xmirror.xcma"] + value["xmirror.xcmb"], "rcm": value["xmirror.xrcm"],
+        "ie20": ic1 + ibl, "vbe20": op["v_cbase"] - op["v_mid"],
+        "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": op["i_coll"] / (ic1 + ibl),
+        "cpi2": ye2.imag / OMEGA, "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
+        "rcb": value["xcbias.xrcb"], "ccb": value["xcbias.xccb"],
+        "cout": blocks["q2_count"] * q["q2_cout"], "gout": blocks["q2_count"] * q["q2_gout"],
+        "vcoll0": op["v_coll"],
+        "c1": value["xload.xc1"], "c2": value["xload.xc2"],
+        "rf": value["xfilter.xrf"], "cf": sum(c for path, c in value.items() if path.startswith("xfilter.xcf")),
+        "rn": rn, "gu": gu, "gcor": ycor.real, "ccor": ycor.imag / OMEGA,
+    }
+    p.update(wiring(core_text, inner_nets(core_text)))
+    for name, number in p.items():
+        if not math.isfinite(number):
+            raise errors.InputError(f"model parameter {name} is {number}")
+    write_parameters(folder, p, run_noise)
+    return p, run_noise
+
+
+def core_noise(folder):
+    """Noise parameters at the core's own input, with Le and Ld lossy but noiseless.
+
+    A capacitive source leaves nin without a DC path here, since Lg is left out, so a
+    noiseless 1 Gohm holds it at ground."""
+    loss = lambda inductance: 2 * math.pi * FREQUENCY * inductance / 8  # noqa: E731, Q of 8 as coil_q8
+    path = Path(folder) / "core_two_port.cir"
+    path.write_text(header("lna_core as a two-port at its own input, without Lg", True) + FIXTURE + f"""\
+xdut nin emit coll vtank nout vdd irefn 0 lna_core
+rdc nin 0 1e9 noisy=0
+lle emit lex 0.25n
+rle lex 0 {loss(0.25e-9):.9g} noisy=0
+lld vtank ldx 2n
+rld ldx coll {loss(2e-9):.9g} noisy=0
+rload nout 0 50 noisy=0
+""")
+    result = noiseparams.measure(path, FREQUENCY, Path(folder) / "noise_points")
+    noiseparams.write_json(result, Path(folder) / "core_noise.json")
+    return result
+
+
+def write_parameters(folder, p, run_noise):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    lines = [f"* lna_core_va parameters at {corner}, written by benches/model.py from runs of the core's blocks"]
+    lines += [f".param va_{name}={number:.9g}" for name, number in p.items()]
+    (Path(folder) / "model_params.spice").write_text("\n".join(lines) + "\n")
+    data = {"corner": corner, "generated_by": "benches/model.py", "parameters": p,
+            "noise_at_core_input": run_noise.figures()}
+    (Path(folder) / "model_params.json").write_text(json.dumps(data, indent=2) + "\n")
+
+
+# MODEL AGAINST THE TRANSISTORS
+
+def s21_deck(text):
+    return text + """\
+v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+sp lin 3 5.1e9 5.3e9
+let s21_db = db(s_2_1[1])
+echo "s21_db = $&s21_db"
+"""
+
+
+def compare_s21(folder):
+    core = header("lna_core S21 at 5.2 GHz", True) + FIXTURE + CORE
+    core = s21_deck(core) + ".endc\n.end\n"
+    transistors = need(run(folder, "core_sp", core), ["s21_db"], "core_sp")[0]
+    model = model_header("lna_va S21 at 5.2 GHz", folder) + FIXTURE + MODEL
+    model = s21_deck(model) + """\
+op
+let model_ic_ma = @n.xdut.xcore.n1[ic] * 1000
+echo "model_ic_ma = $&model_ic_ma"
+.endc
+.end
+"""
+    values = run(folder, "model_sp", model)
+    model_db, ic_ma = need(values, ["s21_db", "model_ic_ma"], "model_sp")
+    return transistors, model_db, ic_ma
+
+
+def model_two_tone(folder):
+    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
+    spacing = TONES[1] - TONES[0]
+    settle = 100e-9
+    stop = settle + 1 / spacing
+    text = model_header("lna_va two-tone at 5.195 and 5.205 GHz", folder) + FIXTURE + f"""\
+vtone1 src tonemid dc 0 sin(0 {emf:.9g} {TONES[0]:g})
+vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {TONES[1]:g})
+rsrc src rfin {SOURCE_OHM:g}
+rload rfout 0 50
+{MODEL}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.9g} 0 2p
+wrdata model_two_tone.txt v(rfout)
+.endc
+.end
+"""
+    run(folder, "model_two_tone", text)
+    data = wrdata.read(Path(folder) / "model_two_tone.txt", names=["time", "v(rfout)"])
+    return twotone.read(data["time"], data["v(rfout)"], TONES, emf, SOURCE_OHM, settle, stop)
+
+
+def noise_figure(text):
+    text += """\
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50
+rload rfout 0 50 noisy=0
+.control
+set num_threads=1
+let dt = 16.85 - $temp
+alter @rsrc[dtemp] = dt
+noise v(rfout) vsrc lin 1 5.2e9 5.2e9
+setplot noise1
+let nf_db = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+"""
+    return text
+
+
+def compare_noise(folder):
+    core = noise_figure(header("lna_core NF at 50 ohm, 5.2 GHz", True) + FIXTURE + CORE)
+    model = noise_figure(model_header("lna_va NF at 50 ohm, 5.2 GHz", folder) + FIXTURE + MODEL)
+    figures = []
+    for name, text in (("core_noise_50", core), ("model_noise_50", model)):
+        text += 'echo "nf_db = $&nf_db"\n.endc\n.end\n'
+        figures.append(need(run(folder, name, text), ["nf_db"], name)[0])
+    return figures
+
+
+def main():
+    folder = post.run_folder()
+    p, run_noise = parameters(folder)
+    transistors_db, model_db, ic_ma = compare_s21(folder)
+    reading = model_two_tone(folder)
+    nf_core, nf_model = compare_noise(folder)
+    post.print_figures([
+        ("s21_error_db", abs(model_db - transistors_db)),
+        ("s21_model_db", model_db),
+        ("s21_transistors_db", transistors_db),
+        ("iip3_dbm", reading.iip3_dbm),
+        ("im3_lower_dbc", reading.lower_dbc),
+        ("im3_upper_dbc", reading.upper_dbc),
+        ("model_ic_ma", ic_ma),
+        ("nf_model_db", nf_model),
+        ("nf_transistors_db", nf_core),
+        ("fmin_core_db", run_noise.params.fmin_db),
+    ])
+
+
+if __name__ == "__main__":
+    post.run(main)

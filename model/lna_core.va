@@ -1,0 +1,149 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
+    inout rfin, emit, coll, vtank, rfout, vdd, iref, gnd;
+    electrical rfin, emit, coll, vtank, rfout, vdd, iref, gnd;
+    electrical rfx, b, bi, ei, mid, cb, bref, eref, cmz, nn, lag1;
+
+    // INPUT NETWORK
+    parameter real cdc = 4e-12;
+    parameter real cex = 0.5e-12;
+    parameter real rb = 3.0;
+    parameter real re = 0.7;
+    parameter real cpi = 0.5e-12;
+    parameter real cmu = 30e-15;
+
+    // Q1 COLLECTOR CURRENT
+    parameter real ic0 = 5e-3;
+    parameter real vbe0 = 0.8;
+    parameter real gm = 0.18;
+    parameter real g2 = 3.5;
+    parameter real g3 = 45.0;
+    parameter real beta = 400.0;
+    parameter real tau1 = 0.0;
+
+    // BASE NETWORK AND MIRROR
+    parameter real rfeed = 10e3;
+    parameter real rcomp = 200e3;
+    parameter real rbal = 20.0;
+    parameter real icr0 = 240e-6;
+    parameter real vbr0 = 0.8;
+    parameter real nvtr = 27e-3;
+    parameter real betar = 400.0;
+    parameter real cpir = 20e-15;
+    parameter real cm = 10e-12;
+    parameter real rcm = 59.0;
+
+    // CASCODE AND TAP
+    parameter real ie20 = 5e-3;
+    parameter real vbe20 = 0.8;
+    parameter real nvt2 = 27e-3;
+    parameter real alpha2 = 0.997;
+    parameter real cpi2 = 150e-15;
+    parameter real cmid = 30e-15;
+    parameter real rbl = 20e3;
+    parameter real rcb = 1e3;
+    parameter real ccb = 6e-12;
+    parameter real cout = 100e-15;
+    parameter real gout = 1e-5;
+    parameter real vcoll0 = 1.45;
+    parameter real c1 = 0.5e-12;
+    parameter real c2 = 0.6e-12;
+
+    // SUPPLY FILTER
+    parameter real rf = 4.35;
+    parameter real cf = 100e-12;
+
+    // WIRING FROM THE EXTRACTION
+    parameter real cwrfin = 0.0;
+    parameter real cwbase = 0.0;
+    parameter real cwemit = 0.0;
+    parameter real cwcoll = 0.0;
+    parameter real cwrfout = 0.0;
+    parameter real cwvtank = 0.0;
+    parameter real cwiref = 0.0;
+    parameter real cwbe = 0.0;
+    parameter real cwrb = 0.0;
+    parameter real cwco = 0.0;
+    parameter real cwmid = 0.0;
+    parameter real cwcb = 0.0;
+
+    // INPUT NOISE, AT THE CORE'S OWN INPUT
+    parameter real rn = 8.0;
+    parameter real gu = 1e-4;
+    parameter real gcor = 1e-3;
+    parameter real ccor = 0.0;
+
+    real v, icr, ie2;
+    (* desc = "collector current of Q1", units = "A" *) real ic;
+
+    analog begin
+        // Input noise: en in series, in across the input, correlated through the noise node nn
+        I(nn, gnd) <+ V(nn, gnd);
+        I(nn, gnd) <+ white_noise(4 * `P_K * 290.0 * rn, "en");
+        V(rfin, rfx) <+ V(nn, gnd);
+        I(rfx, gnd) <+ gcor * V(nn, gnd) + ccor * ddt(V(nn, gnd));
+        I(rfx, gnd) <+ white_noise(4 * `P_K * 290.0 * gu, "iu");
+
+        // INPUT NETWORK
+        I(rfx, b) <+ cdc * ddt(V(rfx, b));
+        I(b, emit) <+ cex * ddt(V(b, emit));
+        I(b, bi) <+ V(b, bi) / rb;
+        I(ei, emit) <+ V(ei, emit) / re;
+        I(bi, ei) <+ cpi * ddt(V(bi, ei));
+
+        // Q1 COLLECTOR AND BASE CURRENT
+        // lag1 holds Q1's drive delayed by its excess phase, so that at DC v is V(bi, ei) less vbe0
+        I(lag1, gnd) <+ V(lag1, gnd) - (V(bi, ei) - vbe0) + tau1 * ddt(V(lag1, gnd));
+        v = V(lag1, gnd);
+        ic = ic0 + gm * v + g2 * v * v + g3 * v * v * v;
+        I(bi, ei) <+ ic / beta;
+
+        // Q2, a junction at its own bias, passes alpha2 of its emitter current to the
+        // collector, and the rest leaves through its base
+        ie2 = ie20 * limexp((V(cb, mid) - vbe20) / nvt2);
+        I(coll, mid) <+ alpha2 * ie2;
+        I(cb, mid) <+ (1 - alpha2) * ie2 + cpi2 * ddt(V(cb, mid));
+        I(bi, mid) <+ cmu * ddt(V(bi, mid));
+        I(mid, ei) <+ ic;
+        I(mid, gnd) <+ V(mid, gnd) / rbl + cmid * ddt(V(mid, gnd));
+        I(coll, gnd) <+ cout * ddt(V(coll, gnd)) + gout * (V(coll, gnd) - vcoll0);
+
+        // CASCODE BASE BIAS
+        I(vtank, cb) <+ V(vtank, cb) / rcb;
+        I(cb, gnd) <+ ccb * ddt(V(cb, gnd));
+
+        // TAP
+        I(coll, rfout) <+ c1 * ddt(V(coll, rfout));
+        I(rfout, gnd) <+ c2 * ddt(V(rfout, gnd));
+
+        // BASE FEED AND MIRROR
+        I(iref, b) <+ V(iref, b) / rfeed;
+        I(iref, bref) <+ V(iref, bref) / rcomp;
+        icr = icr0 * limexp((V(bref, eref) - vbr0) / nvtr);
+        I(iref, eref) <+ icr;
+        I(bref, eref) <+ icr / betar + cpir * ddt(V(bref, eref));
+        I(eref, gnd) <+ V(eref, gnd) / rbal;
+        I(iref, cmz) <+ cm * ddt(V(iref, cmz));
+        I(cmz, gnd) <+ V(cmz, gnd) / rcm;
+
+        // SUPPLY FILTER
+        I(vdd, vtank) <+ V(vdd, vtank) / rf;
+        I(vtank, gnd) <+ cf * ddt(V(vtank, gnd));
+
+        // WIRING
+        I(rfin, gnd) <+ cwrfin * ddt(V(rfin, gnd));
+        I(b, gnd) <+ cwbase * ddt(V(b, gnd));
+        I(emit, gnd) <+ cwemit * ddt(V(emit, gnd));
+        I(coll, gnd) <+ cwcoll * ddt(V(coll, gnd));
+        I(rfout, gnd) <+ cwrfout * ddt(V(rfout, gnd));
+        I(vtank, gnd) <+ cwvtank * ddt(V(vtank, gnd));
+        I(iref, gnd) <+ cwiref * ddt(V(iref, gnd));
+        I(b, emit) <+ cwbe * ddt(V(b, emit));
+        I(rfin, b) <+ cwrb * ddt(V(rfin, b));
+        I(coll, rfout) <+ cwco * ddt(V(coll, rfout));
+        I(mid, gnd) <+ cwmid * ddt(V(mid, gnd));
+        I(cb, gnd) <+ cwcb * ddt(V(cb, gnd));
+    end
+endmodule
