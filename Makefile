@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot model rules schematic-record crossings tone-sweep clean
+.PHONY: setup results test pytest pending circles gds layout-plot model model-record rules schematic-record crossings tone-sweep clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -34,6 +34,12 @@ $(OSDI): model/lna_core.va
 	openvaf $< -o $@
 
 model: $(OSDI)
+
+# The model against the transistors at every corner, with and without the Cdc fault
+model-record: setup $(GDS) $(OSDI)
+	$(PYTHON) benches/model_record.py > build/model_record.txt
+	mv build/model_record.txt runs/model.txt
+	cat runs/model.txt
 
 # MAIN JOB
 results: setup gds model

@@ -299,6 +299,16 @@ def fit_q1(y11, y21, rb, re, gm, beta, cmu, cpi_start):
 
 # WIRING
 
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)", text.lower())
+    if not match:
+        raise errors.InputError(f"wire capacitor value {text} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def wiring(core_text, nets):
     """Capacitance of the extraction's wires, lumped onto the nets that the model holds."""
     body = re.search(r"^\.subckt lna_core\b.*?^\.ends", core_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -307,10 +317,7 @@ def wiring(core_text, nets):
     names = {"xcascode_mid": "mid", nets["cbase"]: "cbase"}
     totals = {key: 0.0 for key in list(COUPLINGS.values()) + list(TO_GROUND.values())}
     for a, b, value in re.findall(r"^C\w*\s+(\S+)\s+(\S+)\s+(\S+)", body.group(0), re.MULTILINE | re.IGNORECASE):
-        try:
-            farad = float(value)
-        except ValueError:
-            raise errors.InputError(f"wire capacitor value {value} is not a number") from None
+        farad = spice_number(value)
         a, b = names.get(a, a), names.get(b, b)
         pair = tuple(sorted((a, b)))
         if pair in COUPLINGS:
