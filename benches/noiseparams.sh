@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+freq="${1:-5.2e9}"
+
 # TWO-PORT NETLIST
 # The load stands for the next stage, so it is noiseless, as in the noise bench.
 netlist="$SIGNOFF_DIR/lna_two_port.cir"
@@ -23,5 +25,5 @@ rload nout 0 50 noisy=0
 EOF_NETLIST
 
 # FIT AT THE PIN
-python3 -m ovafront noiseparams --netlist "$netlist" --freq 5.2e9 \
+python3 -m ovafront noiseparams --netlist "$netlist" --freq "$freq" \
     --workdir "$SIGNOFF_DIR/points" --json "$SIGNOFF_DIR/noiseparams.json"

@@ -28,14 +28,18 @@ def check_source(density):
         )
 
 
-def figures(path):
+def nf_curve(path):
+    """Frequencies, NF at 50 ohm in dB and rsrc's density at the input, from a noise.txt."""
     names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_rsrc"]
     data = wrdata.read(path, names=names)
     source = source_share(data)
     check_source(source)
+    return data["frequency"], noise.nf_db(data["inoise_spectrum"], SOURCE_RESISTANCE), source
 
-    nf = noise.nf_db(data["inoise_spectrum"], SOURCE_RESISTANCE)
-    frequency, nf_max = worst.band_worst(data["frequency"], nf, 5.1e9, 5.3e9, "max")
+
+def figures(path):
+    frequencies, nf, source = nf_curve(path)
+    frequency, nf_max = worst.band_worst(frequencies, nf, 5.1e9, 5.3e9, "max")
     return {
         "nf_max_db": nf_max,
         "nf_max_ghz": frequency / 1e9,
