@@ -6,12 +6,13 @@ import skrf
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import stability
+from . import png, stability
 from ._checks import finite_array, finite_number, positive_number
 from .errors import InputError
 
 NOISE_STEPS_DB = (0.25, 0.5, 1.0)  # above Fmin
 GAIN_STEPS_DB = (0.5, 1.0, 2.0)  # below the maximum available gain
+LABEL_BOX = {"boxstyle": "square,pad=0.1", "facecolor": "white", "edgecolor": "none", "alpha": 0.8}
 FREQ_TOLERANCE = 1e-9  # relative, for an exact frequency point
 
 
@@ -162,16 +163,16 @@ def draw(path, params, s, freq, noise_steps_db=NOISE_STEPS_DB, gain_levels_db=No
         figures["gamma_ms_deg"] = math.degrees(math.atan2(gamma_ms.imag, gamma_ms.real))
         figures["nf_at_gamma_ms_db"] = 10 * math.log10(float(params.factor_at_gamma(gamma_ms)))
 
-    figure = Figure(figsize=(4.5, 4.5), dpi=80)
+    figure = Figure(figsize=(6.5, 4.8), dpi=150)
     FigureCanvasAgg(figure)
-    axes = figure.add_subplot(1, 1, 1)
+    axes = figure.add_axes((0.0, 0.02, 0.68, 0.9))
     skrf.plotting.smith(ax=axes, draw_labels=True)
 
     for step in noise_steps_db:
         center, radius = noise_circle(params, params.fmin_db + step)
         points = _circle_points(center, radius)
         axes.plot(points.real, points.imag, color="tab:blue", linewidth=1)
-        axes.annotate(f"+{step:g} dB", (center.real, center.imag + radius), fontsize=6, color="tab:blue")
+        axes.annotate(f"+{step:g} dB", (center.real, center.imag + radius), fontsize=9, color="tab:blue", bbox=LABEL_BOX)
     for level in gain_levels_db:
         circle = available_gain_circle(s, level)
         if circle is None:
@@ -179,7 +180,7 @@ def draw(path, params, s, freq, noise_steps_db=NOISE_STEPS_DB, gain_levels_db=No
         center, radius = circle
         points = _circle_points(center, radius)
         axes.plot(points.real, points.imag, color="tab:red", linewidth=1, linestyle="--")
-        axes.annotate(f"{level:.1f} dB", (center.real, center.imag - radius), fontsize=6, color="tab:red")
+        axes.annotate(f"{level:.1f} dB", (center.real, center.imag - radius), fontsize=9, color="tab:red", bbox=LABEL_BOX)
 
     if gmax is None:
         center, radius = source_stability_circle(s)
@@ -192,10 +193,9 @@ def draw(path, params, s, freq, noise_steps_db=NOISE_STEPS_DB, gain_levels_db=No
     else:
         conj_s11 = np.conj(s[0, 0])
         axes.plot(conj_s11.real, conj_s11.imag, "s", color="tab:red", label="conj(S11)")
-    axes.plot([], [], color="tab:blue", linewidth=1, label="NF (Fmin +)")
+    axes.plot([], [], color="tab:blue", linewidth=1, label="NF above Fmin")
     axes.plot([], [], color="tab:red", linewidth=1, linestyle="--", label="G_A")
-    axes.legend(loc="lower left", fontsize=6, frameon=False)
-    axes.set_title(f"Source plane at {freq / 1e9:.3g} GHz, NFmin {params.fmin_db:.2f} dB", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, format="png", metadata={"Software": "ovafront.circles"}, pil_kwargs={"optimize": True})
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0, fontsize=9, frameon=False)
+    axes.set_title(f"Source plane at {freq / 1e9:.3g} GHz, NFmin {params.fmin_db:.2f} dB", fontsize=10)
+    png.save(figure, path, "ovafront.circles")
     return figures
