@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record crossings tone-sweep clean
+.PHONY: setup results test pytest pending circles plots gds layout-plot rules schematic-record crossings tone-sweep clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -57,12 +57,24 @@ schematic-record: setup
 
 # NOISE AND GAIN CIRCLES AT TT
 SIM := build/signoff/lna.sim
-circles: setup
+circles: $(GDS)
 	signoff sim signoff/lna.toml sp --corner tt --samples 0
 	signoff sim signoff/lna.toml noiseparams --corner tt --samples 0
 	$(PYTHON) -m ovafront circles --s2p $(SIM).sp/spec/sp/tt/sp.s2p \
 	    --params $(SIM).noiseparams/spec/noiseparams/tt/noiseparams.json \
 	    --freq 5.2e9 --png doc/plots/circles_tt.png
+
+# DATASHEET CURVES
+# The runs behind the curves go one at a time into build/plots, one folder per CORNER.BENCH,
+# and doc/plots.py draws them with runs/tone_sweep.txt and the locked limits.
+PLOTS := build/plots
+PLOT_RUNS := tt.sp slow_hot.sp fast_cold.sp tt.noise slow_hot.noise tt.noiseparams_band slow_hot.noiseparams_band
+plots: circles layout-plot
+	rm -rf $(PLOTS)
+	for run in $(PLOT_RUNS); do \
+	    signoff sim benches/plots.toml $${run#*.} --corner $${run%%.*} --samples 0 -j 1 --out $(PLOTS)/$$run || exit 1; \
+	done
+	$(PYTHON) doc/plots.py $(PLOTS) doc/plots
 
 # RULE MARGINS ON THE DRAWN CORE
 rules: $(GDS)
