@@ -56,7 +56,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the project
 
@@ -64,9 +64,9 @@ On a fresh machine, from the project's root:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
 | layout/ | lna_core.py (the drawn core from the kit's PCells), rules.py (rule margins), plot.py (layout picture) |
-| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep), and the crossings' configuration and collector |
+| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep), the crossings' configuration and collector, and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |
-| doc/ | the match derivation, the layout, the design review, failure notes and plots |
+| doc/ | the datasheet, the match derivation, the layout, the design review, failure notes, and the plots with their script plots.py |
 | runs/ | records of runs outside CI, each with the command that made it |

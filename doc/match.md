@@ -54,6 +54,8 @@ The noise parameters come from the noiseparams bench (benches/noiseparams.sh), w
 
 At tt the noise optimum (43.4 - j3.2 ohm) and the conjugate of the input impedance (43.4 + j2.5 ohm) have the same real part and lie 5.7 ohm apart, and each lies within 7.4 ohm of 50 ohm. The noise figure at 50 ohm is within 0.1 dB of Fmin at every corner. `make circles` draws the noise circles and the available-gain circles at tt into doc/plots/circles_tt.png and prints what it reads from the sp and noiseparams runs at tt. The source reflection for a simultaneous conjugate match is 0.078 at 161 deg (gamma_ms_mag, gamma_ms_deg), where the NF is 1.53 dB (nf_at_gamma_ms_db), 0.01 dB above Fmin. At Gamma_opt the available gain is 18.91 dB (ga_at_gamma_opt_db), 0.02 dB under its maximum. The match is therefore simultaneous.
 
+These circle figures are from the schematic. `make circles` now runs on the extracted core, where Gamma_MS is 0.081 at 162 deg with an NF of 1.54 dB, 0.01 dB above Fmin, and the available gain at Gamma_opt is again 0.02 dB under its maximum of 18.91 dB. doc/plots/circles_tt.png shows the extracted core.
+
 The feed resistor Rfeed (10 kohm rhigh) costs 0.027 dB of NF at slow_hot, on the schematic (runs/r8_feed_noise_slow_hot.txt).
 
 ## Output tap

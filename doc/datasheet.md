@@ -1,0 +1,140 @@
+# ovafront-lna datasheet
+
+ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) matches to 50 ohm. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
+
+The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and a 0.5 pF capacitor Cex across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.1 - j3.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.015 dB above Fmin (noiseparams bench at tt, run by `make circles`).
+
+## Changes from the CMOS design
+
+We started from the inductively degenerated cascode LNA of Design example of a 5.2 GHz LNA in a CMOS process (Institute of RF and Optoelectronic Integrated Circuits, Southeast University), Sections 1 and 3, a 0.18 um RF CMOS design. Its gate coil and source degeneration coil are kept as Lg and Le, with the base and emitter in place of gate and source. These parts were changed:
+
+- The MOS pair is replaced by npn13G2 transistors, because these HBTs reach 5.2 GHz with lower noise than the MOS devices of the SG13G2 PDK.
+- The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles.
+- The CMOS design tunes its pad capacitors to reach its match (Section 3), and its authors note that these cannot be held to such precision on silicon. They are gone. Lg and Le alone set the input match, and Cex sets the linearity and, with Q1's size, the noise optimum.
+- Lg, Le and Ld are lumped models with a Q of 8 at 5.2 GHz, placed outside the drawn core. Their loss counts in every figure of this datasheet.
+- An RC supply filter (Rf of 4.35 ohm rppd, Cf of 101 pF cap_cmim) is added, because the amplifier sits beside digital logic. Its drop is held under 60 mV, since the headroom at 1.35 V and -40 C is tight.
+
+## Pins
+
+The IP is the drawn core lna_core. The three coils connect to its pins outside the core.
+
+| Pin | Function | Connection |
+|---|---|---|
+| rfin | RF input, Cdc's top plate | from the 50 ohm source through Lg |
+| emit | Q1's emitters | to ground through Le |
+| coll | cascode collector, to C1 | to vtank through Ld |
+| vtank | filtered supply | feeds Ld |
+| rfout | RF output, the tap between C1 and C2 | 50 ohm load |
+| vdd | supply | 1.35 to 1.65 V |
+| iref | reference current input | 250 uA from vdd |
+| gnd | ground and substrate | ground |
+
+| Coil | Value | Between | Loss at 5.2 GHz |
+|---|---|---|---|
+| Lg | 1.4 nH | source and rfin | 5.7 ohm in series |
+| Le | 0.25 nH | emit and gnd | 1.02 ohm in series |
+| Ld | 2 nH | vtank and coll | 8.2 ohm in series (about 520 ohm in parallel) |
+
+Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circuits/coil_q8.spice), and the same resistance sets its DC drop.
+
+## Operating conditions
+
+| Condition | Range | Typical |
+|---|---|---|
+| Supply vdd | 1.35 to 1.65 V | 1.5 V |
+| Temperature | -40 to 85 C | 27 C |
+| Reference current into iref | 250 uA, constant over temperature | 250 uA |
+| Source and load | 50 ohm | 50 ohm |
+| Band | 5.1 to 5.3 GHz | 5.2 GHz |
+
+In every testbench the supply is driven from its EMF through 1 ohm in series with 1 nH, and the reference source has 200 kohm and 0.2 pF across it. The noise figure is referred to a source at 290 K whatever the corner's temperature.
+
+The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, capacitors and HBTs, 1.35 V, -40 C and 85 C), and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 C and 85 C). There is no trim, so every figure is untrimmed.
+
+## Results
+
+Every figure in this table is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The worst corner is the corner that comes closest to the limit. The limits are the specification's.
+
+| Row | Limit | tt | Worst | Worst corner | Netlist |
+|---|---|---|---|---|---|
+| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 18.68 dB | 16.48 dB | slow_hot | extracted |
+| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -21.04 dB | -14.11 dB | slow_hot | extracted |
+| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -13.58 dB | -8.66 dB, missed | fast_cold | extracted |
+| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.58 dB | 2.35 dB | slow_hot | extracted |
+| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.58 dB | | tt only | extracted |
+| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 7.84 | 6.12 | fast_cold | extracted |
+| \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.980 | 0.986 | fast_cold | extracted |
+| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 45.2 dB | 43.4 dB | slow_hot | extracted |
+| Supply power at tt (power) | at most 12 mW | 7.79 mW | | tt only | extracted |
+| Supply filter drop (filter_drop) | at most 60 mV | 21.6 mV | 23.2 mV | slow_cold | extracted |
+| Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.833 V | 1.053 V | fast_hot | extracted |
+| Bias settling after the ramp (settle) | at most 10 us | 0.0007 us | 0.0056 us | slow_hot | extracted |
+| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 18.72 dB | | tt only | extracted |
+| Gain of a -30 dBm tone (function) | at least 11 dB | 18.72 dB | 16.70 dB | slow_hot | extracted |
+| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.54 dB | tt, sample 14 | extracted |
+| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.11 mW | tt, sample 1 | extracted |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | | | | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | | | | model |
+
+The two model rows stay empty until the Verilog-A model of the core is built, and its own run will fill them.
+
+The following figures are not rows of the specification. Each is from the extracted core.
+
+| Figure | tt | Other corners | Run |
+|---|---|---|---|
+| Fmin at 5.2 GHz | 1.54 dB | 2.20 dB at slow_hot | `make plots` (noiseparams_band) |
+| Zopt at 5.2 GHz | 43.1 - j3.3 ohm | | `make circles` (noiseparams at tt) |
+| Rn at 5.2 GHz | 7.8 ohm | | `make circles` (noiseparams at tt) |
+| Maximum available gain at 5.2 GHz | 18.91 dB | | `make circles` |
+| NF with a conjugate-matched source at 5.2 GHz | 1.54 dB | | `make circles` |
+| Input 1 dB compression point | -16.58 dBm | -16.39 dBm at fast_cold, -15.79 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Output 1 dB compression point | 1.14 dBm | 2.88 dBm at fast_cold, 1.67 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Core area, bounding box | 152,769 um2 | | `signoff run signoff/lna_core.toml` |
+
+The drawn core has zero DRC errors and an LVS match in `signoff run signoff/lna_core.toml`. Most of its area is the supply filter's 101 pF. doc/layout.md describes the floorplan.
+
+![Drawn core](plots/lna_core_layout.png)
+
+The layout picture is rendered by `make layout-plot` from build/gds/lna_core.gds, the drawn layout itself.
+
+## Model
+
+The Verilog-A model of the core is not built yet. When it is, this section gives:
+
+- the model's parameters at each of the five corners, from the block runs that its testbench makes at that corner;
+- its two rows (iip3 and model_s21) with the run that gives them;
+- the two-tone plot of the transistors and of the model, with tones at 5.195 and 5.205 GHz.
+
+## Curves
+
+Every curve below is from the extracted core with its three coils, at the corners named in its legend. `make plots` runs the sp, noise and noiseparams_band testbenches one at a time with `signoff sim benches/plots.toml BENCH --corner CORNER --samples 0 -j 1` into build/plots, and doc/plots.py draws the S-parameter, noise and tone-sweep pictures from those runs and from runs/tone_sweep.txt. The limits drawn are read from signoff/lna.limits.toml. `make plots` also runs `make circles` and `make layout-plot` first, so it redraws every picture of this datasheet.
+
+### S-parameters
+
+![S-parameters from 0.1 to 15 GHz](plots/s_parameters.png)
+
+![S-parameters from 4 to 6.5 GHz](plots/s_parameters_band.png)
+
+Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21 and S11) and fast_cold (the worst corner for S22). The rows hold over 5.1 to 5.3 GHz only, which is shaded. S22 misses its stretch limit at fast_cold, fast_hot and slow_hot, because the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
+
+### Noise
+
+![Noise figure and Fmin](plots/noise.png)
+
+The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.582 dB at tt and 2.350 dB at slow_hot, the same as the noise testbench.
+
+![Noise and available-gain circles at tt](plots/circles_tt.png)
+
+The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.082 at -152 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.081 at 162 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm.
+
+### Compression
+
+![Gain and output power against input power](plots/tone_sweep_gain.png)
+
+![Vce of Q2 against input power](plots/tone_sweep_vce.png)
+
+Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at tt, fast_cold and fast_hot on the extracted core. The 5.2 GHz tone steps from -40 to -10 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.3 dB of its small-signal value up to -20 dBm, where Q2 starts to saturate at the bottom of the collector swing (doc/notes/tone-sweep.md). Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and -20 dBm at tt and fast_hot. No row of the specification bounds Vce under a strong tone, and the 1.3 V line in the picture is the limit of the supply-ramp row.
+
+## Open items
+
+signoff/pending lists every row and part that is not met or not built yet. For this datasheet these are the stretch row S22 and the model with its two rows, its noise and its two-tone record.
