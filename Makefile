@@ -66,7 +66,8 @@ circles: $(GDS)
 
 # DATASHEET CURVES
 # The runs behind the curves go one at a time into build/plots, one folder per CORNER.BENCH,
-# and doc/plots.py draws them with runs/tone_sweep.txt and the locked limits.
+# and doc/plots.py draws them with runs/tone_sweep.txt and the locked limits. signoff sim
+# exits 1 on a missed binding row as on a failed run, and either one stops the target.
 PLOTS := build/plots
 PLOT_RUNS := tt.sp slow_hot.sp fast_cold.sp tt.noise slow_hot.noise tt.noiseparams_band slow_hot.noiseparams_band
 plots: circles layout-plot
