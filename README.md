@@ -18,7 +18,7 @@ The emitter length, the current density and a 0.5 pF capacitor across Q1's base 
 
 ## Results
 
-The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The model rows stand open until the Verilog-A model is built.
+The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The model rows are the Verilog-A model (lna_va) of the same run, against the extracted core.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
@@ -38,8 +38,8 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 | Gain of a -30 dBm tone | at least 11 dB | 18.72 dB | 16.70 dB (slow_hot) | 16.60 dB (slow_hot) |
 | S21 over 16 mismatch samples at tt | at least 11 dB | | 18.54 dB (sample 14) | 18.39 dB (sample 14) |
 | Power over 16 mismatch samples at tt | at most 12 mW | | 8.11 mW (sample 1) | 7.95 mW (sample 11) |
-| IIP3 of the model, worst corner | at least -14 dBm | not built | | |
-| Model S21 against the transistors | within 0.5 dB | not built | | |
+| IIP3 of the model, worst corner | at least -14 dBm | -2.63 dBm (model) | -3.49 dBm, model (slow_hot) | |
+| Model S21 against the transistors | within 0.5 dB | 0.18 dB | 0.26 dB, model against extracted (slow_cold) | |
 
 The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 
@@ -49,14 +49,14 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and H
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off, installed on the machine), ngspice 45, the IHP SG13G2 PDK under $PDK_ROOT, Python 3.10 or later and make. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command (the project's sign-off, installed on the machine), ngspice 45, OpenVAF, the IHP SG13G2 PDK under $PDK_ROOT, Python 3.10 or later and make. Only a verdict of SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, from the project's root:
 
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the project
 
@@ -65,6 +65,7 @@ On a fresh machine, from the project's root:
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
 | layout/ | lna_core.py (the drawn core from the kit's PCells), rules.py (rule margins), plot.py (layout picture) |
 | benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep), the crossings' configuration and collector, and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
+| model/ | the Verilog-A model of the core (lna_core.va), its wrapper lna_core_va and the model top level lna_va |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |

@@ -73,10 +73,10 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 | Gain of a -30 dBm tone (function) | at least 11 dB | 18.72 dB | 16.70 dB | slow_hot | extracted |
 | S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.54 dB | tt, sample 14 | extracted |
 | Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.11 mW | tt, sample 1 | extracted |
-| IIP3 of the model, worst corner (iip3) | at least -14 dBm | | | | model |
-| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | | | | model |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -2.63 dBm | -3.49 dBm | slow_hot | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.18 dB | 0.26 dB | slow_cold | model against extracted |
 
-The two model rows stay empty until the Verilog-A model of the core is built, and its own run will fill them.
+The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner.
 
 The following figures are not rows of the specification. Each is from the extracted core.
 
@@ -99,11 +99,36 @@ The layout picture is rendered by `make layout-plot` from build/gds/lna_core.gds
 
 ## Model
 
-The Verilog-A model of the core is not built yet. When it is, this section gives:
+model/lna_core.va is a Verilog-A model of the core, compiled with OpenVAF (`make model`). Its wrapper subcircuit is lna_core_va (model/lna_core_va.spice), and model/lna_va.spice wraps it with the three coils of circuits/coils.spice, the same file that the transistor testbenches use. It holds:
 
-- the model's parameters at each of the five corners, from the block runs that its testbench makes at that corner;
-- its two rows (iip3 and model_s21) with the run that gives them;
-- the two-tone plot of the transistors and of the model, with tones at 5.195 and 5.205 GHz.
+- the input network: Cdc, Cex, Q1's base resistance rb, its emitter resistance re and Cpi;
+- Q1's collector current ic = ic0 + gm v + g2 v^2 + g3 v^3, with v the intrinsic base-emitter voltage less its operating point, delayed by Q1's excess phase (tau1), and a base current of ic over beta;
+- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's output capacitance and conductance at the collector, and the tap C1, C2;
+- the base feed Rfeed and a DC-correct mirror, with Qref as a junction behind Rcomp and the ballast, and Cm with its series resistor;
+- the supply filter, and the wiring capacitance of the extraction lumped onto these nets;
+- a series noise voltage and a correlated shunt noise current at rfin, from Fmin, Zopt and Rn fitted at the core's own input with Le and Ld noiseless and without Lg, so that no coil's noise is counted twice.
+
+At each corner the model testbench (benches/model.py, bench model of signoff/lna.toml) runs the extracted core's operating point, the core's passives at their drawn sizes, Q1, Q2 and Qref units at that operating point, an isothermal sweep of a Q1 unit for gm, g2 and g3 at its intrinsic junction, and the noise-parameter tool at the core's input. It writes the parameters into its run folder (model_params.spice and model_params.json), so that the model reproduces the core's own operating point exactly, and then simulates the model against the extracted core in the same run.
+
+| Corner | gm (S) | g2 (A/V2) | g3 (A/V3) | beta | ic0 (mA) | rb (ohm) | re (ohm) | Cpi (fF) | Cmu (fF) | Rn (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.177 | 3.08 | 32.6 | 798 | 4.92 | 2.62 | 0.71 | 165 | 76 | 7.7 |
+| slow_cold | 0.230 | 5.25 | 72.0 | 849 | 4.92 | 2.90 | 0.91 | 200 | 86 | 6.2 |
+| slow_hot | 0.142 | 2.05 | 18.0 | 318 | 4.73 | 2.95 | 0.91 | 187 | 88 | 11.0 |
+| fast_cold | 0.234 | 5.32 | 72.8 | 2775 | 5.01 | 2.28 | 0.52 | 144 | 67 | 4.8 |
+| fast_hot | 0.149 | 2.14 | 18.7 | 1050 | 4.98 | 2.32 | 0.52 | 135 | 68 | 9.1 |
+
+The parameters are from `make model-record` (runs/model.txt), which lists every parameter. The same record gives the model against the transistors at 5.2 GHz:
+
+| Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model |
+|---|---|---|---|---|---|---|
+| tt | 18.73 dB | 18.91 dB | 0.18 dB | 1.551 dB | 1.565 dB | -2.63 dBm |
+| slow_cold | 18.93 dB | 19.19 dB | 0.26 dB | 1.398 dB | 1.412 dB | -3.33 dBm |
+| slow_hot | 16.72 dB | 16.83 dB | 0.11 dB | 2.296 dB | 2.317 dB | -3.49 dBm |
+| fast_cold | 20.27 dB | 20.52 dB | 0.26 dB | 0.972 dB | 0.981 dB | -0.39 dBm |
+| fast_hot | 18.46 dB | 18.63 dB | 0.17 dB | 1.637 dB | 1.652 dB | -1.04 dBm |
+
+The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
 ## Curves
 
@@ -137,4 +162,4 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet. For this datasheet these are the stretch row S22 and the model with its two rows, its noise and its two-tone record.
+signoff/pending lists every row and part that is not met or not built yet. For this datasheet these are the stretch row S22 and the transistor two-tone record.
