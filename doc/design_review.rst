@@ -25,8 +25,8 @@ The plan was read against the specification before any design work, and each fau
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex is 0.5 pF at 5 mA. The check comes with the model.
-     - model bench iip3_dbm at every corner, and the two-tone tool's unit test with a known intercept. Not built yet (pending lna:spec:iip3, two_tone).
+     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -3.49 dBm at slow_hot, its worst corner, and -0.39 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``), so fast_cold is not the worst corner and the margin to -14 dBm is about 10 dB.
+     - model bench iip3_dbm at every corner; tests/test_twotone.py holds a synthetic two-tone of known intercept, which an EMF squared over 2R slip fails by 6 dB.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
@@ -70,20 +70,20 @@ The plan was read against the specification before any design work, and each fau
    * - R11
      - A model deck that defines its own lna_core after including the extracted netlist simulates the transistors, with only a "redefinition" warning, so the model rows cannot fail.
      - model rows cannot fail
-     - The model will be the subcircuit lna_core_va, and its top level will use the same coils as the benches, now in circuits/coils.spice. The benches no longer include circuits/lna_core.spice beside the netlist that signoff supplies. Comes with the model.
-     - model bench failing on a "redefinition" warning. Not built yet (pending lna:spec:model_s21).
+     - The model is the subcircuit lna_core_va of the OSDI module lna_core_model, and its top level lna_va takes the coils from circuits/coils.spice, the same file that the transistor benches use. The benches no longer include circuits/lna_core.spice beside the netlist that signoff supplies. The model run prints the model instance's own collector current (model_ic_ma, from @n.xdut.xcore.n1[ic]), which no transistor netlist has.
+     - benches/model.py fails on any ngspice error and on a "redefinition" warning in any of its logs; tests/test_model_bench.py runs a deck that redefines a subcircuit and requires the failure.
    * - R12
      - A model with g2 and g3 in the collector current only has no base current, so the 10 MHz beat never reaches the base network, and its IIP3 is off by about 2 dB. It also has no DC path for iref.
      - model iip3 wrong
-     - Base current of i_C over beta from each corner's operating point, a DC-correct mirror and Q1's emitter resistance. Comes with the model.
+     - The model carries a base current of i_C over beta, with beta from each corner's operating point (317 at slow_hot to 2775 at fast_cold, runs/model.txt), Qref as a junction behind Rcomp and the ballast with Cm, so that its DC operating point is the core's own (model_ic_ma equals ic0 at every corner), and Q1's emitter resistance (0.52 to 0.91 ohm).
      - model two-tone against the transistors' at three spacings. Not built yet (pending two_tone).
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design
-     - The model fault is to be a slip that fails a named row with margin and moves a model figure. Comes with the model.
-     - pending fault_model.
+     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). S21 on the extracted core falls to -1.0 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -2.6 to +10.4 dBm at tt (runs/model.txt). Rfeed is left as designed.
+     - faults check of ``signoff run signoff/lna.toml`` (caught by spec:s21); runs/model.txt gives the model's figures with and without the fault at every corner.
    * - R14
      - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.
      - model noise wrong by about 1 dB
-     - The model's noise parameters are to be fitted at the core's own input, without Lg. Comes with the model.
-     - model NF at 50 ohm against the noise bench at every corner. Not built yet (pending model_noise).
+     - The model's noise sources are fitted at the core's own input, without Lg and with Le and Ld lossy but noiseless, since the model's top level adds the three noisy coils. The model's NF at 50 ohm at 5.2 GHz lies within 0.021 dB of the extracted core's at every corner (runs/model.txt).
+     - model bench nf_model_db and nf_transistors_db at every corner; tests/test_model_bench.py requires the compiled model to give back its own Fmin, Rn and Yopt at its input.
