@@ -390,20 +390,23 @@ def parameters(folder):
     return p, run_noise
 
 
+def coil_loss(inductance):
+    return 2 * math.pi * FREQUENCY * inductance / 8  # Q of 8, as circuits/coil_q8.spice
+
+
 def core_noise(folder):
     """Noise parameters at the core's own input, with Le and Ld lossy but noiseless.
 
     A capacitive source leaves nin without a DC path here, since Lg is left out, so a
     noiseless 1 Gohm holds it at ground."""
-    loss = lambda inductance: 2 * math.pi * FREQUENCY * inductance / 8  # noqa: E731, Q of 8 as coil_q8
     path = Path(folder) / "core_two_port.cir"
     path.write_text(header("lna_core as a two-port at its own input, without Lg", True) + FIXTURE + f"""\
 xdut nin emit coll vtank nout vdd irefn 0 lna_core
 rdc nin 0 1e9 noisy=0
 lle emit lex 0.25n
-rle lex 0 {loss(0.25e-9):.9g} noisy=0
+rle lex 0 {coil_loss(0.25e-9):.9g} noisy=0
 lld vtank ldx 2n
-rld ldx coll {loss(2e-9):.9g} noisy=0
+rld ldx coll {coil_loss(2e-9):.9g} noisy=0
 rload nout 0 50 noisy=0
 """)
     result = noiseparams.measure(path, FREQUENCY, Path(folder) / "noise_points")
