@@ -26,8 +26,8 @@ class PostResult:
                 self.figures[match.group(1)] = float(match.group(2))
 
 
-def run_post(script, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_post(script, folder, variables=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), **(variables or {}))
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     completed = subprocess.run(
         [sys.executable, str(ROOT / "benches" / script)],
