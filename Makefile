@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record crossings tone-sweep clean
+.PHONY: setup results test pytest pending circles gds layout-plot rules schematic-record crossings tone-sweep twotone clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -93,6 +93,19 @@ tone-sweep: setup
 	done
 	$(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(SWEEP_CORNERS)
 	cat runs/tone_sweep.txt
+
+# TWO-TONE ON THE EXTRACTED CORE
+# Two runs go at a time, each on one thread. signoff sim's exit status is kept beside
+# each log, so a failed run stops nothing and the collector lists it with its reason.
+TWOTONE := build/twotone
+twotone: $(GDS)
+	rm -rf $(TWOTONE)
+	mkdir -p $(TWOTONE)
+	$(PYTHON) benches/twotone.py plan | xargs -P 2 -L 1 sh -c \
+	    'signoff sim benches/twotone.toml twotone --corner $$1 --samples 0 -j 1 --at spacing=$$2 --at pin=$$3 \
+	        --out $(TWOTONE)/$$0 < /dev/null > $(TWOTONE)/$$0.log 2>&1; echo $$? > $(TWOTONE)/$$0.status'
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/twotone.py collect $(TWOTONE) runs/twotone.txt
+	cat runs/twotone.txt
 
 # TESTS
 pytest: setup
