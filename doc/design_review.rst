@@ -15,7 +15,7 @@ The plan was read against the specification before any design work, and each fau
    * - R1
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
-     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.3 dB at fast_cold (sp at fast_cold), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.48 and 1.08 V at every corner, with a collector swing of 169 to 277 mV (tone at each corner). The transistor two-tone is not recorded yet and comes with its make target, so whether the output limits IIP3 at this gain is still open.
+     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.3 dB at fast_cold (sp at fast_cold), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.48 and 1.08 V at every corner, with a collector swing of 169 to 277 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm.
      - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -16.58 to -15.79 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.81 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.
@@ -26,12 +26,12 @@ The plan was read against the specification before any design work, and each fau
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
      - Cex is 0.5 pF at 5 mA. The check comes with the model.
-     - model bench iip3_dbm at every corner, and the two-tone tool's unit test with a known intercept. Not built yet (pending lna:spec:iip3, two_tone).
+     - model bench iip3_dbm at every corner, not built yet (pending lna:spec:iip3). tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
      - The model is to carry the square-law term and the base's low-frequency network, with the cubic term fitted after 100 ns of settling. The check comes with the model.
-     - transistor two-tone make target at 1, 10 and 100 MHz spacing, and the planted fault that triples Rfeed. Not built yet (pending two_tone, fault_model).
+     - ``make twotone`` at 1, 10 and 100 MHz spacing (runs/twotone.txt), and the planted fault that triples Rfeed. The model's side and the fault are not built yet (pending two_tone, fault_model).
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
@@ -60,8 +60,8 @@ The plan was read against the specification before any design work, and each fau
    * - R9
      - A record of the transistor two-tone at tt and fast_cold only would miss the worst corner, and the lower IM3 product lies 4 to 10 dB above the upper one.
      - risks iip3 and the model's agreement
-     - The two-tone is to be recorded at all five corners, with IIP3 read from the worse product. Comes with the model.
-     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart. Not built yet (pending two_tone).
+     - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 4.0 to 12.1 dB above the upper one at 10 MHz, and the lowest intercept is at slow_hot (doc/notes/twotone.md).
+     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt). The model beside it is not built yet (pending two_tone).
    * - R10
      - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
      - the faults check cannot fail, drift between views, a DRC error

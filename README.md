@@ -43,7 +43,7 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 
 The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 
-Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at fast_hot_low (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.58 dBm at tt and -16.39 dBm at fast_cold on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md).
+Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at fast_hot_low (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.58 dBm at tt and -16.39 dBm at fast_cold on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -5.90 dBm at worst on the extraction (slow_hot, tones 1 MHz apart, -30 dBm per tone), with the lower IM3 product 4.0 to 12.1 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md).
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every row, part and fault that is not met or not built yet, with its reason.
 
@@ -56,7 +56,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep. Both stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make gds` draws the core into build/gds/lna_core.gds, `make rules` prints the least margins of LU.b and of the spacing beside wide metal on it, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png. `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep, and `make twotone` runs the transistor two-tone at the five corners. All three stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the project
 
@@ -64,8 +64,8 @@ On a fresh machine, from the project's root:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
 | layout/ | lna_core.py (the drawn core from the kit's PCells), rules.py (rule margins), plot.py (layout picture) |
-| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep), and the crossings' configuration and collector |
-| ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements |
+| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep, twotone), and the configurations and collectors of the crossings and the two-tone |
+| ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements, the two-tone intercept |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |
 | doc/ | the match derivation, the layout, the design review, failure notes and plots |

@@ -12,4 +12,4 @@ No sweep of Cex is recorded with the command that made it, so this note gives no
 
 Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` at the row's corner. S21 least in band is s21_min_db of the sp bench, and S21 at 5.2 GHz is read from the sp.s2p that the same run writes, interpolated between the two nearest points. NF is nf_max_db of the noise bench. Fmin and Zopt are fmin_db, zopt_real_ohm and zopt_imag_ohm of the noiseparams bench.
 
-The transistor two-tone is not recorded yet. It comes with its make target (pending two_tone), so this note quotes no intercept, and whether the output swing limits IIP3 at this gain is still open. Until then the tone bench prints Q2's Vce under the -30 dBm tone at every corner, to keep watch on that case.
+The transistor two-tone on the extracted core (`make twotone`, runs/twotone.txt) puts IIP3 between -3.52 and -0.60 dBm at fast_cold and at -5.90 dBm at worst (slow_hot, tones 1 MHz apart), from -30 dBm tones. Cex was not varied in those runs. The IIP3 row judges the model, which is not built yet. The tone bench prints Q2's Vce under the -30 dBm tone at every corner.

@@ -14,7 +14,7 @@ benches/tone_sweep.sp keeps the fixture of the tone bench and runs each step for
 
 At -30 dBm and tt the sweep gives 18.71 dB with Q2 between 0.555 and 0.968 V, against 18.72 dB and 0.555 to 0.969 V from the tone bench on the same extraction (`signoff sim signoff/lna.toml tone --corner tt --samples 0`).
 
-The gain stays within 0.3 dB of its small-signal value up to -20 dBm and then falls quickly. That is where the lowest Vce of Q2 over a cycle drops from about 0.5 V at -30 dBm to 0.05 to 0.13 V at -20 dBm, and to 0.03 to 0.05 V at -18 dBm. Q2 saturates at the bottom of the collector swing (coll_swing_mv of 667 to 823 mV at -20 dBm), and we read this as the output, not Q1's exponential, setting the compression point. Whether the same saturation limits IIP3 is left to the transistor two-tone, which is not recorded yet.
+The gain stays within 0.3 dB of its small-signal value up to -20 dBm and then falls quickly. That is where the lowest Vce of Q2 over a cycle drops from about 0.5 V at -30 dBm to 0.05 to 0.13 V at -20 dBm, and to 0.03 to 0.05 V at -18 dBm. Q2 saturates at the bottom of the collector swing (coll_swing_mv of 667 to 823 mV at -20 dBm), and we read this as the output, not Q1's exponential, setting the compression point. The transistor two-tone reads IIP3 from products at -30 dBm per tone, well below this saturation, and puts it at -5.90 dBm at worst on the extraction (doc/notes/twotone.md).
 
 On the other half of the cycle Q2's highest Vce passes 1.3 V from -24 to -20 dBm and reaches 2.36 to 2.81 V at -10 dBm. No row of the specification holds Vce under a strong tone, and we have not judged what this does to Q2, whose base is held at RF ground by Ccb. The sweep was not run at the slow corners or at the crossings.
 

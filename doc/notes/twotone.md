@@ -1,0 +1,41 @@
+# Transistor two-tone
+
+The specification judges IIP3 on the model, and the model's intercept is held within 1 dB of the transistors' at a 10 MHz spacing at every corner. `make twotone` gives the transistors' side. Two tones centred on 5.2 GHz, 1, 10 and 100 MHz apart, each at -30 dBm available from 50 ohm, drive the extracted core into a 50 ohm load at the five corners. Every figure in this note is from the extracted core, as the header of runs/twotone.txt says.
+
+benches/twotone.sp keeps the fixture of the tone bench and puts two sine sources in series behind the 50 ohm source resistor. The spacing and the level per tone come from `--at spacing=HZ --at pin=DBM`. The base network settles in about 100 ns, so nothing is kept before 100 ns. The run then goes on for 20 ns and a window of whole beat periods at least 100 ns long (1 us at 1 MHz, 100 ns at 10 MHz, ten beats at 100 MHz), with a largest step of 2 ps.
+
+ovafront.twotone fits DC and every mixing product up to third order, together with the two fifth-order products beside the IM3 pair, by weighted least squares at their exact frequencies. Each IM3 product is read against the tone on its own side:
+
+- P_av = EMF^2 / (8 R_source) per tone, in dBm
+- IIP3 = P_av + (P_tone - P_IM3) / 2, for the lower product (2 f1 - f2) against f1 and for the upper one (2 f2 - f1) against f2
+- iip3_dbm is the lower of the two, from the product higher in dBc
+
+A window shorter than one beat period, time steps of half a period of the highest fitted product or more, unequal source tones, and a product that does not stand above the fit's rms residual are refused. benches/post_twotone.py reads the last window and the window 20 ns earlier. It fails if the source misses its level by more than 0.01 dB or if either intercept moves by more than 0.1 dB between the two windows. `make twotone` runs `signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL` for each case, two at a time, and benches/twotone.py writes runs/twotone.txt. A failed run is listed there with its reason. The model's section of the record says that the model is not built yet.
+
+## Results
+
+IIP3 in dBm, read from the worse product at -30 dBm per tone, with the side of that product:
+
+| Corner | 1 MHz apart | 10 MHz apart | 100 MHz apart |
+|---|---|---|---|
+| tt | -5.22 (lower) | -4.91 (lower) | -1.86 (lower) |
+| slow_cold | -5.88 (lower) | -4.66 (lower) | -0.81 (lower) |
+| slow_hot | -5.90 (lower) | -5.82 (lower) | -2.87 (lower) |
+| fast_cold | -3.52 (lower) | -2.84 (lower) | -0.60 (upper) |
+| fast_hot | -4.90 (lower) | -5.69 (lower) | -4.41 (upper) |
+
+The lowest intercept is -5.90 dBm at slow_hot with tones 1 MHz apart, and fast_cold has the highest intercept at every spacing. That agrees with R9 of the design review, which found that fast_cold is not the worst corner for IIP3.
+
+The lower IM3 product lies above the upper one by 0.4 to 1.3 dB at 1 MHz, by 4.0 to 12.1 dB at 10 MHz (12.1 dB at fast_cold, 8.4 dB at tt) and by -1.9 to 4.0 dB at 100 MHz. We read the asymmetry at 10 MHz as the beat through the base network that R4 and R12 of the design review describe, but no run here separates that path from the others. It is largest where the upper product is smallest (-66.4 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
+
+## Level and step checks
+
+At tt the record repeats each spacing at -40 dBm per tone. For 10 dB less drive both tones fall by 9.93 to 9.96 dB. At 1 MHz the products fall by 30.32 and 30.13 dB and at 10 MHz by 30.88 and 29.05 dB, so the intercepts move by 0.5 dB at most. At 100 MHz they fall by 32.37 and 33.20 dB, and the intercepts read at -40 dBm lie 1.2 and 1.6 dB above those at -30 dBm. At that spacing the products are small (-56 to -58 dBc at tt), and from -30 dBm they do not yet fall as a cubic. The other corners were not run at -40 dBm. A reading that errs low cannot hide a lower intercept, and the lowest one is at 1 MHz.
+
+In the settling check no intercept of the -30 dBm runs moved by more than 0.074 dB (the upper product at fast_cold, 10 MHz apart), and every other one moved by 0.03 dB or less.
+
+In scratch copies of the deck at tt with tones 100 MHz apart (not part of the record), a largest step of 5 ps read the lower product's intercept 0.04 dB below the one at 2 ps, and 1 ps agreed with 2 ps within 0.001 dB. The upper product moved by up to 0.04 dB between 2 ps and 1 ps.
+
+## Run time
+
+`make twotone` took 6 minutes and 25 seconds for the record, with the runs two at a time on one thread each and about 40 s for benches/twotone.py at the end. A run with tones 1 MHz apart takes about 80 s, of which the post script takes about 7 s, and a run at 10 or 100 MHz takes 12 to 18 s.
