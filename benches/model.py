@@ -169,6 +169,7 @@ def units(devices, prefix):
 
 
 OP_VARS = ["ic", "ib", "gm", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp"]
+SHOWMOD = ("re", "rbx", "cjc", "cjep", "pc", "mc", "fc")
 
 
 
@@ -235,7 +236,7 @@ op
             text += f"let {tag}_{var} = @q.{device}.qnpn13g2[{var}]\n"
             names.append(f"{tag}_{var}")
     text += echo(names)
-    text += "showmod all : re rbx\n"
+    text += "showmod all : " + " ".join(SHOWMOD) + "\n"
     text += "ac lin 1 1e6 1e6\nlet ze_lf = -real(v(e2a))\n" + echo(["ze_lf"])
     text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
     text += "let y22 = -i(vc2)\nlet q2_gout = real(y22)\nlet q2_cout = imag(y22) / (2 * pi * frequency)\n"
@@ -250,14 +251,14 @@ op
     text += ".endc\n.end\n"
     values = run(folder, "blocks", text)
     need(values, names + ac_names + ["ze_lf"], "blocks")
-    resistances = model_columns((Path(folder) / "blocks.log").read_text(), ("re", "rbx"))
-    for device in ("xq1", "xqr"):
+    resistances = model_columns((Path(folder) / "blocks.log").read_text(), SHOWMOD)
+    for device in ("xq1", "xq2", "xqr"):
         if device not in resistances:
             raise errors.InputError(f"showmod lists no model of {device}")
 
     sweep = wrdata.read(Path(folder) / "q1_sweep.txt", names=["v-sweep", "vbi", "ic"])
     return {"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
-            "values": values, "q1": resistances["xq1"], "qr": resistances["xqr"],
+            "values": values, "q1": resistances["xq1"], "q2": resistances["xq2"], "qr": resistances["xqr"],
             "sweep_v": sweep["vbi"], "sweep_ic": sweep["ic"]}
 
 
@@ -283,6 +284,13 @@ def q1_two_port(cpi, tau1, rb, re, gm, beta, cmu):
     degeneration = 1 + re * (y_pi + gm * lag)
     x = 1 / (1 + rb * (y_pi / degeneration + 1j * OMEGA * cmu))
     return (1 - x) / rb, gm * lag * x / degeneration
+
+
+def depletion_capacitance(cj0, v, pc, mc, fc):
+    """dq/dv of the junction charge that the model uses, linear beyond fc as in SPICE."""
+    if v < fc * pc:
+        return cj0 / (1 - v / pc) ** mc
+    return cj0 * (1 - fc * (1 + mc) + mc * v / pc) / (1 - fc) ** (1 + mc)
 
 
 def fit_q1(y11, y21, rb, re, gm, beta, cmu, cpi_start):
@@ -356,6 +364,9 @@ def parameters(folder):
     y = {name: n1 * complex(q[f"{name}_re"], q[f"{name}_im"]) for name in ("y11", "y21", "y12")}
     ye2 = blocks["q2_count"] * complex(q["ye2_re"], q["ye2_im"])
     cmu = -y["y12"].imag / OMEGA
+    q2 = blocks["q2"]
+    cjc2 = blocks["q2_count"] * (q2["cjc"] + q2["cjep"])  # both junctions of the collector to the base
+    vbc2 = op["v_cbase"] - op["v_coll"]
     cpi, tau1 = fit_q1(y["y11"], y["y21"], rb_q1, re_q1, n1 * gm, ic1 / ib1, cmu, n1 * q["q1_cbe"])
 
     run_noise = core_noise(folder)
@@ -376,7 +387,9 @@ def parameters(folder):
         "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": op["i_coll"] / (ic1 + ibl),
         "cpi2": ye2.imag / OMEGA, "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
         "rcb": value["xcbias.xrcb"], "ccb": value["xcbias.xccb"],
-        "cout": blocks["q2_count"] * q["q2_cout"], "gout": blocks["q2_count"] * q["q2_gout"],
+        "cout": blocks["q2_count"] * q["q2_cout"] - depletion_capacitance(cjc2, vbc2, q2["pc"], q2["mc"], q2["fc"]),
+        "cjc2": cjc2, "pc2": q2["pc"], "mc2": q2["mc"], "fc2": q2["fc"],
+        "gout": blocks["q2_count"] * q["q2_gout"],
         "vcoll0": op["v_coll"],
         "c1": value["xload.xc1"], "c2": value["xload.xc2"],
         "rf": value["xfilter.xrf"], "cf": sum(c for path, c in value.items() if path.startswith("xfilter.xcf")),
@@ -465,7 +478,10 @@ vtone1 src tonemid dc 0 sin(0 {emf:.9g} {TONES[0]:g})
 vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {TONES[1]:g})
 rsrc src rfin {SOURCE_OHM:g}
 rload rfout 0 50
-{MODEL}.control
+{MODEL}* The IM3 products lie 50 to 65 dB under the tones, so the model's transient runs
+* with a tolerance well under them
+.options reltol=1e-6
+.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -476,7 +492,7 @@ wrdata model_two_tone.txt v(rfout)
 """
     run(folder, "model_two_tone", text)
     data = wrdata.read(Path(folder) / "model_two_tone.txt", names=["time", "v(rfout)"])
-    return twotone.read(data["time"], data["v(rfout)"], TONES, emf, SOURCE_OHM, settle, stop)
+    return twotone.intercept(data["time"], data["v(rfout)"], *TONES, settle, stop, emf=emf, resistance=SOURCE_OHM)
 
 
 def noise_figure(text):
@@ -516,8 +532,8 @@ def main():
         ("s21_model_db", model_db),
         ("s21_transistors_db", transistors_db),
         ("iip3_dbm", reading.iip3_dbm),
-        ("im3_lower_dbc", reading.lower_dbc),
-        ("im3_upper_dbc", reading.upper_dbc),
+        ("im3_lower_dbc", reading.im3_lower_dbc),
+        ("im3_upper_dbc", reading.im3_upper_dbc),
         ("model_ic_ma", ic_ma),
         ("nf_model_db", nf_model),
         ("nf_transistors_db", nf_core),

@@ -46,6 +46,10 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real rcb = 1e3;
     parameter real ccb = 6e-12;
     parameter real cout = 100e-15;
+    parameter real cjc2 = 0.0;
+    parameter real pc2 = 0.558;
+    parameter real mc2 = 0.12;
+    parameter real fc2 = 0.8;
     parameter real gout = 1e-5;
     parameter real vcoll0 = 1.45;
     parameter real c1 = 0.5e-12;
@@ -75,7 +79,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real gcor = 1e-3;
     parameter real ccor = 0.0;
 
-    real v, icr, ie2;
+    real v, icr, ie2, vbc, qbc;
     (* desc = "collector current of Q1", units = "A" *) real ic;
 
     analog begin
@@ -109,6 +113,17 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
         I(mid, ei) <+ ic;
         I(mid, gnd) <+ V(mid, gnd) / rbl + cmid * ddt(V(mid, gnd));
         I(coll, gnd) <+ cout * ddt(V(coll, gnd)) + gout * (V(coll, gnd) - vcoll0);
+
+        // Q2's base-collector depletion charge, linear beyond fc2 as in SPICE, because the
+        // collector swings to within a few hundred mV of Q2's base under a strong tone
+        vbc = V(cb, coll);
+        if (vbc < fc2 * pc2)
+            qbc = cjc2 * pc2 / (1 - mc2) * (1 - pow(1 - vbc / pc2, 1 - mc2));
+        else
+            qbc = cjc2 * (pc2 / (1 - mc2) * (1 - pow(1 - fc2, 1 - mc2))
+                  + ((1 - fc2 * (1 + mc2)) * (vbc - fc2 * pc2) + mc2 / (2 * pc2) * (vbc * vbc - fc2 * fc2 * pc2 * pc2))
+                  / pow(1 - fc2, 1 + mc2));
+        I(cb, coll) <+ ddt(qbc);
 
         // CASCODE BASE BIAS
         I(vtank, cb) <+ V(vtank, cb) / rcb;
