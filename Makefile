@@ -122,16 +122,19 @@ tone-sweep: setup
 	$(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(SWEEP_CORNERS)
 	cat runs/tone_sweep.txt
 
-# TWO-TONE ON THE EXTRACTED CORE
+# TWO-TONE ON THE EXTRACTED CORE AND THE MODEL
 # Two runs go at a time, each on one thread. signoff sim's exit status is kept beside
 # each log, so a failed run stops nothing and the collector lists it with its reason.
 TWOTONE := build/twotone
-twotone: $(GDS)
+twotone: $(GDS) $(OSDI)
 	rm -rf $(TWOTONE)
 	mkdir -p $(TWOTONE)
 	$(PYTHON) benches/twotone.py plan | xargs -P 2 -L 1 sh -c \
 	    'signoff sim benches/twotone.toml twotone --corner $$1 --samples 0 -j 1 --at spacing=$$2 --at pin=$$3 \
 	        --out $(TWOTONE)/$$0 < /dev/null > $(TWOTONE)/$$0.log 2>&1; echo $$? > $(TWOTONE)/$$0.status'
+	$(PYTHON) benches/twotone.py plan | xargs -P 2 -L 1 sh -c \
+	    'signoff sim signoff/lna.toml model --corner $$1 --samples 0 -j 1 --at spacing=$$2 --at pin=$$3 \
+	        --out $(TWOTONE)/model.$$0 < /dev/null > $(TWOTONE)/model.$$0.log 2>&1; echo $$? > $(TWOTONE)/model.$$0.status'
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/twotone.py collect $(TWOTONE) runs/twotone.txt
 	cat runs/twotone.txt
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from ovafront import errors, netlist, noise, noiseparams, post, twotone, wrdata
+import post_twotone
+from ovafront import errors, netlist, noiseparams, post, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "lna_core.osdi"
@@ -18,6 +19,7 @@ TONES = (5.195e9, 5.205e9)
 TONE_DBM = -30.0  # available power of each tone
 SOURCE_OHM = 50.0
 SWEEP_MV = 12.0  # half-width of Q1's intrinsic fit window
+COLLECTOR_SWEEP = 0.4  # V either side of Q2's collector bias
 
 # The model sees every net that it holds by name; the rest of the extracted core's nets
 # (the mirror's inner nodes) are AC ground for its wiring capacitance.
@@ -169,7 +171,7 @@ def units(devices, prefix):
 
 
 OP_VARS = ["ic", "ib", "gm", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp"]
-SHOWMOD = ("re", "rbx", "cjc", "cjep", "pc", "mc", "fc")
+SHOWMOD = ("re", "rbx", "pc", "mc", "fc", "ps", "ms")
 
 
 
@@ -248,6 +250,11 @@ op
     start, stop = vbe1 - 0.04, vbe1 + 0.04
     text += f"save @q.xq1s.qnpn13g2[ic] @q.xq1s.qnpn13g2[vbe]\ndc vb1s {start:.6f} {stop:.6f} 0.0005\n"
     text += "let ic = @q.xq1s.qnpn13g2[ic]\nlet vbi = @q.xq1s.qnpn13g2[vbe]\nwrdata q1_sweep.txt vbi ic\n"
+    low, high = op["v_coll"] - COLLECTOR_SWEEP, op["v_coll"] + COLLECTOR_SWEEP
+    text += "save @q.xq2.qnpn13g2[cbc] @q.xq2.qnpn13g2[cbep] @q.xq2.qnpn13g2[cbcp]\n"
+    text += f"dc vc2 {low:.6f} {high:.6f} 0.01\n"
+    text += "let cbc = @q.xq2.qnpn13g2[cbc] + @q.xq2.qnpn13g2[cbep]\nlet ccs = @q.xq2.qnpn13g2[cbcp]\n"
+    text += "wrdata q2_junctions.txt cbc ccs\n"
     text += ".endc\n.end\n"
     values = run(folder, "blocks", text)
     need(values, names + ac_names + ["ze_lf"], "blocks")
@@ -257,7 +264,8 @@ op
             raise errors.InputError(f"showmod lists no model of {device}")
 
     sweep = wrdata.read(Path(folder) / "q1_sweep.txt", names=["v-sweep", "vbi", "ic"])
-    return {"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
+    junctions = wrdata.read(Path(folder) / "q2_junctions.txt", names=["v-sweep", "cbc", "ccs"])
+    return {"q2_collector_v": junctions["v-sweep"], "q2_cbc": junctions["cbc"], "q2_ccs": junctions["ccs"],"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
             "values": values, "q1": resistances["xq1"], "q2": resistances["xq2"], "qr": resistances["xqr"],
             "sweep_v": sweep["vbi"], "sweep_ic": sweep["ic"]}
 
@@ -291,6 +299,23 @@ def depletion_capacitance(cj0, v, pc, mc, fc):
     if v < fc * pc:
         return cj0 / (1 - v / pc) ** mc
     return cj0 * (1 - fc * (1 + mc) + mc * v / pc) / (1 - fc) ** (1 + mc)
+
+
+def fit_junction(v, capacitance, mj, fc, pj_start):
+    """Zero-bias capacitance and built-in voltage of a junction from C(v), at the device's temperature."""
+    v, capacitance = np.asarray(v), np.asarray(capacitance)
+    if len(v) < 8 or not np.all(capacitance > 0):
+        raise errors.InputError(f"junction sweep of {len(v)} points, or with a capacitance not above zero")
+
+    def residual(unknown):
+        cj0, pj = unknown[0] * 1e-15, unknown[1]
+        return [depletion_capacitance(cj0, x, pj, mj, fc) / c - 1 for x, c in zip(v, capacitance)]
+
+    start = [float(np.median(capacitance)) * 1e15, pj_start]
+    result = least_squares(residual, start, bounds=([1e-3, 0.05], [1e5, 3.0]))
+    if not result.success or max(abs(r) for r in result.fun) > 0.02:
+        raise errors.InputError(f"junction fit misses the sweep by up to {max(abs(r) for r in result.fun):.1%}")
+    return result.x[0] * 1e-15, float(result.x[1])
 
 
 def fit_q1(y11, y21, rb, re, gm, beta, cmu, cpi_start):
@@ -364,9 +389,10 @@ def parameters(folder):
     y = {name: n1 * complex(q[f"{name}_re"], q[f"{name}_im"]) for name in ("y11", "y21", "y12")}
     ye2 = blocks["q2_count"] * complex(q["ye2_re"], q["ye2_im"])
     cmu = -y["y12"].imag / OMEGA
-    q2 = blocks["q2"]
-    cjc2 = blocks["q2_count"] * (q2["cjc"] + q2["cjep"])  # both junctions of the collector to the base
+    q2, n2 = blocks["q2"], blocks["q2_count"]
     vbc2 = op["v_cbase"] - op["v_coll"]
+    cjc2, pc2 = fit_junction(op["v_cbase"] - blocks["q2_collector_v"], n2 * blocks["q2_cbc"], q2["mc"], q2["fc"], q2["pc"])
+    cjs2, ps2 = fit_junction(-blocks["q2_collector_v"], n2 * blocks["q2_ccs"], q2["ms"], q2["fc"], q2["ps"])
     cpi, tau1 = fit_q1(y["y11"], y["y21"], rb_q1, re_q1, n1 * gm, ic1 / ib1, cmu, n1 * q["q1_cbe"])
 
     run_noise = core_noise(folder)
@@ -387,8 +413,9 @@ def parameters(folder):
         "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": op["i_coll"] / (ic1 + ibl),
         "cpi2": ye2.imag / OMEGA, "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
         "rcb": value["xcbias.xrcb"], "ccb": value["xcbias.xccb"],
-        "cout": blocks["q2_count"] * q["q2_cout"] - depletion_capacitance(cjc2, vbc2, q2["pc"], q2["mc"], q2["fc"]),
-        "cjc2": cjc2, "pc2": q2["pc"], "mc2": q2["mc"], "fc2": q2["fc"],
+        "cout": n2 * q["q2_cout"] - depletion_capacitance(cjc2, vbc2, pc2, q2["mc"], q2["fc"])
+                - depletion_capacitance(cjs2, -op["v_coll"], ps2, q2["ms"], q2["fc"]),
+        "cjc2": cjc2, "pc2": pc2, "mc2": q2["mc"], "fc2": q2["fc"], "cjs2": cjs2, "ps2": ps2, "ms2": q2["ms"],
         "gout": blocks["q2_count"] * q["q2_gout"],
         "vcoll0": op["v_coll"],
         "c1": value["xload.xc1"], "c2": value["xload.xc2"],
@@ -469,30 +496,35 @@ echo "model_ic_ma = $&model_ic_ma"
 
 
 def model_two_tone(folder):
-    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (TONE_DBM / 10))
-    spacing = TONES[1] - TONES[0]
-    settle = 100e-9
-    stop = settle + 1 / spacing
-    text = model_header("lna_va two-tone at 5.195 and 5.205 GHz", folder) + FIXTURE + f"""\
-vtone1 src tonemid dc 0 sin(0 {emf:.9g} {TONES[0]:g})
-vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {TONES[1]:g})
+    """The model's two-tone, timed and read as the transistor two-tone bench reads its own.
+
+    The spacing and the level are the row's unless signoff sim sets them with --at."""
+    spacing = float(os.environ.get("SIGNOFF_SPACING", TONES[1] - TONES[0]))
+    level = float(os.environ.get("SIGNOFF_PIN", TONE_DBM))
+    f1, f2 = post_twotone.tones(spacing)
+    emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level / 10))
+    stop = post_twotone.SETTLE + post_twotone.GAP + post_twotone.window(spacing)
+    text = model_header("lna_va two-tone", folder) + FIXTURE + f"""\
+vtone1 src tonemid dc 0 sin(0 {emf:.9g} {f1:.9g})
+vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {f2:.9g})
 rsrc src rfin {SOURCE_OHM:g}
 rload rfout 0 50
-{MODEL}* The IM3 products lie 50 to 65 dB under the tones, so the model's transient runs
+{MODEL}* The IM3 products lie 50 to 70 dB under the tones, so the model's transient runs
 * with a tolerance well under them
 .options reltol=1e-6
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.9g} 0 2p
-wrdata model_two_tone.txt v(rfout)
+tran 1p {stop:.9g} {post_twotone.SETTLE:.9g} 2p
+let source = v(src)
+let output = v(rfout)
+wrdata {post_twotone.FILE} source output
 .endc
 .end
 """
     run(folder, "model_two_tone", text)
-    data = wrdata.read(Path(folder) / "model_two_tone.txt", names=["time", "v(rfout)"])
-    return twotone.intercept(data["time"], data["v(rfout)"], *TONES, settle, stop, emf=emf, resistance=SOURCE_OHM)
+    return post_twotone.reading(folder, spacing, level)[0]
 
 
 def noise_figure(text):

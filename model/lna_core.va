@@ -50,6 +50,9 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real pc2 = 0.558;
     parameter real mc2 = 0.12;
     parameter real fc2 = 0.8;
+    parameter real cjs2 = 0.0;
+    parameter real ps2 = 0.46;
+    parameter real ms2 = 0.23;
     parameter real gout = 1e-5;
     parameter real vcoll0 = 1.45;
     parameter real c1 = 0.5e-12;
@@ -79,7 +82,21 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real gcor = 1e-3;
     parameter real ccor = 0.0;
 
-    real v, icr, ie2, vbc, qbc;
+    real v, icr, ie2;
+
+    // Junction depletion charge, linear in capacitance beyond fc of the built-in voltage, as in SPICE
+    analog function real depletion;
+        input v, cj0, pj, mj, fc;
+        real v, cj0, pj, mj, fc;
+        begin
+            if (v < fc * pj)
+                depletion = cj0 * pj / (1 - mj) * (1 - pow(1 - v / pj, 1 - mj));
+            else
+                depletion = cj0 * (pj / (1 - mj) * (1 - pow(1 - fc, 1 - mj))
+                    + ((1 - fc * (1 + mj)) * (v - fc * pj) + mj / (2 * pj) * (v * v - fc * fc * pj * pj))
+                    / pow(1 - fc, 1 + mj));
+        end
+    endfunction
     (* desc = "collector current of Q1", units = "A" *) real ic;
 
     analog begin
@@ -114,16 +131,10 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
         I(mid, gnd) <+ V(mid, gnd) / rbl + cmid * ddt(V(mid, gnd));
         I(coll, gnd) <+ cout * ddt(V(coll, gnd)) + gout * (V(coll, gnd) - vcoll0);
 
-        // Q2's base-collector depletion charge, linear beyond fc2 as in SPICE, because the
+        // Q2's base-collector and collector-substrate depletion charges, because the
         // collector swings to within a few hundred mV of Q2's base under a strong tone
-        vbc = V(cb, coll);
-        if (vbc < fc2 * pc2)
-            qbc = cjc2 * pc2 / (1 - mc2) * (1 - pow(1 - vbc / pc2, 1 - mc2));
-        else
-            qbc = cjc2 * (pc2 / (1 - mc2) * (1 - pow(1 - fc2, 1 - mc2))
-                  + ((1 - fc2 * (1 + mc2)) * (vbc - fc2 * pc2) + mc2 / (2 * pc2) * (vbc * vbc - fc2 * fc2 * pc2 * pc2))
-                  / pow(1 - fc2, 1 + mc2));
-        I(cb, coll) <+ ddt(qbc);
+        I(cb, coll) <+ ddt(depletion(V(cb, coll), cjc2, pc2, mc2, fc2));
+        I(gnd, coll) <+ ddt(depletion(V(gnd, coll), cjs2, ps2, ms2, fc2));
 
         // CASCODE BASE BIAS
         I(vtank, cb) <+ V(vtank, cb) / rcb;

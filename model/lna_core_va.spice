@@ -7,11 +7,12 @@
 + cpir={va_cpir} cm={va_cm} rcm={va_rcm} ie20={va_ie20} vbe20={va_vbe20}
 + nvt2={va_nvt2} alpha2={va_alpha2} cpi2={va_cpi2} cmid={va_cmid} rbl={va_rbl}
 + rcb={va_rcb} ccb={va_ccb} cout={va_cout} cjc2={va_cjc2} pc2={va_pc2}
-+ mc2={va_mc2} fc2={va_fc2} gout={va_gout} vcoll0={va_vcoll0} c1={va_c1}
-+ c2={va_c2} rf={va_rf} cf={va_cf} cwrfin={va_cwrfin} cwbase={va_cwbase}
-+ cwemit={va_cwemit} cwcoll={va_cwcoll} cwrfout={va_cwrfout} cwvtank={va_cwvtank} cwiref={va_cwiref}
-+ cwbe={va_cwbe} cwrb={va_cwrb} cwco={va_cwco} cwmid={va_cwmid} cwcb={va_cwcb}
-+ rn={va_rn} gu={va_gu} gcor={va_gcor} ccor={va_ccor}
++ mc2={va_mc2} fc2={va_fc2} cjs2={va_cjs2} ps2={va_ps2} ms2={va_ms2}
++ gout={va_gout} vcoll0={va_vcoll0} c1={va_c1} c2={va_c2} rf={va_rf}
++ cf={va_cf} cwrfin={va_cwrfin} cwbase={va_cwbase} cwemit={va_cwemit} cwcoll={va_cwcoll}
++ cwrfout={va_cwrfout} cwvtank={va_cwvtank} cwiref={va_cwiref} cwbe={va_cwbe} cwrb={va_cwrb}
++ cwco={va_cwco} cwmid={va_cwmid} cwcb={va_cwcb} rn={va_rn} gu={va_gu}
++ gcor={va_gcor} ccor={va_ccor}
 .subckt lna_core_va rfin emit coll vtank rfout vdd iref gnd
 n1 rfin emit coll vtank rfout vdd iref gnd lna_core_model
 .ends lna_core_va

@@ -36,6 +36,16 @@ def write_case(out, case, status="0", log="twotone tt: figures\n", cells=CELLS, 
     write_table(folder / "twotone.txt", NAMES, run_record(level=case.level, **changes))
 
 
+def write_model_case(out, case, **changes):
+    name = f"model.{case.name}"
+    (out / f"{name}.status").write_text("0\n")
+    (out / f"{name}.log").write_text("model tt: figures\n")
+    folder = out / name / "spec" / "model" / f"{case.corner}_run"
+    folder.mkdir(parents=True)
+    (folder / "model_two_tone.sp").write_text("* model two-tone\n")
+    write_table(folder / "twotone.txt", NAMES, run_record(level=case.level, **changes))
+
+
 def weak_changes(im3_fall_db=30.0):
     """The tt run 10 dB lower: tones 10 dB down, both products im3_fall_db down."""
     return {"tone": TONE / math.sqrt(10), "lower_dbc": -40.0 + 10 - im3_fall_db, "upper_dbc": -46.0 + 10 - im3_fall_db}
@@ -92,7 +102,25 @@ def test_record(tmp_path, small_plan):
     assert [float(value) for value in falls[1:5]] == pytest.approx([10.0, 10.0, 30.0, 30.0], abs=0.01)
     assert falls[-1] == "yes"
     assert "FAILED RUNS\nnone" in text
-    assert "MODEL, -30 dBm PER TONE (Verilog-A model of the core)\nnot built yet" in text
+    assert "MODEL, -30 dBm PER TONE (Verilog-A model of the core" in text
+    assert "tt.100mhz.-30dbm: not run (no status file)" in text.split("MODEL, -30 dBm", 1)[1]
+
+
+@pytest.mark.parametrize("model_dbc, model_dbm, less_db, within", [
+    (-43.0, -8.5, 1.5, "no"), (-37.0, -11.5, -1.5, "no"), (-40.5, -9.75, 0.25, "yes")])
+def test_model_less_transistors(tmp_path, small_plan, monkeypatch, model_dbc, model_dbm, less_db, within):
+    monkeypatch.setattr(twotone_record, "AGREEMENT_SPACING", 100_000_000)
+    for corner in ("tt", "fast_cold"):
+        write_case(tmp_path, case(corner))
+    write_case(tmp_path, case("tt", -40), **weak_changes())
+    write_model_case(tmp_path, case("tt"), lower_dbc=model_dbc)
+    text = twotone_record.record(tmp_path)
+    lines = text.split("MODEL LESS TRANSISTORS", 1)[1].splitlines()
+    tt = next(line.split() for line in lines if line.startswith("tt "))
+    assert [float(value) for value in tt[2:5]] == pytest.approx([-10.0, model_dbm, less_db], abs=0.01)
+    assert tt[5] == within
+    assert "lna_core simulated as its extraction, the model as lna_va" in text.splitlines()[1]
+    assert any(line.startswith("fast_cold ") and "not read" in line for line in lines)
 
 
 def test_level_check_misses(tmp_path, small_plan):
