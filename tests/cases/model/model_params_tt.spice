@@ -31,7 +31,14 @@
 .param va_rbl=19968.6891
 .param va_rcb=1004.18544
 .param va_ccb=6.0007841e-12
-.param va_cout=9.88228e-14
+.param va_cout=1.99476958e-14
+.param va_cjc2=5.10259415e-14
+.param va_pc2=0.548665963
+.param va_mc2=0.12
+.param va_fc2=0.8
+.param va_cjs2=3.80317443e-14
+.param va_ps2=0.458465336
+.param va_ms2=0.23
 .param va_gout=0.0001993204
 .param va_vcoll0=1.43278
 .param va_c1=5.16335363e-13
