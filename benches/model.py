@@ -17,6 +17,7 @@ FREQUENCY = 5.2e9
 OMEGA = 2 * math.pi * FREQUENCY
 TONES = (5.195e9, 5.205e9)
 TONE_DBM = -30.0  # available power of each tone
+MODEL_SETTLE = 300e-9
 SOURCE_OHM = 50.0
 SWEEP_MV = 12.0  # half-width of Q1's intrinsic fit window
 COLLECTOR_SWEEP = 0.4  # V either side of Q2's collector bias
@@ -503,7 +504,9 @@ def model_two_tone(folder):
     level = float(os.environ.get("SIGNOFF_PIN", TONE_DBM))
     f1, f2 = post_twotone.tones(spacing)
     emf = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level / 10))
-    stop = post_twotone.SETTLE + post_twotone.GAP + post_twotone.window(spacing)
+    # The model settles as the transistors do, but where one IM3 product nearly cancels
+    # (below -70 dBc at fast_cold) its intercept needs longer to hold within the check
+    stop = MODEL_SETTLE + post_twotone.GAP + post_twotone.window(spacing)
     text = model_header("lna_va two-tone", folder) + FIXTURE + f"""\
 vtone1 src tonemid dc 0 sin(0 {emf:.9g} {f1:.9g})
 vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {f2:.9g})

@@ -29,7 +29,8 @@ NOISE_CORNERS = ("tt", "slow_hot")
 MIN_FMIN_POINTS = 3
 SUMMARY = ["corner", "gain_db", "input_p1db_dbm", "output_p1db_dbm", "q2_vce_min_v", "q2_vce_max_v"]
 SUMMARY_TOLERANCE = 0.02  # the record prints steps to 3 decimals and its summary to 2
-LIMIT_ROWS = ("s21", "s11", "s22", "nf", "nf_typical", "vce_peak")
+LIMIT_ROWS = ("s21", "s11", "s22", "nf", "nf_typical", "vce_peak", "iip3")
+TWOTONE_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 SIZE_IN = (6.5, 4.0)
 DPI = 150
@@ -37,7 +38,8 @@ FONTS = {"font.size": 10, "axes.titlesize": 10, "axes.labelsize": 10, "xtick.lab
          "ytick.labelsize": 9, "legend.fontsize": 9}
 PARAMETERS = (("S21", (1, 0), "s21", "tab:blue"), ("S11", (0, 0), "s11", "tab:red"), ("S22", (1, 1), "s22", "tab:green"))
 CORNER_LINES = {"tt": "-", "slow_hot": "--", "fast_cold": "-."}
-CORNER_COLORS = {"tt": "tab:blue", "slow_hot": "tab:orange", "fast_cold": "tab:green", "fast_hot": "tab:red"}
+CORNER_COLORS = {"tt": "tab:blue", "slow_hot": "tab:orange", "fast_cold": "tab:green", "fast_hot": "tab:red",
+                 "slow_cold": "tab:purple"}
 BAND_COLOR = "0.88"
 
 
@@ -219,6 +221,36 @@ def check_summary(path, corner, steps, summary):
 
 # DRAWING
 
+# TWO-TONE RECORD
+
+AGREEMENT = "MODEL LESS TRANSISTORS"
+
+
+def read_twotone(path):
+    """IIP3 of the transistors and of the model by corner and spacing, from runs/twotone.txt."""
+    path = Path(path)
+    lines = read_text(path, "two-tone record").splitlines()
+    if len(lines) < 2 or "lna_core simulated as its extraction, the model as lna_va" not in lines[1]:
+        raise errors.InputError(f"{path}: the record does not say that it holds the extracted core and the model")
+    starts = [number for number, line in enumerate(lines) if line.startswith(AGREEMENT)]
+    if len(starts) != 1:
+        raise errors.InputError(f"{path}: {len(starts)} sections {AGREEMENT}, not one")
+    table = {}
+    for line in lines[starts[0] + 3:]:
+        if not line.strip():
+            break
+        fields = line.split()
+        try:
+            corner, spacing, transistors, model = fields[0], float(fields[1]), float(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise errors.InputError(f"{path}: unreadable line in {AGREEMENT}: {line!r}") from None
+        table.setdefault(corner, []).append((spacing, transistors, model))
+    missing = [corner for corner in TWOTONE_CORNERS if corner not in table]
+    if missing:
+        raise errors.InputError(f"{path}: no two-tone figures at {', '.join(missing)}")
+    return {corner: np.array(sorted(rows)) for corner, rows in table.items()}
+
+
 def new_figure(columns=1):
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
     FigureCanvasAgg(figure)
@@ -333,18 +365,40 @@ def draw_vce(path, sweep, limits):
     return save(figure, path)
 
 
+def draw_twotone(path, table, limits):
+    figure, axes = new_figure()
+    for corner in TWOTONE_CORNERS:
+        rows = table[corner]
+        color = CORNER_COLORS.get(corner, "black")
+        axes.plot(rows[:, 0], rows[:, 1], color=color, marker="o", label=corner)
+        axes.plot(rows[:, 0], rows[:, 2], color=color, marker="o", markerfacecolor="white", linestyle="--")
+    handles, _ = axes.get_legend_handles_labels()
+    handles.append(Line2D([], [], color="black", marker="o", label="extracted core"))
+    handles.append(Line2D([], [], color="black", marker="o", markerfacecolor="white", linestyle="--", label="model"))
+    limit = limits["iip3"]
+    axes.axhline(limit.value, color="black", linewidth=1, linestyle=":")
+    axes.annotate(limit.text() + " (model, worst corner)", (1.0, limit.value), xytext=(2, 3),
+                  textcoords="offset points", fontsize=9)
+    axes.set_xscale("log")
+    axes.legend(handles=handles, loc="lower right", framealpha=0.9, ncol=2)
+    axes.set_title("IIP3 of two tones centred on 5.2 GHz, -30 dBm each")
+    finish(axes, "Tone spacing (MHz)", "IIP3, worse IM3 product (dBm)")
+    return save(figure, path)
+
+
 def sweep_start(sweep):
     return min(steps["pin_dbm"][0] for steps in sweep.steps.values())
 
 
 # MAIN
 
-def draw_all(runs, output, record, limits_path):
+def draw_all(runs, output, record, limits_path, twotone_record):
     output = Path(output)
     if not output.is_dir():
         raise errors.InputError(f"{output}: no such folder")
     limits = read_limits(limits_path)
     sweep = read_sweep(record)
+    twotone = read_twotone(twotone_record)
     if sweep.netlist != "extraction":
         raise errors.InputError(f"{record}: the sweep simulated the {sweep.netlist}, not the extracted core")
 
@@ -362,6 +416,7 @@ def draw_all(runs, output, record, limits_path):
             draw_noise(output / "noise.png", curves, fmins, limits),
             draw_compression(output / "tone_sweep_gain.png", sweep),
             draw_vce(output / "tone_sweep_vce.png", sweep, limits),
+            draw_twotone(output / "twotone.png", twotone, limits),
         ]
 
 
@@ -371,8 +426,9 @@ def main(argv=None):
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--record", default=str(ROOT / "runs" / "tone_sweep.txt"))
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
+    parser.add_argument("--twotone", default=str(ROOT / "runs" / "twotone.txt"))
     arguments = parser.parse_args(argv)
-    for path in draw_all(arguments.runs, arguments.output, arguments.record, arguments.limits):
+    for path in draw_all(arguments.runs, arguments.output, arguments.record, arguments.limits, arguments.twotone):
         print(f"wrote {path}")
 
 

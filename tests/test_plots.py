@@ -15,6 +15,7 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 RECORD = CASES / "tone_sweep_record.txt"
+TWOTONE = CASES / "twotone_record.txt"
 LIMITS = """
 [[spec]]
 name = "s21"
@@ -82,7 +83,7 @@ def test_schematic_record_is_refused(tmp_path):
     record = edited(tmp_path, "simulated as its extraction", "simulated as its schematic")
     assert plots.read_sweep(record).netlist == "schematic"
     with pytest.raises(errors.InputError, match="not the extracted core"):
-        plots.draw_all(tmp_path / "runs", tmp_path, record, ROOT / "signoff" / "lna.limits.toml")
+        plots.draw_all(tmp_path / "runs", tmp_path, record, ROOT / "signoff" / "lna.limits.toml", TWOTONE)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -202,6 +203,33 @@ def test_run_folder_needs_the_extraction(tmp_path):
         plots.run_folder(tmp_path, "slow_hot", "sp")
 
 
+# TWO-TONE RECORD
+
+def test_known_twotone_record():
+    table = plots.read_twotone(TWOTONE)
+    assert sorted(table) == sorted(plots.TWOTONE_CORNERS)
+    assert table["slow_hot"].tolist() == [[1.0, -5.90, -5.60], [10.0, -5.82, -5.42]]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fast_hot            10            -5.69", "fast_hot            10            -5.6x", "unreadable line"),
+    ("the model as lna_va", "", "does not say"),
+    ("MODEL LESS TRANSISTORS", "MODEL AND TRANSISTORS", "0 sections"),
+])
+def test_garbled_twotone_record_fails(tmp_path, old, new, message):
+    path = tmp_path / "twotone.txt"
+    path.write_text(TWOTONE.read_text().replace(old, new))
+    with pytest.raises(errors.InputError, match=message):
+        plots.read_twotone(path)
+
+
+def test_twotone_record_without_a_corner_fails(tmp_path):
+    path = tmp_path / "twotone.txt"
+    path.write_text("\n".join(line for line in TWOTONE.read_text().splitlines() if not line.startswith("slow_cold")) + "\n")
+    with pytest.raises(errors.InputError, match="no two-tone figures at slow_cold"):
+        plots.read_twotone(path)
+
+
 # WHOLE SET
 
 def test_every_plot_is_written(tmp_path, pad_s2p):
@@ -225,10 +253,10 @@ def test_every_plot_is_written(tmp_path, pad_s2p):
     output = tmp_path / "plots"
     output.mkdir()
 
-    plots.main([str(runs), str(output), "--record", str(RECORD)])
+    plots.main([str(runs), str(output), "--record", str(RECORD), "--twotone", str(TWOTONE)])
     names = sorted(path.name for path in output.iterdir())
     assert names == ["noise.png", "s_parameters.png", "s_parameters_band.png", "tone_sweep_gain.png",
-                     "tone_sweep_vce.png"]
+                     "tone_sweep_vce.png", "twotone.png"]
     for path in output.iterdir():
         assert path.stat().st_size < 150_000
         with Image.open(path) as image:
