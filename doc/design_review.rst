@@ -25,7 +25,7 @@ The plan was read against the specification before any design work, and each fau
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -3.49 dBm at slow_hot, its worst corner, and -0.39 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``). The transistors' is -5.90 dBm at worst (slow_hot, tones 1 MHz apart) and highest at fast_cold at every spacing (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
+     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.62 dBm at fast_hot, its worst corner, and -2.97 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``). The transistors' is -5.90 dBm at worst (slow_hot, tones 1 MHz apart) and highest at fast_cold at every spacing (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
      - model bench iip3_dbm at every corner; ``make twotone`` on the extracted core. tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.

@@ -38,8 +38,8 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 | Gain of a -30 dBm tone | at least 11 dB | 18.72 dB | 16.70 dB (slow_hot) | 16.60 dB (slow_hot) |
 | S21 over 16 mismatch samples at tt | at least 11 dB | | 18.54 dB (sample 14) | 18.39 dB (sample 14) |
 | Power over 16 mismatch samples at tt | at most 12 mW | | 8.11 mW (sample 1) | 7.95 mW (sample 11) |
-| IIP3 of the model, worst corner | at least -14 dBm | -2.63 dBm (model) | -3.49 dBm, model (slow_hot) | |
-| Model S21 against the transistors | within 0.5 dB | 0.18 dB | 0.26 dB, model against extracted (slow_cold) | |
+| IIP3 of the model, worst corner | at least -14 dBm | -4.78 dBm (model) | -5.62 dBm, model (fast_hot) | |
+| Model S21 against the transistors | within 0.5 dB | 0.05 dB | 0.16 dB, model against extracted (fast_cold) | |
 
 The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 

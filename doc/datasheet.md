@@ -73,8 +73,8 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 | Gain of a -30 dBm tone (function) | at least 11 dB | 18.72 dB | 16.70 dB | slow_hot | extracted |
 | S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.54 dB | tt, sample 14 | extracted |
 | Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.11 mW | tt, sample 1 | extracted |
-| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -2.63 dBm | -3.49 dBm | slow_hot | model |
-| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.18 dB | 0.26 dB | slow_cold | model against extracted |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -4.78 dBm | -5.62 dBm | fast_hot | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.05 dB | 0.16 dB | fast_cold | model against extracted |
 
 The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner.
 
@@ -103,7 +103,7 @@ model/lna_core.va is a Verilog-A model of the core, compiled with OpenVAF (`make
 
 - the input network: Cdc, Cex, Q1's base resistance rb, its emitter resistance re and Cpi;
 - Q1's collector current ic = ic0 + gm v + g2 v^2 + g3 v^3, with v the intrinsic base-emitter voltage less its operating point, delayed by Q1's excess phase (tau1), and a base current of ic over beta;
-- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's output capacitance and conductance at the collector, and the tap C1, C2;
+- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's base-collector and collector-substrate depletion charges, fitted at the corner's temperature, the rest of its output capacitance and its output conductance, and the tap C1, C2;
 - the base feed Rfeed and a DC-correct mirror, with Qref as a junction behind Rcomp and the ballast, and Cm with its series resistor;
 - the supply filter, and the wiring capacitance of the extraction lumped onto these nets;
 - a series noise voltage and a correlated shunt noise current at rfin, from Fmin, Zopt and Rn fitted at the core's own input with Le and Ld noiseless and without Lg, so that no coil's noise is counted twice.
@@ -122,11 +122,11 @@ The parameters are from `make model-record` (runs/model.txt), which lists every 
 
 | Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model |
 |---|---|---|---|---|---|---|
-| tt | 18.73 dB | 18.91 dB | 0.18 dB | 1.551 dB | 1.565 dB | -2.63 dBm |
-| slow_cold | 18.93 dB | 19.19 dB | 0.26 dB | 1.398 dB | 1.412 dB | -3.33 dBm |
-| slow_hot | 16.72 dB | 16.83 dB | 0.11 dB | 2.296 dB | 2.317 dB | -3.49 dBm |
-| fast_cold | 20.27 dB | 20.52 dB | 0.26 dB | 0.972 dB | 0.981 dB | -0.39 dBm |
-| fast_hot | 18.46 dB | 18.63 dB | 0.17 dB | 1.637 dB | 1.652 dB | -1.04 dBm |
+| tt | 18.73 dB | 18.78 dB | 0.05 dB | 1.551 dB | 1.565 dB | -4.78 dBm |
+| slow_cold | 18.93 dB | 19.02 dB | 0.09 dB | 1.398 dB | 1.412 dB | -4.57 dBm |
+| slow_hot | 16.72 dB | 16.68 dB | 0.04 dB | 2.296 dB | 2.317 dB | -5.42 dBm |
+| fast_cold | 20.27 dB | 20.42 dB | 0.16 dB | 0.972 dB | 0.981 dB | -2.97 dBm |
+| fast_hot | 18.46 dB | 18.54 dB | 0.08 dB | 1.637 dB | 1.652 dB | -5.62 dBm |
 
 The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
