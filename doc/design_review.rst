@@ -30,8 +30,8 @@ The plan was read against the specification before any design work, and each fau
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
-     - The model is to carry the square-law term and the base's low-frequency network, with the cubic term fitted after 100 ns of settling. The check comes with the model.
-     - ``make twotone`` at 1, 10 and 100 MHz spacing (runs/twotone.txt), and the planted fault that triples Rfeed. The model's side and the fault are not built yet (pending two_tone, fault_model).
+     - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. Holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm at tt on the schematic, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
+     - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 1 dB at every corner and spacing.
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
@@ -61,7 +61,7 @@ The plan was read against the specification before any design work, and each fau
      - A record of the transistor two-tone at tt and fast_cold only would miss the worst corner, and the lower IM3 product lies 4 to 10 dB above the upper one.
      - risks iip3 and the model's agreement
      - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 4.0 to 12.1 dB above the upper one at 10 MHz, and the lowest intercept is at slow_hot (doc/notes/twotone.md).
-     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt). The model beside it is not built yet (pending two_tone).
+     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt), with the model beside it: within 0.4 dB at 10 MHz at every corner.
    * - R10
      - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
      - the faults check cannot fail, drift between views, a DRC error
@@ -76,7 +76,7 @@ The plan was read against the specification before any design work, and each fau
      - A model with g2 and g3 in the collector current only has no base current, so the 10 MHz beat never reaches the base network, and its IIP3 is off by about 2 dB. It also has no DC path for iref.
      - model iip3 wrong
      - The model carries a base current of i_C over beta, with beta from each corner's operating point (317 at slow_hot to 2775 at fast_cold, runs/model.txt), Qref as a junction behind Rcomp and the ballast with Cm, so that its DC operating point is the core's own (model_ic_ma equals ic0 at every corner), and Q1's emitter resistance (0.52 to 0.91 ohm).
-     - model two-tone against the transistors' at three spacings. Not built yet (pending two_tone).
+     - ``make twotone``: the model's two-tone against the transistors' at 1, 10 and 100 MHz at every corner (runs/twotone.txt). The agreement came only once Q2's base-collector and collector-substrate charges were added and fitted at the device's temperature (doc/notes/model-iip3.md, four attempts).
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design

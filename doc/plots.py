@@ -377,10 +377,12 @@ def draw_twotone(path, table, limits):
     handles.append(Line2D([], [], color="black", marker="o", markerfacecolor="white", linestyle="--", label="model"))
     limit = limits["iip3"]
     axes.axhline(limit.value, color="black", linewidth=1, linestyle=":")
-    axes.annotate(limit.text() + " (model, worst corner)", (1.0, limit.value), xytext=(2, 3),
+    axes.annotate(limit.text() + " (model, worst corner)", (1.0, limit.value), xytext=(2, -3), va="top",
                   textcoords="offset points", fontsize=9)
     axes.set_xscale("log")
-    axes.legend(handles=handles, loc="lower right", framealpha=0.9, ncol=2)
+    axes.set_xticks([1, 10, 100], ["1", "10", "100"])
+    axes.set_ylim(limit.value - 2, 2)
+    axes.legend(handles=handles, loc="lower right", bbox_to_anchor=(1.0, 0.16), framealpha=0.9, ncol=2)
     axes.set_title("IIP3 of two tones centred on 5.2 GHz, -30 dBm each")
     finish(axes, "Tone spacing (MHz)", "IIP3, worse IM3 product (dBm)")
     return save(figure, path)

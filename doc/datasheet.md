@@ -130,6 +130,10 @@ The parameters are from `make model-record` (runs/model.txt), which lists every 
 
 The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
+![IIP3 against tone spacing, extracted core and model](plots/twotone.png)
+
+The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart. The model lies within 0.4 dB of the transistors at 10 MHz at every corner and within 1 dB at every spacing. The intercept falls at 1 and 10 MHz because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/twotone.md).
+
 ## Curves
 
 Every curve below is from the extracted core with its three coils, at the corners named in its legend. `make plots` runs the sp, noise and noiseparams_band testbenches one at a time with `signoff sim benches/plots.toml BENCH --corner CORNER --samples 0 -j 1` into build/plots, and doc/plots.py draws the S-parameter, noise and tone-sweep pictures from those runs and from runs/tone_sweep.txt. The limits drawn are read from signoff/lna.limits.toml. `make plots` also runs `make circles` and `make layout-plot` first, so it redraws every picture of this datasheet.
@@ -162,4 +166,4 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet. For this datasheet these are the stretch row S22 and the transistor two-tone record.
+signoff/pending lists every row and part that is not met or not built yet. For this datasheet this is the stretch row S22.

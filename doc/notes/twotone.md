@@ -10,7 +10,7 @@ ovafront.twotone fits DC and every mixing product up to third order, together wi
 - IIP3 = P_av + (P_tone - P_IM3) / 2, for the lower product (2 f1 - f2) against f1 and for the upper one (2 f2 - f1) against f2
 - iip3_dbm is the lower of the two, from the product higher in dBc
 
-A window shorter than one beat period, time steps of half a period of the highest fitted product or more, unequal source tones, and a product that does not stand above the fit's rms residual are refused. benches/post_twotone.py reads the last window and the window 20 ns earlier. It fails if the source misses its level by more than 0.01 dB or if either intercept moves by more than 0.1 dB between the two windows. `make twotone` runs `signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL` for each case, two at a time, and benches/twotone.py writes runs/twotone.txt. A failed run is listed there with its reason. The model's section of the record says that the model is not built yet.
+A window shorter than one beat period, time steps of half a period of the highest fitted product or more, unequal source tones, and a product that does not stand above the fit's rms residual are refused. benches/post_twotone.py reads the last window and the window 20 ns earlier. It fails if the source misses its level by more than 0.01 dB or if either intercept moves by more than 0.1 dB between the two windows. `make twotone` runs `signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL` for each case, two at a time, and benches/twotone.py writes runs/twotone.txt. A failed run is listed there with its reason. The same target runs the model testbench with the same spacing and level (`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL`), whose two-tone is timed and read as the transistors' is, and the record gives the model's intercept beside the transistors' for every case.
 
 ## Results
 
@@ -26,7 +26,7 @@ IIP3 in dBm, read from the worse product at -30 dBm per tone, with the side of t
 
 The lowest intercept is -5.90 dBm at slow_hot with tones 1 MHz apart, and fast_cold has the highest intercept at every spacing. That agrees with R9 of the design review, which found that fast_cold is not the worst corner for IIP3.
 
-The lower IM3 product lies above the upper one by 0.4 to 1.3 dB at 1 MHz, by 4.0 to 12.1 dB at 10 MHz (12.1 dB at fast_cold, 8.4 dB at tt) and by -1.9 to 4.0 dB at 100 MHz. We read the asymmetry at 10 MHz as the beat through the base network that R4 and R12 of the design review describe, but no run here separates that path from the others. It is largest where the upper product is smallest (-66.4 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
+The lower IM3 product lies above the upper one by 0.4 to 1.3 dB at 1 MHz, by 4.0 to 12.1 dB at 10 MHz (12.1 dB at fast_cold, 8.4 dB at tt) and by -1.9 to 4.0 dB at 100 MHz. We read the asymmetry at 10 MHz as the beat through the base network that R4 and R12 of the design review describe. A scratch run on the schematic at tt with the base held at its DC voltage through 1 uH brought the two products within 1.4 dB and the intercept to -1.04 dBm (doc/notes/model-iip3.md). It is largest where the upper product is smallest (-66.4 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
 
 ## Level and step checks
 
@@ -39,3 +39,7 @@ In scratch copies of the deck at tt with tones 100 MHz apart (not part of the re
 ## Run time
 
 `make twotone` took 6 minutes and 25 seconds for the record, with the runs two at a time on one thread each and about 40 s for benches/twotone.py at the end. A run with tones 1 MHz apart takes about 80 s, of which the post script takes about 7 s, and a run at 10 or 100 MHz takes 12 to 18 s.
+
+## The model beside the transistors
+
+With the same settings the model's intercept lies within 0.4 dB of the transistors' at 10 MHz at every corner (+0.13 dB at tt, +0.40 dB at slow_hot, -0.13 dB at fast_cold), and within 1 dB at every corner and spacing, the largest difference being +0.95 dB at slow_cold and 100 MHz. Its lower product lies 4.0 to 18.0 dB above the upper one at 10 MHz. At fast_cold the model's upper product sits at -72.0 dBc against -66.4 dBc on the transistors, so the side that cancels cancels deeper in the model, but the worse product, which sets the intercept, agrees. The model's own level check at tt holds at 1 MHz and misses at 10 and 100 MHz, where its upper product falls by 28.2 and 33.4 dB for 10 dB less drive. doc/notes/model-iip3.md describes how the model came to agree.
