@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import post_tone_sweep
 import post_twotone
 from ovafront import errors
 
@@ -55,17 +56,6 @@ class Reading:
     netlist: str
 
 
-def netlist(folder):
-    """How signoff netted lna_core in a run, from the header of the run's cells.spice."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise errors.InputError(f"{path}: no cells file")
-    for line in path.read_text(errors="replace").splitlines()[:5]:
-        if line.startswith("* lna_core"):
-            return "extraction" if "extracted" in line else "schematic"
-    raise errors.InputError(f"{path}: no lna_core header")
-
-
 def first_line(path):
     if not path.is_file():
         return "no log"
@@ -89,7 +79,7 @@ def run_folder(out, name, bench, marker):
 
 def transistor_reading(out, case):
     folder = run_folder(out, case.name, "twotone", "run.sp")
-    kind = netlist(folder)
+    kind = post_tone_sweep.netlist(folder)
     result, shift = post_twotone.reading(folder, case.spacing, case.level)
     return Reading(result, shift, kind)
 

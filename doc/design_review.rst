@@ -15,7 +15,7 @@ The plan was read against the specification before any design work, and each fau
    * - R1
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
-     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.3 dB at fast_cold (sp at fast_cold), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.48 and 1.08 V at every corner, with a collector swing of 169 to 277 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm.
+     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.07 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.49 and 1.07 V at every corner on the extracted core, with a collector swing of 169 to 266 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
      - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -16.58 to -15.79 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.81 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.

@@ -68,6 +68,6 @@ On a fresh machine, from the project's root:
 | model/ | the Verilog-A model of the core (lna_core.va), its wrapper lna_core_va and the model top level lna_va |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements, the two-tone intercept |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
-| tests/ | pytest tests, cases/ (inputs the project writes), fixtures/, faults/ (planted bugs) |
+| tests/ | pytest tests, cases/ (inputs the project writes), faults/ (planted bugs) |
 | doc/ | the datasheet, the match derivation, the layout, the design review, failure notes, and the plots with their script plots.py |
 | runs/ | records of runs outside CI, each with the command that made it |

@@ -8,6 +8,6 @@ A full tap to the tank would match the output, but it raises the collector swing
 
 ## On the extracted core
 
-With the drawn core, `signoff run signoff/lna.toml` gives S22 of -13.59 dB at tt, -10.31 dB at slow_cold, -9.80 dB at slow_hot, -8.66 dB at fast_cold and -8.99 dB at fast_hot, all on the extraction. The misses move from the slow corners to the fast ones because the estimated wire load of 30 fF on coll was too large. Magic's extraction puts 15 fF from coll to gnd, with a further 8 fF to mid and cbase (read from the run's cells.spice at tt). In the sp.s2p of the same bench, S21 peaks at 5.18 GHz at tt, 5.43 GHz at fast_cold and 4.96 GHz at slow_hot, so at the bcs corners the tank sits above the band and the lower band edge sees the mismatch grow.
+With the drawn core, `signoff run signoff/lna.toml` gives S22 of -13.58 dB at tt, -10.31 dB at slow_cold, -9.80 dB at slow_hot, -8.66 dB at fast_cold and -8.99 dB at fast_hot, all on the extraction. The misses move from the slow corners to the fast ones because the estimated wire load of 30 fF on coll was too large. Magic's extraction puts 15 fF from coll to gnd, with a further 8 fF to mid and cbase (read from the run's cells.spice at tt). In the sp.s2p of the same bench, S21 peaks at 5.18 GHz at tt, 5.43 GHz at fast_cold and 4.96 GHz at slow_hot, so at the bcs corners the tank sits above the band and the lower band edge sees the mismatch grow.
 
 No attempt at the limit has been made yet. A resistive load in parallel with Ld would allow a matched tap at a lower swing, at the cost of gain, and would change the lc_load block that the plan describes.
