@@ -73,6 +73,25 @@ def window_mean(t, x, window):
 
 # SINE FIT
 
+def weighted_sines(t_window, v_window, frequencies, origin, max_condition, refusal):
+    """Coefficients (offset, then cos and sin of each frequency from origin) and weighted rms
+    residual of a least-squares fit weighted by the trapezoid rule; refusal is the error
+    for an ill-conditioned basis."""
+    columns = [np.ones_like(t_window)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * (t_window - origin)
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    weights = _trapezoid_weights(t_window)
+    root = np.sqrt(weights)
+    weighted = basis * root[:, None]
+    if np.linalg.cond(weighted) > max_condition:
+        raise InputError(refusal)
+    coefficients, *_ = np.linalg.lstsq(weighted, v_window * root, rcond=None)
+    residuals = v_window - basis @ coefficients
+    return coefficients, float(np.sqrt(np.sum(weights * residuals**2) / np.sum(weights)))
+
+
 @dataclass(frozen=True)
 class ToneFit:
     frequencies: np.ndarray
@@ -103,18 +122,8 @@ def fit_tones(t, v, frequencies, window):
     if np.max(np.diff(t_window)) > 0.25 / f_high:
         raise InputError(f"time step above a quarter period at {f_high:g} Hz in the fit window")
 
-    columns = [np.ones_like(t_window)]
-    for frequency in frequencies:
-        phase = 2 * np.pi * frequency * (t_window - t_window[0])
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    weights = _trapezoid_weights(t_window)
-    root = np.sqrt(weights)
-    weighted = basis * root[:, None]
-    if np.linalg.cond(weighted) > MAX_TONE_CONDITION:
-        raise InputError("tones too close together to be told apart in the window")
-    coefficients, *_ = np.linalg.lstsq(weighted, v_window * root, rcond=None)
-    residuals = v_window - basis @ coefficients
+    coefficients, residual_rms = weighted_sines(t_window, v_window, frequencies, t_window[0], MAX_TONE_CONDITION,
+                                             "tones too close together to be told apart in the window")
 
     cosines, sines = coefficients[1::2], coefficients[2::2]
     # phase referred to t = 0 of the record
@@ -124,7 +133,7 @@ def fit_tones(t, v, frequencies, window):
         amplitudes=np.hypot(cosines, sines),
         phases=np.arctan2(-sines, cosines) - shift,
         offset=float(coefficients[0]),
-        residual_rms=float(np.sqrt(np.sum(weights * residuals**2) / np.sum(weights))),
+        residual_rms=residual_rms,
     )
 
 

@@ -6,7 +6,7 @@ import numpy as np
 from . import wrdata
 from ._checks import finite_number, positive_number, time_record
 from .errors import InputError
-from .measure import _trapezoid_weights
+from .measure import weighted_sines
 
 MAX_CONDITION = 100  # of the weighted fit matrix
 EDGE_TOLERANCE = 1e-9  # relative to the beat period, for window edges
@@ -117,25 +117,15 @@ def fit(time, signal, f1, f2, start, end=None):
         )
 
     # FIT
-    columns = [np.ones_like(t_window)]
-    for frequency in wanted.values():
-        phase = 2 * np.pi * frequency * (t_window - start)
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    weights = _trapezoid_weights(t_window)
-    root = np.sqrt(weights)
-    weighted = basis * root[:, None]
-    if np.linalg.cond(weighted) > MAX_CONDITION:
-        raise InputError("mixing products cannot be told apart in the window")
-    coefficients, *_ = np.linalg.lstsq(weighted, v_window * root, rcond=None)
-    residuals = v_window - basis @ coefficients
+    coefficients, residual_rms = weighted_sines(t_window, v_window, list(wanted.values()), start, MAX_CONDITION,
+                                             "mixing products cannot be told apart in the window")
 
     amplitudes = np.hypot(coefficients[1::2], coefficients[2::2])
     return Fit(
         frequencies=wanted,
         amplitudes=dict(zip(wanted, (float(value) for value in amplitudes))),
         offset=float(coefficients[0]),
-        residual_rms=float(np.sqrt(np.sum(weights * residuals**2) / np.sum(weights))),
+        residual_rms=residual_rms,
     )
 
 
