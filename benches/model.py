@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -175,7 +174,6 @@ OP_VARS = ["ic", "ib", "gm", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp"]
 SHOWMOD = ("re", "rbx", "pc", "mc", "fc", "ps", "ms")
 
 
-
 def model_columns(log, names):
     """Model parameters from showmod's VBIC tables, as {device: {name: value}}."""
     tables = log.split("VBIC models")[1:]
@@ -205,9 +203,7 @@ def block_devices(folder, devices, op, q2_emitter_current):
     vbe1 = op["v_base"] - op["v_emit"]
     vce1 = op["v_mid"] - op["v_emit"]
     text = header("Q1, Q2 and Qref units at the core's operating point", False) + f"""\
-vb1 b1 0 dc {vbe1:.9g}
 vc1 c1 0 dc {vce1:.9g}
-xq1 c1 b1 0 0 {q1}
 vb1s b1s 0 dc {vbe1:.9g}
 xq1s c1 b1s 0 0 {q1} selft=0
 vb2 b2 0 dc {op['v_cbase']:.9g}
@@ -234,7 +230,7 @@ set wr_vecnames
 op
 """
     names = []
-    for device, tag in (("xq1", "q1"), ("xq2", "q2"), ("xqr", "qr")):
+    for device, tag in (("xq1a", "q1"), ("xq2", "q2"), ("xqr", "qr")):
         for var in OP_VARS:
             text += f"let {tag}_{var} = @q.{device}.qnpn13g2[{var}]\n"
             names.append(f"{tag}_{var}")
@@ -260,15 +256,16 @@ op
     values = run(folder, "blocks", text)
     need(values, names + ac_names + ["ze_lf"], "blocks")
     resistances = model_columns((Path(folder) / "blocks.log").read_text(), SHOWMOD)
-    for device in ("xq1", "xq2", "xqr"):
+    for device in ("xq1a", "xq2", "xqr"):
         if device not in resistances:
             raise errors.InputError(f"showmod lists no model of {device}")
 
     sweep = wrdata.read(Path(folder) / "q1_sweep.txt", names=["v-sweep", "vbi", "ic"])
     junctions = wrdata.read(Path(folder) / "q2_junctions.txt", names=["v-sweep", "cbc", "ccs"])
-    return {"q2_collector_v": junctions["v-sweep"], "q2_cbc": junctions["cbc"], "q2_ccs": junctions["ccs"],"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
-            "values": values, "q1": resistances["xq1"], "q2": resistances["xq2"], "qr": resistances["xqr"],
-            "sweep_v": sweep["vbi"], "sweep_ic": sweep["ic"]}
+    return {"q1_count": q1_count, "q2_count": q2_count, "qref_count": qref_count,
+            "values": values, "q1": resistances["xq1a"], "q2": resistances["xq2"], "qr": resistances["xqr"],
+            "sweep_v": sweep["vbi"], "sweep_ic": sweep["ic"],
+            "q2_collector_v": junctions["v-sweep"], "q2_cbc": junctions["cbc"], "q2_ccs": junctions["ccs"]}
 
 
 def cubic_at(v, current, target, half_width):
