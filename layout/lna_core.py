@@ -253,9 +253,9 @@ def middle(pair):
     return (pair[0] + pair[1]) / 2
 
 
-def stub(canvas, bar, x_end, bus, layer="Metal1"):
+def stub(canvas, bar, bus):
     """Metal1 stub from a terminal bar to a Metal2 bus, with vias at the bus."""
-    canvas.box(layer, min(bar.left, bus[0]), bar.bottom, max(bar.right, bus[1]), bar.top)
+    canvas.box("Metal1", min(bar.left, bus[0]), bar.bottom, max(bar.right, bus[1]), bar.top)
     y = bar.center().y
     canvas.box("Metal1", bus[0] + 0.15, y - 0.25, bus[1] - 0.15, y + 0.25)
     canvas.vias("Via1", middle(bus), y, 1)
@@ -268,7 +268,7 @@ def wire(canvas, parts):
     # Q1: BASE STUBS, EMITTER PLATES, MID STRAPS
     for path in Q1_UNITS:
         q1 = parts[path]
-        stub(c, q1.base(), BASE_BUS[0], BASE_BUS)
+        stub(c, q1.base(), BASE_BUS)
         emitter = q1.emitter()
         c.box("Metal3", EMIT_BAR[0], emitter.bottom, emitter.right, emitter.top)
         x = emitter.left + 0.6
@@ -291,7 +291,7 @@ def wire(canvas, parts):
     # Q2: BASE AND COLLECTOR STUBS
     for path in Q2_UNITS:
         q2 = parts[path]
-        stub(c, q2.base(), CBASE_BUS[1], CBASE_BUS)
+        stub(c, q2.base(), CBASE_BUS)
         collector = q2.collector()
         c.box("Metal1", collector.left, collector.bottom, COLL_BUS[1], collector.top)
         for x in (COLL_BUS[0] + 0.6, COLL_BUS[1] - 0.6):
@@ -302,8 +302,8 @@ def wire(canvas, parts):
     # QREF: BASE AND COLLECTOR STUBS, EMITTER TO THE BALLAST
     for path in QREF_UNITS:
         qref = parts[path]
-        stub(c, qref.base(), BREF_BUS[0], BREF_BUS)
-        stub(c, qref.collector(), IREF_BUS[0], IREF_BUS)
+        stub(c, qref.base(), BREF_BUS)
+        stub(c, qref.collector(), IREF_BUS)
         emitter = qref.emitter()
         y = emitter.center().y
         c.vias("Via2", emitter.center().x, y, 2)
@@ -353,8 +353,8 @@ def wire(canvas, parts):
 
     # FEED AND COMPENSATION
     base_end, iref_end = parts["xmirror.xrfeed"].ends()
-    stub(c, base_end, BASE_BUS[1], BASE_BUS)
-    stub(c, iref_end, IREF_BUS[1], IREF_BUS)
+    stub(c, base_end, BASE_BUS)
+    stub(c, iref_end, IREF_BUS)
     iref_end, bref_end = parts["xmirror.xrcomp"].ends()[::-1]
     c.box("Metal1", bref_end.left, bref_end.bottom, bref_end.right, -7.0)
     c.box("Metal1", bref_end.left, -7.4, BREF_BUS[1], -7.0)
