@@ -146,11 +146,13 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
-# The pending list is printed whatever the verdicts, then the verdicts decide.
+# The pending list is printed whatever the verdicts, then the verdicts decide. The
+# rule margins are one verdict, since the kit's deck misses two wide lines too close.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: gds model pytest
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory rules || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

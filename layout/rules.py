@@ -142,17 +142,27 @@ def wide_space(layout, top, layer, space, width, run):
 
 
 # REPORT
+def short(layout, value, limit):
+    """True when value lies under limit by a database unit or more, so a space exactly on the rule passes."""
+    return round((value - limit) / layout.dbu) < 0
+
+
 def report(layout, top):
-    lines = []
+    """Margin lines for every rule, and a line for each rule broken."""
+    lines, failures = [], []
     found = latchup(layout, top)
     if found is None:
         lines.append("LU.b: no nact_fet region")
     elif math.isinf(found[0]):
         lines.append(f"LU.b: nact_fet at {point(layout, found[1])} and no ptap in PWell")
+        failures.append(lines[-1])
     else:
         distance, where = found
         lines.append(f"LU.b: farthest nact_fet point {distance:.3f} um from a ptap at {point(layout, where)}, "
                      f"margin {LATCHUP_DISTANCE - distance:.3f} um to {LATCHUP_DISTANCE:g} um")
+        if short(layout, LATCHUP_DISTANCE, distance):
+            failures.append(f"LU.b: nact_fet point {distance:.3f} um from a ptap at {point(layout, where)}, "
+                            f"beyond {LATCHUP_DISTANCE:g} um")
 
     for rule, name, layer, space, width, run in WIDE_METAL:
         found = wide_space(layout, top, layer, space, width, run)
@@ -165,11 +175,15 @@ def report(layout, top):
             least, where = found
             lines.append(f"{condition}, least space {least:.3f} um at {point(layout, where)}, "
                          f"margin {least - space:.3f} um to {space:g} um")
-    return lines
+            if short(layout, least, space):
+                failures.append(f"{rule}: {name} space {least:.3f} um at {point(layout, where)}, "
+                                f"under {space:g} um")
+    return lines, failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Least margins of LU.b and the wide-metal spacing rules on a GDS")
+    parser = argparse.ArgumentParser(description="Least margins of LU.b and the wide-metal spacing rules on a GDS, "
+                                                 "failing on a negative one")
     parser.add_argument("gds")
     arguments = parser.parse_args()
     try:
@@ -178,8 +192,11 @@ def main():
         sys.exit(f"rules: {error}")
 
     print(f"{arguments.gds}, top cell {top.name}")
-    for line in report(layout, top):
+    lines, failures = report(layout, top)
+    for line in lines:
         print(line)
+    if failures:
+        sys.exit("\n".join(f"rules: {failure}" for failure in failures))
 
 
 if __name__ == "__main__":

@@ -159,6 +159,64 @@ def test_command_without_nact_fet_prints_no_margin(tmp_path):
     assert line == "LU.b: no nact_fet region"
 
 
+# The kit's deck flags a wide line beside a narrow one and misses two wide lines, which this script must fail.
+def wide_pair(layer, width, gap, length=20):
+    return [(layer, 0, 0, width, length), (layer, width + gap, 0, 2 * width + gap, length)]
+
+
+@pytest.mark.parametrize("layer, width, gap, rule, space, message", [
+    (METAL1, 1, 0.21, "M1.e", "0.22", "M1.e: Metal1 space 0.210 um at (1.105, 10.000), under 0.22 um"),
+    (METAL2, 1, 0.23, "M2.e", "0.24", "M2.e: Metal2 space 0.230 um at (1.115, 10.000), under 0.24 um"),
+    (METAL1, 12, 0.59, "M1.f", "0.6", "M1.f: Metal1 space 0.590 um at (12.295, 10.000), under 0.6 um"),
+])
+def test_command_fails_on_wide_lines_too_close(tmp_path, layer, width, gap, rule, space, message):
+    result = run(draw(tmp_path / "a.gds", *wide_pair(layer, width, gap)))
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"rules: {message}"]
+    line = next(text for text in result.stdout.splitlines() if text.startswith(rule))
+    assert line.endswith(f"margin -0.010 um to {space} um")
+
+
+@pytest.mark.parametrize("layer, width, gap", [
+    (METAL1, 1, 0.23),
+    (METAL1, 1, 0.22),
+    (METAL2, 1, 0.25),
+    (METAL2, 1, 0.24),
+    (METAL1, 12, 0.61),
+    (METAL1, 0.3, 0.21),
+    (METAL2, 0.39, 0.23),
+])
+def test_command_passes_wide_lines_far_enough(tmp_path, layer, width, gap):
+    result = run(draw(tmp_path / "a.gds", *wide_pair(layer, width, gap)))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert "margin -" not in result.stdout
+
+
+def test_command_names_every_rule_broken(tmp_path):
+    gds = draw(tmp_path / "a.gds", *wide_pair(METAL1, 1, 0.2), *wide_pair(METAL2, 1, 0.2),
+               (ACTIV, 0, 0, 1, 1), *ptap(21, 0, 22, 1))
+    result = run(gds)
+    assert result.returncode != 0
+    broken = [text.split(":")[1].strip() for text in result.stderr.splitlines()]
+    assert broken == ["LU.b", "M1.e", "M2.e"]
+
+
+@pytest.mark.parametrize("x, fails", [(19, False), (20, False), (21, True)])
+def test_command_latchup_limit(tmp_path, x, fails):
+    result = run(draw(tmp_path / "a.gds", (ACTIV, 0, 0, 1, 1), *ptap(x, 0, x + 1, 1)))
+    assert (result.returncode != 0) == fails
+    if fails:
+        assert result.stderr == "rules: LU.b: nact_fet point 21.000 um from a ptap at (0.000, 0.500), beyond 20 um\n"
+
+
+def test_command_fails_without_a_tie(tmp_path):
+    result = run(draw(tmp_path / "a.gds", (ACTIV, 0, 0, 1, 1)))
+    assert result.returncode != 0
+    assert result.stderr.startswith("rules: LU.b: nact_fet at (")
+    assert "no ptap in PWell" in result.stderr
+
+
 def garbled(path):
     data = draw(path, (METAL1, 0, 0, 1, 1)).read_bytes()
     path.write_bytes(data[: len(data) // 2])

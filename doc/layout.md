@@ -31,9 +31,11 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 
 ## Checks
 
-`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. Its core_s21 row is met at the five corners, 16.48 dB at slow_hot being the least. The bounding box is 152,769 um2, most of it the filter's 101 pF. The planted fault tests/faults/feed_via_dropped.patch drops the via of Rfeed's base stub, and LVS reports the floating net.
+`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 16.48 dB at slow_hot being the least. The bounding box is 152,769 um2, most of it the filter's 101 pF. The planted fault tests/faults/feed_via_dropped.patch drops the via of Rfeed's base stub, and LVS reports the floating net.
 
-`make rules` prints these least margins on the built GDS (layout/rules.py). The deck itself holds both rules, so the script gates nothing.
+The deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so it misses two wide lines too close to each other. On a small GDS, two 1 um Metal1 lines 0.20 um apart, two 12 um Metal1 lines 0.40 um apart and two 1 um Metal2 lines 0.22 um apart gave no error, while a 1 um line 0.20 um from a 0.2 um line gave M1.e. For LU.b the deck flags only an N+ area with no part within 20 um of a tie.
+
+layout/rules.py measures both rules on the built GDS. It takes the space beside every wide shape, a wide neighbour included, and the distance from every point of an N+ area to the nearest tie. It prints the least margin of each rule and exits non-zero on a negative one, naming the rule, the space or distance found and where. `make test` runs it through `make rules`, so a negative margin fails CI. The pending row kit_wide_space records the deck's gap. On the built GDS `make rules` prints these least margins.
 
 | Rule | Least space or distance | Margin |
 |---|---|---|
