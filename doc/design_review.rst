@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, and each fault found was shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are the review's own worked case, figured by hand on the plan. In the fix column, sizes are the circuits' own values, a figure worked by hand says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were worked on the schematic with estimated wire loads, and since the core is drawn every bench simulates its extraction. A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``.
+Each row is a fault of the plan against the specification, shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are estimates worked on the plan, not simulations. In the fix column, sizes are the circuits' own values, an estimate says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were first worked on the schematic with estimated wire loads. Since the core is drawn, every bench of signoff/lna.toml simulates its extraction, so a figure from a named bench is the extracted core's, and a schematic figure comes from a record that says so, such as runs/schematic_rows.txt (``make schematic-record``). A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was read against the specification before any design work, and each fau
    * - R1
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
-     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, by hand in doc/match.md) were kept as the plan sizes them. S21 is 20.07 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.49 and 1.07 V at every corner on the extracted core, with a collector swing of 169 to 266 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
+     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, an estimate in doc/match.md) were kept as the plan sizes them. S21 is 20.07 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.49 and 1.07 V at every corner on the extracted core, with a collector swing of 169 to 266 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
      - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -16.58 to -15.79 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.81 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.
@@ -25,32 +25,32 @@ The plan was read against the specification before any design work, and each fau
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.62 dBm at fast_hot, its worst corner, and -2.97 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``). The transistors' is -5.90 dBm at worst (slow_hot, tones 1 MHz apart) and highest at fast_cold at every spacing (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
+     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.62 dBm at fast_hot, its worst corner, and -2.97 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``, and runs/model.txt). The transistors' is -5.90 dBm at worst (slow_hot, tones 1 MHz apart) and highest at fast_cold at every spacing (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
      - model bench iip3_dbm at every corner; ``make twotone`` on the extracted core. tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
-     - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. Holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm at tt on the schematic, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
+     - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. In scratch runs on the schematic at tt, which are not recorded, holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
      - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 1 dB at every corner and spacing.
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
-     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak is 1.31 V at fast_hot (ramp at fast_hot on a scratch copy with tests/faults/no_bleed.patch applied), less than the case feared, because the 200 kohm across the reference source still feeds about 5 uA into the mirror (the core current of that run over the mirror ratio of 20). With it, 1.05 V (ramp at fast_hot).
-     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. It did at fast_hot by 10 mV on the schematic, and on the extracted core, with the GDS rebuilt, by 3.7 mV at 1.3037 V (``signoff run signoff/lna.toml --only faults``).
+     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak is 1.3037 V at fast_hot on the extracted core (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.05 V (ramp at fast_hot), and 1.053 V on the schematic (runs/schematic_rows.txt).
+     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the extracted core, with the GDS rebuilt, it fails at fast_hot by 3.7 mV at 1.3037 V (``signoff run signoff/lna.toml --only faults``).
    * - R6
      - The cold ramps start from zero current at -40 C, where the kit's HBT self-heating network can stall ngspice, which voids the ramp rows at two corners.
      - risks the ramp rows
-     - Gear integration with a 10 ns step bound, and the simulated end time of each run is printed. Every run reaches 50 us (ramp at each corner), so self-heating stays on.
-     - ramp bench end_with_us, end_before_us and end_after_us at every corner. runs/selfheat_tt.txt shows self-heating on and off differing by 1.3 mV of Vce at most at tt.
+     - Gear integration with a 10 ns step bound, and the simulated end time of each run is printed. benches/post_ramp.py fails a run that stops short of 50 us, and the ramp rows are met at every corner (``signoff run signoff/lna.toml``). At the ten crossings every run reached 50 us (runs/crossings.txt). Self-heating therefore stays on.
+     - ramp bench end_with_us, end_before_us and end_after_us at every corner. runs/selfheat_tt.txt shows self-heating on and off differing by 1.26 mV of Vce at most at tt, on the schematic without wire loads.
    * - R7
      - Cex sets the noise optimum more than the emitter count does. Sized for IIP3 alone it would move Ropt far from 50 ohm, and the claim of a simultaneous match would be false.
      - costs margin, false claim
-     - Cex, Ic and the emitter length were chosen together. At tt Zopt is 43.4 - j3.2 ohm (noiseparams at tt) and Zin is 43.4 - j2.5 ohm at 5.2 GHz (from the sp.s2p of sp at tt), and NF at 50 ohm lies within 0.1 dB of Fmin at every corner (noiseparams at each corner).
-     - noiseparams bench (Fmin, Gamma_opt, Rn, nf50_minus_fmin_db) at every corner, recorded in doc/match.md.
+     - Cex, Ic and the emitter length were chosen together. On the extracted core at tt, Zopt is 43.1 - j3.3 ohm at 5.2 GHz and NF at 50 ohm lies 0.015 dB above Fmin (noiseparams at tt, printed by ``make circles`` and not kept in runs/). Gamma_opt and the source reflection for a simultaneous conjugate match both lie within 0.09 of the centre of the chart. The noise parameters at the other corners are not recorded.
+     - noiseparams bench (Fmin, Gamma_opt, Rn, nf50_minus_fmin_db) at every corner of ``signoff run signoff/lna.toml``; ``make circles`` at tt (doc/match.md).
    * - R8
      - A feed resistor sized as 100 times the source resistance ignores the reactance at the base node, and costs 0.1 to 0.3 dB of NF at 2 to 5 kohm.
      - costs margin
-     - Rfeed is a 10 kohm rhigh, 2 um wide for matching. Its base-current drop is matched by a 200 kohm rhigh in Qref's base. It costs 0.027 dB of NF at slow_hot (runs/r8_feed_noise_slow_hot.txt).
+     - Rfeed is a 10 kohm rhigh, 2 um wide for matching. Its base-current drop is matched by a 200 kohm rhigh in Qref's base. It costs 0.027 dB of NF at slow_hot on the schematic (runs/r8_feed_noise_slow_hot.txt).
      - runs/r8_feed_noise_slow_hot.txt, the noise bench at slow_hot with the feed noisy and noiseless.
    * - S1
      - Only S21 would be held on the extracted core. The other extracted-transistor rows (NF, S11, K, \|Delta\|, supply rejection, power) would stay in the configuration of kind models, whose benches load the schematic, and lose their wire loads once the core is drawn. A layout whose coupling pulls K below 1 or spoils S11 would pass.
@@ -65,8 +65,8 @@ The plan was read against the specification before any design work, and each fau
    * - R10
      - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
      - the faults check cannot fail, drift between views, a DRC error
-     - layout/lna_core.py takes every device's name, model, w, l and Nx from circuits/*.spice and fails if a device is in one view and not the other. Every circuit fault rebuilds the GDS (``build = "make gds"``), and no_bleed.patch removes Rbl from both. Rf is now 46 um by 0.5 um (4.347 ohm against 4.349 ohm before).
-     - tests/test_layout.py (a device added to or removed from a schematic alone fails the build, and a size changed in lc_load.spice reaches the drawn MIM); ``signoff run signoff/lna_core.toml`` (zero DRC errors, LVS match, its layout fault caught by lvs); the no_bleed fault caught on the extraction.
+     - layout/lna_core.py takes every device's name, model, w, l and Nx from ``circuits/*.spice`` and fails if a device is in one view and not the other. Every circuit fault rebuilds the GDS (``build = "make gds"``), and no_bleed.patch removes Rbl from both. Rf is now 46 um by 0.5 um (4.347 ohm against 4.349 ohm before, from the kit's rppd model).
+     - tests/test_layout.py (a device added to or removed from a schematic alone fails the build, and a size changed in lc_load.spice reaches the drawn MIM); ``signoff run signoff/lna_core.toml`` (zero DRC errors in the kit's deck, where antenna rules were not run and density rules run only on cells with density = true, none here; LVS match; its layout fault caught by lvs); the no_bleed fault caught on the extraction.
    * - R11
      - A model deck that defines its own lna_core after including the extracted netlist simulates the transistors, with only a "redefinition" warning, so the model rows cannot fail.
      - model rows cannot fail
@@ -75,12 +75,12 @@ The plan was read against the specification before any design work, and each fau
    * - R12
      - A model with g2 and g3 in the collector current only has no base current, so the 10 MHz beat never reaches the base network, and its IIP3 is off by about 2 dB. It also has no DC path for iref.
      - model iip3 wrong
-     - The model carries a base current of i_C over beta, with beta from each corner's operating point (317 at slow_hot to 2775 at fast_cold, runs/model.txt), Qref as a junction behind Rcomp and the ballast with Cm, so that its DC operating point is the core's own (model_ic_ma equals ic0 at every corner), and Q1's emitter resistance (0.52 to 0.91 ohm).
+     - The model carries a base current of i_C over beta, with beta from each corner's operating point (318 at slow_hot to 2775 at fast_cold, runs/model.txt), Qref as a junction behind Rcomp and the ballast with Cm, so that its DC operating point is the core's own (model_ic_ma equals ic0 at every corner), and Q1's emitter resistance (0.52 to 0.91 ohm).
      - ``make twotone``: the model's two-tone against the transistors' at 1, 10 and 100 MHz at every corner (runs/twotone.txt). The agreement came only once Q2's base-collector and collector-substrate charges were added and fitted at the device's temperature (doc/notes/model-iip3.md, four attempts).
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design
-     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). S21 on the extracted core falls to -1.0 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -2.6 to +10.4 dBm at tt (runs/model.txt). Rfeed is left as designed.
+     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). S21 on the extracted core falls to -0.96 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -4.78 to +10.49 dBm at tt (runs/model.txt). Rfeed is left as designed.
      - faults check of ``signoff run signoff/lna.toml`` (caught by spec:s21); runs/model.txt gives the model's figures with and without the fault at every corner.
    * - R14
      - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.

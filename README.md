@@ -41,7 +41,7 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 | IIP3 of the model, worst corner | at least -14 dBm | -4.78 dBm (model) | -5.62 dBm, model (fast_hot) | |
 | Model S21 against the transistors | within 0.5 dB | 0.05 dB | 0.16 dB, model against extracted (fast_cold) | |
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors and an LVS match, and its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`. It has zero DRC errors in the kit's deck and an LVS match. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 18.68 dB at tt and 16.48 dB at slow_hot, the worst corner. Its bounding box is 152,769 um2. doc/layout.md describes the floorplan.
 
 Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at fast_hot_low (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.58 dBm at tt and -16.39 dBm at fast_cold on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -5.90 dBm at worst on the extraction (slow_hot, tones 1 MHz apart, -30 dBm per tone), with the lower IM3 product 4.0 to 12.1 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md).
 
@@ -56,7 +56,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep, and `make twotone` records the transistor two-tone at every corner (runs/twotone.txt). These stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`.
+`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS, and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, and `make tone-sweep` runs the single-tone sweep, and `make twotone` records the transistor two-tone at every corner (runs/twotone.txt). These stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
 
 ## Layout of the project
 

@@ -2,11 +2,11 @@
 
 ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) matches to 50 ohm. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
 
-The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and a 0.5 pF capacitor Cex across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.1 - j3.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.015 dB above Fmin (noiseparams bench at tt, run by `make circles`).
+The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and a 0.5 pF capacitor Cex across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.1 - j3.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.015 dB above Fmin (noiseparams bench at tt, printed by `make circles` and not kept in runs/).
 
 ## Changes from the CMOS design
 
-We started from the inductively degenerated cascode LNA of Design example of a 5.2 GHz LNA in a CMOS process (Institute of RF and Optoelectronic Integrated Circuits, Southeast University), Sections 1 and 3, a 0.18 um RF CMOS design. Its gate coil and source degeneration coil are kept as Lg and Le, with the base and emitter in place of gate and source. These parts were changed:
+The design starts from the inductively degenerated cascode LNA of Design example of a 5.2 GHz LNA in a CMOS process (Institute of RF and Optoelectronic Integrated Circuits, Southeast University), Sections 1 and 3, a 0.18 um RF CMOS design. Its gate coil and source degeneration coil are kept as Lg and Le, with the base and emitter in place of gate and source. These parts were changed:
 
 - The MOS pair is replaced by npn13G2 transistors, because these HBTs reach 5.2 GHz with lower noise than the MOS devices of the SG13G2 PDK.
 - The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles.
@@ -78,7 +78,7 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 
 The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner.
 
-The following figures are not rows of the specification. Each is from the extracted core.
+The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/.
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
@@ -91,7 +91,7 @@ The following figures are not rows of the specification. Each is from the extrac
 | Output 1 dB compression point | 1.14 dBm | 2.88 dBm at fast_cold, 1.67 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
 | Core area, bounding box | 152,769 um2 | | `signoff run signoff/lna_core.toml` |
 
-The drawn core has zero DRC errors and an LVS match in `signoff run signoff/lna_core.toml`. Most of its area is the supply filter's 101 pF. doc/layout.md describes the floorplan.
+The drawn core has zero DRC errors in the kit's deck and an LVS match in `signoff run signoff/lna_core.toml`. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. The wide-metal space rules are an open item (kit_wide_space below). Most of the core's area is the supply filter's 101 pF. doc/layout.md describes the floorplan.
 
 ![Drawn core](plots/lna_core_layout.png)
 
@@ -150,11 +150,11 @@ Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benche
 
 ![Noise figure and Fmin](plots/noise.png)
 
-The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.582 dB at tt and 2.350 dB at slow_hot, the same as the noise testbench.
+The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.582 dB at tt and 2.350 dB at slow_hot, the same as the noise testbench (printed by `make plots`, not kept in runs/).
 
 ![Noise and available-gain circles at tt](plots/circles_tt.png)
 
-The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.082 at -152 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.081 at 162 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm.
+The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.082 at -152 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.081 at 162 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
 
 ### Compression
 
@@ -166,4 +166,7 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet. For this datasheet this is the stretch row S22.
+signoff/pending lists every open row, part and tool limit under its key, with its reason. For this datasheet these are:
+
+- s22_stretch: the stretch row S22 (at most -10 dB) misses on the extracted core at fast_cold, fast_hot and slow_hot (`signoff run signoff/lna.toml`) and at the crossing fast_hot_low (runs/crossings.txt). The partial tap that keeps the collector swing low leaves the output mismatched, and the row gates nothing.
+- kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as a space against the wide part of the same layer, which can miss two wide lines side by side, and TM2.bR runs only with the deck's RECOMMENDED option. `make rules` (layout/rules.py) prints the least margin of each on the drawn core in its place.

@@ -1,6 +1,6 @@
 # Crossings outside the locked corners
 
-The five locked corners move the transistors, the passives, the supply and the temperature together. The specification's ranges also allow the transistors and the passives to sit at opposite corners, and the fast corner to meet a low supply, so we ran the whole amplifier at ten such crossings. benches/crossings.toml includes signoff/lna.toml and adds the crossings as corners. `make crossings` runs `signoff sim benches/crossings.toml BENCH --corner CASE --samples 0 -j 1` for the sp, noise and ramp benches at each case, one run at a time, and benches/crossings.py writes the figures, the rows and the worst of each row into runs/crossings.txt. The target is not part of `make test`.
+The five locked corners move the transistors, the passives, the supply and the temperature together. The specification's ranges also allow the transistors and the passives to sit at opposite corners, and the fast corner to meet a low supply, so the whole amplifier is also run at ten such crossings. benches/crossings.toml includes signoff/lna.toml and adds the crossings as corners. `make crossings` runs `signoff sim benches/crossings.toml BENCH --corner CASE --samples 0 -j 1` for the sp, noise and ramp benches at each case, one run at a time, and benches/crossings.py writes the figures, the rows and the worst of each row into runs/crossings.txt. The target is not part of `make test`.
 
 | Case | process, hbt | res, cap | vdd | temp |
 |---|---|---|---|---|
@@ -29,15 +29,16 @@ The worst of each row over the ten cases is from runs/crossings.txt. The locked 
 | vce_peak | at most 1.3 V | 1.069 V | fast_wcs_hot_high | 1.053 V (fast_hot) |
 | settle | at most 10 us | 0.0063 us | fast_wcs_hot_low | 0.0056 us (slow_hot) |
 
-Every binding row is met at every crossing. No block stops working: every ramp run reached 50 us, including the six cold ones, and the noise bench read the source resistor at 290 K in every case.
+Every binding row is met at every crossing. No block stops working: every ramp run reached 50 us, including those of the five cold cases, and the noise bench read the source resistor at 290 K in every case.
 
-Four rows are worse at a crossing than at any locked corner, each by a small amount:
+Five rows are worse at a crossing than at any locked corner, each by a small amount:
 
 - |Delta| reaches 0.9886 with fast transistors and wcs passives at -40 C, so the margin to 1 is 0.011. K is 8.0 in that case, so the amplifier remains unconditionally stable.
 - Rollett K falls to 5.82 with slow transistors and bcs passives at -40 C.
-- vce_peak is 1.069 V at fast_wcs_hot_high, 16 mV above fast_hot, in the run with the reference 20 us late. The only change from fast_hot is the passives' corner. We believe the cause is the bleed in the cascode block, an rhigh whose sheet resistance is higher at wcs, so it carries less floor current and Q1 sits higher before the reference arrives. This was not isolated by a run.
-- The filter drop is 24 mV with wcs resistors and fast transistors at 1.65 V, where Rf is highest and the core draws 8.8 mW.
+- vce_peak is 1.069 V at fast_wcs_hot_high, 16 mV above fast_hot, in the run with the reference 20 us late. The only change from fast_hot is the passives' corner. A likely cause is the bleed in the cascode block, an rhigh whose sheet resistance is higher at wcs, so it carries less floor current and Q1 sits higher before the reference arrives. No run isolates it.
+- The filter drop is 24 mV with wcs resistors and fast transistors at 1.65 V, where Rf is highest and the supply power is 8.8 mW.
+- Bias settling reaches 0.0063 us at fast_wcs_hot_low against 0.0056 us at slow_hot, far inside the 10 us limit.
 
 ## S22
 
-S22 misses the stretch limit of -10 dB only at fast_hot_low (-9.15 dB), where every part is at its fast corner, as at the locked fast corners. The row gates nothing. With the extraction the tank sits above the band at the bcs corners (doc/notes/s22-stretch.md). Every case with wcs capacitors meets it (-10.31 to -11.68 dB), and so does every slow case with bcs capacitors (-11.41 to -12.29 dB). We expect the slow transistors' larger capacitance to pull the tank back into the band there, but the tuning of those cases was not read from their runs. We hold the lc_load block's partial tap responsible, as in the S22 note. No circuit was changed.
+S22 misses the stretch limit of -10 dB only at fast_hot_low (-9.15 dB), where every part is at its fast corner, as at the locked fast corners. The row gates nothing. With the extraction the tank sits above the band at the bcs corners (doc/notes/s22-stretch.md). Every case with wcs capacitors meets it (-10.31 to -11.68 dB), and so does every slow case with bcs capacitors (-11.41 to -12.29 dB). The slow transistors' larger capacitance may pull the tank back into the band there, but the tuning of those cases is not in the record. The S22 note traces the miss to the lc_load block's partial tap. No circuit was changed for it.

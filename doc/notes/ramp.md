@@ -14,25 +14,17 @@ settle_us is judged by the settle row. No row bounds settle_before_us or settle_
 
 ## Results
 
-Every figure in the two tables below is from the schematic with estimated wire loads, printed by `signoff sim signoff/lna.toml ramp --corner CORNER --samples 0` with CORNER as in the row, one corner at a time. Every run reached 50 us (end_with_us, end_before_us and end_after_us).
+The schematic figures are from `make schematic-record` (runs/schematic_rows.txt), which runs the ramp bench on the schematic with the estimated wire loads of benches/wire_loads.spice at each corner and keeps the line of each row. The record holds the four figures that rows judge, so settle_before_us, settle_after_us and the Vce of each transistor in each order are not recorded on the schematic with wire loads (runs/selfheat_tt.txt gives the Vce figures at tt on the schematic without them).
 
-| Corner | settle_us | settle_before_us | settle_after_us | power_mw | filter_drop_mv | Netlist |
-|---|---|---|---|---|---|---|
-| tt | 0.00064 | 0.0128 | 0.0143 | 7.79 | 21.6 | schematic |
-| slow_cold | 0.00077 | 0.0207 | 0.0220 | 6.98 | 23.2 | schematic |
-| slow_hot | 0.0056 | 0.0014 | 0.0139 | 6.74 | 21.8 | schematic |
-| fast_cold | 0.00076 | 0.0283 | 0.0220 | 8.72 | 20.9 | schematic |
-| fast_hot | 0.00077 | 0.0082 | 0.0100 | 8.72 | 20.2 | schematic |
+| Corner | settle_us | power_mw | filter_drop_mv | vce_peak_v | Netlist |
+|---|---|---|---|---|---|
+| tt | 0.00064 | 7.79 | 21.6 | 0.833 | schematic |
+| slow_cold | 0.00077 | 6.98 | 23.2 | 0.842 | schematic |
+| slow_hot | 0.0056 | 6.74 | 21.8 | 0.763 | schematic |
+| fast_cold | 0.00076 | 8.72 | 20.9 | 0.893 | schematic |
+| fast_hot | 0.00077 | 8.72 | 20.2 | 1.053 | schematic |
 
-| Corner | Q1 with / before / after (V) | Q2 with / before / after (V) | vce_peak_v | Netlist |
-|---|---|---|---|---|
-| tt | 0.666 / 0.666 / 0.833 | 0.771 / 0.771 / 0.762 | 0.833 | schematic |
-| slow_cold | 0.445 / 0.445 / 0.600 | 0.842 / 0.841 / 0.833 | 0.842 | schematic |
-| slow_hot | 0.554 / 0.554 / 0.763 | 0.735 / 0.736 / 0.726 | 0.763 | schematic |
-| fast_cold | 0.764 / 0.764 / 0.893 | 0.826 / 0.824 / 0.818 | 0.893 | schematic |
-| fast_hot | 0.884 / 0.884 / 1.053 | 0.703 / 0.703 / 0.695 | 1.053 | schematic |
-
-On the extracted core (the GDS built by `make gds`, Magic's capacitance extraction) the same command gives:
+On the extracted core (the GDS built by `make gds`, Magic's capacitance extraction) `signoff sim signoff/lna.toml ramp --corner CORNER --samples 0` gives the figures below. They are the ramp figures of `signoff run signoff/lna.toml` and are not kept in runs/.
 
 | Corner | settle_us | settle_before_us | settle_after_us | power_mw | filter_drop_mv | vce_peak_v | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -42,9 +34,9 @@ On the extracted core (the GDS built by `make gds`, Magic's capacitance extracti
 | fast_cold | 0.00078 | 0.0287 | 0.0217 | 8.72 | 20.9 | 0.893 | extracted |
 | fast_hot | 0.00053 | 0.0083 | 0.0096 | 8.72 | 20.2 | 1.053 | extracted |
 
-The settling times are all under 30 ns. The core current settles within 6 ns of the supply's end when the reference comes with it, and takes 10 to 22 ns after a late reference. The reference arriving 20 us late is the worst order for Vce at every corner except slow_cold, where Q2 peaks while the supply rises.
+benches/post_ramp.py fails a run that stops short of 50 us, so every run at the five corners reached 50 us on both netlists. The settling times on the extracted core are all under 30 ns. The core current settles within 6 ns of the supply's end when the reference comes with it, and takes 10 to 22 ns after a late reference. At the ten crossings on the extracted core (runs/crossings.txt), the reference arriving 20 us late gives the highest Vce in every case except slow_bcs_cold_low and fast_wcs_cold_low, both cold at 1.35 V, where Q2 peaks while the supply rises.
 
-With the 16 mismatch samples at tt, printed by `signoff sim -j 1 signoff/lna.toml ramp --corner tt` on the schematic, power_mw lies between 7.52 and 8.00 mW, the highest in sample 6. In the same run settle_after_us lies between 0.0139 and 0.0153 us.
+With the 16 mismatch samples at tt on the schematic, `make schematic-record` puts power_mw between 7.34 and 7.95 mW, the highest in sample 11 (power_mismatch in runs/schematic_rows.txt).
 
 ## Mirror loop
 
@@ -52,12 +44,12 @@ Qref drives its own base through the 200 kohm compensation resistor, so the mirr
 
 ## Self-heating
 
-benches/selfheat_check.py runs the ramp bench at tt on two scratch copies of the schematic, one with selft=0 on every npn13G2. Every Vce figure moves by 1.3 mV or less (runs/selfheat_tt.txt), under the 5 mV threshold of the script. The cold corners did not stall, so self-heating stays on in the ramp bench.
+benches/selfheat_check.py runs the ramp bench at tt on two scratch copies of the schematic without wire loads, one with selft=0 on every npn13G2. Every Vce figure moves by 1.26 mV or less (runs/selfheat_tt.txt), under the 5 mV threshold of the script. The cold corners do not stall, so self-heating stays on in the ramp bench.
 
 ## Problems met
 
-- settle_us was refused as lacking its unit prefix (0.00064 us at tt). The figure is right. The bias follows the ramp, and only the charging current of Cf has to decay after it. By hand, Cf (13 units of 7.8 pF) draws about 0.15 mA while the supply rises 1.5 V in 1 us, which is 3% of the core current, and Rf Cf is 0.44 ns. The bench therefore lists settle_us in as_printed.
-- The cold ramps were expected to stall in the self-heating network. They reached 50 us with gear at slow_cold and fast_cold (table above). Other integration settings have not been recorded.
-- The fault tests/faults/no_bleed.patch is caught by a narrow margin. It was applied to a scratch copy of circuits, benches, signoff and ovafront, and `signoff sim signoff/lna.toml ramp --corner CORNER --samples 0` was run there at each corner on the schematic. Without the bleed, Q1 peaks at 1.3105 V at fast_hot 0.16 us after the ramp with the reference late, against the 1.3 V limit. The other corners stay under 1.3 V (1.158 V at fast_cold, 1.106 V at tt). In that run's ramp_after.dat, Q1 then holds 1.045 V and the core current is 0.10 mA at 20 us, because the fixture's 200 kohm across the reference source still feeds the mirror (about 5 uA, the core current over the mirror ratio of 20).
-- On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. The fault is caught by 3.7 mV, at 1.3037 V at fast_hot, while the other four corners stay under 1.3 V (the lowest peak is 0.860 V). The margin is thinner than on the schematic, and a change to the ramp fixture or to Q1's headroom can lose it, so the fault's figure is worth reading after every such change.
-- The filter drop is 20.2 to 23.2 mV. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives 21.8 mV by hand.
+- signoff refused settle_us as lacking its unit prefix (0.00064 us at tt on the schematic, runs/schematic_rows.txt). The figure is right. The bias follows the ramp, and only the charging current of Cf has to decay after it. As an estimate, Cf (13 units of 7.8 pF) draws about 0.15 mA while the supply rises 1.5 V in 1 us, which is 3% of the core current, and Rf Cf is 0.44 ns. The bench therefore lists settle_us in as_printed.
+- The cold ramps could stall in the self-heating network. With gear they reach 50 us at slow_cold and fast_cold and at the five cold crossings (runs/crossings.txt). No run with other integration settings is recorded.
+- The fault tests/faults/no_bleed.patch is caught by a narrow margin. Without the bleed, Q1's Vce before a late reference is held down only by the current that the fixture's 200 kohm across the reference source feeds the mirror. The schematic runs of this fault are not recorded.
+- On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. The fault is caught by 3.7 mV, at 1.3037 V at fast_hot, while the other four corners stay under 1.3 V (the lowest peak is 0.860 V). A change to the ramp fixture or to Q1's headroom can lose this margin, so the fault's figure is worth reading after every such change.
+- The filter drop is 20.2 to 23.2 mV on both netlists. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives an estimate of 21.8 mV.

@@ -24,21 +24,21 @@ IIP3 in dBm, read from the worse product at -30 dBm per tone, with the side of t
 | fast_cold | -3.52 (lower) | -2.84 (lower) | -0.60 (upper) |
 | fast_hot | -4.90 (lower) | -5.69 (lower) | -4.41 (upper) |
 
-The lowest intercept is -5.90 dBm at slow_hot with tones 1 MHz apart, and fast_cold has the highest intercept at every spacing. That agrees with R9 of the design review, which found that fast_cold is not the worst corner for IIP3.
+The lowest intercept is -5.90 dBm at slow_hot with tones 1 MHz apart, and fast_cold has the highest intercept at every spacing. That agrees with R3 and R9 of the design review, where fast_cold is not the worst corner for IIP3.
 
-The lower IM3 product lies above the upper one by 0.4 to 1.3 dB at 1 MHz, by 4.0 to 12.1 dB at 10 MHz (12.1 dB at fast_cold, 8.4 dB at tt) and by -1.9 to 4.0 dB at 100 MHz. We read the asymmetry at 10 MHz as the beat through the base network that R4 and R12 of the design review describe. A scratch run on the schematic at tt with the base held at its DC voltage through 1 uH brought the two products within 1.4 dB and the intercept to -1.04 dBm (doc/notes/model-iip3.md). It is largest where the upper product is smallest (-66.4 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
+The lower IM3 product lies above the upper one by 0.4 to 1.3 dB at 1 MHz, by 4.0 to 12.1 dB at 10 MHz (12.1 dB at fast_cold, 8.4 dB at tt) and by -1.9 to 4.0 dB at 100 MHz. The asymmetry at 10 MHz fits the beat through the base network that R4 and R12 of the design review describe. A scratch run on the schematic at tt with the base held at its DC voltage through 1 uH, which is not recorded, brought the two products within 1.4 dB and the intercept to -1.04 dBm (doc/notes/model-iip3.md). The asymmetry is largest where the upper product is smallest (-66.4 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
 
 ## Level and step checks
 
 At tt the record repeats each spacing at -40 dBm per tone. For 10 dB less drive both tones fall by 9.93 to 9.96 dB. At 1 MHz the products fall by 30.32 and 30.13 dB and at 10 MHz by 30.88 and 29.05 dB, so the intercepts move by 0.5 dB at most. At 100 MHz they fall by 32.37 and 33.20 dB, and the intercepts read at -40 dBm lie 1.2 and 1.6 dB above those at -30 dBm. At that spacing the products are small (-56 to -58 dBc at tt), and from -30 dBm they do not yet fall as a cubic. The other corners were not run at -40 dBm. A reading that errs low cannot hide a lower intercept, and the lowest one is at 1 MHz.
 
-In the settling check no intercept of the -30 dBm runs moved by more than 0.074 dB (the upper product at fast_cold, 10 MHz apart), and every other one moved by 0.03 dB or less.
+In the settling check no intercept of the -30 dBm runs moved by more than 0.074 dB (fast_cold, 10 MHz apart), and every other run's moved by 0.03 dB or less.
 
 In scratch copies of the deck at tt with tones 100 MHz apart (not part of the record), a largest step of 5 ps read the lower product's intercept 0.04 dB below the one at 2 ps, and 1 ps agreed with 2 ps within 0.001 dB. The upper product moved by up to 0.04 dB between 2 ps and 1 ps.
 
 ## Run time
 
-`make twotone` took 6 minutes and 25 seconds for the record, with the runs two at a time on one thread each and about 40 s for benches/twotone.py at the end. A run with tones 1 MHz apart takes about 80 s, of which the post script takes about 7 s, and a run at 10 or 100 MHz takes 12 to 18 s.
+`make twotone` runs two simulations at a time, each on one thread. A run with tones 1 MHz apart is the longest, since its window is 1 us. The run times are not recorded.
 
 ## The model beside the transistors
 
