@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep twotone clean
+.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep twotone leads clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -137,6 +137,33 @@ twotone: $(GDS) $(OSDI)
 	        --out $(TWOTONE)/model.$$0 < /dev/null > $(TWOTONE)/model.$$0.log 2>&1; echo $$? > $(TWOTONE)/model.$$0.status'
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/twotone.py collect $(TWOTONE) runs/twotone.txt
 	cat runs/twotone.txt
+
+# WIRING RESISTANCE ON THE EXTRACTED CORE
+# Magic's extraction holds capacitance only, so the resistance of each drawn path in the
+# table that layout/lna_core.py writes beside the GDS is put in series at its nodes, once
+# at the kit's typical via resistance and once at its highest. Each variant runs in its own
+# copy of the project whose [library] names that netlist as extracted. Two runs go at a
+# time, each on one thread, and each keeps its log and exit status for the collector.
+# OpenBLAS is held to one thread as well, since numpy in the post scripts would otherwise
+# start a thread for every core.
+LEADS := build/leads
+PATHS := build/gds/lna_core.paths.txt
+leads: $(GDS)
+	rm -rf $(LEADS)
+	signoff extract signoff/lna_core.toml lna_core --out $(LEADS)/extract --to $(LEADS)/extracted
+	for variant in typ high; do \
+	    mkdir -p $(LEADS)/$$variant/build/gds $(LEADS)/$$variant/runs && \
+	    cp -r circuits benches signoff ovafront $(LEADS)/$$variant/ && \
+	    cp $(GDS) $(LEADS)/$$variant/build/gds/ && \
+	    $(PYTHON) benches/leads.py netlist $(PATHS) $(LEADS)/extracted/lna_core.spice $$variant $(LEADS)/$$variant/lna_core.spice && \
+	    sed -i 's|^\[library\]$$|&\nextracted = "lna_core.spice"|' $(LEADS)/$$variant/signoff/lna.toml && \
+	    grep -q '^extracted = "lna_core.spice"$$' $(LEADS)/$$variant/signoff/lna.toml || exit 1; \
+	done
+	$(PYTHON) benches/leads.py plan | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	    'cd $(LEADS)/$$0 || exit 1; signoff sim signoff/lna.toml $$2 --corner $$1 --samples 0 -j 1 --out runs/$$1.$$2 \
+	        < /dev/null > runs/$$1.$$2.log 2>&1; echo $$? > runs/$$1.$$2.status'
+	$(PYTHON) benches/leads.py collect $(PATHS) $(LEADS) runs/leads.txt
+	cat runs/leads.txt
 
 # TESTS
 pytest: setup
