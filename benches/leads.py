@@ -10,7 +10,7 @@ from ovafront import errors
 
 VARIANTS = {"typ": "typical", "high": "highest"}
 BENCHES = crossings.BENCHES
-SKIPPED = ("path", "density")
+SKIPPED = ("path", "budget", "density")
 NAME = re.compile(r"\w+")
 NET = re.compile(r"[^\s,\[\]*]+")
 COMMAND = "make leads"

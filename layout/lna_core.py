@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -40,49 +41,63 @@ def compare(devices, placed):
 
 # PLACEMENT
 # Origins in um, rotation in degrees. Q1 and Q2 units stack in slots of 7.6 um, Q2 beside
-# its Q1, with the mirror's units in Q1's column (dummy Q1 Qref Q1 Q1 Qref Q1 dummy).
+# its Q1, with the mirror's units in Q1's column (dummy Q1 Qref Q1 Q1 Qref Q1 dummy). Qref's
+# emitter sits at the centroid of Q1's ten emitters (0 to 16.65 um from a unit's origin).
+# Capacitors are placed by the corner of their MIM named last, so that a capacitor of another
+# size still meets its wiring.
 
 SLOT = 7.6
-Q2_X = 25.35
-CF_X, CF_Y, CF_PITCH = 110.0, -75.0, 76.0
+QREF_X = 8.325
+Q2_X = 26.7
+CF_X, CF_Y, CF_PITCH, CF_COLUMNS = 80.1, -71.4, 67.0, 5
 
 PLACES = {
     "xcascode.xqda": (0.0, 0 * SLOT, 0),
     "xcascode.xq1a": (0.0, 1 * SLOT, 0),
     "xcascode.xq2a": (Q2_X, 1 * SLOT, 0),
-    "xmirror.xqra": (0.0, 2 * SLOT, 0),
+    "xmirror.xqra": (QREF_X, 2 * SLOT, 0),
     "xcascode.xq1b": (0.0, 3 * SLOT, 0),
     "xcascode.xq2b": (Q2_X, 3 * SLOT, 0),
     "xcascode.xq1c": (0.0, 4 * SLOT, 0),
     "xcascode.xq2c": (Q2_X, 4 * SLOT, 0),
-    "xmirror.xqrb": (0.0, 5 * SLOT, 0),
+    "xmirror.xqrb": (QREF_X, 5 * SLOT, 0),
     "xcascode.xq1d": (0.0, 6 * SLOT, 0),
     "xcascode.xq2d": (Q2_X, 6 * SLOT, 0),
     "xcascode.xqdb": (0.0, 7 * SLOT, 0),
-    "xcascode.xcdc": (-96.0, 0.0, 0),
-    "xcascode.xcex": (-40.0, 10.0, 0),
-    "xcascode.xrbl": (40.0, 17.2, 90),
-    "xmirror.xrbal": (27.35, 38.28, 0),
-    "xmirror.xrfeed": (-20.0, 20.0, 0),
-    "xmirror.xrcomp": (106.0, -9.5, 90),
-    "xmirror.xcma": (-20.0, -72.7, 0),
-    "xmirror.xcmb": (42.0, -72.7, 0),
-    "xmirror.xrcm": (105.0, -50.0, 90),
-    "xcbias.xrcb": (60.0, 55.0, 0),
-    "xcbias.xccb": (-8.0, 63.0, 0),
-    "xload.xc1": (60.0, 5.0, 0),
-    "xload.xc2": (60.0, 30.0, 0),
-    "xfilter.xrf": (102.0, 5.0, 90),
+    "xcascode.xcdc": (-9.2, 52.4, 0, "ne"),
+    "xcascode.xcex": (-0.825, 34.5, 0),
+    "xcascode.xrbl": (42.0, -0.5, 90),
+    "xmirror.xrbal": (-4.0, -12.5, 0),
+    "xmirror.xrfeed": (-20.0, -20.5, 0),
+    "xmirror.xrcomp": (-63.8, -71.2, 0),
+    "xmirror.xcma": (-60.8, 61.1, 0),
+    "xmirror.xcmb": (-0.4, 61.1, 0),
+    "xmirror.xrcm": (69.0, 95.0, 90),
+    "xcbias.xrcb": (62.0, -3.0, 0),
+    "xcbias.xccb": (78.4, -8.2, 0, "ne"),
+    "xload.xc1": (58.6, 12.6, 0),
+    "xload.xc2": (78.4, 58.4, 0, "ne"),
+    "xfilter.xrf": (10.0, 123.6, 0),
 }
-CF_UNITS = ["xfilter.xcf%02d" % (n + 1) for n in range(13)]
+CF_UNITS = ["xfilter.xcf%02d" % (n + 1) for n in range(15)]
 for n, path in enumerate(CF_UNITS):
-    PLACES[path] = (CF_X + CF_PITCH * (n % 4), CF_Y + CF_PITCH * (n // 4), 0)
+    PLACES[path] = (CF_X + CF_PITCH * (n % CF_COLUMNS), CF_Y + CF_PITCH * (n // CF_COLUMNS), 0)
 
-# Substrate ties are wires to LVS, so they are not schematic devices
-TIES = [(-2.0, -5.5, 55.5, 1.0), (-2.0, 58.7, 55.5, 1.0), (54.0, -5.5, 1.5, 65.2)]
+# Substrate ties as (x, y, width, height): a ring round the transistor column and a strip
+# between the Q1 and Q2 columns, so that every unit has a contacted tie 1.2 um away on its
+# left and on its right. Ties are wires to LVS, so they are not schematic devices.
+TIE_LEFT, TIE_MIDDLE, TIE_RIGHT = -5.52, 21.17, 47.87
+TIE_BOTTOM, TIE_TOP = -5.5, 58.15
+TIES = [
+    (TIE_LEFT, TIE_BOTTOM, TIE_RIGHT + 1.0 - TIE_LEFT, 1.0),
+    (TIE_LEFT, TIE_TOP, TIE_RIGHT + 1.0 - TIE_LEFT, 1.0),
+    (TIE_LEFT, -4.0, 1.0, 61.65),
+    (TIE_MIDDLE, -4.0, 1.0, 61.65),
+    (TIE_RIGHT, -4.0, 1.0, 61.65),
+]
 
 
-# LAYERS AND VIAS
+# LAYERS, VIAS AND THEIR RESISTANCE
 
 LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -91,7 +106,7 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
-# via, size, space, enclosure below, enclosure above
+# via, size, space, enclosure below, enclosure above; arrays keep at least 0.06 um of metal round a cut
 VIAS = [
     ("Via1", 0.19, 0.22, 0.06, 0.06),
     ("Via2", 0.19, 0.22, 0.06, 0.06),
@@ -99,13 +114,45 @@ VIAS = [
     ("Via4", 0.19, 0.22, 0.06, 0.06),
     ("TopVia1", 0.42, 0.42, 0.1, 0.42),
 ]
+# Arrays of more than three rows and columns keep 0.29 um between cuts in one direction (V1.b1, Vn.b1)
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 
+# Sheet resistance in ohm a square and via resistance in ohm a cut. Typical values from the
+# process specification (sections 2.13 and 2.14); highest values from the kit's technology LEF.
+SHEET = {
+    "typ": {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018},
+    "high": {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021},
+}
+CUT = {
+    "typ": {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2},
+    "high": {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0},
+}
+# Maximum DC current (process specification, section 2.15): mA per um of width, mA a cut
+DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+CUT_CURRENT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49, "TopMetal1": 2.0}
+
+# Currents that the wiring is sized for: a 3 sigma mismatch sample draws 6.7 mA, and one
+# unit of Q1 or Q2 at most 2 mA of it. Base and mirror currents are bounds, not estimates.
+CORE_MA = 6.7
+UNIT_MA = 2.0
+BASE_MA = 0.1
+MIRROR_MA = 0.5
 
 GRID = 0.005
 
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def via_row(via):
+    return next(row for row in VIAS if row[0] == via)
+
+
+def fit(span, size, space, inset):
+    """How many cuts of a via fit across a span with the metal inset on both sides."""
+    return max(0, int((span - 2 * inset + space) / (size + space) + 1e-9))
 
 
 class Canvas:
@@ -116,36 +163,108 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
         x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(index).insert(shape)
+        return shape
 
-    def vias(self, via, x, y, count):
-        _, size, space, _, _ = next(row for row in VIAS if row[0] == via)
-        x, y = snap(x), snap(y)
-        span = count * size + (count - 1) * space
-        for i in range(count):
-            for j in range(count):
-                left = x - span / 2 + i * (size + space)
-                bottom = y - span / 2 + j * (size + space)
-                self.box(via, left, bottom, left + size, bottom + size)
+    def vias(self, via, x1, y1, x2, y2, inset=None):
+        """Fills the box with an array of cuts, centred, and returns their number."""
+        _, size, space, below, above = via_row(via)
+        inset = max(below, above) if inset is None else inset
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns, rows = fit(x2 - x1, size, space, inset), fit(y2 - y1, size, space, inset)
+        step_x = step_y = size + space
+        if via in ARRAY_SPACE and columns > 3 and rows > 3:
+            step_x = size + ARRAY_SPACE[via]
+            columns = fit(x2 - x1, size, ARRAY_SPACE[via], inset)
+        left = snap((x1 + x2) / 2 - (columns * step_x - step_x + size) / 2)
+        bottom = snap((y1 + y2) / 2 - (rows * step_y - step_y + size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * step_x, bottom + j * step_y
+                self.box(via, x, y, x + size, y + size)
+        return columns * rows
 
-    def stack(self, x, y, low, high, count=2):
-        """Via stack centred on (x, y) from metal low up to metal high, with its pads."""
-        x, y = snap(x), snap(y)
+    def stack(self, x1, y1, x2, y2, low, high):
+        """Pads on every metal from low to high over the box, joined by via arrays; the cuts of each level."""
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last + 1):
-            half = MIN_WIDTH[METALS[level]] / 2
-            for side, row in ((1, level - 1), (0, level)):
-                if first <= row < last:
-                    _, size, space, below, above = VIAS[row]
-                    span = count * size + (count - 1) * space
-                    half = max(half, span / 2 + (above if side else below))
-            self.box(METALS[level], x - half, y - half, x + half, y + half)
-        for row in range(first, last):
-            self.vias(VIAS[row][0], x, y, count)
+            self.box(METALS[level], x1, y1, x2, y2)
+        return [self.vias(VIAS[row][0], x1, y1, x2, y2) for row in range(first, last)]
 
     def label(self, layer, text, x, y):
         number, _ = LAYERS[layer]
         self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+# WIRING RESISTANCE AND CURRENT DENSITY
+# A route is a chain of series elements, each read off a drawn shape: a wire of so many
+# squares on one or more metals in parallel (joined by via arrays along it), or an array of
+# cuts. A wire fed along its whole length and left at one end counts a third of its squares.
+
+class Route:
+    def __init__(self, name, net, current, rf=False, lead=None):
+        self.name = name
+        self.net = net
+        self.current = current
+        self.rf = rf
+        self.lead = lead
+        self.wires = []  # (layers, length, width, current)
+        self.cuts = []  # (via, count, current)
+
+    def wire(self, layers, box, along, spread=False, current=None):
+        length, width = (box.width(), box.height()) if along == "x" else (box.height(), box.width())
+        return self.run(layers, length / 3 if spread else length, width, current)
+
+    def run(self, layers, length, width, current=None):
+        """A wire given by its length and width, where no one drawn box holds the whole run."""
+        if isinstance(layers, str):
+            layers = (layers,)
+        if width <= 0 or length < 0:
+            raise LayoutError("route %s: a wire of %.3f by %.3f um" % (self.name, length, width))
+        self.wires.append((tuple(layers), length, width, self.current if current is None else current))
+        return self
+
+    def vias(self, via, count, current=None):
+        if count < 1:
+            raise LayoutError("route %s: no %s cut" % (self.name, via))
+        self.cuts.append((via, count, self.current if current is None else current))
+        return self
+
+    def resistance(self, corner="typ"):
+        total = 0.0
+        for layers, length, width, _ in self.wires:
+            conductance = sum(1.0 / SHEET[corner][layer] for layer in layers)
+            total += length / width / conductance
+        for via, count, _ in self.cuts:
+            total += CUT[corner][via] / count
+        return total
+
+    def inductance_nh(self):
+        """Partial self-inductance of the wires, each a straight bar, summed without mutual terms."""
+        total = 0.0
+        for layers, length, width, _ in self.wires:
+            if length <= 0:
+                continue
+            thickness = max(THICKNESS[layer] for layer in layers)
+            total += 0.2 * length * 1e-3 * (math.log(2 * length / (width + thickness)) + 0.5
+                                             + (width + thickness) / (3 * length))
+        return total
+
+    def densities(self):
+        """(element, density, limit) of every wire, in mA/um, and every via array, in mA a cut.
+        Parallel metals share the current by their conductance, and the worst one is given."""
+        rows = []
+        for layers, length, width, current in self.wires:
+            conductance = {layer: 1.0 / SHEET["typ"][layer] for layer in layers}
+            total = sum(conductance.values())
+            worst = max(layers, key=lambda layer: conductance[layer] / total / DENSITY[layer])
+            share = current * conductance[worst] / total
+            rows.append(("%s %.2f um" % (worst, width), share / width, DENSITY[worst]))
+        for via, count, current in self.cuts:
+            rows.append(("%s %d cuts" % (via, count), current / count, CUT_CURRENT[via]))
+        return rows
 
 
 # DEVICES
@@ -167,6 +286,16 @@ def pcell_params(model, sizes):
     raise LayoutError("no PCell for model %s" % model)
 
 
+def origin(model, sizes, place):
+    """The origin of a PCell from its place, which may name the MIM corner that it gives."""
+    x, y, angle = place[:3]
+    if len(place) > 3:
+        if model != "cap_cmim" or place[3] != "ne":
+            raise LayoutError("a place by corner is only for a capacitor's north-east corner")
+        x, y = x - sizes["w"], y - sizes["l"]
+    return x, y, angle
+
+
 class Part:
     """A placed device, with its terminals in the top cell's um."""
 
@@ -175,12 +304,13 @@ class Part:
         cell = layout.create_cell(name, "SG13_dev", pcell_params(model, sizes))
         if cell is None:
             raise LayoutError("the kit has no PCell %s" % name)
-        x, y, angle = place
+        x, y, angle = origin(model, sizes, place)
         self.trans = db.DCplxTrans(1.0, angle, False, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.model = model
         self.layout = layout
         self.cell = cell
+        self.y = y
 
     def boxes(self, number, datatype):
         index = self.layout.find_layer(number, datatype)
@@ -191,6 +321,9 @@ class Part:
         dbu = self.layout.dbu
         return sorted((self.trans * polygon.bbox().to_dtype(dbu) for polygon in region.each()),
                       key=lambda box: (box.bottom, box.left))
+
+    def outline(self):
+        return self.trans * self.cell.dbbox()
 
     # npn13G2: base bar below the emitter strip, collector bar above
     def base(self):
@@ -223,25 +356,33 @@ def place(layout, top, devices):
     for path in sorted(devices):
         model, _, sizes = devices[path]
         parts[path] = Part(layout, top, model, sizes, PLACES[path])
-    for x, y, width, length in TIES:
-        cell = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % length})
+    for x, y, width, height in TIES:
+        cell = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % height})
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
     return parts
 
 
 # WIRING
-# Buses run vertically beside the transistor column, as (left, right) in um. Terminal
-# stubs leave Q1 and Qref to the left on Metal1 and Q2 to the right.
+# Every unit of Q1 and Q2 has its base and collector bars widened over the PCell and joined
+# to Metal2 by a Via1 array along their whole length. Q1's bases go left on Metal2 and Metal3
+# to a bus under the edge of Cdc's bottom plate, its emitters up to one Metal4 sheet (the emit
+# port), its collectors right to the mid bar between the columns. Q2's bases go right on Metal3
+# to the cbase bus and its collectors on Metal2 and Metal3 to the coll bus. Buses run
+# vertically, as (left, right) in um.
 
-EMIT_BAR = (-6.0, -4.0)       # Metal3
-BASE_BUS = (-9.5, -8.0)       # Metal2
-BREF_BUS = (-12.5, -11.5)     # Metal2
-IREF_BUS = (-15.5, -14.5)     # Metal2
-MID_BAR = (22.1, 23.1)        # Metal4
-EREF_BAR = (40.35, 41.35)     # Metal3
-CBASE_BUS = (46.85, 47.85)    # Metal2
-COLL_BUS = (49.85, 52.35)     # Metal2
-GND_STRIP = (54.2, 55.3)      # Metal1 of the right substrate tie
+BASE_BUS = (-8.6, -4.0)       # Metal5, Cdc's plate edge, with Metal3 and Metal4 pads at each strap
+BREF_BUS = (-8.3, -7.7)       # Metal1, under the base bus
+IREF_BUS = (-7.4, -6.8)       # Metal1
+EREF_BUS = (-6.5, -5.9)       # Metal1
+EMIT_SHEET = (-3.5, 19.5)     # Metal4 over the Q1 column
+MID_BAR = (20.3, 23.0)        # Metal2 and Metal3 over the middle tie
+COLL_BUS = (49.5, 54.0)       # Metal2
+CBASE_BUS = (55.0, 59.0)      # Metal3
+STRAP_LOW = (-2.9, -1.1)      # base straps, from a unit's origin
+STRAP_HIGH = (1.1, 3.2)       # collector straps
+EMIT_PORT = (QREF_X, 26.6)    # centroid of Q1's units
+COLL_PORT = (51.75, 26.6)     # middle of the coll bus
+GND_PORT = (79.25, 48.0)      # Metal5 where C2 meets the filter
 
 Q1_UNITS = ["xcascode.xq1a", "xcascode.xq1b", "xcascode.xq1c", "xcascode.xq1d"]
 Q2_UNITS = ["xcascode.xq2a", "xcascode.xq2b", "xcascode.xq2c", "xcascode.xq2d"]
@@ -253,190 +394,376 @@ def middle(pair):
     return (pair[0] + pair[1]) / 2
 
 
-def stub(canvas, bar, bus):
-    """Metal1 stub from a terminal bar to a Metal2 bus, with vias at the bus."""
-    canvas.box("Metal1", min(bar.left, bus[0]), bar.bottom, max(bar.right, bus[1]), bar.top)
-    y = bar.center().y
-    canvas.box("Metal1", bus[0] + 0.15, y - 0.25, bus[1] - 0.15, y + 0.25)
-    canvas.vias("Via1", middle(bus), y, 1)
+def unit_rows(parts, paths):
+    return [(path[-1], parts[path], parts[path].y) for path in paths]
 
 
 def wire(canvas, parts):
     c = canvas
-    top_y = {}
+    routes = {}
 
-    # Q1: BASE STUBS, EMITTER PLATES, MID STRAPS
-    for path in Q1_UNITS:
-        q1 = parts[path]
-        stub(c, q1.base(), BASE_BUS)
-        emitter = q1.emitter()
-        c.box("Metal3", EMIT_BAR[0], emitter.bottom, emitter.right, emitter.top)
-        x = emitter.left + 0.6
-        while x < emitter.right - 0.5:
-            for y in (emitter.center().y - 0.3, emitter.center().y + 0.3):
-                c.vias("Via2", x, y, 1)
-            x += 0.8
-        collector = q1.collector()
-        c.box("Metal1", collector.right - 0.1, collector.bottom, 21.2, collector.top)
-        for x in (20.5, 20.95):
-            c.vias("Via1", x, collector.center().y, 1)
-        q2 = parts[Q2_UNITS[Q1_UNITS.index(path)]].emitter()
-        c.box("Metal2", 20.2, q2.bottom, 21.2, collector.top)
-        c.box("Metal2", 20.2, q2.bottom, q2.left + 0.1, q2.top)
-        c.stack(middle(MID_BAR), q2.center().y, "Metal2", "Metal4")
-        top_y.setdefault("mid", []).append(q2.center().y)
-        top_y.setdefault("emit", []).append(emitter.center().y)
-        top_y.setdefault("base", []).append(q1.base().center().y)
+    def route(name, net, current, rf=False, lead=None):
+        routes[name] = Route(name, net, current, rf, lead)
+        return routes[name]
 
-    # Q2: BASE AND COLLECTOR STUBS
-    for path in Q2_UNITS:
-        q2 = parts[path]
-        stub(c, q2.base(), CBASE_BUS)
-        collector = q2.collector()
-        c.box("Metal1", collector.left, collector.bottom, COLL_BUS[1], collector.top)
-        for x in (COLL_BUS[0] + 0.6, COLL_BUS[1] - 0.6):
-            c.vias("Via1", x, collector.center().y, 1)
-        top_y.setdefault("cbase", []).append(q2.base().center().y)
-        top_y.setdefault("coll", []).append(collector.center().y)
+    # INPUT CAPACITOR AND BASE BUS
+    # The bus is the edge of Cdc's bottom plate, so each base strap takes its current from
+    # the plate beside it. Its length is fixed, so a Cdc of another size still feeds it.
+    cdc = parts["xcascode.xcdc"]
+    c.box("Metal5", BASE_BUS[0], 0.2, BASE_BUS[1], 53.0)
+    route("base_trunk", "base", BASE_MA, True, ("cap_cmim:rfin,[base]", 1)).wire(
+        "Metal5", cdc.bottom_plate(), "x", spread=True)
 
-    # QREF: BASE AND COLLECTOR STUBS, EMITTER TO THE BALLAST
-    for path in QREF_UNITS:
-        qref = parts[path]
-        stub(c, qref.base(), BREF_BUS)
-        stub(c, qref.collector(), IREF_BUS)
-        emitter = qref.emitter()
-        y = emitter.center().y
-        c.vias("Via2", emitter.center().x, y, 2)
-        c.box("Metal3", emitter.left, y - 0.4, EREF_BAR[1], y + 0.4)
-        top_y.setdefault("eref", []).append(y)
-        top_y.setdefault("bref", []).append(qref.base().center().y)
-        top_y.setdefault("iref", []).append(qref.collector().center().y)
+    # Q1: BASES, EMITTERS, COLLECTORS
+    sheet = c.box("Metal4", EMIT_SHEET[0], 4.0, EMIT_SHEET[1], 53.4)
 
-    # DUMMIES, EVERY TERMINAL TO GND
-    for path, tie_y in zip(DUMMIES, (-4.8, 59.0)):
+    # EMITTER CAPACITOR
+    # Cex lies over the column, its bottom plate cut down to the emit sheet and its top plate
+    # strapped to the base bus on TopMetal1
+    cex = parts["xcascode.xcex"]
+    strap = c.box("TopMetal1", BASE_BUS[0] + 1.2, 40.0, cex.top_plate().left + 0.6, 43.0)
+    cuts = c.vias("TopVia1", strap.left, strap.bottom, BASE_BUS[1], strap.top)
+    route("cex_base", "base", 0.0, True, ("cap_cmim:[base],emit", 1)) \
+        .wire("TopMetal1", cex.top_plate(), "y", spread=True).wire("TopMetal1", strap, "x").vias("TopVia1", cuts)
+    plate = cex.bottom_plate()
+    cuts = c.vias("Via4", plate.left, plate.bottom, plate.right, min(plate.top, sheet.top))
+    route("cex_emit", "emit", 0.0, True, ("cap_cmim:*,[emit]", 1)) \
+        .wire("Metal5", plate, "y", spread=True).vias("Via4", cuts) \
+        .run("Metal4", plate.center().y - EMIT_PORT[1], sheet.width())
+    for letter, q1, y in unit_rows(parts, Q1_UNITS):
+        base, emitter, collector = q1.base(), q1.emitter(), q1.collector()
+        low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
+        c.box("Metal1", base.left, low, base.right, base.top)
+        via1 = c.vias("Via1", base.left, low, base.right, high)
+        c.box("Metal2", base.left, low, base.right, high)
+        via2 = c.vias("Via2", base.left, low, base.right, high)
+        c.box("Metal3", BASE_BUS[0], low, base.right, high)
+        via3, via4 = c.stack(BASE_BUS[0], y - 3.6, BASE_BUS[1], y - 0.4, "Metal3", "Metal5")
+        route("base_q1" + letter, "base", BASE_MA, True, ("npn13g2:*,[base],emit,gnd", 1)) \
+            .vias("Via4", via4).vias("Via3", via3) \
+            .run("Metal3", base.left - middle(BASE_BUS), high - low) \
+            .run(("Metal2", "Metal3"), base.width() / 3, high - low) \
+            .vias("Via2", via2).vias("Via1", via1)
+
+        c.box("Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+        via2 = c.vias("Via2", emitter.left, emitter.bottom, emitter.right, emitter.top)
+        via3 = c.vias("Via3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+        route("emit_q1" + letter, "emit", UNIT_MA, True, ("npn13g2:*,lead_base_q1%s,[emit],gnd" % letter, 1)) \
+            .vias("Via2", via2).vias("Via3", via3) \
+            .run("Metal4", abs(emitter.center().y - EMIT_PORT[1]), sheet.width())
+
+        low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
+        c.box("Metal1", collector.left, collector.bottom, collector.right, high)
+        via1 = c.vias("Via1", collector.left, low, collector.right, high)
+        c.box("Metal2", collector.left, low, MID_BAR[1], high)
+        route("mid_q1" + letter, "xcascode.mid", UNIT_MA, False, ("npn13g2:[xcascode_mid],lead_base_q1%s,*,gnd" % letter, 1)) \
+            .vias("Via1", via1) \
+            .run("Metal2", collector.width() / 3, high - low) \
+            .run("Metal2", MID_BAR[0] - collector.right, high - low)
+    route("emit_sheet", "emit", CORE_MA, True).run("Metal4", 0.0, sheet.width())
+
+    # MID BAR
+    # Metal2 only, since Metal3 beside the cbase and coll straps loads the middle node
+    c.box("Metal2", MID_BAR[0], -0.6, MID_BAR[1], 48.8)
+
+    # Q2: BASES, EMITTERS, COLLECTORS
+    coll_bus = c.box("Metal2", COLL_BUS[0], 8.0, COLL_BUS[1], 48.8)
+    cbase_bus = c.box("Metal3", CBASE_BUS[0], -4.0, CBASE_BUS[1], 44.5)
+    for letter, q2, y in unit_rows(parts, Q2_UNITS):
+        base, emitter, collector = q2.base(), q2.emitter(), q2.collector()
+        low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
+        c.box("Metal1", base.left, low, base.right, base.top)
+        via1 = c.vias("Via1", base.left, low, base.right, high)
+        c.box("Metal2", base.left, low, base.right, high)
+        via2 = c.vias("Via2", base.left, low, base.right, high)
+        c.box("Metal3", base.left, low, CBASE_BUS[1], high)
+        route("cbase_q2" + letter, "cbase", BASE_MA, True, ("npn13g2:*,[cbase],xcascode_mid,gnd", 1)) \
+            .vias("Via1", via1).vias("Via2", via2) \
+            .run(("Metal2", "Metal3"), base.width() / 3, high - low) \
+            .run("Metal3", middle(CBASE_BUS) - base.right, high - low) \
+            .run("Metal3", (low + high) / 2 - (-2.75), cbase_bus.width())
+
+        c.box("Metal2", MID_BAR[0], emitter.bottom, emitter.left + 0.1, emitter.top)
+        routes["mid_q1" + letter] \
+            .run("Metal2", y + middle(STRAP_HIGH) - emitter.center().y, MID_BAR[1] - MID_BAR[0]) \
+            .run("Metal2", emitter.left - MID_BAR[1], emitter.height()) \
+            .run("Metal2", emitter.width() / 3, emitter.height())
+
+        low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
+        c.box("Metal1", collector.left, collector.bottom, collector.right, high)
+        via1 = c.vias("Via1", collector.left, low, collector.right, high)
+        c.box("Metal2", collector.left, low, COLL_BUS[1], high)
+        c.box("Metal3", collector.left, low, COLL_BUS[1], high)
+        via2 = c.vias("Via2", collector.left, low, collector.right, high)
+        c.vias("Via2", COLL_BUS[0], low, COLL_BUS[1], high)
+        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],cbase,*,gnd", 1)) \
+            .vias("Via1", via1).vias("Via2", via2) \
+            .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
+            .run("Metal2", middle(COLL_BUS) - collector.right, high - low) \
+            .run("Metal2", abs((low + high) / 2 - COLL_PORT[1]), coll_bus.width(), current=CORE_MA)
+
+    # COLLECTOR TO C1
+    # The stack sits in Qref's slot, where no cbase strap crosses the coll bus
+    c1, c2 = parts["xload.xc1"], parts["xload.xc2"]
+    cuts = c.stack(COLL_BUS[0], 11.1, COLL_BUS[1], 19.6, "Metal2", "TopMetal1")
+    tap = c.box("TopMetal1", COLL_BUS[0], 13.0, c1.top_plate().left + 0.6, 18.6)
+    route("coll_tap", "coll", 0.0, True, ("cap_cmim:[coll],rfout", 1)) \
+        .run("Metal2", COLL_PORT[1] - 15.35, coll_bus.width()) \
+        .vias("Via2", cuts[0]).vias("Via3", cuts[1]).vias("Via4", cuts[2]).vias("TopVia1", cuts[3]) \
+        .run("TopMetal1", c1.top_plate().left - middle(COLL_BUS), tap.height())
+
+    # TAP
+    plate = c1.bottom_plate()
+    tab = c.box("Metal5", 60.0, plate.top - 0.7, 66.0, 36.0)
+    cuts = c.vias("TopVia1", 60.0, 32.8, 66.0, 36.0)
+    bridge = c.box("TopMetal1", 59.6, 32.8, 66.4, c2.top_plate().bottom + 1.0)
+    route("rfout_tap", "rfout", 0.0, True, ("cap_cmim:*,[rfout]", 1)) \
+        .wire("Metal5", plate, "y", spread=True) \
+        .run("Metal5", tab.top - plate.top, tab.width()) \
+        .vias("TopVia1", cuts) \
+        .run("TopMetal1", bridge.height(), bridge.width())
+
+    # CASCODE BASE TO CCB
+    ccb = parts["xcbias.xccb"]
+    cuts = c.stack(CBASE_BUS[0], -4.0, CBASE_BUS[1], -1.5, "Metal3", "TopMetal1")
+    drop = c.box("TopMetal1", CBASE_BUS[0], ccb.top_plate().top - 0.5, CBASE_BUS[1], -1.5)
+    for letter in "abcd":
+        routes["cbase_q2" + letter].vias("Via3", cuts[0]).vias("Via4", cuts[1]).vias("TopVia1", cuts[2]) \
+            .run("TopMetal1", drop.height(), drop.width())
+
+    # CASCODE BASE FEED
+    cbase_end, vtank_end = parts["xcbias.xrcb"].ends()
+    c.stack(cbase_end.left - 0.02, cbase_end.top - 1.87, cbase_end.right + 0.02, cbase_end.top, "Metal1", "TopMetal1")
+    c.box("TopMetal1", cbase_end.left - 0.02, ccb.top_plate().top - 0.5, cbase_end.right + 0.02, cbase_end.top)
+    c.stack(vtank_end.left - 0.02, vtank_end.bottom, vtank_end.right + 0.02, vtank_end.bottom + 1.87, "Metal1", "TopMetal1")
+    c.box("TopMetal1", vtank_end.left - 0.02, vtank_end.bottom, CF_X + 1.0, vtank_end.bottom + 1.87)
+
+    # GROUND RETURNS OF CCB AND C2
+    # gnd is labelled where C2's bottom plate meets the filter, whose bottom plates make one sheet
+    c.box("Metal5", ccb.bottom_plate().right, ccb.bottom_plate().bottom, CF_X - 0.6, ccb.bottom_plate().top)
+    c.box("Metal5", c2.bottom_plate().right, c2.bottom_plate().bottom, CF_X - 0.6, c2.bottom_plate().top)
+    route("ccb_gnd", "gnd", 0.0, True, ("cap_cmim:cbase,[gnd]", 1)) \
+        .wire("Metal5", ccb.bottom_plate(), "x", spread=True) \
+        .run("Metal5", GND_PORT[1] - ccb.bottom_plate().center().y, CF_PITCH)
+    route("c2_gnd", "gnd", 0.0, True, ("cap_cmim:rfout,[gnd]", 1)) \
+        .wire("Metal5", c2.bottom_plate(), "x", spread=True)
+
+    # SUBSTRATE TIES TO GND
+    for x in (TIE_LEFT, TIE_MIDDLE, TIE_RIGHT):
+        c.box("Metal1", x + 0.1, TIE_BOTTOM + 0.9, x + 0.9, -3.7)
+        c.box("Metal1", x + 0.1, 57.4, x + 0.9, TIE_TOP + 0.15)
+    c.box("Metal1", 47.9, -7.0, 50.5, -4.6)
+    cuts = c.stack(47.9, -7.0, 50.5, -4.6, "Metal1", "Metal5")
+    c.box("Metal5", 47.9, -7.7, 50.5, -4.6)
+    route("tie_gnd", "gnd", 0.0).vias("Via1", cuts[0]).vias("Via2", cuts[1]).vias("Via3", cuts[2]).vias("Via4", cuts[3])
+
+    # DUMMIES, EVERY TERMINAL TO THE LEFT TIE
+    for path in DUMMIES:
         dummy = parts[path]
-        base, collector, emitter = dummy.base(), dummy.collector(), dummy.emitter()
-        c.box("Metal1", 17.4, base.bottom, 17.9, collector.top)
-        c.box("Metal2", emitter.right - 0.2, emitter.center().y - 0.3, 17.85, emitter.center().y + 0.3)
-        c.vias("Via1", 17.65, emitter.center().y, 1)
-        bar = base if tie_y < base.bottom else collector
-        c.box("Metal1", 8.0, min(tie_y, bar.bottom), 8.6, max(tie_y, bar.top))
-
-    # BUSES
-    c.box("Metal3", EMIT_BAR[0], min(top_y["emit"]) - 0.785, EMIT_BAR[1], max(top_y["emit"]) + 0.77)
-    c.box("Metal4", MID_BAR[0], min(top_y["mid"]) - 0.5, MID_BAR[1], max(top_y["mid"]) + 0.5)
-    c.box("Metal3", EREF_BAR[0], min(top_y["eref"]) - 0.4, EREF_BAR[1], max(top_y["eref"]) + 0.4)
-    c.box("Metal2", CBASE_BUS[0], min(top_y["cbase"]) - 0.4, CBASE_BUS[1], 61.8)
-    c.box("Metal2", COLL_BUS[0], min(top_y["coll"]) - 0.4, COLL_BUS[1], max(top_y["coll"]) + 0.4)
-    c.box("Metal2", BASE_BUS[0], min(top_y["base"]) - 0.4, BASE_BUS[1], max(top_y["base"]) + 0.4)
-    c.box("Metal2", BREF_BUS[0], -9.4, BREF_BUS[1], max(top_y["bref"]) + 0.4)
-    c.box("Metal2", IREF_BUS[0], -13.3, IREF_BUS[1], max(top_y["iref"]) + 0.4)
-
-    # GND TIES
-    c.box("Metal1", 53.0, -5.3, 54.5, -4.7)
-    c.box("Metal1", 53.0, 58.9, 54.5, 59.5)
-    c.stack(middle(GND_STRIP), -3.55, "Metal1", "Metal5")
-    c.box("Metal5", 54.0, -4.5, CF_X + 0.5, -2.6)
+        base, emitter, collector = dummy.base(), dummy.emitter(), dummy.collector()
+        c.box("Metal1", TIE_LEFT + 0.85, base.bottom, base.left + 0.075, collector.top)
+        c.box("Metal2", TIE_LEFT + 1.2, emitter.bottom, emitter.left + 0.1, emitter.top)
+        c.vias("Via1", TIE_LEFT + 1.2, emitter.bottom, base.left + 0.075, emitter.top)
 
     # BLEED
-    rbl = parts["xcascode.xrbl"]
-    mid_end, gnd_end = rbl.ends()
-    c.stack(mid_end.center().x, mid_end.center().y, "Metal1", "Metal4")
-    c.box("Metal4", MID_BAR[0], mid_end.center().y - 0.4, mid_end.center().x + 0.36, mid_end.center().y + 0.4)
-    c.box("Metal1", gnd_end.left, gnd_end.bottom, GND_STRIP[1], gnd_end.top)
+    mid_end, gnd_end = parts["xcascode.xrbl"].ends()
+    c.box("Metal1", mid_end.right - 1.15, -0.5, mid_end.right, 0.5)
+    bleed = c.vias("Via1", mid_end.right - 1.15, -0.5, mid_end.right, 0.5)
+    strap = c.box("Metal2", MID_BAR[0], -0.5, mid_end.right, 0.5)
+    ground = c.box("Metal1", gnd_end.left, gnd_end.bottom, TIE_RIGHT + 0.5, gnd_end.top)
+    route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", ground, "x")
 
-    # MIRROR BALLAST
-    rbal = parts["xmirror.xrbal"]
-    eref_end, gnd_end = rbal.ends()
-    c.stack(eref_end.left + 2.65, eref_end.center().y, "Metal1", "Metal3")
-    c.box("Metal1", gnd_end.left, gnd_end.bottom, GND_STRIP[1], gnd_end.top)
+    wire_mirror(c, parts, routes, route)
+    wire_filter(c, parts, routes, route)
+    return routes
 
-    # FEED AND COMPENSATION
-    base_end, iref_end = parts["xmirror.xrfeed"].ends()
-    stub(c, base_end, BASE_BUS)
-    stub(c, iref_end, IREF_BUS)
-    iref_end, bref_end = parts["xmirror.xrcomp"].ends()[::-1]
-    c.box("Metal1", bref_end.left, bref_end.bottom, bref_end.right, -7.0)
-    c.box("Metal1", bref_end.left, -7.4, BREF_BUS[1], -7.0)
-    c.box("Metal1", BREF_BUS[0] + 0.15, -7.45, BREF_BUS[1] - 0.15, -6.95)
-    c.vias("Via1", middle(BREF_BUS), -7.2, 1)
-    c.stack(iref_end.center().x, iref_end.center().y, "Metal1", "TopMetal1")
-    cmb = parts["xmirror.xcmb"].top_plate()
-    c.box("TopMetal1", cmb.right - 2.4, -10.0, iref_end.center().x + 1.05, -8.0)
-    c.box("TopMetal1", cmb.right - 2.4, cmb.top - 0.5, cmb.right - 0.4, -8.0)
 
-    # MIRROR CAPACITORS
-    c.stack(middle(IREF_BUS), -12.5, "Metal2", "TopMetal1")
-    cma = parts["xmirror.xcma"]
-    c.box("TopMetal1", IREF_BUS[0] - 0.55, cma.top_plate().top - 0.5, IREF_BUS[1] + 0.55, -12.5)
-    c.box("TopMetal1", cma.top_plate().right - 0.5, -45.0, cmb.left + 0.5, -40.0)
-    c.box("Metal5", cma.bottom_plate().right - 0.5, -60.0, parts["xmirror.xcmb"].bottom_plate().left + 0.5, -55.0)
+def wire_mirror(c, parts, routes, route):
+    # QREF TO THE MIRROR BUSES
+    # Each terminal leaves Qref's slot to the left on Metal2 and drops to its own Metal1 bus
+    for letter, qref, y in unit_rows(parts, QREF_UNITS):
+        base, emitter, collector = qref.base(), qref.emitter(), qref.collector()
+        c.box("Metal1", base.left, y - 2.2, base.right, base.top)
+        c.vias("Via1", base.left, y - 2.2, base.right, y - 1.1)
+        c.box("Metal2", BREF_BUS[0], y - 2.2, base.right, y - 1.1)
+        c.vias("Via1", BREF_BUS[0], y - 2.2, BREF_BUS[1], y - 1.1)
+
+        c.box("Metal1", collector.left, collector.bottom, collector.right, y + 2.2)
+        rise = c.vias("Via1", collector.left, y + 1.1, collector.right, y + 2.2)
+        strap = c.box("Metal2", IREF_BUS[0], y + 1.1, collector.right, y + 2.2)
+        drop = c.vias("Via1", IREF_BUS[0], y + 1.1, IREF_BUS[1], y + 2.2)
+        route("iref_qr" + letter, "iref", MIRROR_MA / 2).vias("Via1", rise).wire("Metal2", strap, "x").vias("Via1", drop)
+
+        strap = c.box("Metal2", EREF_BUS[0], emitter.bottom, emitter.left + 0.1, emitter.top)
+        drop = c.vias("Via1", EREF_BUS[0], emitter.bottom, EREF_BUS[1], emitter.top)
+        route("eref_qr" + letter, "xmirror.eref", MIRROR_MA / 2).wire("Metal2", strap, "x").vias("Via1", drop)
+
+    c.box("Metal1", BREF_BUS[0], -71.9, BREF_BUS[1], 5 * SLOT - 1.1)
+    iref_bus = c.box("Metal1", IREF_BUS[0], -21.4, IREF_BUS[1], 57.4)
+    eref_bus = c.box("Metal1", EREF_BUS[0], -13.23, EREF_BUS[1], 5 * SLOT + 0.77)
+
+    # IREF TO CM
+    cma, cmb = parts["xmirror.xcma"], parts["xmirror.xcmb"]
+    cuts = c.stack(IREF_BUS[0] - 0.55, 55.0, IREF_BUS[1] + 0.55, 57.4, "Metal1", "TopMetal1")
+    rise = c.box("TopMetal1", IREF_BUS[0] - 0.55, 55.0, IREF_BUS[1] + 0.55, cma.top_plate().bottom + 0.6)
+    route("iref_cm", "iref", MIRROR_MA).wire("Metal1", iref_bus, "y") \
+        .vias("Via1", cuts[0]).vias("Via2", cuts[1]).vias("Via3", cuts[2]).vias("Via4", cuts[3]).vias("TopVia1", cuts[4]) \
+        .wire("TopMetal1", rise, "y")
+    c.box("Metal5", cma.bottom_plate().right, cma.bottom_plate().bottom, cmb.bottom_plate().left, cma.bottom_plate().top)
+    c.box("TopMetal1", cma.top_plate().right - 0.5, 80.0, cmb.top_plate().left + 0.5, 100.0)
+
+    # COMPENSATION
+    bref_end, iref_end = parts["xmirror.xrcomp"].ends()
+    c.stack(iref_end.left - 0.3, 63.4, iref_end.left + 1.4, 65.1, "Metal1", "TopMetal1")
+    c.box("TopMetal1", iref_end.left - 0.3, 63.4, cma.top_plate().left + 0.6, 65.1)
+    c.box("Metal1", bref_end.left, -71.9, BREF_BUS[1], bref_end.top)
+
+    # FEED
+    # Rfeed's base end rises to Metal5 and runs along the bottom edge of Cdc's plate to the base bus
+    iref_end, base_end = parts["xmirror.xrfeed"].ends()
+    c.stack(base_end.left - 0.1, base_end.bottom - 0.05, base_end.right + 0.1, base_end.bottom + 1.85, "Metal1", "Metal5")
+    c.box("Metal5", base_end.left - 0.1, base_end.bottom - 0.05, base_end.right + 0.1, 1.2)
+    c.box("Metal5", base_end.left - 0.1, -0.8, BASE_BUS[1], 1.2)
+    c.box("Metal1", iref_end.left, -21.4, iref_end.right, iref_end.top)
+    c.vias("Via1", iref_end.left, -21.4, iref_end.right, iref_end.top)
+    c.box("Metal2", iref_end.left, -21.4, IREF_BUS[1], iref_end.top)
+    c.vias("Via1", IREF_BUS[0], -21.4, IREF_BUS[1], iref_end.top)
+
+    # BALLAST
+    eref_end, gnd_end = parts["xmirror.xrbal"].ends()
+    lead = c.box("Metal1", EREF_BUS[0], eref_end.top - 0.6, eref_end.left + 0.5, eref_end.top)
+    ground = c.box("Metal1", 0.0, gnd_end.bottom, 4.0, TIE_BOTTOM + 0.3)
+    route("eref_rbal", "xmirror.eref", MIRROR_MA).wire("Metal1", eref_bus, "y").wire("Metal1", lead, "x")
+    route("rbal_gnd", "gnd", MIRROR_MA).wire("Metal1", ground, "y")
+
+    # MIRROR NODE RESISTOR
     cmz_end, gnd_end = parts["xmirror.xrcm"].ends()
-    c.stack(cmz_end.center().x, -45.0, "Metal1", "Metal5")
-    c.box("Metal5", parts["xmirror.xcmb"].bottom_plate().right - 0.5, -45.5, cmz_end.center().x, -44.5)
-    c.stack(gnd_end.center().x, -45.0, "Metal1", "Metal5")
-    c.box("Metal5", gnd_end.center().x, -45.5, CF_X, -44.5)
+    c.stack(cmz_end.right - 2.4, cmz_end.bottom, cmz_end.right, cmz_end.top, "Metal1", "Metal5")
+    c.box("Metal5", cmb.bottom_plate().right - 0.5, cmz_end.bottom, cmz_end.right, cmz_end.top)
+    c.stack(gnd_end.left, gnd_end.bottom, gnd_end.left + 2.4, gnd_end.top, "Metal1", "Metal5")
+    c.box("Metal5", gnd_end.left, gnd_end.bottom, CF_X - 0.5, gnd_end.top)
 
-    # INPUT CAPACITORS
-    cex, cdc = parts["xcascode.xcex"], parts["xcascode.xcdc"]
-    c.box("Metal3", -19.5, 11.6, EMIT_BAR[1], 12.4)
-    c.stack(-19.5, 12.0, "Metal3", "Metal5")
-    c.box("Metal5", cex.bottom_plate().right - 0.4, 11.5, -19.5, 12.5)
-    c.stack(middle(BASE_BUS), 32.0, "Metal2", "TopMetal1")
-    plate = cdc.bottom_plate()
-    c.box("Metal5", plate.right - 2.0, 31.2, middle(BASE_BUS), 32.8)
-    c.box("Metal5", plate.right - 2.0, min(plate.center().y, 31.2), plate.right - 0.4, 32.8)
-    c.box("TopMetal1", -32.0, 31.0, middle(BASE_BUS), 33.0)
-    c.box("TopMetal1", -32.0, cex.top_plate().top - 1.0, -30.0, 33.0)
 
-    # CASCODE BASE
-    rcb_low, rcb_high = parts["xcbias.xrcb"].ends()
-    c.stack(middle(CBASE_BUS), rcb_low.center().y, "Metal2", "Metal3")
-    c.box("Metal3", CBASE_BUS[0], rcb_low.center().y - 0.4, rcb_low.center().x, rcb_low.center().y + 0.4)
-    c.stack(rcb_low.center().x, rcb_low.center().y, "Metal1", "Metal3")
-    ccb = parts["xcbias.xccb"]
-    c.stack(middle(CBASE_BUS), 61.0, "Metal2", "TopMetal1")
-    c.box("TopMetal1", middle(CBASE_BUS) - 1.05, 61.0, middle(CBASE_BUS) + 1.05, ccb.top_plate().bottom + 0.7)
-    c.box("Metal5", ccb.bottom_plate().right - 0.5, 100.0, CF_X, 110.0)
-
-    # VTANK
-    c.stack(rcb_high.center().x, rcb_high.center().y, "Metal1", "TopMetal1")
-    c.box("TopMetal1", rcb_high.center().x - 1.05, 62.0, CF_X + 1.0, 64.0)
+def wire_filter(c, parts, routes, route):
+    # SUPPLY PATH
+    # Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and
+    # vtank ports sit on those Metal2 strips, so the DC path crosses one via level each side.
     vdd_end, vtank_end = parts["xfilter.xrf"].ends()
-    c.stack(vtank_end.center().x, 35.0, "Metal1", "TopMetal1")
-    c.box("TopMetal1", vtank_end.center().x, 34.0, CF_X + 1.0, 36.0)
-    c.stack(vdd_end.center().x, 12.0, "Metal1", "TopMetal1")
+    c.box("Metal1", vdd_end.left, vdd_end.top - 1.97, vdd_end.right, vdd_end.top)
+    cuts = c.vias("Via1", vdd_end.left, vdd_end.top - 1.97, vdd_end.right, vdd_end.top)
+    strip = c.box("Metal2", vdd_end.left, vdd_end.top - 2.57, vdd_end.right, vdd_end.top)
+    route("vdd_feed", "vdd", CORE_MA, False, ("rppd:[vdd],vtank,gnd", 1)) \
+        .run("Metal2", strip.width() / 6, 2 * strip.height()).vias("Via1", cuts)
+    c.label("Metal2", "vdd", strip.center().x, strip.center().y)
 
-    # COLLECTOR AND TAP
-    c1, c2 = parts["xload.xc1"], parts["xload.xc2"]
-    c.stack(middle(COLL_BUS), 14.0, "Metal2", "TopMetal1")
-    c.box("TopMetal1", middle(COLL_BUS) - 1.05, 13.0, c1.top_plate().left + 0.7, 15.0)
-    c.box("Metal5", c1.bottom_plate().right - 0.4, 20.0, 83.73, 22.0)
-    c.stack(83.0, 21.0, "Metal5", "TopMetal1")
-    c.box("TopMetal1", 82.0, 21.0, 84.05, 35.0)
-    c.box("TopMetal1", c2.top_plate().right - 0.7, 33.0, 84.05, 35.0)
-    c.box("Metal5", c2.bottom_plate().right - 0.4, 40.0, CF_X, 48.0)
+    c.box("Metal1", vtank_end.left, vtank_end.bottom, vtank_end.right, vtank_end.bottom + 1.97)
+    cuts = c.vias("Via1", vtank_end.left, vtank_end.bottom, vtank_end.right, vtank_end.bottom + 1.97)
+    strip = c.box("Metal2", vtank_end.left, vtank_end.bottom, vtank_end.right, vtank_end.bottom + 3.17)
+    route("vtank_feed", "vtank", CORE_MA, False, ("rppd:*,[vtank],gnd", 1)) \
+        .vias("Via1", cuts).run("Metal2", strip.width() / 6, 2 * strip.height())
+    c.label("Metal2", "vtank", strip.center().x, strip.center().y)
 
-    # FILTER RESERVOIR
+    # RESERVOIR
+    # Bottom plates join into one Metal5 sheet; top plates are bridged on TopMetal1
+    left = strip.right - 6.0
+    cuts = c.stack(left, strip.bottom + 0.1, strip.right, strip.top, "Metal2", "TopMetal1")
+    feed = c.box("TopMetal1", left, strip.bottom + 0.1, CF_X + 1.0, strip.top)
+    route("filter_feed", "vtank", 0.0, True) \
+        .vias("Via2", cuts[0]).vias("Via3", cuts[1]).vias("Via4", cuts[2]).vias("TopVia1", cuts[3]) \
+        .wire("TopMetal1", feed, "x")
+    rows = len(CF_UNITS) // CF_COLUMNS
     for n, path in enumerate(CF_UNITS):
-        i, j = n % 4, n // 4
-        x, y = CF_X + CF_PITCH * i, CF_Y + CF_PITCH * j
-        if n + 1 < len(CF_UNITS) and i < 3:
-            c.box("Metal5", x + 72.0, y + 10.0, x + 76.0, y + 30.0)
-            c.box("TopMetal1", x + 71.0, y + 42.0, x + 77.0, y + 62.0)
-        if n + 4 < len(CF_UNITS):
-            c.box("Metal5", x + 10.0, y + 72.0, x + 30.0, y + 76.0)
-            c.box("TopMetal1", x + 42.0, y + 71.0, x + 62.0, y + 77.0)
+        column, row = n % CF_COLUMNS, n // CF_COLUMNS
+        plate, top = parts[path].bottom_plate(), parts[path].top_plate()
+        gap = CF_PITCH - plate.width()
+        if column + 1 < CF_COLUMNS:
+            c.box("Metal5", plate.right, plate.bottom, plate.right + gap, plate.top)
+            c.box("TopMetal1", top.right - 0.5, top.center().y - 10.0, top.right + CF_PITCH - top.width() + 0.5, top.center().y + 10.0)
+        if row + 1 < rows:
+            c.box("Metal5", plate.left, plate.top, plate.right + (gap if column + 1 < CF_COLUMNS else 0.0), plate.top + gap)
+            c.box("TopMetal1", top.center().x - 10.0, top.top - 0.5, top.center().x + 10.0, top.top + CF_PITCH - top.height() + 0.5)
 
-    # PORTS
-    c.label("TopMetal1", "rfin", cdc.top_plate().center().x, cdc.top_plate().center().y)
-    c.label("Metal3", "emit", middle(EMIT_BAR), 25.0)
-    c.label("TopMetal1", "coll", 55.0, 14.0)
-    c.label("TopMetal1", "vtank", 80.0, 63.0)
-    c.label("TopMetal1", "rfout", c2.top_plate().center().x, c2.top_plate().center().y)
-    c.label("TopMetal1", "vdd", vdd_end.center().x, 12.0)
-    c.label("TopMetal1", "iref", cma.top_plate().center().x, cma.top_plate().center().y)
-    c.label("Metal5", "gnd", 80.0, -3.55)
+
+def label_ports(c, parts):
+    c.label("TopMetal1", "rfin", parts["xcascode.xcdc"].top_plate().center().x, parts["xcascode.xcdc"].top_plate().center().y)
+    c.label("Metal4", "emit", *EMIT_PORT)
+    c.label("Metal2", "coll", *COLL_PORT)
+    c.label("TopMetal1", "rfout", parts["xload.xc2"].top_plate().center().x, parts["xload.xc2"].top_plate().center().y)
+    c.label("TopMetal1", "iref", parts["xmirror.xcma"].top_plate().center().x, parts["xmirror.xcma"].top_plate().center().y)
+    c.label("Metal5", "gnd", *GND_PORT)
+
+
+# PATH TABLE
+
+def budgets():
+    """(name, routes in series, limit at typical, limit at highest) in ohm."""
+    rows = []
+    for letter in "abcd":
+        rows.append(("base_feed_q1" + letter, ["base_trunk", "base_q1" + letter], 2.0, None))
+    for letter in "abcd":
+        rows.append(("emit_leg_q1" + letter, ["emit_q1" + letter], 0.3, None))
+    for letter in "abcd":
+        rows.append(("collector_q2" + letter, ["coll_q2" + letter], 1.0, None))
+    rows.append(("supply", ["vdd_feed", "vtank_feed"], 1.0, 2.5))
+    rows.append(("ccb_ground", ["ccb_gnd"], 0.5, None))
+    rows.append(("c2_ground", ["c2_gnd"], 0.5, None))
+    return rows
+
+
+LEG_SPREAD = 0.1  # ohm, the four emitter legs at typical
+
+
+def misses(routes):
+    """Every budget, leg spread and current density that the drawn wiring fails, as text."""
+    found = []
+    for name, parts, typical, highest in budgets():
+        for corner, limit in (("typ", typical), ("high", highest)):
+            value = sum(routes[part].resistance(corner) for part in parts)
+            if limit is not None and value > limit:
+                found.append("%s: %.3f ohm at %s via resistance, over %.2f" % (name, value, corner, limit))
+    legs = [routes["emit_q1" + letter].resistance() for letter in "abcd"]
+    if max(legs) - min(legs) > LEG_SPREAD:
+        found.append("emitter legs: %.3f to %.3f ohm, more than %.2f apart" % (min(legs), max(legs), LEG_SPREAD))
+    for route in routes.values():
+        for element, value, limit in route.densities():
+            if value > limit:
+                found.append("%s, %s: %.3f over %.3f" % (route.name, element, value, limit))
+    return found
+
+
+def path_table(routes, name):
+    lines = [
+        "# Path table of %s, generated by layout/lna_core.py from the wires and cuts that it drew" % name,
+        "# typical: Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 ohm a square; Via1 to Via4 9, TopVia1 2.2 ohm a cut",
+        "# highest: Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm a square; Via1 to Via4 20, TopVia1 4.0 ohm a cut",
+        "# densities at %.1f mA into the core and %.1f mA in a unit's stubs, base %.1f mA, mirror %.1f mA" % (CORE_MA, UNIT_MA, BASE_MA, MIRROR_MA),
+        "# a wire fed along its length counts a third of its squares; inductance is each wire's partial self-inductance",
+        "#",
+        "# path NAME NET R_TYP_OHM R_HIGH_OHM L_PH",
+    ]
+    for route in routes.values():
+        inductance = "%.1f" % (route.inductance_nh() * 1e3) if route.rf else "-"
+        lines.append("path %-14s %-14s %7.3f %7.3f %7s" % (route.name, route.net, route.resistance("typ"), route.resistance("high"), inductance))
+    lines += ["#", "# budget NAME ROUTES R_TYP_OHM LIMIT_TYP R_HIGH_OHM LIMIT_HIGH VERDICT"]
+    for name, parts, typical, highest in budgets():
+        values = [sum(routes[part].resistance(corner) for part in parts) for corner in ("typ", "high")]
+        verdict = "met" if values[0] <= typical and (highest is None or values[1] <= highest) else "missed"
+        lines.append("budget %-14s %-22s %7.3f %5.2f %7.3f %5s %s" % (
+            name, "+".join(parts), values[0], typical, values[1], "-" if highest is None else "%.2f" % highest, verdict))
+    legs = [routes["emit_q1" + letter].resistance() for letter in "abcd"]
+    lines.append("budget %-14s %-22s %7.3f %5.2f %7s %5s %s" % (
+        "emit_leg_spread", "emit_q1a..d", max(legs) - min(legs), LEG_SPREAD, "-", "-", "met" if max(legs) - min(legs) <= LEG_SPREAD else "missed"))
+    lines += ["#", "# density ROUTE ELEMENT VALUE LIMIT (mA/um of width, or mA a cut)"]
+    for route in routes.values():
+        for element, value, limit in route.densities():
+            if route.current > 0:
+                lines.append("density %-14s %-18s %6.3f %6.3f" % (route.name, element.replace(" ", ":"), value, limit))
+    lines += ["#", "# lead PATH SELECTOR COUNT R_TYP_OHM R_HIGH_OHM (make leads)"]
+    for route in routes.values():
+        if route.lead:
+            selector, count = route.lead
+            lines.append("lead %s %s %d %.4f %.4f" % (route.name, selector, count, route.resistance("typ"), route.resistance("high")))
+    return "\n".join(lines) + "\n"
 
 
 # TOP
@@ -449,8 +776,10 @@ def build(folder=CIRCUITS):
     layout.technology_name = "sg13g2"
     top = layout.create_cell("lna_core")
     parts = place(layout, top, devices)
-    wire(Canvas(layout, top), parts)
-    return layout, top
+    canvas = Canvas(layout, top)
+    routes = wire(canvas, parts)
+    label_ports(canvas, parts)
+    return layout, top, routes
 
 
 def main(argv):
@@ -458,14 +787,19 @@ def main(argv):
         print("usage: lna_core.py OUTPUT.gds", file=sys.stderr)
         return 2
     try:
-        layout, top = build()
+        layout, top, routes = build()
     except LayoutError as error:
         print("lna_core: %s" % error, file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)
     layout.write(argv[1])
-    area = top.dbbox().width() * top.dbbox().height()
-    print("lna_core: %d devices, %.0f um2 bounding box, written to %s" % (len(PLACES), area, argv[1]))
+    table = os.path.splitext(argv[1])[0] + ".paths.txt"
+    with open(table, "w") as handle:
+        handle.write(path_table(routes, os.path.basename(argv[1])))
+    box = top.dbbox()
+    print("lna_core: %d devices, %.0f by %.0f um, %.0f um2 bounding box, written to %s" % (
+        len(PLACES), box.width(), box.height(), box.width() * box.height(), argv[1]))
+    print("lna_core: path table in %s, %d budgets or densities missed" % (table, len(misses(routes))))
     return 0
 
 

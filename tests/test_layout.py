@@ -25,7 +25,7 @@ def test_devices_of_the_core():
     assert devices["xcascode.xq1a"] == ("npn13G2", ["xcascode.mid", "base", "emit", "gnd"], {"nx": 10})
     assert devices["xfilter.xrf"] == ("rppd", ["vdd", "vtank", "gnd"], {"w": 46.0, "l": 0.5})
     assert devices["xmirror.xcma"][2] == {"w": 57.7, "l": 57.7}
-    assert sum(1 for path in devices if path.startswith("xfilter.xcf")) == 13
+    assert sum(1 for path in devices if path.startswith("xfilter.xcf")) == 15
 
 
 def test_sizes_in_metres_read_as_um(tmp_path):
@@ -95,17 +95,193 @@ def test_drawn_sizes_follow_the_schematic(tmp_path):
     folder = copy_circuits(tmp_path)
     path = folder / "lc_load.spice"
     path.write_text(path.read_text().replace("w=18.5u l=18.5u", "w=17u l=17u"))
-    layout, top = lna_core.build(folder)
+    layout, top, _ = lna_core.build(folder)
     region = db.Region(top.begin_shapes_rec(layout.find_layer(36, 0)))
     sides = sorted(round(polygon.bbox().width() * layout.dbu, 3) for polygon in region.each())
     assert 17.0 in sides and 18.5 not in sides
 
 
 def test_ports_are_labelled():
-    layout, top = lna_core.build()
+    layout, top, _ = lna_core.build()
     labels = set()
     for layer in layout.layer_indexes():
         info = layout.get_info(layer)
         if info.datatype == 25:
             labels.update(shape.text_string for shape in top.shapes(layer).each() if shape.is_text())
     assert labels == set(lna_core.PORTS)
+
+
+# WIRING ARITHMETIC
+# A small drawn case with a known answer: 0.088 ohm a square on Metal2 and 9 ohm a Via1 cut
+# at typical, 0.103 and 20 at the highest.
+
+@pytest.fixture
+def canvas():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return lna_core.Canvas(layout, layout.create_cell("case"))
+
+
+def count(canvas, layer):
+    index = canvas.layout.find_layer(*lna_core.LAYERS[layer])
+    return canvas.cell.shapes(index).size()
+
+
+def test_wire_of_known_squares(canvas):
+    box = canvas.box("Metal2", 0.0, 0.0, 10.0, 1.0)
+    route = lna_core.Route("case", "a", 1.0).wire("Metal2", box, "x")
+    assert route.resistance("typ") == pytest.approx(0.88, rel=1e-6)
+    assert route.resistance("high") == pytest.approx(1.03, rel=1e-6)
+    across = lna_core.Route("case", "a", 1.0).wire("Metal2", box, "y")
+    assert across.resistance("typ") == pytest.approx(0.0088, rel=1e-6)
+
+
+def test_spread_and_parallel_wires(canvas):
+    box = canvas.box("Metal2", 0.0, 0.0, 9.0, 1.0)
+    spread = lna_core.Route("case", "a", 1.0).wire("Metal2", box, "x", spread=True)
+    assert spread.resistance("typ") == pytest.approx(0.264, rel=1e-6)
+    stacked = lna_core.Route("case", "a", 1.0).wire(("Metal2", "Metal3"), box, "x")
+    assert stacked.resistance("typ") == pytest.approx(0.396, rel=1e-6)
+
+
+def test_via_array_of_known_cuts(canvas):
+    cuts = canvas.vias("Via1", 0.0, 0.0, 1.0, 1.0)
+    assert cuts == 4 == count(canvas, "Via1")
+    route = lna_core.Route("case", "a", 1.0).vias("Via1", cuts)
+    assert route.resistance("typ") == pytest.approx(2.25)
+    assert route.resistance("high") == pytest.approx(5.0)
+
+
+def test_via_stack_of_known_cuts(canvas):
+    cuts = canvas.stack(0.0, 0.0, 1.0, 2.0, "Metal1", "Metal3")
+    assert cuts == [10, 10]
+    assert count(canvas, "Via1") == 10 and count(canvas, "Via2") == 10
+    route = lna_core.Route("case", "a", 1.0).vias("Via1", cuts[0]).vias("Via2", cuts[1])
+    assert route.resistance("typ") == pytest.approx(1.8)
+    assert route.resistance("high") == pytest.approx(4.0)
+
+
+def test_large_via_array_keeps_its_wider_space(canvas):
+    assert canvas.vias("Via1", 0.0, 0.0, 2.0, 2.0) == 20
+    index = canvas.layout.find_layer(*lna_core.LAYERS["Via1"])
+    lefts = sorted({round(shape.dbox.left, 3) for shape in canvas.cell.shapes(index).each()})
+    bottoms = sorted({round(shape.dbox.bottom, 3) for shape in canvas.cell.shapes(index).each()})
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [0.48] * 3
+    assert [round(b - a, 3) for a, b in zip(bottoms, bottoms[1:])] == [0.41] * 4
+
+
+def test_densities_of_a_wire_and_a_via_array(canvas):
+    box = canvas.box("Metal1", 0.0, 0.0, 5.0, 2.0)
+    route = lna_core.Route("case", "a", 3.0).wire("Metal1", box, "x").vias("Via1", 4)
+    (wire, per_um, wire_limit), (via, per_cut, cut_limit) = route.densities()
+    assert (per_um, wire_limit) == (pytest.approx(1.5), 1.0)
+    assert (per_cut, cut_limit) == (pytest.approx(0.75), 0.4)
+
+
+def test_wire_with_no_width_fails(canvas):
+    with pytest.raises(lna_core.LayoutError, match="route case"):
+        lna_core.Route("case", "a", 1.0).run("Metal2", 1.0, 0.0)
+
+
+def test_via_array_with_no_cut_fails():
+    with pytest.raises(lna_core.LayoutError, match="no Via2 cut"):
+        lna_core.Route("case", "a", 1.0).vias("Via2", 0)
+
+
+# DRAWN WIRING AGAINST ITS BUDGETS
+
+@pytest.fixture(scope="module")
+def drawn():
+    return lna_core.build()
+
+
+def test_every_budget_and_density_met(drawn):
+    assert lna_core.misses(drawn[2]) == []
+
+
+def test_budget_over_its_limit_is_named(drawn):
+    routes = dict(drawn[2])
+    routes["vtank_feed"] = lna_core.Route("vtank_feed", "vtank", 6.7).vias("Via1", 5)
+    found = lna_core.misses(routes)
+    assert any(line.startswith("supply:") and "at typ" in line for line in found)
+    assert any(line.startswith("supply:") and "at high" in line for line in found)
+    assert any(line.startswith("vtank_feed, Via1 5 cuts") for line in found)
+
+
+def test_unequal_emitter_legs_are_named(drawn):
+    routes = dict(drawn[2])
+    for letter, extra in (("a", 0.0), ("d", 0.15)):
+        routes["emit_q1" + letter] = lna_core.Route("emit_q1" + letter, "emit", 2.0).run("Metal4", 0.0, 1.0).vias("Via2", 9 if extra == 0.0 else 36)
+    found = lna_core.misses(routes)
+    assert any(line.startswith("emitter legs") for line in found)
+
+
+def test_path_table_beside_the_gds(tmp_path):
+    gds = tmp_path / "lna_core.gds"
+    assert lna_core.main(["lna_core.py", str(gds)]) == 0
+    lines = (tmp_path / "lna_core.paths.txt").read_text().splitlines()
+    budgets = [line.split() for line in lines if line.startswith("budget ")]
+    assert {row[1] for row in budgets} >= {"base_feed_q1a", "emit_leg_q1d", "collector_q2c", "supply", "ccb_ground", "c2_ground"}
+    assert all(row[-1] == "met" for row in budgets)
+    leads = [line.split() for line in lines if line.startswith("lead ")]
+    assert ["vdd_feed", "rppd:[vdd],vtank,gnd", "1"] in [row[1:4] for row in leads]
+    assert all(float(row[5]) > float(row[4]) > 0 for row in leads)
+
+
+# FLOORPLAN
+
+def test_mirror_at_the_centroid_of_q1(drawn):
+    layout, top, _ = drawn
+    emitters = {}
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("npn13G2"):
+            index = layout.find_layer(33, 0)
+            region = db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.trans)
+            xs = [polygon.bbox().center().x * layout.dbu for polygon in region.each()]
+            emitters.setdefault(len(xs), []).append(sum(xs) / len(xs))
+    q1_column = [x for x in emitters[10] if x < lna_core.MID_BAR[0]]
+    q1_centroid = sum(q1_column) / len(q1_column)
+    assert len(emitters[1]) == 2
+    assert emitters[1] == [pytest.approx(q1_centroid, abs=0.005)] * 2
+
+
+def test_bounding_box_within_a_tenth_of_a_square_millimetre(drawn):
+    box = drawn[1].dbbox()
+    assert box.width() * box.height() <= 100000.0
+
+
+def test_filter_units_fill_a_rectangle():
+    assert len(lna_core.CF_UNITS) % lna_core.CF_COLUMNS == 0
+    places = {lna_core.PLACES[path][:2] for path in lna_core.CF_UNITS}
+    xs = sorted({x for x, _ in places})
+    ys = sorted({y for _, y in places})
+    assert len(places) == len(xs) * len(ys) == len(lna_core.CF_UNITS)
+
+
+def test_every_transistor_unit_has_ties_on_two_sides(drawn):
+    layout, top, _ = drawn
+    units, ties = [], []
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        if instance.cell.name.startswith("npn13G2"):
+            units.append(box)
+        elif instance.cell.name.startswith("ptap1"):
+            ties.append(box)
+    assert len(units) == 12 and ties
+
+    def sides(unit):
+        found = set()
+        for tie in ties:
+            beside = tie.bottom < unit.top and tie.top > unit.bottom
+            above = tie.left < unit.right and tie.right > unit.left
+            if beside and 0 <= unit.left - tie.right <= 10.0:
+                found.add("left")
+            if beside and 0 <= tie.left - unit.right <= 10.0:
+                found.add("right")
+            if above and 0 <= unit.bottom - tie.top <= 10.0:
+                found.add("below")
+            if above and 0 <= tie.bottom - unit.top <= 10.0:
+                found.add("above")
+        return found
+
+    assert all(len(sides(unit)) >= 2 for unit in units)

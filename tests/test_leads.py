@@ -131,7 +131,7 @@ def test_garbled_table_fails(tmp_path, line, reason):
 
 
 def test_table_without_a_lead_line_fails(tmp_path):
-    table = write_table(tmp_path, ["path base_a Metal1 7.3 squares", "density Metal1 31.2"])
+    table = write_table(tmp_path, ["path base_a Metal1 7.3 squares", "budget supply vdd_feed+vtank_feed 0.3 1.0 met", "density Metal1 31.2"])
     assert "no lead line" in run("netlist", table, NETLIST, "typ", tmp_path / "out.spice")
 
 
