@@ -11,6 +11,7 @@ from ovafront import errors
 VARIANTS = {"typ": "typical", "high": "highest"}
 BENCHES = crossings.BENCHES
 SKIPPED = ("path", "budget", "density")
+RESISTORS = ("rppd", "rhigh")
 NAME = re.compile(r"\w+")
 NET = re.compile(r"[^\s,\[\]*]+")
 COMMAND = "make leads"
@@ -157,10 +158,18 @@ def read_netlist(path):
     return lines, devices, ends[0]
 
 
-def matches(lead, unit):
+def moving_terminal(lead, unit):
+    """Index of the unit's terminal that the lead moves, or None where the unit does not match.
+    A resistor's two ends may come in either order, since Magic writes them as it finds them."""
     if unit.model.lower() != lead.model.lower() or len(unit.terminals) != len(lead.pattern):
-        return False
-    return all(net is None or net == terminal for net, terminal in zip(lead.pattern, unit.terminals))
+        return None
+    orders = [list(range(len(lead.pattern)))]
+    if lead.model.lower() in RESISTORS:
+        orders.append([1, 0] + orders[0][2:])
+    for order in orders:
+        if all(lead.pattern[order[index]] in (None, terminal) for index, terminal in enumerate(unit.terminals)):
+            return order.index(lead.moving)
+    return None
 
 
 def add_leads(lines, devices, end, leads, variant):
@@ -171,11 +180,12 @@ def add_leads(lines, devices, end, leads, variant):
     for lead in leads:
         if lead.node.lower() in used:
             raise errors.InputError(f"lead {lead.path}: node {lead.node} is already in the netlist")
-        chosen = [unit for unit in devices if matches(lead, unit)][:lead.count]
+        chosen = [(unit, moving_terminal(lead, unit)) for unit in devices]
+        chosen = [(unit, index) for unit, index in chosen if index is not None][:lead.count]
         if len(chosen) < lead.count:
             raise errors.InputError(f"lead {lead.path}: {len(chosen)} devices match {lead.selector}, not {lead.count}")
-        for unit in chosen:
-            unit.words[1 + lead.moving] = lead.node
+        for unit, index in chosen:
+            unit.words[1 + index] = lead.node
             lines[unit.line] = " ".join(unit.words)
         used.add(lead.node.lower())
         resistors.append("rlead_%s %s %s %.6g" % (lead.path, lead.pattern[lead.moving], lead.node, lead.ohms[variant]))

@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -275,7 +277,16 @@ def kit_library():
     for path in (KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+    # The kit writes some PCell modules to fixed names in the temporary folder while it loads
+    # them, so two builds at once delete each other's files. Each load gets a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
 
 def pcell_params(model, sizes):
@@ -496,7 +507,7 @@ def wire(canvas, parts):
         c.box("Metal3", collector.left, low, COLL_BUS[1], high)
         via2 = c.vias("Via2", collector.left, low, collector.right, high)
         c.vias("Via2", COLL_BUS[0], low, COLL_BUS[1], high)
-        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],cbase,*,gnd", 1)) \
+        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],*,xcascode_mid,gnd", 1)) \
             .vias("Via1", via1).vias("Via2", via2) \
             .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
             .run("Metal2", middle(COLL_BUS) - collector.right, high - low) \

@@ -235,3 +235,17 @@ def test_netlist_of_the_other_column_fails(tmp_path):
     _, text = collect(tmp_path)
     assert section(text, "HIGHEST VIA RESISTANCE")["s21"][1] == "failed"
     assert "rlead_base_trunk is not 1.2 ohm as the path table says" in text
+
+
+def test_resistor_ends_in_either_order(tmp_path):
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(NETLIST.read_text().replace("X4 vdd out gnd rppd", "X4 out vdd gnd rppd"))
+    lines = edited(tmp_path, "typ", netlist=netlist)
+    assert lines["X4"] == ["out", "lead_feed", "gnd", "rppd", "l=0.5u", "w=10u", "b=0"]
+    assert lines["rlead_feed"] == ["vdd", "lead_feed", "0.25"]
+
+
+def test_capacitor_plates_keep_their_order(tmp_path):
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(NETLIST.read_text().replace("X1 in base cap_cmim", "X1 base in cap_cmim"))
+    assert "0 devices match cap_cmim" in run("netlist", TABLE, netlist, "typ", tmp_path / "out.spice")
