@@ -87,3 +87,43 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - model noise wrong by about 1 dB
      - The model's noise sources are fitted at the core's own input, without Lg and with Le and Ld lossy but noiseless, since the model's top level adds the three noisy coils. The model's NF at 50 ohm at 5.2 GHz lies within 0.021 dB of the extracted core's at every corner (runs/model.txt).
      - model bench nf_model_db and nf_transistors_db at every corner; tests/test_model_bench.py requires the compiled model to give back its own Fmin, Rn and Yopt at its input.
+   * - R15
+     - The extraction is capacitance only, so the drawn wiring's resistance is in no figure. The first drawn core put about 12.8 ohm in the base feed (single Via1 cuts, 0.24 um stubs, a 2 by 2 stack) and about 21 ohm of vias in series with Rf, which would raise the NF at slow_hot past 3.6 dB and the filter drop past 120 mV in silicon.
+     - nf, nf_typical and filter_drop fail in silicon while signed off
+     - The core is redrawn to a wiring budget (doc/layout.md, Wiring): every bar cut to Metal2 along its length, Q1's bases fed from a bus under the edge of Cdc's plate, one emitter sheet, the supply on one via level each side of Rf. The path table of ``make gds`` gives 0.81 ohm for the base feed (2 ohm budget), 0.57 to 0.95 ohm for the collector (1 ohm) and 0.275 ohm for the supply path (1 ohm), 0.361 ohm at the highest via resistance (2.5 ohm). With ``parasitics = "rc"`` Magic extracts no resistance in the wires to an npn13G2 (doc/notes/rc-extraction.md), so the pending row wire_resistance names the own checks.
+     - tests/test_layout.py on the path table; ``make leads`` (runs/leads.txt): every binding row holds at the five corners at typical and at highest via resistance, the worst NF 2.43 and 2.47 dB at slow_hot and the filter drop 24.9 mV at most.
+   * - R16
+     - 5.3 mA crossed 2 by 2 via stacks on the supply and collector paths, 1.3 mA a cut against the kit's 0.4 mA, and each unit's 0.44 um Metal1 collector stub carried 2.8 mA/um against 1 mA/um.
+     - electromigration that no row sees
+     - Via arrays wherever DC or the RF signal passes. The highest via load in the path table is well under 0.4 mA a cut, and the highest ratio of any wire to its limit is 0.74 in the coll bus at 6.7 mA (``make gds``).
+     - tests/test_layout.py fails on any density over the kit's limit (process specification, section 2.15) and checks the arithmetic on a drawn wire and via stack.
+   * - R17
+     - Qref sat 8 um from the centroid of Q1's emitters in x, the emitter legs ran 0.10 to 0.91 ohm, and the nearest ties were 9 to 24 um away, where doc/layout.md said each unit's own ring tied it.
+     - mirror accuracy, power_mismatch margin, a false claim
+     - Qref's emitter lies at the x of the centroid of Q1's forty emitters. The legs run 0.133 to 0.191 ohm into one Metal4 sheet (``make gds``). Contacted ptap1 strips lie left and right of every unit, 1.17 um from Q1, Q2 and the dummies and 9.5 um from Qref (doc/layout.md, Substrate ties).
+     - tests/test_layout.py (Qref at Q1's centroid, ties within 10 um on two sides of every unit); the mismatch rows of ``signoff run signoff/lna.toml`` on the new layout: S21 18.29 dB at worst and power 8.09 mW at worst over 16 samples.
+   * - R18
+     - The pending row kit_wide_space said that TM2.bR runs only with the deck's RECOMMENDED option and that this was not checked, where signoff's DRC log shows it enabled. rules.py gated nothing.
+     - a 'tool:' row partly untrue, a rule that nothing checks
+     - The row keeps its true part (two wide lines too close on Metal1 or Metal2 give no error in the kit's deck). layout/rules.py fails on a negative margin, and ``make test`` runs it on the built GDS.
+     - tests/test_rules.py (pairs of wide Metal1 and Metal2 lines 0.01 um under the space fail and 0.01 um over pass); ``make rules`` in CI.
+   * - R22
+     - Six figures in the documents disagreed with their records, commands named for schematic figures simulated the extraction, "zero DRC errors" stood without its limits, and several sentences said that a person did what was done.
+     - documents untrue to their records
+     - Every figure was read against runs/ and mended or removed where no record held it. A figure names the command that made it and whether it is from the schematic, the extraction or the model. The DRC claim says that antenna rules were not run and density rules only where density = true.
+     - the documents against runs/ at each review.
+   * - R23
+     - 40% of the 0.153 mm2 bounding box was empty, and the thirteenth filter unit sat alone in a fourth row.
+     - area (reported)
+     - Fifteen 6.36 pF units fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 95,652 um2.
+     - core_area of ``signoff run signoff/lna_core.toml``; tests/test_layout.py (bounding box at most 0.1 mm2, filter units in a full rectangle).
+   * - R26
+     - Cuts sized for current alone make 0.64 ohm a level at typical and 1.43 ohm at the highest via resistance. Over nine level changes that is a filter drop near 100 mV at wcs, while the capacitance-only filter_drop row reads about 20 mV.
+     - filter_drop fails unseen
+     - The DC path of the supply crosses one via level on each side of Rf, over its whole 46 um width (about 500 Via1 cuts each side), and the filter's stack to TopMetal1 carries no DC.
+     - the supply budget in tests/test_layout.py (0.275 ohm typical, 0.361 ohm highest); the filter drop in runs/leads.txt, 24.9 mV at most.
+   * - R28
+     - Current densities sized at 5.3 mA pass at nominal current, but a 3 sigma mismatch sample draws about 6.4 mA.
+     - electromigration on tail parts
+     - Every path is sized for 6.7 mA into the core, each unit's stubs for 2 mA and the mirror's paths for 0.5 mA.
+     - the density check of tests/test_layout.py at those currents.

@@ -6,13 +6,49 @@ lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (
 
 ## Floorplan
 
-- Q1's four units and Qref's two sit in one column of 7.6 um slots in the order dummy, Q1, Qref, Q1, Q1, Qref, Q1, dummy, so the mirror tracks Q1's temperature. Both dummies are ten-emitter units with every terminal on gnd, and they are in cascode.spice so that the two views hold the same devices.
-- Each Q2 unit sits beside its Q1 unit. The mid strap runs from Q1's collector bar on Metal1 and Metal2 straight into Q2's emitter strip, about 7 um long, and a Metal4 bar joins the four straps and the bleed resistor.
-- Q1's emitters go up to Metal3 plates that join on a vertical Metal3 bar (the emit port). Its length is about 40 um, because the extraction has capacitance only and no inductance.
-- Terminal stubs leave Q1 and Qref to the left on Metal1 to the Metal2 buses of base, bref and iref, and leave Q2 to the right to the buses of cbase and coll.
-- Cdc and Cex lie left of the column. The collector reaches C1 on TopMetal1, and the tap node rfout joins C1's bottom plate to C2's top plate on TopMetal1.
-- The thirteen 7.8 pF units of the supply filter form a grid at a 76 um pitch to the right. Their top plates (vtank) are joined by TopMetal1 bridges and their bottom plates (gnd) by Metal5 bridges. Ccb sits above the column and the mirror's Cm below it.
-- gnd is one net. Substrate ties (ptap1) run below, above and right of the transistor column, and a Metal5 strap joins them to the filter's bottom plates, Ccb and C2.
+The core is 478 by 200 um (95,652 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.36 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
+
+- Q1's four units and Qref's two sit in one column of 7.6 um slots in the order dummy, Q1, Qref, Q1, Q1, Qref, Q1, dummy. Qref's emitter lies at the x of the centroid of Q1's forty emitters, so the mirror shares Q1's centroid in both directions and tracks its temperature. Both dummies are ten-emitter units with every terminal on gnd, and they are in cascode.spice so that the two views hold the same devices.
+- Each Q2 unit sits beside its Q1 unit in a second column. Rbl lies in Q2's empty slot at the bottom.
+- Cdc lies left of the column, and the edge of its bottom plate is the base bus. Cex lies over the upper half of Q1's column. C1, C2 and Rcb sit between the column and the filter, with Ccb below and the two halves of Cm above the column. Rf lies along the top edge, next to the filter.
+- The mirror's resistors (Rfeed, the ballast, Rcomp) sit below Cdc and left of Ccb. Rcomp, 135 um long, runs up the left edge.
+- gnd is one net. The bottom plates of the filter, Ccb and C2 make one Metal5 sheet, and the substrate ties join it at the bottom right of the column.
+
+## Wiring
+
+The wiring is drawn to a resistance budget as well as to the kit's current densities, because the extraction holds capacitance only. layout/lna_core.py adds up the series resistance of every path from the shapes that it draws and writes the path table beside the GDS (build/gds/lna_core.paths.txt, from `make gds`). A wire fed along its whole length counts a third of its squares. Typical values are the process specification's (Metal1 110, Metal2 to Metal5 88, TopMetal1 18 mohm a square; Via1 to Via4 9 ohm and TopVia1 2.2 ohm a cut), and highest values are the kit's technology LEF (103 mohm a square on Metal2 to Metal5, 20 ohm a Via1 to Via4 cut, 4.0 ohm a TopVia1 cut).
+
+- Every base and collector bar of Q1 and Q2 is widened over its PCell and cut to Metal2 by a Via1 array along its whole length (156 to 200 cuts a bar).
+- Q1's base straps run left on Metal2 and Metal3, joined by a Via2 array along the unit, to a Metal3 to Metal5 pad on the base bus. The bus is the Metal5 edge of Cdc's bottom plate, so each unit takes its current from the plate beside it.
+- Q1's emitter strips are cut up through Metal3 to one Metal4 sheet over the column (Via2 and Via3, 156 cuts each), and the emit port is labelled at the sheet's centroid. The two outer units lie 19 um from it and the two inner ones 3.8 um.
+- Q1's collectors run right on Metal2 to the mid bar between the columns, and Q2's emitters take the mid bar on Metal2. Q2's bases run right on Metal3 to the cbase bus, and Q2's collectors on Metal2 and Metal3 to the coll bus, a Metal2 bar 4.5 um wide with the coll port at its middle.
+- The supply path crosses one via level on each side of Rf. Both of Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and vtank ports sit on those Metal2 strips. The filter's top plates take vtank through a stack at the end of the vtank strip, which carries no DC.
+
+The budgets, read from the path table of `make gds`, are all met.
+
+| Path | Budget | Typical | Highest vias |
+|---|---|---|---|
+| Base feed, Cdc's plate to each of Q1's bases | 2 ohm | 0.81 ohm | 1.33 ohm |
+| Emitter leg, each Q1 unit to the emit port | 0.3 ohm, within 0.1 ohm of each other | 0.133 to 0.191 ohm | 0.280 to 0.348 ohm |
+| Collector, the coll port to each Q2 unit | 1 ohm | 0.57 to 0.95 ohm | 0.77 to 1.21 ohm |
+| Supply path in series with Rf | 1 ohm typical, 2.5 ohm highest | 0.275 ohm | 0.361 ohm |
+| Ccb's bottom plate to the gnd port | 0.5 ohm | 0.145 ohm | 0.169 ohm |
+| C2's bottom plate to the gnd port | 0.5 ohm | 0.029 ohm | 0.034 ohm |
+
+Every wire and via array that carries DC is sized for 6.7 mA into the core, the current of a 3 sigma mismatch sample, with each unit's stubs at 2 mA and the mirror's paths at 0.5 mA, twice the reference. The highest ratio to the kit's limit (process specification, section 2.15) in the path table is 0.83, in the mirror's 0.6 um Metal1 buses at their bound, and 0.74 in the coll bus at 6.7 mA. tests/test_layout.py fails on any budget or density over its limit and checks the arithmetic on a drawn wire and via stack of known squares and cuts.
+
+`make leads` puts each path's resistance in series at its node of the extraction, at typical and at highest via resistance, and runs sp, noise and ramp at the five corners (runs/leads.txt). Every binding row holds there. The worst NF moves from 2.35 dB to 2.43 dB at slow_hot at typical via resistance and to 2.47 dB at the highest, and the filter drop is 24.9 mV at most (slow_cold, highest).
+
+## Substrate ties
+
+Contacted ptap1 ties form a ring round the transistor column with a third strip between the Q1 and Q2 columns. Every unit has a tie on its left and on its right within 10 um of its outline (tests/test_layout.py).
+
+| Units | Left | Right | Also |
+|---|---|---|---|
+| Q1 | left strip, 1.17 um | middle strip, 1.17 um | |
+| dummies | left strip, 1.17 um | middle strip, 1.17 um | bottom or top strip, 1.17 um |
+| Q2 | middle strip, 1.18 um | right strip, 1.17 um | bottom or top strip for the outer units, within 10 um |
+| Qref | left strip, 9.5 um | middle strip, 9.5 um | |
 
 ## Ports
 
@@ -21,17 +57,17 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 | Port | Layer | Net |
 |---|---|---|
 | rfin | TopMetal1 | Cdc's top plate |
-| emit | Metal3 | Q1's emitter bar |
-| coll | TopMetal1 | collector to C1 and the tank coil |
-| vtank | TopMetal1 | filtered supply to the tank coil |
+| emit | Metal4 | the emitter sheet, at the centroid of Q1's units |
+| coll | Metal2 | middle of the coll bus |
+| vtank | Metal2 | Rf's vtank strip |
 | rfout | TopMetal1 | C2's top plate |
-| vdd | TopMetal1 | Rf's supply end |
+| vdd | Metal2 | Rf's vdd strip |
 | iref | TopMetal1 | Cm's top plate |
-| gnd | Metal5 | ground and substrate |
+| gnd | Metal5 | where C2's bottom plate meets the filter |
 
 ## Checks
 
-`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 16.48 dB at slow_hot being the least. The bounding box is 152,769 um2, most of it the filter's 101 pF. The planted fault tests/faults/feed_via_dropped.patch drops the via of Rfeed's base stub, and LVS reports the floating net.
+`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 16.17 dB at slow_hot being the least. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
 
 The deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so it misses two wide lines too close to each other. On a small GDS, two 1 um Metal1 lines 0.20 um apart, two 12 um Metal1 lines 0.40 um apart and two 1 um Metal2 lines 0.22 um apart gave no error, while a 1 um line 0.20 um from a 0.2 um line gave M1.e. For LU.b the deck flags only an N+ area with no part within 20 um of a tie.
 
@@ -40,13 +76,15 @@ layout/rules.py measures both rules on the built GDS. It takes the space beside 
 | Rule | Least space or distance | Margin |
 |---|---|---|
 | LU.b, nact_fet to a substrate tie | 2.10 um | 17.90 um |
-| M1.e, beside Metal1 wider than 0.3 um | 0.400 um | 0.180 um |
-| M2.e, beside Metal2 wider than 0.39 um | 2.000 um | 1.760 um |
-| M5.e, beside Metal5 wider than 0.39 um | 0.670 um | 0.430 um |
-| M5.f, beside Metal5 wider than 10 um | 2.300 um | 1.700 um |
+| M1.e, beside Metal1 wider than 0.3 um | 0.300 um | 0.080 um |
+| M2.e, beside Metal2 wider than 0.39 um | 0.315 um | 0.075 um |
+| M3.e, beside Metal3 wider than 0.39 um | 0.300 um | 0.060 um |
+| M4.e, beside Metal4 wider than 0.39 um | 0.500 um | 0.260 um |
+| M5.e, beside Metal5 wider than 0.39 um | 0.980 um | 0.740 um |
+| M5.f, beside Metal5 wider than 10 um | 1.800 um | 1.200 um |
 
-No shape on Metal3 or Metal4 has a neighbour within 2.4 um, and no Metal1 to Metal4 shape is wider than 10 um. The core has no TopMetal2. The nact_fet strip that LU.b measures is the npn13G2 PCell's own, and its nearest tie is the unit's own ring.
+No Metal1 to Metal3 shape is wider than 10 um, the Metal4 sheet has no neighbour within 6 um over a run of 10 um, and the core has no TopMetal2. The nact_fet strip that LU.b measures is the npn13G2 PCell's own, and its nearest tie is the strip between the columns.
 
 ## Cost of the layout
 
-The extraction puts about 15 fF from coll to gnd, 41 fF on base and 18 fF on emit (read from the cells.spice of the sp run at tt), against the estimated 30, 20 and 30 fF of benches/wire_loads.spice. Against the schematic with its estimated wire loads (runs/schematic_rows.txt), the worst S21 is 16.48 dB against 16.32 dB and the worst NF 2.35 dB against 2.33 dB, both at slow_hot (README results). The extraction puts about half the estimated 30 fF on coll, which tunes the tank higher and moves the S22 misses from the slow to the fast corners (doc/notes/s22-stretch.md).
+The extraction at tt (cells.spice of `signoff sim signoff/lna.toml sp --corner tt --samples 0`) puts 101 fF of wiring on base, 89 fF on emit, 59 fF on coll and 89 fF on the middle node. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. With that trim the worst NF on the extraction is 2.35 dB at slow_hot, as before the wiring was redrawn, and the worst S21 16.17 dB (`signoff run signoff/lna.toml`). The 28 fF from coll to gnd and 17 fF to the middle node tune the tank low, and the stretch row S22 now misses at the slow corners (doc/notes/s22-stretch.md).
