@@ -584,12 +584,12 @@ def wire(canvas, parts):
     ground = c.box("Metal1", gnd_end.left, gnd_end.bottom, TIE_RIGHT + 0.5, gnd_end.top)
     route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", ground, "x")
 
-    wire_mirror(c, parts, routes, route)
-    wire_filter(c, parts, routes, route)
+    wire_mirror(c, parts, route)
+    wire_filter(c, parts, route)
     return routes
 
 
-def wire_mirror(c, parts, routes, route):
+def wire_mirror(c, parts, route):
     # QREF TO THE MIRROR BUSES
     # Each terminal leaves Qref's slot to the left on Metal2 and drops to its own Metal1 bus
     for letter, qref, y in unit_rows(parts, QREF_UNITS):
@@ -655,7 +655,7 @@ def wire_mirror(c, parts, routes, route):
     c.box("Metal5", gnd_end.left, gnd_end.bottom, CF_X - 0.5, gnd_end.top)
 
 
-def wire_filter(c, parts, routes, route):
+def wire_filter(c, parts, route):
     # SUPPLY PATH
     # Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and
     # vtank ports sit on those Metal2 strips, so the DC path crosses one via level each side.
