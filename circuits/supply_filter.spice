@@ -3,7 +3,7 @@
 xrf vdd vtank gnd rppd w=46u l=0.5u          ; 4.35 ohm, under 30 mV at the slow corner; l at the SalBlock minimum
 
 * RESERVOIR
-* Fifteen units of 6.36 pF in a 5 by 3 rectangle, since a cmim PCell stops at 8 pF
+* Fifteen units of 6.35 pF (95 pF) in a 5 by 3 rectangle, since a cmim PCell stops at 8 pF
 xcf01 vtank gnd cap_cmim w=65u l=65u
 xcf02 vtank gnd cap_cmim w=65u l=65u
 xcf03 vtank gnd cap_cmim w=65u l=65u

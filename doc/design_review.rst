@@ -115,7 +115,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R23
      - 40% of the 0.153 mm2 bounding box was empty, and the thirteenth filter unit sat alone in a fourth row.
      - area (reported)
-     - Fifteen 6.36 pF units fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 95,652 um2.
+     - Fifteen 6.35 pF units fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 95,652 um2.
      - core_area of ``signoff run signoff/lna_core.toml``; tests/test_layout.py (bounding box at most 0.1 mm2, filter units in a full rectangle).
    * - R26
      - Cuts sized for current alone make 0.64 ohm a level at typical and 1.43 ohm at the highest via resistance. Over nine level changes that is a filter drop near 100 mV at wcs, while the capacitance-only filter_drop row reads about 20 mV.

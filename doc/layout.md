@@ -6,7 +6,7 @@ lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (
 
 ## Floorplan
 
-The core is 478 by 200 um (95,652 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.36 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
+The core is 478 by 200 um (95,652 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.35 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
 
 - Q1's four units and Qref's two sit in one column of 7.6 um slots in the order dummy, Q1, Qref, Q1, Q1, Qref, Q1, dummy. Qref's emitter lies at the x of the centroid of Q1's forty emitters, so the mirror shares Q1's centroid in both directions and tracks its temperature. Both dummies are ten-emitter units with every terminal on gnd, and they are in cascode.spice so that the two views hold the same devices.
 - Each Q2 unit sits beside its Q1 unit in a second column. Rbl lies in Q2's empty slot at the bottom.
