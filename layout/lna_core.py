@@ -401,6 +401,12 @@ QREF_UNITS = ["xmirror.xqra", "xmirror.xqrb"]
 DUMMIES = ["xcascode.xqda", "xcascode.xqdb"]
 
 
+def widen(c, bar, low, high):
+    """Widens a terminal bar on Metal1 to span low to high and cuts it to Metal2 there, along its length."""
+    c.box("Metal1", bar.left, min(low, bar.bottom), bar.right, max(high, bar.top))
+    return c.vias("Via1", bar.left, low, bar.right, high)
+
+
 def middle(pair):
     return (pair[0] + pair[1]) / 2
 
@@ -444,8 +450,7 @@ def wire(canvas, parts):
     for letter, q1, y in unit_rows(parts, Q1_UNITS):
         base, emitter, collector = q1.base(), q1.emitter(), q1.collector()
         low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
-        c.box("Metal1", base.left, low, base.right, base.top)
-        via1 = c.vias("Via1", base.left, low, base.right, high)
+        via1 = widen(c, base, low, high)
         c.box("Metal2", base.left, low, base.right, high)
         via2 = c.vias("Via2", base.left, low, base.right, high)
         c.box("Metal3", BASE_BUS[0], low, base.right, high)
@@ -464,8 +469,7 @@ def wire(canvas, parts):
             .run("Metal4", abs(emitter.center().y - EMIT_PORT[1]), sheet.width())
 
         low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
-        c.box("Metal1", collector.left, collector.bottom, collector.right, high)
-        via1 = c.vias("Via1", collector.left, low, collector.right, high)
+        via1 = widen(c, collector, low, high)
         c.box("Metal2", collector.left, low, MID_BAR[1], high)
         route("mid_q1" + letter, "xcascode.mid", UNIT_MA, False, ("npn13g2:[xcascode_mid],lead_base_q1%s,*,gnd" % letter, 1)) \
             .vias("Via1", via1) \
@@ -483,8 +487,7 @@ def wire(canvas, parts):
     for letter, q2, y in unit_rows(parts, Q2_UNITS):
         base, emitter, collector = q2.base(), q2.emitter(), q2.collector()
         low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
-        c.box("Metal1", base.left, low, base.right, base.top)
-        via1 = c.vias("Via1", base.left, low, base.right, high)
+        via1 = widen(c, base, low, high)
         c.box("Metal2", base.left, low, base.right, high)
         via2 = c.vias("Via2", base.left, low, base.right, high)
         c.box("Metal3", base.left, low, CBASE_BUS[1], high)
@@ -501,8 +504,7 @@ def wire(canvas, parts):
             .run("Metal2", emitter.width() / 3, emitter.height())
 
         low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
-        c.box("Metal1", collector.left, collector.bottom, collector.right, high)
-        via1 = c.vias("Via1", collector.left, low, collector.right, high)
+        via1 = widen(c, collector, low, high)
         c.box("Metal2", collector.left, low, COLL_BUS[1], high)
         c.box("Metal3", collector.left, low, COLL_BUS[1], high)
         via2 = c.vias("Via2", collector.left, low, collector.right, high)
@@ -594,13 +596,11 @@ def wire_mirror(c, parts, route):
     # Each terminal leaves Qref's slot to the left on Metal2 and drops to its own Metal1 bus
     for letter, qref, y in unit_rows(parts, QREF_UNITS):
         base, emitter, collector = qref.base(), qref.emitter(), qref.collector()
-        c.box("Metal1", base.left, y - 2.2, base.right, base.top)
-        c.vias("Via1", base.left, y - 2.2, base.right, y - 1.1)
+        widen(c, base, y - 2.2, y - 1.1)
         c.box("Metal2", BREF_BUS[0], y - 2.2, base.right, y - 1.1)
         c.vias("Via1", BREF_BUS[0], y - 2.2, BREF_BUS[1], y - 1.1)
 
-        c.box("Metal1", collector.left, collector.bottom, collector.right, y + 2.2)
-        rise = c.vias("Via1", collector.left, y + 1.1, collector.right, y + 2.2)
+        rise = widen(c, collector, y + 1.1, y + 2.2)
         strap = c.box("Metal2", IREF_BUS[0], y + 1.1, collector.right, y + 2.2)
         drop = c.vias("Via1", IREF_BUS[0], y + 1.1, IREF_BUS[1], y + 2.2)
         route("iref_qr" + letter, "iref", MIRROR_MA / 2).vias("Via1", rise).wire("Metal2", strap, "x").vias("Via1", drop)
