@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan against the specification, shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are estimates worked on the plan, not simulations. In the fix column, sizes are the circuits' own values, an estimate says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were first worked on the schematic with estimated wire loads. Since the core is drawn, every bench of signoff/lna.toml simulates its extraction, so a figure from a named bench is the extracted core's, and a schematic figure comes from a record that says so, such as runs/schematic_rows.txt (``make schematic-record``). A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``.
+Each row is a fault of the plan against the specification, shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are estimates worked on the plan, not simulations. In the fix column, sizes are the circuits' own values, an estimate says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were first worked on the schematic with estimated wire loads. Since the core is drawn, every bench of signoff/lna.toml simulates its extraction, so a figure from a named bench is the extracted core's, and a schematic figure comes from a record that says so, such as runs/schematic_rows.txt (``make schematic-record``). A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``. The core was drawn once for connectivity and then redrawn to a wiring budget (R15). Every figure without a qualifier is from the redrawn core, and a figure of the first drawn core is kept only as history and says so, with the record it came from.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R1
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
-     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, an estimate in doc/match.md) were kept as the plan sizes them. S21 is 20.07 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under the -30 dBm tone Q2's Vce stays between 0.49 and 1.07 V at every corner on the extracted core, with a collector swing of 169 to 266 mV (tone at each corner). From -30 dBm tones, ``make twotone`` puts IIP3 at -5.90 dBm at worst on the extracted core (slow_hot, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
-     - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -16.58 to -15.79 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.81 V at -10 dBm. No row holds Vce under a strong tone.
+     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, an estimate in doc/match.md) were kept as the plan sizes them. On the redrawn core Cex is drawn at 0.46 pF, and the drawn straps add about 50 fF from base to emit (doc/layout.md). S21 is 20.39 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under a -30 dBm tone Q2's Vce stays between 0.485 and 1.075 V on the extracted core, with a collector swing of 216 to 273 mV, at tt, fast_cold and fast_hot (the -30 dBm step of ``make tone-sweep``, runs/tone_sweep.txt). The tone bench prints the same figures at every corner in ``signoff run signoff/lna.toml``, and they are not kept in runs/. From -30 dBm tones, ``make twotone`` puts IIP3 at -6.05 dBm at worst on the extracted core (fast_hot, tones 10 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
+     - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -17.20 to -16.63 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.60 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.
      - bench measures the wrong figure
@@ -25,32 +25,32 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex is 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.62 dBm at fast_hot, its worst corner, and -2.97 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``, and runs/model.txt). The transistors' is -5.90 dBm at worst (slow_hot, tones 1 MHz apart) and highest at fast_cold at every spacing (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
+     - Cex and the drawn straps make 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.95 dBm at fast_hot, its worst corner, and -3.34 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``, and runs/model.txt). The transistors' is -6.05 dBm at worst (fast_hot, tones 10 MHz apart) and highest at fast_cold with tones 1 and 10 MHz apart (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
      - model bench iip3_dbm at every corner; ``make twotone`` on the extracted core. tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
-     - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. In scratch runs on the schematic at tt, which are not recorded, holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
-     - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 1 dB at every corner and spacing.
+     - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. In scratch runs on the schematic at tt before the core was redrawn, which are not recorded, holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
+     - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 0.5 dB at 10 MHz at every corner. At 100 MHz the model reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot, a spacing that no row holds.
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
-     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak is 1.3037 V at fast_hot on the extracted core (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.05 V (ramp at fast_hot), and 1.053 V on the schematic (runs/schematic_rows.txt).
-     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the extracted core, with the GDS rebuilt, it fails at fast_hot by 3.7 mV at 1.3037 V (``signoff run signoff/lna.toml --only faults``).
+     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak was 1.3037 V at fast_hot on the first drawn core and is 1.2969 V on the redrawn core (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS, and signoff/pending), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.053 V at fast_hot on the extracted core (``signoff run signoff/lna.toml``) and on the schematic (runs/schematic_rows.txt).
+     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the first drawn core it failed at fast_hot by 3.7 mV at 1.3037 V. On the redrawn core it reads 1.2969 V, 3.1 mV under the limit, and is not caught, so the faults check of ``signoff run signoff/lna.toml`` is open and signoff/pending lists lna:faults:no_bleed. The design is not weakened to catch it.
    * - R6
      - The cold ramps start from zero current at -40 C, where the kit's HBT self-heating network can stall ngspice, which voids the ramp rows at two corners.
      - risks the ramp rows
      - Gear integration with a 10 ns step bound, and the simulated end time of each run is printed. benches/post_ramp.py fails a run that stops short of 50 us, and the ramp rows are met at every corner (``signoff run signoff/lna.toml``). At the ten crossings every run reached 50 us (runs/crossings.txt). Self-heating therefore stays on.
-     - ramp bench end_with_us, end_before_us and end_after_us at every corner. runs/selfheat_tt.txt shows self-heating on and off differing by 1.26 mV of Vce at most at tt, on the schematic without wire loads.
+     - ramp bench end_with_us, end_before_us and end_after_us at every corner. runs/selfheat_tt.txt shows self-heating on and off differing by 1.26 mV of Vce at most at tt, on the schematic without wire loads as it stood before the core was redrawn (Cex of 0.5 pF, thirteen filter units), and it was not run again.
    * - R7
      - Cex sets the noise optimum more than the emitter count does. Sized for IIP3 alone it would move Ropt far from 50 ohm, and the claim of a simultaneous match would be false.
      - costs margin, false claim
-     - Cex, Ic and the emitter length were chosen together. On the extracted core at tt, Zopt is 43.1 - j3.3 ohm at 5.2 GHz and NF at 50 ohm lies 0.015 dB above Fmin (noiseparams at tt, printed by ``make circles`` and not kept in runs/). Gamma_opt and the source reflection for a simultaneous conjugate match both lie within 0.09 of the centre of the chart. The noise parameters at the other corners are not recorded.
+     - Cex, Ic and the emitter length were chosen together. On the extracted core at tt, Zopt is 43.0 - j3.5 ohm at 5.2 GHz and NF at 50 ohm lies 0.016 dB above Fmin (noiseparams at tt, printed by ``make circles`` and not kept in runs/). Gamma_opt and the source reflection for a simultaneous conjugate match both lie within 0.09 of the centre of the chart. The noise parameters at the other corners are not recorded.
      - noiseparams bench (Fmin, Gamma_opt, Rn, nf50_minus_fmin_db) at every corner of ``signoff run signoff/lna.toml``; ``make circles`` at tt (doc/match.md).
    * - R8
      - A feed resistor sized as 100 times the source resistance ignores the reactance at the base node, and costs 0.1 to 0.3 dB of NF at 2 to 5 kohm.
      - costs margin
-     - Rfeed is a 10 kohm rhigh, 2 um wide for matching. Its base-current drop is matched by a 200 kohm rhigh in Qref's base. It costs 0.027 dB of NF at slow_hot on the schematic (runs/r8_feed_noise_slow_hot.txt).
+     - Rfeed is a 10 kohm rhigh, 2 um wide for matching. Its base-current drop is matched by a 200 kohm rhigh in Qref's base. It cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6, before the core was drawn (runs/r8_feed_noise_slow_hot.txt), and the record was not run again.
      - runs/r8_feed_noise_slow_hot.txt, the noise bench at slow_hot with the feed noisy and noiseless.
    * - S1
      - Only S21 would be held on the extracted core. The other extracted-transistor rows (NF, S11, K, \|Delta\|, supply rejection, power) would stay in the configuration of kind models, whose benches load the schematic, and lose their wire loads once the core is drawn. A layout whose coupling pulls K below 1 or spoils S11 would pass.
@@ -60,13 +60,13 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R9
      - A record of the transistor two-tone at tt and fast_cold only would miss the worst corner, and the lower IM3 product lies 4 to 10 dB above the upper one.
      - risks iip3 and the model's agreement
-     - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 4.0 to 12.1 dB above the upper one at 10 MHz, and the lowest intercept is at slow_hot (doc/notes/twotone.md).
-     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt), with the model beside it: within 0.4 dB at 10 MHz at every corner.
+     - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 3.6 to 10.0 dB above the upper one at 10 MHz, and the lowest intercept is at fast_hot with tones 10 MHz apart (doc/notes/twotone.md).
+     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt), with the model beside it: within 0.5 dB at 10 MHz at every corner.
    * - R10
      - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
      - the faults check cannot fail, drift between views, a DRC error
      - layout/lna_core.py takes every device's name, model, w, l and Nx from ``circuits/*.spice`` and fails if a device is in one view and not the other. Every circuit fault rebuilds the GDS (``build = "make gds"``), and no_bleed.patch removes Rbl from both. Rf is now 46 um by 0.5 um (4.347 ohm against 4.349 ohm before, from the kit's rppd model).
-     - tests/test_layout.py (a device added to or removed from a schematic alone fails the build, and a size changed in lc_load.spice reaches the drawn MIM); ``signoff run signoff/lna_core.toml`` (zero DRC errors in the kit's deck, where antenna rules were not run and density rules run only on cells with density = true, none here; LVS match; its layout fault caught by lvs); the no_bleed fault caught on the extraction.
+     - tests/test_layout.py (a device added to or removed from a schematic alone fails the build, and a size changed in lc_load.spice reaches the drawn MIM); ``signoff run signoff/lna_core.toml`` (zero DRC errors in the kit's deck, where antenna rules were not run and density rules run only on cells with density = true, none here; LVS match; its layout fault caught by lvs); the no_bleed fault, caught on the extraction of the first drawn core and not on the redrawn one (R5).
    * - R11
      - A model deck that defines its own lna_core after including the extracted netlist simulates the transistors, with only a "redefinition" warning, so the model rows cannot fail.
      - model rows cannot fail
@@ -80,22 +80,22 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design
-     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). S21 on the extracted core falls to -0.96 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -4.78 to +10.49 dBm at tt (runs/model.txt). Rfeed is left as designed.
+     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). On the redrawn core S21 at 5.2 GHz falls to -1.15 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -4.70 to +10.47 dBm at tt (runs/model.txt). On the first drawn core these were -0.96 dB and +10.49 dBm (runs/model.txt at commit 76892db). Rfeed is left as designed, and the bleed too, although its own fault is no longer caught (R5).
      - faults check of ``signoff run signoff/lna.toml`` (caught by spec:s21); runs/model.txt gives the model's figures with and without the fault at every corner.
    * - R14
      - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.
      - model noise wrong by about 1 dB
-     - The model's noise sources are fitted at the core's own input, without Lg and with Le and Ld lossy but noiseless, since the model's top level adds the three noisy coils. The model's NF at 50 ohm at 5.2 GHz lies within 0.021 dB of the extracted core's at every corner (runs/model.txt).
+     - The model's noise sources are fitted at the core's own input, without Lg and with Le and Ld lossy but noiseless, since the model's top level adds the three noisy coils. The model's NF at 50 ohm at 5.2 GHz lies within 0.022 dB of the extracted core's at every corner (runs/model.txt).
      - model bench nf_model_db and nf_transistors_db at every corner; tests/test_model_bench.py requires the compiled model to give back its own Fmin, Rn and Yopt at its input.
    * - R15
      - The extraction is capacitance only, so the drawn wiring's resistance is in no figure. The first drawn core put about 12.8 ohm in the base feed (single Via1 cuts, 0.24 um stubs, a 2 by 2 stack) and about 21 ohm of vias in series with Rf, which would raise the NF at slow_hot past 3.6 dB and the filter drop past 120 mV in silicon.
      - nf, nf_typical and filter_drop fail in silicon while signed off
-     - The core is redrawn to a wiring budget (doc/layout.md, Wiring): every bar cut to Metal2 along its length, Q1's bases fed from a bus under the edge of Cdc's plate, one emitter sheet, the supply on one via level each side of Rf. The path table of ``make gds`` gives 0.81 ohm for the base feed (2 ohm budget), 0.57 to 0.95 ohm for the collector (1 ohm) and 0.275 ohm for the supply path (1 ohm), 0.361 ohm at the highest via resistance (2.5 ohm). With ``parasitics = "rc"`` Magic extracts no resistance in the wires to an npn13G2 (doc/notes/rc-extraction.md), so the pending row wire_resistance names the own checks.
+     - The core is redrawn to a wiring budget (doc/layout.md, Wiring): every bar cut to Metal2 along its length, Q1's bases fed from a bus under the edge of Cdc's plate, one emitter sheet, the supply on one via level each side of Rf. The path table of ``make gds`` gives 0.81 ohm for the base feed (2 ohm budget), 0.57 to 0.95 ohm for the collector (1 ohm) and 0.275 ohm for the supply path (1 ohm), 0.361 ohm at the highest via resistance (2.5 ohm). With ``parasitics = "rc"`` Magic extracts no resistance in the wires to an npn13G2 (doc/notes/rc-extraction.md), so the pending row wire_resistance names the path table and ``make leads`` as the checks that stand in.
      - tests/test_layout.py on the path table; ``make leads`` (runs/leads.txt): every binding row holds at the five corners at typical and at highest via resistance, the worst NF 2.43 and 2.47 dB at slow_hot and the filter drop 24.9 mV at most.
    * - R16
      - 5.3 mA crossed 2 by 2 via stacks on the supply and collector paths, 1.3 mA a cut against the kit's 0.4 mA, and each unit's 0.44 um Metal1 collector stub carried 2.8 mA/um against 1 mA/um.
      - electromigration that no row sees
-     - Via arrays wherever DC or the RF signal passes. The highest via load in the path table is well under 0.4 mA a cut, and the highest ratio of any wire to its limit is 0.74 in the coll bus at 6.7 mA (``make gds``).
+     - Via arrays wherever DC or the RF signal passes. The highest via load in the path table is 0.31 of the kit's limit (0.125 mA a Via1 cut in the mirror against 0.4 mA), and the highest ratio of any wire to its limit is 0.83, in the mirror's 0.6 um Metal1 buses at their 0.5 mA bound, with 0.74 in the coll bus at 6.7 mA (path table of ``make gds``).
      - tests/test_layout.py fails on any density over the kit's limit (process specification, section 2.15) and checks the arithmetic on a drawn wire and via stack.
    * - R17
      - Qref sat 8 um from the centroid of Q1's emitters in x, the emitter legs ran 0.10 to 0.91 ohm, and the nearest ties were 9 to 24 um away, where doc/layout.md said each unit's own ring tied it.
@@ -113,9 +113,9 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - Every figure was read against runs/ and mended or removed where no record held it. A figure names the command that made it and whether it is from the schematic, the extraction or the model. The DRC claim says that antenna rules were not run and density rules only where density = true.
      - the documents against runs/ at each review.
    * - R23
-     - 40% of the 0.153 mm2 bounding box was empty, and the thirteenth filter unit sat alone in a fourth row.
+     - 40% of the first drawn core's 0.153 mm2 bounding box was empty, and the thirteenth filter unit sat alone in a fourth row.
      - area (reported)
-     - Fifteen 6.35 pF units fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 95,652 um2.
+     - Fifteen 6.35 pF units (95 pF) fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 478 by 200 um, 95,652 um2.
      - core_area of ``signoff run signoff/lna_core.toml``; tests/test_layout.py (bounding box at most 0.1 mm2, filter units in a full rectangle).
    * - R26
      - Cuts sized for current alone make 0.64 ohm a level at typical and 1.43 ohm at the highest via resistance. Over nine level changes that is a filter drop near 100 mV at wcs, while the capacitance-only filter_drop row reads about 20 mV.

@@ -2,7 +2,7 @@
 
 ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) matches to 50 ohm. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
 
-The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and a 0.5 pF capacitor Cex across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.1 - j3.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.015 dB above Fmin (noiseparams bench at tt, printed by `make circles` and not kept in runs/).
+The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.0 - j3.5 ohm at 5.2 GHz and the NF at 50 ohm lies 0.016 dB above Fmin (noiseparams bench at tt, printed by `make circles` and not kept in runs/).
 
 ## Changes from the CMOS design
 
@@ -12,7 +12,7 @@ The design starts from the inductively degenerated cascode LNA of Design example
 - The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles.
 - The CMOS design tunes its pad capacitors to reach its match (Section 3), and its authors note that these cannot be held to such precision on silicon. They are gone. Lg and Le alone set the input match, and Cex sets the linearity and, with Q1's size, the noise optimum.
 - Lg, Le and Ld are lumped models with a Q of 8 at 5.2 GHz, placed outside the drawn core. Their loss counts in every figure of this datasheet.
-- An RC supply filter (Rf of 4.35 ohm rppd, Cf of 101 pF cap_cmim) is added, because the amplifier sits beside digital logic. Its drop is held under 60 mV, since the headroom at 1.35 V and -40 C is tight.
+- An RC supply filter (Rf of 4.35 ohm rppd, Cf of fifteen 6.35 pF cap_cmim units, 95 pF in all) is added, because the amplifier sits beside digital logic. Its drop is held under 60 mV, since the headroom at 1.35 V and -40 C is tight.
 
 ## Pins
 
@@ -57,41 +57,46 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 
 | Row | Limit | tt | Worst | Worst corner | Netlist |
 |---|---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 18.68 dB | 16.48 dB | slow_hot | extracted |
-| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -21.04 dB | -14.11 dB | slow_hot | extracted |
-| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -13.58 dB | -8.66 dB, missed | fast_cold | extracted |
-| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.58 dB | 2.35 dB | slow_hot | extracted |
-| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.58 dB | | tt only | extracted |
-| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 7.84 | 6.12 | fast_cold | extracted |
+| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 18.56 dB | 16.17 dB | slow_hot | extracted |
+| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -20.89 dB | -14.07 dB | slow_hot | extracted |
+| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -11.36 dB | -7.42 dB, missed | slow_hot | extracted |
+| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.59 dB | 2.35 dB | slow_hot | extracted |
+| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.59 dB | | tt only | extracted |
+| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 4.71 | 4.07 | fast_cold | extracted |
 | \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.980 | 0.986 | fast_cold | extracted |
-| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 45.2 dB | 43.4 dB | slow_hot | extracted |
+| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 44.5 dB | 42.5 dB | slow_hot | extracted |
 | Supply power at tt (power) | at most 12 mW | 7.79 mW | | tt only | extracted |
 | Supply filter drop (filter_drop) | at most 60 mV | 21.6 mV | 23.2 mV | slow_cold | extracted |
 | Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.833 V | 1.053 V | fast_hot | extracted |
-| Bias settling after the ramp (settle) | at most 10 us | 0.0007 us | 0.0056 us | slow_hot | extracted |
-| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 18.72 dB | | tt only | extracted |
-| Gain of a -30 dBm tone (function) | at least 11 dB | 18.72 dB | 16.70 dB | slow_hot | extracted |
-| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.54 dB | tt, sample 14 | extracted |
-| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.11 mW | tt, sample 1 | extracted |
-| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -4.78 dBm | -5.62 dBm | fast_hot | model |
-| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.05 dB | 0.16 dB | fast_cold | model against extracted |
+| Bias settling after the ramp (settle) | at most 10 us | 0.0005 us | 0.0045 us | slow_hot | extracted |
+| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 18.71 dB | | tt only | extracted |
+| Gain of a -30 dBm tone (function) | at least 11 dB | 18.71 dB | 16.48 dB | slow_hot | extracted |
+| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.29 dB | tt, sample 1 | extracted |
+| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.09 mW | tt, sample 14 | extracted |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -4.70 dBm | -5.95 dBm | fast_hot | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.13 dB | 0.31 dB | slow_hot | model against extracted |
 
-The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner.
+The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every binding row is met and the stretch row S22 is missed, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below).
 
-The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/.
+The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep` and `make leads` keep theirs.
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
 | Fmin at 5.2 GHz | 1.54 dB | 2.20 dB at slow_hot | `make plots` (noiseparams_band) |
-| Zopt at 5.2 GHz | 43.1 - j3.3 ohm | | `make circles` (noiseparams at tt) |
+| Zopt at 5.2 GHz | 43.0 - j3.5 ohm | | `make circles` (noiseparams at tt) |
 | Rn at 5.2 GHz | 7.8 ohm | | `make circles` (noiseparams at tt) |
-| Maximum available gain at 5.2 GHz | 18.91 dB | | `make circles` |
-| NF with a conjugate-matched source at 5.2 GHz | 1.54 dB | | `make circles` |
-| Input 1 dB compression point | -16.58 dBm | -16.39 dBm at fast_cold, -15.79 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| Output 1 dB compression point | 1.14 dBm | 2.88 dBm at fast_cold, 1.67 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| Core area, bounding box | 152,769 um2 | | `signoff run signoff/lna_core.toml` |
+| Maximum available gain at 5.2 GHz | 18.94 dB | | `make circles` |
+| NF with a conjugate-matched source at 5.2 GHz | 1.55 dB | | `make circles` |
+| Input 1 dB compression point | -16.84 dBm | -17.20 dBm at fast_cold, -16.63 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Output 1 dB compression point | 0.87 dBm | 2.30 dBm at fast_cold, 1.06 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.65 dB | 2.43 dB at slow_hot | `make leads` (runs/leads.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.69 dB | 2.47 dB at slow_hot | `make leads` (runs/leads.txt) |
+| Supply filter drop with the wiring resistance at highest via resistance | 23.3 mV | 24.9 mV at slow_cold | `make leads` (runs/leads.txt) |
+| Core area, bounding box | 95,652 um2 (478 by 200 um) | | `signoff run signoff/lna_core.toml` |
 
-The drawn core has zero DRC errors in the kit's deck and an LVS match in `signoff run signoff/lna_core.toml`. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. The wide-metal space rules are an open item (kit_wide_space below). Most of the core's area is the supply filter's 101 pF. doc/layout.md describes the floorplan.
+The extraction holds capacitance only. The wiring resistance in the `make leads` rows is the path table that layout/lna_core.py writes beside the GDS, put in series at each path's node of the extraction (doc/layout.md, Wiring). Every binding row holds there at the five corners.
+
+The drawn core has zero DRC errors in the kit's deck and an LVS match in `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. The wide-metal space rules are an open item (kit_wide_space below). Most of the core's area is the supply filter's 95 pF. doc/layout.md describes the floorplan.
 
 ![Drawn core](plots/lna_core_layout.png)
 
@@ -122,17 +127,17 @@ The parameters are from `make model-record` (runs/model.txt), which lists every 
 
 | Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model |
 |---|---|---|---|---|---|---|
-| tt | 18.73 dB | 18.78 dB | 0.05 dB | 1.551 dB | 1.565 dB | -4.78 dBm |
-| slow_cold | 18.93 dB | 19.02 dB | 0.09 dB | 1.398 dB | 1.412 dB | -4.57 dBm |
-| slow_hot | 16.72 dB | 16.68 dB | 0.04 dB | 2.296 dB | 2.317 dB | -5.42 dBm |
-| fast_cold | 20.27 dB | 20.42 dB | 0.16 dB | 0.972 dB | 0.981 dB | -2.97 dBm |
-| fast_hot | 18.46 dB | 18.54 dB | 0.08 dB | 1.637 dB | 1.652 dB | -5.62 dBm |
+| tt | 18.72 dB | 18.59 dB | 0.13 dB | 1.558 dB | 1.574 dB | -4.70 dBm |
+| slow_cold | 18.72 dB | 18.56 dB | 0.16 dB | 1.398 dB | 1.411 dB | -4.42 dBm |
+| slow_hot | 16.50 dB | 16.19 dB | 0.31 dB | 2.297 dB | 2.319 dB | -5.22 dBm |
+| fast_cold | 20.50 dB | 20.62 dB | 0.12 dB | 0.981 dB | 0.990 dB | -3.34 dBm |
+| fast_hot | 18.68 dB | 18.69 dB | 0.005 dB | 1.653 dB | 1.669 dB | -5.95 dBm |
 
 The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
 ![IIP3 against tone spacing, extracted core and model](plots/twotone.png)
 
-The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart. The model lies within 0.4 dB of the transistors at 10 MHz at every corner and within 1 dB at every spacing. The intercept falls at 1 and 10 MHz because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/twotone.md).
+The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart. At 10 MHz the model lies within 0.5 dB of the transistors at every corner, the largest difference being 0.50 dB at slow_hot. It does not lie within 1 dB at every spacing: with tones 100 MHz apart it reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot. The lowest transistor intercept is -6.05 dBm at fast_hot with tones 10 MHz apart, and the model reads -5.95 dBm there. The intercept falls at 1 and 10 MHz because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/twotone.md).
 
 ## Curves
 
@@ -144,17 +149,17 @@ Every curve below is from the extracted core with its three coils, at the corner
 
 ![S-parameters from 4 to 6.5 GHz](plots/s_parameters_band.png)
 
-Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21 and S11) and fast_cold (the worst corner for S22). The rows hold over 5.1 to 5.3 GHz only, which is shaded. S22 misses its stretch limit at fast_cold, fast_hot and slow_hot, because the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
+Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the worst corner for Rollett K and |Delta|). The rows hold over 5.1 to 5.3 GHz only, which is shaded. S22 misses its stretch limit at slow_hot and slow_cold (-7.87 dB, not drawn) and meets it at tt and the fast corners. The drawn straps' capacitance on coll tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
 
 ### Noise
 
 ![Noise figure and Fmin](plots/noise.png)
 
-The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.582 dB at tt and 2.350 dB at slow_hot, the same as the noise testbench (printed by `make plots`, not kept in runs/).
+The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.590 dB at tt and 2.351 dB at slow_hot, the same as the noise testbench (printed by `make plots`, not kept in runs/).
 
 ![Noise and available-gain circles at tt](plots/circles_tt.png)
 
-The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.082 at -152 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.081 at 162 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
+The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.084 at -151 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.087 at 164 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
 
 ### Compression
 
@@ -166,7 +171,9 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 ## Open items
 
-signoff/pending lists every open row, part and tool limit under its key, with its reason. For this datasheet these are:
+signoff/pending lists every open row, tool limit and fault under its key, with its reason. It holds four rows:
 
-- s22_stretch: the stretch row S22 (at most -10 dB) misses on the extracted core at fast_cold, fast_hot and slow_hot (`signoff run signoff/lna.toml`) and at the crossing fast_hot_low (runs/crossings.txt). The partial tap that keeps the collector swing low leaves the output mismatched, and the row gates nothing.
-- kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as a space against the wide part of the same layer, which can miss two wide lines side by side, and TM2.bR runs only with the deck's RECOMMENDED option. `make rules` (layout/rules.py) prints the least margin of each on the drawn core in its place.
+- s22_stretch: the stretch row S22 (at most -10 dB) misses on the extracted core at slow_hot (-7.42 dB) and slow_cold (-7.87 dB) in `signoff run signoff/lna.toml`, and at -7.46 and -7.90 dB with the wiring resistance at typical via resistance (runs/leads.txt). The drawn straps put about 28 fF from coll to gnd and 17 fF to the middle node, which tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched. The row gates nothing.
+- kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so two wide lines too close on Metal1 or Metal2 give no error. `make rules` (layout/rules.py, run by `make test`) stands in, printing the least margin of each rule on the drawn core and failing on a negative one.
+- wire_resistance: Magic extracts no resistance in the wires to an npn13G2, even with parasitics = "rc" (doc/notes/rc-extraction.md), so the resistance of the base feed, the emitter legs and the collector path is in no signed-off figure. The path table that layout/lna_core.py writes beside the GDS, with its budgets and current densities gated by tests/test_layout.py, and `make leads` (runs/leads.txt) stand in.
+- lna:faults:no_bleed: the planted fault no_bleed is not caught on the redrawn core. Without the bleed, vce_peak reads 1.2969 V at fast_hot, 3.1 mV under the 1.3 V limit (`signoff run signoff/lna.toml`, faults), where the first drawn core read 1.3037 V. The design is not weakened to catch it.

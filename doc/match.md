@@ -1,6 +1,6 @@
 # Simultaneous noise and power match
 
-The input stage is sized so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at 5.2 GHz. Q1 is four npn13G2 units of ten emitters (Nx = 10) at about 4.9 mA, with a 0.5 pF cap_cmim Cex across its base and emitter. This note gives the derivation as estimates from Q1's small-signal parameters and checks them against recorded runs at tt. Q1's parameters are those that `make model-record` fits on the extracted core (runs/model.txt). The rows on the schematic with estimated wire loads are from `make schematic-record` (runs/schematic_rows.txt), and the noise parameters on the extracted core are from `make circles`.
+The input stage is sized so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at 5.2 GHz. Q1 is four npn13G2 units of ten emitters (Nx = 10) at about 4.9 mA, with 0.5 pF across its base and emitter. That is the cap_cmim Cex, drawn at 0.46 pF, and about 50 fF that the drawn straps add from base to emit in the extraction at tt (doc/layout.md, Cost of the layout). This note gives the derivation as estimates from Q1's small-signal parameters and checks them against recorded runs at tt. Q1's parameters are those that `make model-record` fits on the extracted core (runs/model.txt). The rows on the schematic with estimated wire loads are from `make schematic-record` (runs/schematic_rows.txt), and the noise parameters on the extracted core are from `make circles`.
 
 ## Bias and transit frequency
 
@@ -12,13 +12,13 @@ The mirror sets Q1's collector current to 20 times the 250 uA reference. Q2's ba
 | gm at Q1's intrinsic junction | 0.177 S | gm |
 | Cpi | 165 fF | cpi |
 | Cmu | 76 fF | cmu |
-| Cex | 505 fF | cex |
+| Cex, the device alone | 467 fF | cex |
 | Base resistance of the four units | 2.62 ohm | rb |
 | Cdc | 4.00 pF | cdc |
 
-From these figures, gm over the input capacitance gives omega_T / 2 pi of about 117 GHz for Q1 alone (Cpi + Cmu = 0.24 pF) and 38 GHz with Cex (0.75 pF). Cex therefore takes omega_T down by a factor of three. It lowers the base swing for a given source power, which is what it is there for (IIP3, review finding R3), and it pulls the noise optimum down towards 50 ohm.
+From these figures and the 50 fF of straps, gm over the input capacitance gives omega_T / 2 pi of about 117 GHz for Q1 alone (Cpi + Cmu = 0.24 pF) and 37 GHz with Cex and the straps (0.76 pF). Cex therefore takes omega_T down by a factor of three. It lowers the base swing for a given source power, which is what it is there for (IIP3, review finding R3), and it pulls the noise optimum down towards 50 ohm.
 
-With 0.5 pF, four units put the optimum near 50 ohm (see the noise optimum below). The optimum without Cex or with other values of it is not recorded with a command, so no figures for them are given here. Cex stays at 0.5 pF, because R3 asks for the bare exponential to clear the IIP3 limit at fast_cold by 3 dB without credit for Le's feedback, and the NF stays far inside its limit. The note doc/notes/cex-versus-noise.md gives the gain and noise at 0.5 pF.
+With 0.5 pF from Cex and the straps together, four units put the optimum near 50 ohm (see the noise optimum below). The optimum without Cex or with other values of it is not recorded with a command, so no figures for them are given here. The two stay at 0.5 pF together, because R3 asks for the bare exponential to clear the IIP3 limit at fast_cold by 3 dB without credit for Le's feedback, and the NF stays far inside its limit. The note doc/notes/cex-versus-noise.md gives the gain and noise at the design's size.
 
 ## Input real part and Le
 
@@ -26,9 +26,9 @@ The real part of the input impedance is about
 
     Re Zin = omega_T Le + rb + R_Le + R_Lg
 
-with rb the base resistance of the four units in parallel, and the coil losses R = 2 pi 5.2 GHz L / 8 (1.02 ohm for Le and 5.7 ohm for Lg, as circuits/coil_q8.spice models them). Setting omega_T Le to 50 ohm with omega_T of 2 pi 38 GHz gives Le = 0.21 nH.
+with rb the base resistance of the four units in parallel, and the coil losses R = 2 pi 5.2 GHz L / 8 (1.02 ohm for Le and 5.7 ohm for Lg, as circuits/coil_q8.spice models them). Setting omega_T Le to 50 ohm with omega_T of 2 pi 37 GHz gives Le = 0.21 nH.
 
-The design uses Le = 0.25 nH. omega_T Le is then 59 ohm, and with the two coils and rb the formula gives about 69 ohm. S11 at tt is -21.3 dB at worst in band on the schematic with estimated wire loads (runs/schematic_rows.txt) and -21.04 dB on the extracted core (`signoff run signoff/lna.toml`), so the input lies within a reflection of 0.09 of 50 ohm and its real part between about 42 and 60 ohm, under the formula's figure. Part of the difference is the shunt capacitance on rfin and base (50 fF of estimated wire load on the schematic), but how the difference splits is not recorded. Le stays at 0.25 nH, because the real part of the noise optimum below (43.1 ohm) lies in the same range.
+The design uses Le = 0.25 nH. omega_T Le is then 58 ohm, and with the two coils and rb the formula gives about 68 ohm. S11 at tt is -20.78 dB at worst in band on the schematic with estimated wire loads (runs/schematic_rows.txt) and -20.89 dB on the extracted core (`signoff run signoff/lna.toml`), so the input lies within a reflection of 0.092 of 50 ohm and its real part between about 42 and 60 ohm, under the formula's figure. Part of the difference is the shunt capacitance on rfin and base (50 fF of estimated wire load on the schematic), but how the difference splits is not recorded. Le stays at 0.25 nH, because the real part of the noise optimum below (43.0 ohm) lies in the same range.
 
 ## Reactance and Lg
 
@@ -36,7 +36,7 @@ Lg cancels the input reactance at 5.2 GHz:
 
     omega (Lg + Le) = 1 / (omega C_in) + 1 / (omega Cdc)
 
-with C_in = 0.75 pF (41 ohm) and Cdc = 4 pF (7.7 ohm). This gives Lg + Le = 1.49 nH, or Lg = 1.24 nH. The design uses Lg = 1.4 nH, because the shunt capacitance at the input, which the formula leaves out, raises the reactance to be cancelled. How much it adds is not recorded. Cdc is 4 pF so that its 7.7 ohm is a small part of what Lg must cancel. As an estimate, the 5.7 ohm of loss in Lg in series with the 50 ohm source costs about 0.5 dB of NF (10 log (1 + 5.7 / 50)).
+with C_in = 0.76 pF (40 ohm) and Cdc = 4 pF (7.7 ohm). This gives Lg + Le = 1.47 nH, or Lg = 1.22 nH. The design uses Lg = 1.4 nH, because the shunt capacitance at the input, which the formula leaves out, raises the reactance to be cancelled. How much it adds is not recorded. Cdc is 4 pF so that its 7.7 ohm is a small part of what Lg must cancel. As an estimate, the 5.7 ohm of loss in Lg in series with the 50 ohm source costs about 0.5 dB of NF (10 log (1 + 5.7 / 50)).
 
 ## Noise optimum
 
@@ -44,18 +44,18 @@ The noise parameters come from the noiseparams bench (benches/noiseparams.sh), w
 
 | Figure at tt, extracted core | Value |
 |---|---|
-| Zopt | 43.1 - j3.3 ohm |
-| Gamma_opt | 0.082 at -152 deg |
+| Zopt | 43.0 - j3.5 ohm |
+| Gamma_opt | 0.084 at -151 deg |
 | Rn | 7.8 ohm |
-| NF at 50 ohm less Fmin | 0.015 dB |
-| Source reflection for a simultaneous conjugate match (Gamma_MS) | 0.081 at 162 deg |
-| NF at Gamma_MS | 1.54 dB, 0.01 dB above Fmin |
-| Available gain at Gamma_opt | 0.02 dB under its maximum of 18.91 dB |
+| NF at 50 ohm less Fmin | 0.016 dB |
+| Source reflection for a simultaneous conjugate match (Gamma_MS) | 0.087 at 164 deg |
+| NF at Gamma_MS | 1.55 dB, 0.01 dB above Fmin |
+| Available gain at Gamma_opt | 0.02 dB under its maximum of 18.94 dB |
 
-Gamma_opt and Gamma_MS both lie within 0.09 of the centre of the chart, that is near 50 ohm, and the NF at 50 ohm lies 0.015 dB above Fmin. The match is therefore simultaneous. doc/plots/circles_tt.png shows the noise and available-gain circles at tt on the extracted core.
+Gamma_opt and Gamma_MS both lie within 0.09 of the centre of the chart, that is near 50 ohm, and the NF at 50 ohm lies 0.016 dB above Fmin. The match is therefore simultaneous. doc/plots/circles_tt.png shows the noise and available-gain circles at tt on the extracted core.
 
-The feed resistor Rfeed (10 kohm rhigh) costs 0.027 dB of NF at slow_hot, on the schematic (runs/r8_feed_noise_slow_hot.txt).
+The feed resistor Rfeed (10 kohm rhigh) cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6, before the core was drawn (runs/r8_feed_noise_slow_hot.txt). That record was not run again.
 
 ## Output tap
 
-The load coil Ld (2 nH, whose Q of 8 gives 520 ohm of parallel loss resistance at 5.2 GHz) resonates with the collector capacitance and the tap. C1 (0.51 pF, coll to rfout) and C2 (0.62 pF, rfout to gnd) present the 50 ohm port to the collector as about 320 ohm in parallel, by an exact series-to-parallel conversion at 5.2 GHz. The high-Q estimate 50 (1 + C2/C1)^2 gives 245 ohm. A full match to the tank would give more gain and more collector swing than IIP3 allows. On the schematic with estimated wire loads at tt, `make schematic-record` gives S21 of 18.67 dB worst in band and S22 of -13.31 dB (runs/schematic_rows.txt).
+The load coil Ld (2 nH, whose Q of 8 gives 520 ohm of parallel loss resistance at 5.2 GHz) resonates with the collector capacitance and the tap. C1 (0.51 pF, coll to rfout) and C2 (0.62 pF, rfout to gnd) present the 50 ohm port to the collector as about 320 ohm in parallel, by an exact series-to-parallel conversion at 5.2 GHz. The high-Q estimate 50 (1 + C2/C1)^2 gives 245 ohm. A full match to the tank would give more gain and more collector swing than IIP3 allows. On the schematic with estimated wire loads at tt, `make schematic-record` gives S21 of 18.90 dB worst in band and S22 of -13.34 dB (runs/schematic_rows.txt). On the extracted core `signoff run signoff/lna.toml` gives 18.56 dB and -11.36 dB at tt, and the drawn straps on coll pull the tank low enough that S22 misses its stretch limit at the slow corners (doc/notes/s22-stretch.md).
