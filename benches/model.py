@@ -416,7 +416,7 @@ def parameters(folder):
         "cjc2": cjc2, "pc2": pc2, "mc2": q2["mc"], "fc2": q2["fc"], "cjs2": cjs2, "ps2": ps2, "ms2": q2["ms"],
         "gout": blocks["q2_count"] * q["q2_gout"],
         "vcoll0": op["v_coll"],
-        "c1": value["xload.xc1"], "c2": value["xload.xc2"],
+        "c1": value["xload.xc1"], "c2": value["xload.xc2"], "rq": value["xload.xrq"],
         "rf": value["xfilter.xrf"], "cf": sum(c for path, c in value.items() if path.startswith("xfilter.xcf")),
         "rn": rn, "gu": gu, "gcor": ycor.real, "ccor": ycor.imag / OMEGA,
     }

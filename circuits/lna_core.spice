@@ -3,6 +3,6 @@
 xcascode rfin base emit cbase coll gnd cascode
 xmirror iref base gnd mirror_bias
 xcbias vtank cbase gnd cascode_bias
-xload coll rfout gnd lc_load
+xload coll vtank rfout gnd lc_load
 xfilter vdd vtank gnd supply_filter
 .ends lna_core

@@ -8,7 +8,7 @@ xqrb iref bref eref gnd npn13G2 Nx=1
 
 * BASE-CURRENT COMPENSATION
 * Qref's base current is Q1's over 20, so 20 Rfeed here matches the feed's drop
-xrcomp iref bref gnd rhigh w=1u l=135.2u    ; 200 kohm
+xrcomp iref bref gnd rhigh w=1u l=41.2u     ; 61 kohm
 xrbal eref gnd gnd rppd w=10u l=0.5u        ; 20 ohm, 20 times Le's DC resistance
 
 * MIRROR NODE
@@ -19,5 +19,5 @@ xcmb iref cmz cap_cmim w=57.7u l=57.7u      ; 5 pF
 xrcm cmz gnd gnd rppd w=10u l=2u            ; 59 ohm
 
 * FEED
-xrfeed iref base gnd rhigh w=2u l=14u       ; 10 kohm, wide for matching
+xrfeed iref base gnd rhigh w=2u l=4.2u       ; 3.05 kohm, low at the tone spacing for IIP3, high enough at 5.2 GHz for NF
 .ends mirror_bias

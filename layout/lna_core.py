@@ -79,6 +79,7 @@ PLACES = {
     "xcbias.xccb": (78.4, -8.2, 0, "ne"),
     "xload.xc1": (58.6, 12.6, 0),
     "xload.xc2": (78.4, 58.4, 0, "ne"),
+    "xload.xrq": (76.0, 8.0, 90),
     "xfilter.xrf": (10.0, 123.6, 0),
 }
 CF_UNITS = ["xfilter.xcf%02d" % (n + 1) for n in range(15)]
@@ -551,6 +552,15 @@ def wire(canvas, parts):
     c.stack(vtank_end.left - 0.02, vtank_end.bottom, vtank_end.right + 0.02, vtank_end.bottom + 1.87, "Metal1", "TopMetal1")
     c.box("TopMetal1", vtank_end.left - 0.02, vtank_end.bottom, CF_X + 1.0, vtank_end.bottom + 1.87)
 
+    # TANK SHUNT
+    # Under C1, from the foot of the coll bus to the vtank strip of the cascode base feed
+    vtank_strip = vtank_end.bottom + 1.87
+    coll_end, vtank_end = parts["xload.xrq"].ends()
+    c.stack(coll_end.right - 1.87, coll_end.bottom - 0.02, coll_end.right, coll_end.top + 0.02, "Metal1", "Metal2")
+    c.box("Metal2", COLL_BUS[0], coll_end.bottom - 0.02, coll_end.right, coll_end.top + 0.02)
+    c.stack(vtank_end.left, vtank_end.bottom - 0.02, vtank_end.left + 1.87, vtank_end.top + 0.02, "Metal1", "TopMetal1")
+    c.box("TopMetal1", vtank_end.left, vtank_strip - 1.87, vtank_end.left + 1.87, vtank_end.top + 0.02)
+
     # GROUND RETURNS OF CCB AND C2
     # gnd is labelled where C2's bottom plate meets the filter, whose bottom plates make one sheet
     c.box("Metal5", ccb.bottom_plate().right, ccb.bottom_plate().bottom, CF_X - 0.6, ccb.bottom_plate().top)
@@ -624,9 +634,12 @@ def wire_mirror(c, parts, route):
     c.box("TopMetal1", cma.top_plate().right - 0.5, 80.0, cmb.top_plate().left + 0.5, 100.0)
 
     # COMPENSATION
+    # Rcomp stands below the feed and joins Rfeed's iref end on Metal2, so that bref stays short
     bref_end, iref_end = parts["xmirror.xrcomp"].ends()
-    c.stack(iref_end.left - 0.3, 63.4, iref_end.left + 1.4, 65.1, "Metal1", "TopMetal1")
-    c.box("TopMetal1", iref_end.left - 0.3, 63.4, cma.top_plate().left + 0.6, 65.1)
+    feed_end = parts["xmirror.xrfeed"].ends()[0]
+    c.stack(iref_end.left, iref_end.bottom, iref_end.right, iref_end.bottom + 1.87, "Metal1", "Metal2")
+    c.box("Metal2", iref_end.left, iref_end.bottom, feed_end.right, iref_end.bottom + 1.87)
+    c.box("Metal2", feed_end.left, iref_end.bottom, feed_end.right, -21.4)
     c.box("Metal1", bref_end.left, -71.9, BREF_BUS[1], bref_end.top)
 
     # FEED

@@ -57,6 +57,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real vcoll0 = 1.45;
     parameter real c1 = 0.5e-12;
     parameter real c2 = 0.6e-12;
+    parameter real rq = 1.5e3;
 
     // SUPPLY FILTER
     parameter real rf = 4.35;
@@ -143,6 +144,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
         // TAP
         I(coll, rfout) <+ c1 * ddt(V(coll, rfout));
         I(rfout, gnd) <+ c2 * ddt(V(rfout, gnd));
+        I(coll, vtank) <+ V(coll, vtank) / rq;
 
         // BASE FEED AND MIRROR
         I(iref, b) <+ V(iref, b) / rfeed;
