@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep twotone leads clean
+.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep twotone leads coil-tolerance touchstone supply-current clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -164,6 +164,56 @@ leads: $(GDS)
 	        < /dev/null > runs/$$1.$$2.log 2>&1; echo $$? > runs/$$1.$$2.status'
 	$(PYTHON) benches/leads.py collect $(PATHS) $(LEADS) runs/leads.txt
 	cat runs/leads.txt
+
+# COIL TOLERANCE ON THE EXTRACTED CORE
+# The sp and noise benches at tt and slow_hot with Lg, Le and Ld moved one at a time by 10 %,
+# at Q 6 and 10, and in every sign combination at 10, 20, 30 and 40 %. Each variant runs in its
+# own copy of the project whose circuits/coils.spice holds its coils. Two runs go at a time,
+# each on one thread, and each keeps its log and exit status for the collector.
+COIL_TOLERANCE := build/coil_tolerance
+coil-tolerance: $(GDS)
+	rm -rf $(COIL_TOLERANCE)
+	for variant in $$($(PYTHON) benches/coil_tolerance.py variants); do \
+	    mkdir -p $(COIL_TOLERANCE)/$$variant/build/gds $(COIL_TOLERANCE)/$$variant/runs && \
+	    cp -r circuits benches signoff ovafront $(COIL_TOLERANCE)/$$variant/ && \
+	    cp $(GDS) $(COIL_TOLERANCE)/$$variant/build/gds/ && \
+	    $(PYTHON) benches/coil_tolerance.py edit $$variant $(COIL_TOLERANCE)/$$variant/circuits || exit 1; \
+	done
+	$(PYTHON) benches/coil_tolerance.py plan | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	    'cd $(COIL_TOLERANCE)/$$0 || exit 1; signoff sim signoff/lna.toml $$2 --corner $$1 --samples 0 -j 1 --out runs/$$1.$$2 \
+	        < /dev/null > runs/$$1.$$2.log 2>&1; echo $$? > runs/$$1.$$2.status'
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/coil_tolerance.py collect $(COIL_TOLERANCE) runs/coil_tolerance.txt
+	cat runs/coil_tolerance.txt
+
+# TOUCHSTONE FILES
+# One .s2p for each corner, with the sp bench's S-parameters and a noise block from
+# noiseparams_band's fits at five frequencies in the band, for a user's own simulator.
+# The files are rebuilt on every run and never committed.
+TOUCHSTONE := build/touchstone
+touchstone: $(GDS)
+	rm -rf $(TOUCHSTONE)
+	mkdir -p $(TOUCHSTONE)
+	for corner in $(CORNERS); do \
+	    OPENBLAS_NUM_THREADS=1 signoff sim signoff/lna.toml sp --corner $$corner --samples 0 -j 1 \
+	        --out $(TOUCHSTONE)/runs/$$corner.sp && \
+	    OPENBLAS_NUM_THREADS=1 signoff sim benches/plots.toml noiseparams_band --corner $$corner --samples 0 -j 1 \
+	        --out $(TOUCHSTONE)/runs/$$corner.noiseparams_band || exit 1; \
+	done
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/touchstone.py $(TOUCHSTONE)/runs $(TOUCHSTONE) $(CORNERS)
+
+# SUPPLY CURRENT AT EVERY CORNER
+# The ramp bench's power after the ramp over the corner's supply. Each run keeps its log
+# and exit status, so the collector lists a failed run.
+SUPPLY_CURRENT := build/supply_current
+supply-current: $(GDS)
+	rm -rf $(SUPPLY_CURRENT)
+	mkdir -p $(SUPPLY_CURRENT)
+	for corner in $(CORNERS); do \
+	    OPENBLAS_NUM_THREADS=1 signoff sim signoff/lna.toml ramp --corner $$corner --samples 0 -j 1 --out $(SUPPLY_CURRENT)/$$corner \
+	        < /dev/null > $(SUPPLY_CURRENT)/$$corner.log 2>&1; echo $$? > $(SUPPLY_CURRENT)/$$corner.status; \
+	done
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/supply_current.py $(SUPPLY_CURRENT) runs/supply_current.txt $(CORNERS)
+	cat runs/supply_current.txt
 
 # TESTS
 pytest: setup
