@@ -17,8 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import post_noise  # noqa: E402
+import post_sp  # noqa: E402
 import post_tone_sweep  # noqa: E402
-from ovafront import compression, errors, noiseparams, png, post, touchstone  # noqa: E402
+from ovafront import compression, errors, noiseparams, png, post, stability, touchstone, worst  # noqa: E402
 from ovafront._checks import number_row, read_text  # noqa: E402
 
 BAND = (5.1e9, 5.3e9)
@@ -29,10 +30,11 @@ NOISE_CORNERS = ("tt", "slow_hot")
 MIN_FMIN_POINTS = 3
 SUMMARY = ["corner", "gain_db", "input_p1db_dbm", "output_p1db_dbm", "q2_vce_min_v", "q2_vce_max_v"]
 SUMMARY_TOLERANCE = 0.02  # the record prints steps to 3 decimals and its summary to 2
-LIMIT_ROWS = ("s21", "s11", "s22", "nf", "nf_typical", "vce_peak", "iip3")
+LIMIT_ROWS = ("s21", "s11", "s22", "nf", "nf_typical", "vce_peak", "iip3", "rollett_k", "delta")
 TWOTONE_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 SIZE_IN = (6.5, 4.0)
+STABILITY_SIZE_IN = (6.5, 5.5)
 DPI = 150
 FONTS = {"font.size": 10, "axes.titlesize": 10, "axes.labelsize": 10, "xtick.labelsize": 9,
          "ytick.labelsize": 9, "legend.fontsize": 9}
@@ -272,7 +274,6 @@ def save(figure, path):
 def draw_s_parameters(path, networks, limits, span):
     figure, axes = new_figure()
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color=BAND_COLOR, zorder=0)
-    zoomed = span[1] - span[0] < 5e9
     handles = []
 
     for label, (row, column), name, color in PARAMETERS:
@@ -282,15 +283,11 @@ def draw_s_parameters(path, networks, limits, span):
             axes.plot(network.f[inside] / 1e9, magnitude, color=color, linestyle=CORNER_LINES[corner], linewidth=1.2)
         handles.append(Line2D([], [], color=color, label=label))
 
-    # A row holds in the band only, and across the full span its limit is drawn as a faint line
+    # Each row holds over the band only, so its limit is drawn there alone
     for _, _, name, color in PARAMETERS:
         limit = limits[name]
-        if zoomed:
-            axes.plot([BAND[0] / 1e9, BAND[1] / 1e9], [limit.value] * 2, color=color, linewidth=3, solid_capstyle="butt")
-            handles.append(Line2D([], [], color=color, linewidth=3, label=limit.text(",\n")))
-        else:
-            axes.axhline(limit.value, color=color, linewidth=0.8, linestyle=":")
-            handles.append(Line2D([], [], color=color, linewidth=0.8, linestyle=":", label=limit.text(",\n")))
+        axes.plot([BAND[0] / 1e9, BAND[1] / 1e9], [limit.value] * 2, color=color, linewidth=3, solid_capstyle="butt")
+        handles.append(Line2D([], [], color=color, linewidth=3, label=limit.text(",\n")))
 
     handles += [Line2D([], [], color="black", linestyle=CORNER_LINES[corner], label=corner) for corner in networks]
     handles.append(Patch(color=BAND_COLOR, label="5.1 to 5.3 GHz,\nwhere the rows hold"))
@@ -299,6 +296,51 @@ def draw_s_parameters(path, networks, limits, span):
     axes.set_ylim(-40, 30)
     axes.set_title(f"S-parameters from {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz, 50 ohm ports")
     finish(axes, "Frequency (GHz)", "Magnitude (dB)")
+    return save(figure, path)
+
+
+def stability_figures(network):
+    """Least K, greatest |Delta| and highest S12 over the full span, each with its frequency in Hz."""
+    inside = (network.f >= FULL_SPAN[0]) & (network.f <= FULL_SPAN[1])
+    frequency, s = network.f[inside], network.s[inside]
+    k_freq, k_min = worst.band_worst(frequency, stability.rollett_k(s), *FULL_SPAN, "min")
+    delta_freq, delta_max = worst.band_worst(frequency, stability.delta_mag(s), *FULL_SPAN, "max")
+    s12_freq, s12_max = worst.band_worst(frequency, 20 * np.log10(np.abs(s[:, 0, 1])), *FULL_SPAN, "max")
+    return {"k_min": (k_min, k_freq), "delta_max": (delta_max, delta_freq), "s12_max_db": (s12_max, s12_freq)}
+
+
+def draw_stability(path, networks, limits):
+    figure = Figure(figsize=STABILITY_SIZE_IN, dpi=DPI)
+    FigureCanvasAgg(figure)
+    isolation, factors = figure.subplots(2, 1, sharex=True, height_ratios=[1, 1.3])
+    for corner, network in networks.items():
+        inside = (network.f >= FULL_SPAN[0]) & (network.f <= FULL_SPAN[1])
+        frequency = network.f[inside] / 1e9
+        s = network.s[inside]
+        color = CORNER_COLORS[corner]
+        isolation.plot(frequency, 20 * np.log10(np.abs(s[:, 0, 1])), color=color, linewidth=1.2, label=corner)
+        factors.plot(frequency, stability.rollett_k(s), color=color, linewidth=1.2)
+        factors.plot(frequency, stability.delta_mag(s), color=color, linewidth=1.2, linestyle="--")
+
+    # K must stay above 1 and |Delta| below it over the rows' own span
+    low, high = (edge / 1e9 for edge in post_sp.STABILITY_BAND)
+    for name in ("rollett_k", "delta"):
+        if limits[name].value != 1:
+            raise errors.InputError(f"row {name} is limited at {limits[name].value:g}, and the picture draws one line at 1")
+    factors.plot([low, high], [1, 1], color="black", linewidth=1.5)
+
+    isolation.legend(loc="lower right", framealpha=0.9)
+    isolation.set_title("Reverse isolation and stability, 50 ohm ports")
+    finish(isolation, "", "S12 (dB)")
+    handles = [Line2D([], [], color="black", label="Rollett K"),
+               Line2D([], [], color="black", linestyle="--", label="|Delta|"),
+               Line2D([], [], color="black", linewidth=1.5,
+                      label=f"{limits['rollett_k'].text(' ')},\n{limits['delta'].text(' ')},\n{low:g} to {high:g} GHz")]
+    factors.legend(handles=handles, loc="upper right", framealpha=0.9)
+    factors.set_yscale("log")
+    factors.set_ylim(top=factors.get_ylim()[1] * 30)  # room for the legend above the curves
+    factors.set_xlim(FULL_SPAN[0] / 1e9, FULL_SPAN[1] / 1e9)
+    finish(factors, "Frequency (GHz)", "K and |Delta|")
     return save(figure, path)
 
 
@@ -411,10 +453,16 @@ def draw_all(runs, output, record, limits_path, twotone_record):
         curves[corner] = (frequency, nf)
         fmins[corner] = read_fmin(run_folder(runs, corner, "noiseparams_band"))
 
+    for corner, network in networks.items():
+        figures = stability_figures(network)
+        print(f"stability {corner}: " + ", ".join(f"{name}={value:.5g} at {freq / 1e9:.3g} GHz"
+                                                  for name, (value, freq) in figures.items()))
+
     with matplotlib.rc_context(FONTS):
         return [
             draw_s_parameters(output / "s_parameters.png", networks, limits, FULL_SPAN),
             draw_s_parameters(output / "s_parameters_band.png", networks, limits, ZOOM_SPAN),
+            draw_stability(output / "stability.png", networks, limits),
             draw_noise(output / "noise.png", curves, fmins, limits),
             draw_compression(output / "tone_sweep_gain.png", sweep),
             draw_vce(output / "tone_sweep_vce.png", sweep, limits),

@@ -255,12 +255,36 @@ def test_every_plot_is_written(tmp_path, pad_s2p):
 
     plots.main([str(runs), str(output), "--record", str(RECORD), "--twotone", str(TWOTONE)])
     names = sorted(path.name for path in output.iterdir())
-    assert names == ["noise.png", "s_parameters.png", "s_parameters_band.png", "tone_sweep_gain.png",
+    assert names == ["noise.png", "s_parameters.png", "s_parameters_band.png", "stability.png", "tone_sweep_gain.png",
                      "tone_sweep_vce.png", "twotone.png"]
     for path in output.iterdir():
         assert path.stat().st_size < 150_000
         with Image.open(path) as image:
-            assert image.size == (975, 600)
+            assert image.size == ((975, 825) if path.name == "stability.png" else (975, 600))
+
+
+def test_stability_figures_of_the_pad(pad_s2p):
+    # A matched 3 dB pad: S12 = S21 = 1/sqrt(2), |Delta| = |S12 S21| = 0.5 and K = (1 + 0.25) / (2 * 0.5)
+    figures = plots.stability_figures(plots.touchstone.read(pad_s2p))
+    assert figures["k_min"][0] == pytest.approx(1.25, abs=1e-3)
+    assert figures["delta_max"][0] == pytest.approx(0.5, abs=1e-3)
+    assert figures["s12_max_db"][0] == pytest.approx(-3.0103, abs=1e-3)
+
+
+def test_stability_limits_other_than_one_fail(tmp_path, pad_s2p):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "lna.limits.toml").read_text().replace("min = 1\n", "min = 1.2\n"))
+    networks = {"tt": plots.touchstone.read(pad_s2p)}
+    with pytest.raises(errors.InputError, match="rollett_k is limited at 1.2"):
+        plots.draw_stability(tmp_path / "stability.png", networks, plots.read_limits(limits))
+    assert not (tmp_path / "stability.png").exists()
+
+
+def test_limits_without_a_stability_row_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "signoff" / "lna.limits.toml").read_text().replace('name = "delta"', 'name = "delta_x"'))
+    with pytest.raises(errors.InputError, match="no row delta"):
+        plots.read_limits(limits)
 
 
 def test_png_is_a_small_palette_image(tmp_path):
