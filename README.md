@@ -45,6 +45,8 @@ The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose ver
 
 The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 6.7 mA into the core. The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.57 to 0.95 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.43 dB at typical and 2.47 dB at highest via resistance (slow_hot), and the filter drop is 24.9 mV at most (slow_cold, highest).
 
+The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.19 mA at tt and 4.99 to 5.29 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
+
 Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at the five crossings with wcs capacitors (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.84 dBm at tt and -17.20 dBm at fast_cold, the lowest of its three corners, on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -6.05 dBm at worst on the extraction (fast_hot, tones 10 MHz apart, -30 dBm per tone), with the lower IM3 product 3.6 to 10.0 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md).
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap and fault with its reason: the stretch row S22, the kit's wide-metal space rules, the wire resistance that the extraction leaves out, and the fault no_bleed.
@@ -58,17 +60,34 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, the rule margins, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep, `make twotone` records the transistor two-tone at every corner (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). These stay outside `make test` and write their records into runs/. While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
+`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep, `make twotone` records the transistor two-tone at every corner (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
+
+## Touchstone files
+
+`make touchstone` writes build/touchstone/lna_CORNER.s2p for tt, slow_cold, slow_hot, fast_cold and fast_hot, for a radio designer's own simulator. The files are generated on every run and never committed. Each is a 2-port Touchstone 1.1 file in Hz and real and imaginary parts, referred to 50 ohm, and its comment lines name the corner and the runs behind it.
+
+- The network data are the S-parameters of the sp bench (`signoff sim signoff/lna.toml sp --corner CORNER --samples 0 -j 1`) at 1490 points from 0.1 to 15 GHz, on the extracted core with its three coils.
+- The noise block holds Fmin, Gamma_opt and Rn over 50 ohm at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz, fitted by `ovafront noiseparams` in the noiseparams_band bench (`signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`), with the source at 290 K and the load noiseless.
+- Port 1 is the source side of Lg and port 2 is rfout, so the coils (Q 8) are inside the file. The bias fixture of the sp bench is included as well: the supply from its EMF through 1 ohm and 1 nH, and 250 uA into iref.
+
+A simulator that reads the noise block of a Touchstone 1.1 file takes each file as a noisy 2-port. Outside 5.1 to 5.3 GHz the noise data are not defined and each simulator extrapolates in its own way, so no noise figure outside the band is to be read from them (scikit-rf gives NaN there). `make touchstone` reads every file back with scikit-rf and prints its NF from 50 ohm and Fmin at 5.2 GHz. For lna_tt.s2p these are 1.558 dB and 1.543 dB, and runs/model.txt gives the same 1.558 dB for the extracted core at 50 ohm. In Python:
+
+    import skrf
+    lna = skrf.Network("build/touchstone/lna_tt.s2p")
+    band = lna.interpolate(lna.f_noise)    # the five noise frequencies
+    band.nf(50.0)                          # noise factor from a 50 ohm source
+
+The files hold one bias point and small signal only, so they say nothing about compression, intermodulation or start-up (the datasheet gives those).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
-| layout/ | lna_core.py (the drawn core from the kit's PCells, and its path table), rules.py (rule margins), plot.py (layout picture) |
-| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep, twotone, model), the configurations and collectors of the crossings and the two-tone, the wiring-resistance runs (leads.py), and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
+| layout/ | lna_core.py (the drawn core from the kit's PCells, and its path table), rules.py (rule margins), plot.py (layout picture with the transistor column and the ports) |
+| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep, twotone, model), the configurations and collectors of the crossings and the two-tone, the wiring-resistance runs (leads.py), the coil-tolerance runs (coil_tolerance.py), the supply-current record (supply_current.py), the Touchstone writer (touchstone.py), and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
 | model/ | the Verilog-A model of the core (lna_core.va), its wrapper lna_core_va and the model top level lna_va |
-| ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, Touchstone and wrdata readers, bench measurements, the two-tone intercept |
+| ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, a Touchstone reader and writer with noise blocks, a wrdata reader, bench measurements, the two-tone intercept |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), faults/ (planted bugs) |
 | doc/ | the datasheet, the match derivation, the layout, the design review, failure notes, and the plots with their script plots.py |

@@ -35,7 +35,7 @@ The IP is the drawn core lna_core. The three coils connect to its pins outside t
 | Le | 0.25 nH | emit and gnd | 1.02 ohm in series |
 | Ld | 2 nH | vtank and coll | 8.2 ohm in series (about 520 ohm in parallel) |
 
-Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circuits/coil_q8.spice), and the same resistance sets its DC drop.
+Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circuits/coil_q8.spice), and the same resistance sets its DC drop. The Q of 8 thus holds at 5.2 GHz only and rises in proportion to frequency. The coils that every binding row tolerates are given under Coil tolerance below.
 
 ## Operating conditions
 
@@ -78,7 +78,19 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 
 The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every binding row is met and the stretch row S22 is missed, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below).
 
-The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep` and `make leads` keep theirs.
+The supply current at each corner is the power row's figure (ramp.power_mw, after the supply ramp with the reference current arriving with the supply) over that corner's supply. It includes the 250 uA reference and every bias branch. The figures are from `make supply-current` (runs/supply_current.txt), which runs `signoff sim signoff/lna.toml ramp --corner CORNER --samples 0 -j 1` on the extracted core at each corner. The power row itself holds at tt only.
+
+| Corner | Supply | Temperature | Power | Supply current |
+|---|---|---|---|---|
+| tt | 1.5 V | 27 C | 7.79 mW | 5.19 mA |
+| slow_cold | 1.35 V | -40 C | 6.98 mW | 5.17 mA |
+| slow_hot | 1.35 V | 85 C | 6.74 mW | 4.99 mA |
+| fast_cold | 1.65 V | -40 C | 8.72 mW | 5.29 mA |
+| fast_hot | 1.65 V | 85 C | 8.72 mW | 5.29 mA |
+
+The power is taken at the vdd pin, which sits 1 ohm times the current below the testbench's EMF, so the EMF's own current, which the record also gives, is about 0.02 mA higher at every corner.
+
+The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep`, `make leads` and `make coil-tolerance` keep theirs.
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
@@ -93,6 +105,7 @@ The following figures are not rows of the specification. Each is from the extrac
 | NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.69 dB | 2.47 dB at slow_hot | `make leads` (runs/leads.txt) |
 | Supply filter drop with the wiring resistance at highest via resistance | 23.3 mV | 24.9 mV at slow_cold | `make leads` (runs/leads.txt) |
 | Core area, bounding box | 95,652 um2 (478 by 200 um) | | `signoff run signoff/lna_core.toml` |
+| Coil tolerance with every binding row met, tt and slow_hot | each coil within 30 % in any combination at Q 8, or at Q 6 or 10 at its value | | `make coil-tolerance` (runs/coil_tolerance.txt) |
 
 The extraction holds capacitance only. The wiring resistance in the `make leads` rows is the path table that layout/lna_core.py writes beside the GDS, put in series at each path's node of the extraction (doc/layout.md, Wiring). Every binding row holds there at the five corners.
 
@@ -100,7 +113,33 @@ The drawn core has zero DRC errors in the kit's deck and an LVS match in `signof
 
 ![Drawn core](plots/lna_core_layout.png)
 
-The layout picture is rendered by `make layout-plot` from build/gds/lna_core.gds, the drawn layout itself.
+The layout picture is rendered by `make layout-plot` (layout/plot.py) from build/gds/lna_core.gds, the drawn layout itself. The dashed box round the transistor column is drawn again at about four times the scale below it, with each unit named from the placement of layout/lna_core.py (Q1's four units and Qref's two in the left column between two dummies, Q2's four in the right). Every port is marked where it is labelled, and the legend gives the label's layer.
+
+## Coil tolerance
+
+Lg, Le and Ld are the user's parts. `make coil-tolerance` runs the sp and noise testbenches on the extracted core at tt and at slow_hot, the worst corner for S21, S11 and NF, with the coils moved from the values above (runs/coil_tolerance.txt). Each variant runs in its own copy of the project with its own circuits/coils.spice. These were run:
+
+- each coil alone at plus and minus 10 %;
+- each coil alone, and all three together, at a Q of 6 and of 10, which a copy of coil_q8 takes as a parameter of its series resistor;
+- all eight sign combinations of the three coils at 10, 20, 30 and 40 %.
+
+The worst combination of a step is, for each row and corner, the one of its eight that leaves the least margin to the row's limit. At 10 % it is the combination that the coils moved alone predict for every binding row, each coil on the side that lowered the margin. The prediction fails for S21 at slow_hot from 30 % on, where Ld low is worse than Ld high. The drawn straps tune the tank low, so a small step down in Ld brings its resonance towards the band, and a step of 30 % carries it well above.
+
+Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8 (Lg 0.98 to 1.82 nH, Le 0.175 to 0.325 nH, Ld 1.4 to 2.6 nH), and with any one coil, or all three, at a Q of 6 or of 10 at their values. Q and value were not varied together. This table gives the worst figure over tt and slow_hot at each step.
+
+| Row | Limit | Nominal coils | 10 % | 20 % | 30 % | 40 % | Worst combination |
+|---|---|---|---|---|---|---|---|
+| S21 | at least 11 dB | 16.17 dB | 15.10 dB | 13.97 dB | 12.31 dB | 9.29 dB, missed | slow_hot, Lg and Le high, Ld high to 20 % and low from 30 % |
+| S11 | at most -8 dB | -14.07 dB | -11.76 dB | -9.87 dB | -8.33 dB | -7.00 dB, missed | slow_hot, Lg high, Le and Ld low |
+| NF | at most 4.0 dB | 2.35 dB | 2.47 dB | 2.61 dB | 2.77 dB | 2.95 dB | slow_hot, Lg and Le high, Ld low |
+| Rollett K | above 1 | 4.71 | 4.44 | 4.22 | 4.02 | 3.85 | tt, Lg low, Le and Ld high |
+| \|Delta\| | below 1 | 0.9797 | 0.9798 | 0.9799 | 0.9801 | 0.9802 | tt, Le high |
+
+At 40 % the binding rows fail in two ways. S21 falls below 11 dB with Le high and Ld low (10.10 dB at tt and 9.29 dB at slow_hot with Lg high as well), since the tank then resonates above the band and Le's feedback lowers the gain further. S11 rises above -8 dB at slow_hot in all four combinations with Le low (-7.00 dB at worst, with Lg high and Ld low), since Le sets the real part of the input impedance. A Q of 6 on all three coils costs 1.1 dB of S21 and 0.25 dB of NF at slow_hot (15.06 dB and 2.60 dB), and a Q of 10 gains 0.71 dB and 0.15 dB.
+
+The stretch row S22 depends almost only on Ld. With the nominal coils it misses at slow_hot (-7.42 dB) and meets at tt (-11.36 dB). Ld 10 % high makes it miss at tt as well (-6.54 dB), and Ld 10 % low meets it at both corners (-10.05 dB at tt, -14.28 dB at slow_hot). A Q of 10 on Ld narrows the tank and misses it at tt (-9.47 dB).
+
+These runs cover tt and slow_hot only. Rollett K and |Delta| are worst at fast_cold, where the coils were not moved. Over the 40 % step |Delta| moves by less than 0.001 at either corner, since its largest value lies at the bottom of the 0.1 to 15 GHz sweep, where the coils' reactance is small.
 
 ## Model
 
@@ -141,7 +180,7 @@ The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone`
 
 ## Curves
 
-Every curve below is from the extracted core with its three coils, at the corners named in its legend. `make plots` runs the sp, noise and noiseparams_band testbenches one at a time with `signoff sim benches/plots.toml BENCH --corner CORNER --samples 0 -j 1` into build/plots, and doc/plots.py draws the S-parameter, noise and tone-sweep pictures from those runs and from runs/tone_sweep.txt. The limits drawn are read from signoff/lna.limits.toml. `make plots` also runs `make circles` and `make layout-plot` first, so it redraws every picture of this datasheet.
+Every curve below is from the extracted core with its three coils, at the corners named in its legend. `make plots` runs the sp, noise and noiseparams_band testbenches one at a time with `signoff sim benches/plots.toml BENCH --corner CORNER --samples 0 -j 1` into build/plots, and doc/plots.py draws the S-parameter, stability, noise and tone-sweep pictures from those runs and from runs/tone_sweep.txt. The limits drawn are read from signoff/lna.limits.toml. `make plots` also runs `make circles` and `make layout-plot` first, so it redraws every picture of this datasheet.
 
 ### S-parameters
 
@@ -149,7 +188,13 @@ Every curve below is from the extracted core with its three coils, at the corner
 
 ![S-parameters from 4 to 6.5 GHz](plots/s_parameters_band.png)
 
-Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the worst corner for Rollett K and |Delta|). The rows hold over 5.1 to 5.3 GHz only, which is shaded. S22 misses its stretch limit at slow_hot and slow_cold (-7.87 dB, not drawn) and meets it at tt and the fast corners. The drawn straps' capacitance on coll tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
+Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the worst corner for Rollett K and |Delta|). The rows hold over 5.1 to 5.3 GHz only, which is shaded, and their limits are drawn over that band alone. S22 misses its stretch limit at slow_hot and slow_cold (-7.87 dB, not drawn) and meets it at tt and the fast corners. The drawn straps' capacitance on coll tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
+
+### Stability
+
+![Reverse isolation, Rollett K and |Delta| from 0.1 to 15 GHz](plots/stability.png)
+
+S12, Rollett K and |Delta| are drawn from the same sp.s2p files, over the sp testbench's own sweep of 1490 points from 0.1 to 15 GHz, the span over which the rows rollett_k and delta hold. Their limit, 1 for both, is drawn over that span. K is least at 15 GHz at each corner drawn (4.71 at tt, 5.15 at slow_hot and 4.07 at fast_cold), and |Delta| is greatest at 0.1 GHz (0.980, 0.968 and 0.986), where the gain is small and both ports reflect almost fully. S12 peaks with the tank, at -49.2 dB at tt (5.37 GHz), and the reverse isolation is at least 48.7 dB over the whole span (fast_cold at 5.63 GHz). These figures are printed by `make plots` and not kept in runs/.
 
 ### Noise
 
@@ -168,6 +213,10 @@ The circles are drawn by `make circles` from the sp and noiseparams testbenches 
 ![Vce of Q2 against input power](plots/tone_sweep_vce.png)
 
 Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at tt, fast_cold and fast_hot on the extracted core. The 5.2 GHz tone steps from -40 to -10 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.3 dB of its small-signal value up to -20 dBm, where Q2 starts to saturate at the bottom of the collector swing (doc/notes/tone-sweep.md). Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and -20 dBm at tt and fast_hot. No row of the specification bounds Vce under a strong tone, and the 1.3 V line in the picture is the limit of the supply-ramp row.
+
+## Files for a simulator
+
+`make touchstone` writes one Touchstone file for each corner into build/touchstone (lna_CORNER.s2p). Each holds the S-parameters of the sp testbench from 0.1 to 15 GHz and a noise block with the noise parameters of the noiseparams_band testbench at five frequencies from 5.1 to 5.3 GHz, both on the extracted core with its three coils, port 1 being the source side of Lg. The files are generated on every run and not kept. README.md says how to use them.
 
 ## Open items
 
