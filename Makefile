@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
-.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep twotone leads clean
+.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep ratings twotone leads clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -111,16 +111,37 @@ crossings: setup
 	cat runs/crossings.txt
 
 # SINGLE-TONE SWEEP
+# Two corners run at a time, each on one thread, and each keeps its log and exit status,
+# which the record refuses unless it is 0.
 TONE_SWEEP := build/tone_sweep
-SWEEP_CORNERS := tt fast_cold fast_hot
-tone-sweep: setup
+tone-sweep: $(GDS)
 	rm -rf $(TONE_SWEEP)
-	for corner in $(SWEEP_CORNERS); do \
-	    signoff sim benches/tone_sweep.toml tone_sweep --corner $$corner --samples 0 -j 1 \
-	        --out $(TONE_SWEEP)/$$corner || exit 1; \
-	done
-	$(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(SWEEP_CORNERS)
+	mkdir -p $(TONE_SWEEP)
+	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	    'signoff sim benches/tone_sweep.toml tone_sweep --corner $$0 --samples 0 -j 1 --out $(TONE_SWEEP)/$$0 \
+	        < /dev/null > $(TONE_SWEEP)/$$0.log 2>&1; echo $$? > $(TONE_SWEEP)/$$0.status'
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(CORNERS)
+	$(RATING_TABLE)
 	cat runs/tone_sweep.txt
+
+# ABSOLUTE MAXIMUM RATINGS
+# The ramp bench runs at supplies up to 2.05 V, where its vce_peak row misses and signoff
+# sim exits 1, so its status is dropped and the collector reads each log for its figures.
+# The datasheet's table is written from runs/ratings.txt and runs/tone_sweep.txt.
+RATINGS := build/ratings
+RATING_SUPPLIES := 1.65,1.75,1.85,1.95,2.05
+RATING_TABLE := $(PYTHON) doc/ratings_table.py runs/ratings.txt runs/tone_sweep.txt doc/datasheet.md
+ratings: $(GDS)
+	rm -rf $(RATINGS)
+	mkdir -p $(RATINGS)
+	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	    'signoff sim signoff/lna.toml ramp --corner $$0 --samples 0 -j 1 --at vdd=$(RATING_SUPPLIES) \
+	        --out $(RATINGS)/$$0.ramp < /dev/null > $(RATINGS)/$$0.ramp.log 2>&1; \
+	    signoff sim benches/ratings.toml ratings --corner $$0 --samples 0 -j 1 \
+	        --out $(RATINGS)/$$0.ratings < /dev/null > $(RATINGS)/$$0.ratings.log 2>&1; true'
+	$(PYTHON) benches/ratings.py collect $(RATINGS) runs/ratings.txt --supplies $(RATING_SUPPLIES) --corners $(CORNERS)
+	$(RATING_TABLE)
+	cat runs/ratings.txt
 
 # TWO-TONE ON THE EXTRACTED CORE AND THE MODEL
 # Two runs go at a time, each on one thread. signoff sim's exit status is kept beside

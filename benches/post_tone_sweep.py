@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,14 +11,20 @@ from ovafront import compression, errors, measure, post, wrdata
 FREQUENCY = 5.2e9
 HARMONICS = 5
 CYCLES = 10
-LEVELS_DBM = list(range(-40, -9, 2))
+LEVELS_DBM = list(range(-40, 1, 2))
 RESISTANCE = 50.0  # source and load
-NAMES = ["time", "source", "output", "coll", "mid"]
+NAMES = ["time", "source", "output", "coll", "mid", "emit", "base", "cbase", "rcb", "core"]
 DRIVE_TOLERANCE_DB = 0.01
 MAX_RESIDUAL = 0.05  # rms left after the harmonics, over the fundamental's rms
 SETTLE_GAP = 20e-9
 SETTLE_TOLERANCE_DB = 0.02
-COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "coll_swing_mv", "q2_vce_min_v", "q2_vce_max_v"]
+BASE_SETTLE_UA = 0.2
+COLUMNS = ["pin_dbm", "gain_db", "pout_dbm", "coll_swing_mv", "q2_vce_min_v", "q2_vce_max_v",
+           "q1_vce_max_v", "q2_base_ua", "q1_vbe_rev_v", "q2_vbe_rev_v", "core_ma"]
+STRESS = ["corner", "q1_vce_max_v", "q2_vce_max_v", "q2_base_min_ua", "q1_vbe_rev_v", "q2_vbe_rev_v", "core_max_ma"]
+TWIN = "xrcbtwin"
+RCB_NODES = {"vtank", "cbase"}
+SIZES = ("w", "l", "b")
 COMMAND = "make tone-sweep"
 
 
@@ -61,8 +68,17 @@ def step(folder, level):
             f"{path}: gain moved by {gain - gain_earlier:+.3f} dB over the last {SETTLE_GAP * 1e9:g} ns"
         )
 
-    # COLLECTOR AND Q2
-    window_start = time[-1] - CYCLES / FREQUENCY
+    # Q2'S BASE CURRENT, SETTLED
+    window = CYCLES / FREQUENCY
+    base = measure.window_mean(time, data["rcb"], window) * 1e6
+    base_earlier = measure.window_mean(time[earlier], data["rcb"][earlier], window) * 1e6
+    if abs(base - base_earlier) > BASE_SETTLE_UA:
+        raise errors.InputError(
+            f"{path}: Q2's base current moved by {base - base_earlier:+.3f} uA over the last {SETTLE_GAP * 1e9:g} ns"
+        )
+
+    # JUNCTIONS
+    window_start = time[-1] - window
     vce = data["coll"] - data["mid"]
     return {
         "pin_dbm": float(level),
@@ -71,10 +87,74 @@ def step(folder, level):
         "coll_swing_mv": fundamental(time, data["coll"]) * 1e3,
         "q2_vce_min_v": -measure.peak(time, -vce, window_start),
         "q2_vce_max_v": measure.peak(time, vce, window_start),
+        "q1_vce_max_v": measure.peak(time, data["mid"] - data["emit"], window_start),
+        "q2_base_ua": base,
+        "q1_vbe_rev_v": measure.peak(time, data["emit"] - data["base"], window_start),
+        "q2_vbe_rev_v": measure.peak(time, data["mid"] - data["cbase"], window_start),
+        "core_ma": measure.window_mean(time, data["core"], window) * 1e3,
     }
 
 
+# TWIN OF RCB
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise errors.InputError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
+
+
+def instances(path):
+    """Every element line of a netlist as (name, nodes, {parameter: value}), continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise errors.InputError(f"{path}: no such netlist")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        sizes = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                sizes[key.lower()] = value
+        yield words[0].lower(), nodes, sizes
+
+
+def rppd_size(path, name, sizes):
+    try:
+        return tuple(spice_number(sizes.get(key, "0")) for key in SIZES)
+    except errors.InputError as error:
+        raise errors.InputError(f"{path}: {name}: {error}") from None
+
+
+def check_twin(folder):
+    """Rcb's size in the run's netlist, which must be the size of the twin in its deck."""
+    folder = Path(folder)
+    netlist = folder / "cells.spice"
+    found = [rppd_size(netlist, name, sizes) for name, nodes, sizes in instances(netlist)
+             if nodes[-1:] == ["rppd"] and set(nodes[:2]) == RCB_NODES]
+    if len(found) != 1:
+        raise errors.InputError(f"{netlist}: {len(found)} rppd between vtank and cbase, not one")
+    deck = folder / "run.sp"
+    twins = [rppd_size(deck, name, sizes) for name, nodes, sizes in instances(deck) if name == TWIN]
+    if len(twins) != 1:
+        raise errors.InputError(f"{deck}: {len(twins)} lines {TWIN}, not one")
+    if not all(math.isclose(a, b, rel_tol=1e-6, abs_tol=1e-12) for a, b in zip(found[0], twins[0])):
+        raise errors.InputError(
+            f"{deck}: {TWIN} has w, l, b = {twins[0]}, Rcb in the netlist {found[0]}"
+        )
+    return found[0]
+
+
 def sweep(folder):
+    check_twin(folder)
     steps = [step(folder, level) for level in LEVELS_DBM]
     point = compression.p1db([row["pin_dbm"] for row in steps], [row["gain_db"] for row in steps])
     return steps, point
@@ -98,6 +178,16 @@ def run_folder(out, corner):
     return Path(out) / corner / "spec" / "tone_sweep" / corner
 
 
+def check_status(out, corner):
+    """signoff sim's exit status, which make keeps beside each corner's log."""
+    path = Path(out) / f"{corner}.status"
+    if not path.is_file():
+        raise errors.InputError(f"{path}: no exit status, so the run at {corner} did not finish")
+    status = path.read_text().strip()
+    if status != "0":
+        raise errors.InputError(f"{corner}: signoff sim exited with {status!r}, see {Path(out) / corner}.log")
+
+
 def netlist(folder):
     """How signoff netted lna_core in a run, from the header of the run's cells.spice."""
     path = Path(folder) / "cells.spice"
@@ -109,7 +199,21 @@ def netlist(folder):
     raise errors.InputError(f"{path}: no lna_core header")
 
 
+def stress(steps):
+    """Worst of each junction figure over the steps: highest voltages, lowest base current."""
+    return {
+        "q1_vce_max_v": max(row["q1_vce_max_v"] for row in steps),
+        "q2_vce_max_v": max(row["q2_vce_max_v"] for row in steps),
+        "q2_base_min_ua": min(row["q2_base_ua"] for row in steps),
+        "q1_vbe_rev_v": max(row["q1_vbe_rev_v"] for row in steps),
+        "q2_vbe_rev_v": max(row["q2_vbe_rev_v"] for row in steps),
+        "core_max_ma": max(row["core_ma"] for row in steps),
+    }
+
+
 def record(out, corners):
+    for corner in corners:
+        check_status(out, corner)
     kinds = sorted({netlist(run_folder(out, corner)) for corner in corners})
     lines = [
         f"# made by: {COMMAND} (signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1)",
@@ -117,8 +221,12 @@ def record(out, corners):
         f"# {FREQUENCY / 1e9:g} GHz tone from 50 ohm into a 50 ohm load, input as available power,"
         f" {SETTLE_GAP * 1e9:g} ns settling check and figures over the last {CYCLES} cycles of 200 ns",
         "# P1dB: gain 1 dB below its value at -40 dBm, by ovafront.compression",
+        "# Vce highest or lowest over the cycles: Q1 mid to emit, Q2 coll to mid; reverse Vbe highest:"
+        " Q1 emit above base, Q2 mid above cbase",
+        "# q2_base_ua: mean current into Q2's bases, from a twin of Rcb in the deck whose ends copy vtank and cbase",
+        "# core_ma: mean current into the core's vdd pin, the reference current not included",
     ]
-    summary = []
+    summary, worst = [], []
     for corner in corners:
         steps, point = sweep(run_folder(out, corner))
         lines += ["", corner.upper()]
@@ -126,6 +234,7 @@ def record(out, corners):
         for row in steps:
             lines.append("  ".join("%14.3f" % row[column] for column in COLUMNS))
         summary.append((corner, point, min(row["q2_vce_min_v"] for row in steps), max(row["q2_vce_max_v"] for row in steps)))
+        worst.append((corner, stress(steps)))
 
     lines += ["", "COMPRESSION"]
     lines.append("%-10s %14s %16s %17s %14s %14s" % (
@@ -133,6 +242,11 @@ def record(out, corners):
     for corner, point, vce_min, vce_max in summary:
         lines.append("%-10s %14.2f %16.2f %17.2f %14.3f %14.3f" % (
             corner, point.small_signal_gain_db, point.input_dbm, point.output_dbm, vce_min, vce_max))
+
+    lines += ["", "STRESS"]
+    lines.append("%-10s" % STRESS[0] + "".join(" %14s" % name for name in STRESS[1:]))
+    for corner, values in worst:
+        lines.append("%-10s" % corner + "".join(" %14.3f" % values[name] for name in STRESS[1:]))
     return "\n".join(lines) + "\n"
 
 

@@ -71,12 +71,19 @@ def test_known_record():
     # lowest Vce at the last step at tt and at the first at fast_cold
     assert sweep.summary["tt"]["q2_vce_min_v"] == pytest.approx(0.2)
     assert sweep.summary["fast_cold"]["q2_vce_min_v"] == pytest.approx(0.05)
+    # worst junction figures at the last step at tt and at the first at fast_cold
+    assert sweep.steps["tt"]["q2_base_ua"] == pytest.approx([5, 4, 3, 2, 1, 0.5])
+    assert sweep.stress["tt"]["q2_base_min_ua"] == pytest.approx(0.5)
+    assert sweep.stress["fast_cold"]["q2_base_min_ua"] == pytest.approx(-2.0)
+    assert sweep.stress["tt"]["core_max_ma"] == pytest.approx(5.7)
+    assert sweep.stress["fast_cold"]["core_max_ma"] == pytest.approx(6.0)
+    assert sweep.stress["fast_cold"]["q2_vbe_rev_v"] == pytest.approx(0.2)
 
 
 def test_committed_record():
     sweep = plots.read_sweep(ROOT / "runs" / "tone_sweep.txt")
-    assert list(sweep.steps) == ["tt", "fast_cold", "fast_hot"]
-    assert all(len(steps["pin_dbm"]) == 16 for steps in sweep.steps.values())
+    assert list(sweep.steps) == ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    assert all(steps["pin_dbm"].tolist() == list(range(-40, 1, 2)) for steps in sweep.steps.values())
 
 
 def test_schematic_record_is_refused(tmp_path):
@@ -88,7 +95,7 @@ def test_schematic_record_is_refused(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("  -32.000   19.500", "  -32.000   19.5x0", "not a number"),
-    ("   -9.500        250.000", "   -9.500", "values for 6 columns"),
+    ("   -9.500        250.000", "   -9.500", "values for 11 columns"),
     ("COMPRESSION", "SUMMARY", "columns are not"),
     ("tt            20.00          -30.00", "tt            20.00          -30.50", "input_p1db_dbm"),
     ("fast_cold     22.00          -26.00            -5.00         0.050", "fast_cold     22.00          -26.00            -5.00         0.300", "q2_vce_min_v"),
@@ -98,16 +105,24 @@ def test_schematic_record_is_refused(tmp_path):
     ("  -28.000   18.500", "  -36.000   18.500", "does not rise"),
     ("FAST_COLD", "TT", "not a new corner"),
     ("fast_cold     22.00", "fast_hot      22.00", "COMPRESSION lists"),
+    ("fast_cold          0.900", "fast_hot           0.900", "STRESS lists"),
+    ("tt                 0.800         1.300           0.500", "tt                 0.800         1.300           1.500",
+     "q2_base_min_ua"),
+    ("-2.000        -0.300         0.200        6.000", "-2.000        -0.300         0.200        5.000", "core_max_ma"),
+    ("STRESS", "WORST", "columns are not"),
+    ("  q1_vce_max_v  q2_base_ua", "  q2_base_ua  q1_vce_max_v", "columns"),
 ])
 def test_garbled_record_fails(tmp_path, old, new, message):
     with pytest.raises(errors.InputError, match=message):
         plots.read_sweep(edited(tmp_path, old, new))
 
 
-def test_record_without_its_summary_fails(tmp_path):
+@pytest.mark.parametrize("section", ["COMPRESSION", "STRESS"])
+def test_record_without_a_summary_fails(tmp_path, section):
     path = tmp_path / "record.txt"
-    path.write_text(RECORD.read_text().split("\nCOMPRESSION\n")[0])
-    with pytest.raises(errors.InputError, match="no COMPRESSION section"):
+    blocks = RECORD.read_text().split("\n\n")
+    path.write_text("\n\n".join(block for block in blocks if not block.startswith(section)))
+    with pytest.raises(errors.InputError, match=f"no {section} section"):
         plots.read_sweep(path)
 
 

@@ -1,0 +1,126 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "doc")]
+
+import plots  # noqa: E402
+import post_ratings  # noqa: E402
+import ratings as ratings_record  # noqa: E402
+from ovafront import errors, post, ratings  # noqa: E402
+
+START = "<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and runs/tone_sweep.txt -->"
+END = "<!-- end of the written table -->"
+REFERENCE_STEP_UA = 10.0
+
+
+def supply_rating(corners, supplies, ramp):
+    check = ratings.Check("highest Vce", "vce_peak_v", "max", ratings.BVCEO_V, "V")
+    steps = [(vdd, {corner: ramp[(corner, vdd)] for corner in corners}) for vdd in supplies]
+    return ratings.highest_holding(steps, [check])
+
+
+def tone_rating(sweep, core_ma):
+    levels = [list(steps["pin_dbm"]) for steps in sweep.steps.values()]
+    if any(level != levels[0] for level in levels):
+        raise errors.InputError("the corners of the tone sweep do not share their input levels")
+    steps = []
+    for index, level in enumerate(levels[0]):
+        steps.append((level, {corner: {name: float(values[index]) for name, values in columns.items()}
+                              for corner, columns in sweep.steps.items()}))
+    return ratings.highest_holding(steps, ratings.tone_checks(core_ma))
+
+
+def reference_rating(bench, mirror_ma):
+    corner, budget = min(((corner, figures["iref_budget_ua"]) for corner, figures in bench.items()), key=lambda item: item[1])
+    rating = min(math.floor(budget / REFERENCE_STEP_UA) * REFERENCE_STEP_UA, mirror_ma * 1e3)
+    return rating, corner, budget
+
+
+def temperature_check(bench, core_ma):
+    name = "t%d" % ratings.WIRING_C
+    core = max(((corner, figures[f"core_max_{name}_ma"]) for corner, figures in bench.items()), key=lambda item: item[1])
+    vce = max(((corner, max(figures[f"q1_vce_max_{name}_v"], figures[f"q2_vce_max_{name}_v"])) for corner, figures in bench.items()),
+              key=lambda item: item[1])
+    if core[1] > core_ma or vce[1] > ratings.BVCEO_V:
+        raise errors.InputError(
+            f"up to {ratings.WIRING_C:g} C the core draws {core[1]:.3f} mA ({core[0]}) and Vce reaches {vce[1]:.3f} V ({vce[0]}),"
+            f" past {core_ma:g} mA or {ratings.BVCEO_V:g} V, so the kit's {ratings.WIRING_C:g} C cannot be given"
+        )
+    return core, vce
+
+
+def beyond(rating, unit):
+    if rating.beyond is None:
+        return "nothing above it was run"
+    step, corner, value = rating.beyond
+    return f"{rating.check.text(value)} at {step:g} {unit} ({corner})"
+
+
+def table(ratings_path, sweep_path):
+    kind, corners, supplies, ramp, bench = ratings_record.read_record(ratings_path)
+    sweep = plots.read_sweep(sweep_path)
+    for path, netlist in ((ratings_path, kind), (sweep_path, sweep.netlist)):
+        if netlist != "extraction":
+            raise errors.InputError(f"{path}: the runs simulated the {netlist}, not the extracted core")
+    core_ma = post_ratings.sized_current_ma("CORE_MA")
+    mirror_ma = post_ratings.sized_current_ma("MIRROR_MA")
+
+    supply = supply_rating(corners, supplies, ramp)
+    tone = tone_rating(sweep, core_ma)
+    reference, reference_corner, budget = reference_rating(bench, mirror_ma)
+    core, vce = temperature_check(bench, core_ma)
+    sweep_corners = ", ".join(sweep.steps)
+    bvceo, bvebo = f"BVCEO, {ratings.BVCEO_V:.1f} V", f"BVEBO, {ratings.BVEBO_V:.1f} V"
+
+    rows = [
+        ("Supply vdd", f"{supply.value:g} V",
+         f"Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it, at most {bvceo}",
+         f"{supply.check.text(supply.worst[1])} ({supply.worst[0]}); {beyond(supply, 'V')}",
+         f"`make ratings` (ramp bench at {supplies[0]:g} to {supplies[-1]:g} V, {', '.join(corners)})"),
+        ("RF input power at rfin, 5.2 GHz", f"{tone.value:g} dBm",
+         f"Vce of Q1 and Q2 at most {bvceo}, reverse Vbe of Q1 and Q2 at most {bvebo}, Q2's mean base current"
+         f" positive and the core current at most {core_ma:g} mA",
+         f"{tone.check.text(tone.worst[1])} ({tone.worst[0]}); {beyond(tone, 'dBm')}",
+         f"`make tone-sweep` ({sweep_corners})"),
+        ("Reference current into iref", f"{reference:g} uA",
+         f"Core current at most {core_ma:g} mA, the current to which the drawn wiring is sized at the kit's current"
+         f" densities, and at most {mirror_ma * 1e3:g} uA in the mirror's paths",
+         f"{core_ma:g} mA at {budget:.1f} uA ({reference_corner})",
+         f"`make ratings` (ratings bench, {', '.join(corners)})"),
+        ("Junction temperature", f"{ratings.WIRING_C:g} C",
+         f"The kit's current densities of the wiring, which hold for 11 years at {ratings.WIRING_C:g} C",
+         f"core current {core[1]:.3f} mA ({core[0]}), highest Vce {vce[1]:.3f} V ({vce[0]}) up to {ratings.WIRING_C:g} C",
+         f"`make ratings` (ratings bench, {', '.join(corners)})"),
+    ]
+    lines = [START, "| Parameter | Maximum | Criterion | Worst figure at the maximum; first miss above it | Run |",
+             "|---|---|---|---|---|"]
+    lines += ["| %s |" % " | ".join(row) for row in rows]
+    return "\n".join(lines + [END])
+
+
+def write(datasheet, block):
+    datasheet = Path(datasheet)
+    text = datasheet.read_text()
+    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
+        raise errors.InputError(f"{datasheet}: no single place for the table between its two marker lines")
+    head, rest = text.split(START)
+    _, tail = rest.split(END)
+    datasheet.write_text(head + block + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ratings_table.py")
+    parser.add_argument("ratings", help="record of make ratings")
+    parser.add_argument("sweep", help="record of make tone-sweep")
+    parser.add_argument("datasheet")
+    arguments = parser.parse_args(argv)
+    block = table(arguments.ratings, arguments.sweep)
+    write(arguments.datasheet, block)
+    print(block)
+
+
+if __name__ == "__main__":
+    post.run(main)

@@ -51,6 +51,30 @@ In every testbench the supply is driven from its EMF through 1 ohm in series wit
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, capacitors and HBTs, 1.35 V, -40 C and 85 C), and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 C and 85 C). There is no trim, so every figure is untrimmed.
 
+## Absolute maximum ratings
+
+Beyond these limits the core may break down or its wiring may wear out early. Each rating holds with the other conditions in their operating ranges, and the figures of Results hold only within the operating conditions above.
+
+<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and runs/tone_sweep.txt -->
+| Parameter | Maximum | Criterion | Worst figure at the maximum; first miss above it | Run |
+|---|---|---|---|---|
+| Supply vdd | 1.95 V | Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it, at most BVCEO, 1.4 V | highest Vce 1.345 V (fast_hot); highest Vce 1.443 V at 2.05 V (fast_hot) | `make ratings` (ramp bench at 1.65 to 2.05 V, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| RF input power at rfin, 5.2 GHz | -24 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 6.7 mA | Q2 Vce 1.333 V (fast_cold); Q2 Vce 1.465 V at -22 dBm (fast_cold) | `make tone-sweep` (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Reference current into iref | 330 uA | Core current at most 6.7 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 6.7 mA at 334.5 uA (fast_cold) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Junction temperature | 105 C | The kit's current densities of the wiring, which hold for 11 years at 105 C | core current 5.050 mA (fast_cold), highest Vce 0.904 V (fast_cold) up to 105 C | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+<!-- end of the written table -->
+
+The table is written into this page by doc/ratings_table.py, which `make ratings` and `make tone-sweep` run after their records, so a re-run refreshes it. Every figure in it is from the extracted core. The criteria are the least values that the kit rates for npn13G2 in its process specification (section 3.1, measured on a single emitter): BVCEO 1.4 V (1.6 V typical), BVCBO 3.8 V, BVEBO 1.0 V and at most 3.5 mA per emitter. The wiring's criterion is the kit's current density for metal and vias (section 2.15), which holds for 11 years at 105 C. The kit extracts its temperature coefficients from -40 to 125 C (section 1.2) and gives no other temperature rating.
+
+- Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current arrives after the supply and only the bleed holds the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only.
+- RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
+- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1. The sweep's mean base current is the evidence. At fast_cold, the coldest corner with the most gain, Q2's base current falls from 1.832 to 1.818 uA between -24 and -22 dBm while the core current rises by 1.8%, as its peak Vce goes from 1.333 to 1.465 V, so avalanche at the peaks already takes current out of the base just above 1.4 V. From -20 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 483 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
+- A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.82 V (slow_hot) to 2.60 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
+- Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 6.7 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
+- Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
+
+No ESD, latch-up or storage rating is given, since no run and no figure of the kit covers them here.
+
 ## Results
 
 Every figure in this table is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The worst corner is the corner that comes closest to the limit. The limits are the specification's.
@@ -78,7 +102,7 @@ Every figure in this table is from `signoff run signoff/lna.toml`, in which ever
 
 The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every binding row is met and the stretch row S22 is missed, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below).
 
-The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep` and `make leads` keep theirs.
+The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep`, `make ratings` and `make leads` keep theirs.
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
@@ -87,8 +111,8 @@ The following figures are not rows of the specification. Each is from the extrac
 | Rn at 5.2 GHz | 7.8 ohm | | `make circles` (noiseparams at tt) |
 | Maximum available gain at 5.2 GHz | 18.94 dB | | `make circles` |
 | NF with a conjugate-matched source at 5.2 GHz | 1.55 dB | | `make circles` |
-| Input 1 dB compression point | -16.84 dBm | -17.20 dBm at fast_cold, -16.63 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| Output 1 dB compression point | 0.87 dBm | 2.30 dBm at fast_cold, 1.06 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Input 1 dB compression point | -16.84 dBm | -16.64 dBm at slow_cold, -15.81 dBm at slow_hot, -17.20 dBm at fast_cold, -16.63 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Output 1 dB compression point | 0.87 dBm | 1.07 dBm at slow_cold, -0.32 dBm at slow_hot, 2.30 dBm at fast_cold, 1.06 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
 | NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.65 dB | 2.43 dB at slow_hot | `make leads` (runs/leads.txt) |
 | NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.69 dB | 2.47 dB at slow_hot | `make leads` (runs/leads.txt) |
 | Supply filter drop with the wiring resistance at highest via resistance | 23.3 mV | 24.9 mV at slow_cold | `make leads` (runs/leads.txt) |
@@ -165,9 +189,9 @@ The circles are drawn by `make circles` from the sp and noiseparams testbenches 
 
 ![Gain and output power against input power](plots/tone_sweep_gain.png)
 
-![Vce of Q2 against input power](plots/tone_sweep_vce.png)
+![Vce of Q1 and Q2 and Q2's base current against input power](plots/tone_sweep_vce.png)
 
-Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at tt, fast_cold and fast_hot on the extracted core. The 5.2 GHz tone steps from -40 to -10 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.3 dB of its small-signal value up to -20 dBm, where Q2 starts to saturate at the bottom of the collector swing (doc/notes/tone-sweep.md). Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and -20 dBm at tt and fast_hot. No row of the specification bounds Vce under a strong tone, and the 1.3 V line in the picture is the limit of the supply-ramp row.
+Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners on the extracted core. The 5.2 GHz tone steps from -40 to 0 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.3 dB of its small-signal value up to -20 dBm, where Q2 starts to saturate at the bottom of the collector swing (doc/notes/tone-sweep.md). Q2's highest Vce passes BVCEO (1.4 V) from -22 dBm at fast_cold, -20 dBm at slow_cold, -18 dBm at tt and fast_hot and -16 dBm at slow_hot, and stays under BVCBO (3.8 V) up to 0 dBm. Q2's mean base current, from a copy of Rcb in the bench whose ends follow vtank and cbase, stays within 5% of its value at -40 dBm up to -22 dBm and then rises to 200 to 630 uA at 0 dBm, as Q2's base-collector junction conducts at the bottom of the swing. The two pictures were redrawn from the record alone by doc/plots.py's draw_compression and draw_vce, and `make plots` was not re-run with them.
 
 ## Open items
 
