@@ -52,6 +52,8 @@ results: setup gds model
 # schematic keeps its estimated wire loads there, in a scratch copy, because LVS refuses
 # ideal capacitors in circuits/lna_core.spice.
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+# Runs at a time in the records outside CI, each on one thread
+JOBS ?= 2
 RECORD := runs/schematic_rows.txt
 LOADED := build/schematic_loads
 
@@ -117,7 +119,7 @@ TONE_SWEEP := build/tone_sweep
 tone-sweep: $(GDS)
 	rm -rf $(TONE_SWEEP)
 	mkdir -p $(TONE_SWEEP)
-	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim benches/tone_sweep.toml tone_sweep --corner $$0 --samples 0 -j 1 --out $(TONE_SWEEP)/$$0 \
 	        < /dev/null > $(TONE_SWEEP)/$$0.log 2>&1; echo $$? > $(TONE_SWEEP)/$$0.status'
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(CORNERS)
@@ -134,7 +136,7 @@ RATING_TABLE := $(PYTHON) doc/ratings_table.py runs/ratings.txt runs/tone_sweep.
 ratings: $(GDS)
 	rm -rf $(RATINGS)
 	mkdir -p $(RATINGS)
-	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim signoff/lna.toml ramp --corner $$0 --samples 0 -j 1 --at vdd=$(RATING_SUPPLIES) \
 	        --out $(RATINGS)/$$0.ramp < /dev/null > $(RATINGS)/$$0.ramp.log 2>&1; \
 	    signoff sim benches/ratings.toml ratings --corner $$0 --samples 0 -j 1 \
@@ -180,7 +182,7 @@ leads: $(GDS)
 	    sed -i 's|^\[library\]$$|&\nextracted = "lna_core.spice"|' $(LEADS)/$$variant/signoff/lna.toml && \
 	    grep -q '^extracted = "lna_core.spice"$$' $(LEADS)/$$variant/signoff/lna.toml || exit 1; \
 	done
-	$(PYTHON) benches/leads.py plan | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	$(PYTHON) benches/leads.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'cd $(LEADS)/$$0 || exit 1; signoff sim signoff/lna.toml $$2 --corner $$1 --samples 0 -j 1 --out runs/$$1.$$2 \
 	        < /dev/null > runs/$$1.$$2.log 2>&1; echo $$? > runs/$$1.$$2.status'
 	$(PYTHON) benches/leads.py collect $(PATHS) $(LEADS) runs/leads.txt
@@ -200,7 +202,7 @@ coil-tolerance: $(GDS)
 	    cp $(GDS) $(COIL_TOLERANCE)/$$variant/build/gds/ && \
 	    $(PYTHON) benches/coil_tolerance.py edit $$variant $(COIL_TOLERANCE)/$$variant/circuits || exit 1; \
 	done
-	$(PYTHON) benches/coil_tolerance.py plan | OPENBLAS_NUM_THREADS=1 xargs -P 2 -L 1 sh -c \
+	$(PYTHON) benches/coil_tolerance.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'cd $(COIL_TOLERANCE)/$$0 || exit 1; signoff sim signoff/lna.toml $$2 --corner $$1 --samples 0 -j 1 --out runs/$$1.$$2 \
 	        < /dev/null > runs/$$1.$$2.log 2>&1; echo $$? > runs/$$1.$$2.status'
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/coil_tolerance.py collect $(COIL_TOLERANCE) runs/coil_tolerance.txt

@@ -6,12 +6,12 @@ lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (
 
 ## Floorplan
 
-The core is 478 by 200 um (95,652 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.35 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
+The core is 478 by 200 um (95,636 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.35 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
 
 - Q1's four units and Qref's two sit in one column of 7.6 um slots in the order dummy, Q1, Qref, Q1, Q1, Qref, Q1, dummy. Qref's emitter lies at the x of the centroid of Q1's forty emitters, so the mirror shares Q1's centroid in both directions and tracks its temperature. Both dummies are ten-emitter units with every terminal on gnd, and they are in cascode.spice so that the two views hold the same devices.
 - Each Q2 unit sits beside its Q1 unit in a second column. Rbl lies in Q2's empty slot at the bottom.
-- Cdc lies left of the column, and the edge of its bottom plate is the base bus. Cex lies over the upper half of Q1's column. C1, C2 and Rcb sit between the column and the filter, with Ccb below and the two halves of Cm above the column. Rf lies along the top edge, next to the filter.
-- The mirror's resistors (Rfeed, the ballast, Rcomp) sit below Cdc and left of Ccb. Rcomp, 135 um long, runs up the left edge.
+- Cdc lies left of the column, and the edge of its bottom plate is the base bus. Cex lies over the upper half of Q1's column. C1, C2 and Rcb sit between the column and the filter, with Ccb below and the two halves of Cm above the column. The tank shunt Rq lies under C1, from the foot of the coll bus on Metal2 to the vtank strip of Rcb on TopMetal1. Rf lies along the top edge, next to the filter.
+- The mirror's resistors (Rfeed, the ballast, Rcomp) sit below Cdc and left of Ccb. Rcomp stands at the bottom left, and its iref end joins Rfeed's on Metal2, so that its bref end, inside the mirror loop, stays short.
 - gnd is one net. The bottom plates of the filter, Ccb and C2 make one Metal5 sheet, and the substrate ties join it at the bottom right of the column.
 
 ## Wiring

@@ -54,8 +54,8 @@ The noise parameters come from the noiseparams bench (benches/noiseparams.sh), w
 
 Gamma_opt and Gamma_MS both lie within 0.09 of the centre of the chart, that is near 50 ohm, and the NF at 50 ohm lies 0.016 dB above Fmin. The match is therefore simultaneous. doc/plots/circles_tt.png shows the noise and available-gain circles at tt on the extracted core.
 
-The feed resistor Rfeed (10 kohm rhigh) cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6, before the core was drawn (runs/r8_feed_noise_slow_hot.txt). That record was not run again.
+The feed resistor Rfeed is 3.05 kohm, lowered from 10 kohm for the intercept at narrow tone spacing. On the extracted core that moved the NF at slow_hot from 2.35 to 2.44 dB together with the tank shunt (doc/notes/base-feed.md). At 10 kohm it cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6 (runs/r8_feed_noise_slow_hot.txt), a record that was not run again.
 
 ## Output tap
 
-The load coil Ld (2 nH, whose Q of 8 gives 520 ohm of parallel loss resistance at 5.2 GHz) resonates with the collector capacitance and the tap. C1 (0.51 pF, coll to rfout) and C2 (0.62 pF, rfout to gnd) present the 50 ohm port to the collector as about 320 ohm in parallel, by an exact series-to-parallel conversion at 5.2 GHz. The high-Q estimate 50 (1 + C2/C1)^2 gives 245 ohm. A full match to the tank would give more gain and more collector swing than IIP3 allows. On the schematic with estimated wire loads at tt, `make schematic-record` gives S21 of 18.90 dB worst in band and S22 of -13.34 dB (runs/schematic_rows.txt). On the extracted core `signoff run signoff/lna.toml` gives 18.56 dB and -11.36 dB at tt, and the drawn straps on coll pull the tank low enough that S22 misses its stretch limit at the slow corners (doc/notes/s22-stretch.md).
+The load coil Ld (2 nH, whose Q of 8 gives 520 ohm of parallel loss resistance at 5.2 GHz) resonates with the collector capacitance and the tap. C1 (0.49 pF, coll to rfout) and C2 (0.52 pF, rfout to gnd) present the 50 ohm port to the collector as about 290 ohm in parallel, by an exact series-to-parallel conversion at 5.2 GHz. The high-Q estimate 50 (1 + C2/C1)^2 gives 211 ohm. A 1.5 kohm rppd across the tank (xrq, coll to vtank) brings the tank's own loss to about 390 ohm, nearer the tap's resistance, so the output stays matched over the spread of the tank's centre with the cap corners, and the loaded Q falls. A full match to the tank without the shunt would give more gain and more collector swing than IIP3 allows. doc/notes/s22-stretch.md gives the three attempts that led to these sizes and S22 at each corner on the extracted core.
