@@ -123,20 +123,23 @@ tone-sweep: setup
 	cat runs/tone_sweep.txt
 
 # TWO-TONE ON THE EXTRACTED CORE AND THE MODEL
-# Two runs go at a time, each on one thread. signoff sim's exit status is kept beside
-# each log, so a failed run stops nothing and the collector lists it with its reason.
+# Every corner and spacing runs at -30 and -40 dBm per tone, JOBS runs at a time, each
+# on one thread. signoff sim's exit status is kept beside each log, so a failed run
+# stops nothing and the collector lists it with its reason. The record is printed
+# whatever the collector's status, which is 1 when a run could not be read.
 TWOTONE := build/twotone
+JOBS ?= 2
 twotone: $(GDS) $(OSDI)
 	rm -rf $(TWOTONE)
 	mkdir -p $(TWOTONE)
-	$(PYTHON) benches/twotone.py plan | xargs -P 2 -L 1 sh -c \
+	$(PYTHON) benches/twotone.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim benches/twotone.toml twotone --corner $$1 --samples 0 -j 1 --at spacing=$$2 --at pin=$$3 \
 	        --out $(TWOTONE)/$$0 < /dev/null > $(TWOTONE)/$$0.log 2>&1; echo $$? > $(TWOTONE)/$$0.status'
-	$(PYTHON) benches/twotone.py plan | xargs -P 2 -L 1 sh -c \
+	$(PYTHON) benches/twotone.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
 	    'signoff sim signoff/lna.toml model --corner $$1 --samples 0 -j 1 --at spacing=$$2 --at pin=$$3 \
 	        --out $(TWOTONE)/model.$$0 < /dev/null > $(TWOTONE)/model.$$0.log 2>&1; echo $$? > $(TWOTONE)/model.$$0.status'
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/twotone.py collect $(TWOTONE) runs/twotone.txt
-	cat runs/twotone.txt
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/twotone.py collect $(TWOTONE) runs/twotone.txt --jobs $(JOBS); \
+	    status=$$?; cat runs/twotone.txt; exit $$status
 
 # WIRING RESISTANCE ON THE EXTRACTED CORE
 # Magic's extraction holds capacitance only, so the resistance of each drawn path in the

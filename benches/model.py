@@ -509,9 +509,10 @@ vtone1 src tonemid dc 0 sin(0 {emf:.9g} {f1:.9g})
 vtone2 tonemid 0 dc 0 sin(0 {emf:.9g} {f2:.9g})
 rsrc src rfin {SOURCE_OHM:g}
 rload rfout 0 50
-{MODEL}* The IM3 products lie 50 to 70 dB under the tones, so the model's transient runs
-* with a tolerance well under them
-.options reltol=1e-6
+{MODEL}* The IM3 products lie 50 to 80 dB under the tones, a few microvolts, so the model's
+* transient runs with the transistor bench's tolerances, every step at 2 ps. This
+* line comes after the header's .options, and ngspice runs with the last one.
+.options reltol={post_twotone.RELTOL:g} vntol={post_twotone.VNTOL:g} trtol={post_twotone.TRTOL:g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -520,10 +521,15 @@ tran 1p {stop:.9g} {post_twotone.SETTLE:.9g} 2p
 let source = v(src)
 let output = v(rfout)
 wrdata {post_twotone.FILE} source output
+option
 .endc
 .end
 """
-    run(folder, "model_two_tone", text)
+    deck = Path(folder) / "model_two_tone.sp"
+    deck.write_text(text)
+    post_twotone.run_listed(deck)
+    log = deck.with_suffix(".log")
+    post_twotone.check_tolerances(post_twotone.tolerances(log), log)
     return post_twotone.reading(folder, spacing, level)[0]
 
 

@@ -7,17 +7,18 @@ from pathlib import Path
 import post_tone_sweep
 import post_twotone
 from ovafront import errors
+from ovafront.worst import worst
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SPACINGS = [1_000_000, 10_000_000, 100_000_000]  # Hz, the longest runs first
-LEVEL = -30  # dBm available per tone
-CHECK_CORNER = "tt"
-CHECK_LEVEL = -40
+LEVEL = -30  # dBm available per tone, the level of the tables and of the worst pick
+CHECK_LEVEL = -40  # the second run of every case, for the level check
 IM3_FALL_BAND_DB = 1.0  # about 30 dB for 10 dB less drive
 TONE_FALL_BAND_DB = 0.1  # about 10 dB
 COMMAND = "make twotone"
 RUN = ("signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1"
        " --at spacing=SPACING --at pin=LEVEL")
+MODEL_LOG = "model_two_tone.log"
 REASON_LENGTH = 300
 
 
@@ -35,11 +36,8 @@ class Case:
 
 
 def cases():
-    found = []
-    for spacing in SPACINGS:
-        found += [Case(corner, spacing, LEVEL) for corner in CORNERS]
-        found.append(Case(CHECK_CORNER, spacing, CHECK_LEVEL))
-    return found
+    return [Case(corner, spacing, level) for spacing in SPACINGS for corner in CORNERS
+            for level in (LEVEL, CHECK_LEVEL)]
 
 
 def plan():
@@ -54,6 +52,7 @@ class Reading:
     result: object  # ovafront.twotone.Intercept
     settle_shift_db: float
     netlist: str
+    tolerances: dict  # as ngspice listed them after the run
 
 
 def first_line(path):
@@ -77,23 +76,28 @@ def run_folder(out, name, bench, marker):
     return folders[0]
 
 
+def listed_tolerances(log):
+    return post_twotone.check_tolerances(post_twotone.tolerances(log), log)
+
+
 def transistor_reading(out, case):
     folder = run_folder(out, case.name, "twotone", "run.sp")
     kind = post_tone_sweep.netlist(folder)
+    listed = listed_tolerances(folder / post_twotone.LOG)
     result, shift = post_twotone.reading(folder, case.spacing, case.level)
-    return Reading(result, shift, kind)
+    return Reading(result, shift, kind, listed)
 
 
 def model_reading(out, case):
     folder = run_folder(out, f"model.{case.name}", "model", "model_two_tone.sp")
+    listed = listed_tolerances(folder / MODEL_LOG)
     result, shift = post_twotone.reading(folder, case.spacing, case.level)
-    return Reading(result, shift, "model")
+    return Reading(result, shift, "model", listed)
 
 
 # SOURCES OF FIGURES
 # Each source gives a section of the record. A reader takes the output folder and a
-# case and returns a Reading, or raises InputError with the reason. None stands for a
-# source that is not built yet.
+# case and returns a Reading, or raises InputError with the reason.
 
 @dataclass(frozen=True)
 class Source:
@@ -121,16 +125,80 @@ def gather(source, out):
     return readings, failures
 
 
+# LEVEL CHECK
+# 10 dB less drive must lower each tone by 10 dB and each IM3 product by 30 dB. Where
+# it does, the products at LEVEL grow as a cubic and the intercept read there is
+# the extrapolated one.
+
+TONES = ("tone_lower", "tone_upper")
+PRODUCTS = ("im3_lower", "im3_upper")
+FALLS = TONES + PRODUCTS
+
+
+@dataclass(frozen=True)
+class LevelCheck:
+    falls: dict  # dB from LEVEL to CHECK_LEVEL, by FALLS name
+    iip3_lower_shift_db: float  # read at CHECK_LEVEL less read at LEVEL
+    iip3_upper_shift_db: float
+    tones_linear: bool
+    im3_cubic: bool
+
+    @property
+    def holds(self):
+        return self.tones_linear and self.im3_cubic
+
+
+def level_check(strong, weak, drop=LEVEL - CHECK_LEVEL):
+    """Falls of the tones and IM3 products between two Intercepts drop dB apart in drive."""
+    falls = {name: 20 * math.log10(getattr(strong, name) / getattr(weak, name)) for name in FALLS}
+    return LevelCheck(
+        falls=falls,
+        iip3_lower_shift_db=weak.iip3_lower_dbm - strong.iip3_lower_dbm,
+        iip3_upper_shift_db=weak.iip3_upper_dbm - strong.iip3_upper_dbm,
+        tones_linear=all(abs(falls[name] - drop) <= TONE_FALL_BAND_DB for name in TONES),
+        im3_cubic=all(abs(falls[name] - 3 * drop) <= IM3_FALL_BAND_DB for name in PRODUCTS),
+    )
+
+
+def level_checks(readings):
+    """LevelCheck by (corner, spacing), or None where either run was not read."""
+    found = {}
+    for corner in CORNERS:
+        for spacing in SPACINGS:
+            strong = readings.get(Case(corner, spacing, LEVEL))
+            weak = readings.get(Case(corner, spacing, CHECK_LEVEL))
+            found[corner, spacing] = None if strong is None or weak is None else level_check(strong.result, weak.result)
+    return found
+
+
+# WORST CASE
+
+def worst_cases(intercepts, checks):
+    """Lowest IIP3 of every case, and the lowest of those whose level check holds.
+
+    intercepts maps (corner, spacing) to the IIP3 read at LEVEL, and checks maps the
+    same keys to a LevelCheck or None. Each pick is ((corner, spacing), iip3) or None.
+    """
+    overall = worst(list(intercepts.items()), "min") if intercepts else None
+    held = [(key, value) for key, value in intercepts.items() if checks.get(key) is not None and checks[key].holds]
+    return overall, (worst(held, "min") if held else None)
+
+
 # RECORD
 
 TABLE = "%-10s %11s %9s %6s %14s %14s %15s %15s %13s %8s %10s"
-CHECK = "%-11s %19s %19s %18s %18s %20s %20s %6s"
+CHECK = "%-10s %11s %19s %19s %18s %18s %20s %20s %10s %6s"
+PICK = "%-18s %-10s %11s %9s %12s"
+
+
+def mhz(spacing):
+    return "%g" % (spacing / 1e6)
 
 
 def table_line(case, reading):
     result = reading.result
     return TABLE % (
-        case.corner, "%g" % (case.spacing / 1e6), "%.2f" % result.iip3_dbm, result.worse,
+        case.corner, mhz(case.spacing), "%.2f" % result.iip3_dbm, result.worse,
         "%.2f" % result.im3_lower_dbc, "%.2f" % result.im3_upper_dbc,
         "%.2f" % result.iip3_lower_dbm, "%.2f" % result.iip3_upper_dbm,
         "%+.2f" % (result.im3_lower_dbc - result.im3_upper_dbc),
@@ -138,60 +206,71 @@ def table_line(case, reading):
     )
 
 
-def level_check(readings):
-    lines = [f"LEVEL CHECK AT {CHECK_CORNER.upper()}, {LEVEL} AGAINST {CHECK_LEVEL} dBm PER TONE",
-             f"# 10 dB less drive must lower each tone by 10 dB within {TONE_FALL_BAND_DB:g} dB and each IM3"
-             f" product by 30 dB within {IM3_FALL_BAND_DB:g} dB",
-             CHECK % ("spacing_mhz", "tone_lower_fall_db", "tone_upper_fall_db", "im3_lower_fall_db",
-                      "im3_upper_fall_db", "iip3_lower_shift_db", "iip3_upper_shift_db", "holds")]
-    drop = LEVEL - CHECK_LEVEL
+def check_lines(checks):
+    lines = [f"LEVEL CHECK, {LEVEL} AGAINST {CHECK_LEVEL} dBm PER TONE",
+             f"# 10 dB less drive must lower each tone by 10 dB within {TONE_FALL_BAND_DB:g} dB (tones) and each IM3"
+             f" product by 30 dB within {IM3_FALL_BAND_DB:g} dB (im3); the check holds where both do",
+             CHECK % ("corner", "spacing_mhz", "tone_lower_fall_db", "tone_upper_fall_db", "im3_lower_fall_db",
+                      "im3_upper_fall_db", "iip3_lower_shift_db", "iip3_upper_shift_db", "tones im3", "holds")]
     for spacing in SPACINGS:
-        strong = readings.get(Case(CHECK_CORNER, spacing, LEVEL))
-        weak = readings.get(Case(CHECK_CORNER, spacing, CHECK_LEVEL))
-        if strong is None or weak is None:
-            lines.append("%-11s %s" % ("%g" % (spacing / 1e6), "not read, listed under FAILED RUNS below"))
-            continue
-        falls = {}
-        for name in ("tone_lower", "tone_upper", "im3_lower", "im3_upper"):
-            falls[name] = 20 * math.log10(getattr(strong.result, name) / getattr(weak.result, name))
-        holds = (all(abs(falls[name] - drop) <= TONE_FALL_BAND_DB for name in ("tone_lower", "tone_upper"))
-                 and all(abs(falls[name] - 3 * drop) <= IM3_FALL_BAND_DB for name in ("im3_lower", "im3_upper")))
-        lines.append(CHECK % (
-            "%g" % (spacing / 1e6), *("%.2f" % falls[name] for name in falls),
-            "%+.2f" % (weak.result.iip3_lower_dbm - strong.result.iip3_lower_dbm),
-            "%+.2f" % (weak.result.iip3_upper_dbm - strong.result.iip3_upper_dbm),
-            "yes" if holds else "no",
-        ))
+        for corner in CORNERS:
+            check = checks[corner, spacing]
+            if check is None:
+                lines.append("%-10s %11s  not read, listed under FAILED RUNS below" % (corner, mhz(spacing)))
+                continue
+            lines.append(CHECK % (
+                corner, mhz(spacing), *("%.2f" % check.falls[name] for name in FALLS),
+                "%+.2f" % check.iip3_lower_shift_db, "%+.2f" % check.iip3_upper_shift_db,
+                "%s %s" % ("yes" if check.tones_linear else "no", "yes" if check.im3_cubic else "no"),
+                "yes" if check.holds else "no",
+            ))
     return lines
 
 
-def section(source, out):
+def pick_lines(readings, checks):
+    intercepts = {(case.corner, case.spacing): reading.result.iip3_dbm
+                  for case, reading in readings.items() if case.level == LEVEL}
+    held = sum(1 for check in checks.values() if check is not None and check.holds)
+    overall, holding = worst_cases(intercepts, checks)
+    lines = [f"WORST IIP3 AT {LEVEL} dBm PER TONE",
+             f"# over {len(intercepts)} of the {len(CORNERS) * len(SPACINGS)} cases, those read at {LEVEL} dBm;"
+             f" the level check holds at {held}",
+             PICK % ("pick", "corner", "spacing_mhz", "iip3_dbm", "level_check")]
+    for title, pick in (("lowest", overall), ("lowest_that_holds", holding)):
+        if pick is None:
+            lines.append("%-18s none" % title)
+            continue
+        (corner, spacing), value = pick
+        check = checks[corner, spacing]
+        verdict = "not read" if check is None else "holds" if check.holds else "misses"
+        lines.append(PICK % (title, corner, mhz(spacing), "%.2f" % value, verdict))
+    return lines
+
+
+def section(source, readings, failures):
     lines = ["", f"{source.title}, {LEVEL} dBm PER TONE ({source.about})"]
-    if source.reader is None:
-        lines.append("not built yet")
-        return lines, set()
-    readings, failures = gather(source, out)
     lines.append(TABLE % ("corner", "spacing_mhz", "iip3_dbm", "worse", "im3_lower_dbc", "im3_upper_dbc",
                           "iip3_lower_dbm", "iip3_upper_dbm", "asymmetry_db", "gain_db", "settle_db"))
-    failed = dict(failures)
     for case in cases():
         if case.level != LEVEL:
             continue
         if case in readings:
             lines.append(table_line(case, readings[case]))
         else:
-            lines.append("%-10s %11s  failed, listed under FAILED RUNS below" % (case.corner, "%g" % (case.spacing / 1e6)))
-    lines += [""] + level_check(readings)
+            lines.append("%-10s %11s  failed, listed under FAILED RUNS below" % (case.corner, mhz(case.spacing)))
+    checks = level_checks(readings)
+    lines += [""] + check_lines(checks)
+    lines += [""] + pick_lines(readings, checks)
     lines += ["", "FAILED RUNS"]
     lines += ["%s: %s" % (case.name, reason) for case, reason in failures] or ["none"]
-    return lines, {reading.netlist for reading in readings.values()}
+    return lines
 
 
 AGREEMENT_DB = 1.0  # the model's IIP3 against the transistors' at 10 MHz
 AGREEMENT_SPACING = 10_000_000
 
 
-def agreement(out):
+def agreement(transistors, model):
     """The model's IIP3 less the transistors' at every corner and spacing."""
     lines = ["", f"MODEL LESS TRANSISTORS, IIP3 OF THE WORSE PRODUCT, {LEVEL} dBm PER TONE",
              f"# at {AGREEMENT_SPACING / 1e6:g} MHz the model must lie within {AGREEMENT_DB:g} dB of the transistors",
@@ -199,26 +278,43 @@ def agreement(out):
     for case in cases():
         if case.level != LEVEL:
             continue
-        try:
-            transistors = transistor_reading(out, case).result.iip3_dbm
-            model = model_reading(out, case).result.iip3_dbm
-        except errors.InputError:
-            lines.append("%-10s %11s  not read, listed under FAILED RUNS" % (case.corner, "%g" % (case.spacing / 1e6)))
+        if case not in transistors or case not in model:
+            lines.append("%-10s %11s  not read, listed under FAILED RUNS" % (case.corner, mhz(case.spacing)))
             continue
-        within = "yes" if abs(model - transistors) <= AGREEMENT_DB else "no"
+        ours, theirs = transistors[case].result.iip3_dbm, model[case].result.iip3_dbm
+        within = "yes" if abs(theirs - ours) <= AGREEMENT_DB else "no"
         lines.append("%-10s %11s %16.2f %12.2f %+10.2f %8s" % (
-            case.corner, "%g" % (case.spacing / 1e6), transistors, model, model - transistors,
+            case.corner, mhz(case.spacing), ours, theirs, theirs - ours,
             within if case.spacing == AGREEMENT_SPACING else "-"))
     return lines
 
 
-def record(out):
+def tolerance_line(gathered):
+    counts = {}
+    for source, (readings, _) in zip(SOURCES, gathered):
+        for reading in readings.values():
+            key = " ".join("%s=%g" % (name, reading.tolerances[name]) for name in post_twotone.TOLERANCES)
+            counts.setdefault(key, {}).setdefault(source.title.lower(), 0)
+            counts[key][source.title.lower()] += 1
+    if not counts:
+        return "# no run was read, so the tolerances that ngspice ran with are unknown"
+    parts = ["%s in %s" % (key, " and ".join("%d run%s of the %s" % (count, "" if count == 1 else "s", title)
+                                             for title, count in where.items()))
+             for key, where in counts.items()]
+    return (f"# tolerances as ngspice listed them after each run (its option command): {'; '.join(parts)};"
+            f" a run looser than reltol={post_twotone.RELTOL:g} or vntol={post_twotone.VNTOL:g},"
+            f" or with uneven time steps in its windows, is refused")
+
+
+def record(out, jobs=2):
+    """The record's text and the number of runs that could not be read."""
+    gathered = [gather(source, out) for source in SOURCES]
     body, kinds = [], set()
-    for source in SOURCES:
-        lines, found = section(source, out)
-        body += lines
-        kinds |= found
-    body += agreement(out)
+    for source, (readings, failures) in zip(SOURCES, gathered):
+        body += section(source, readings, failures)
+        kinds |= {reading.netlist for reading in readings.values()}
+    by_title = {source.title: readings for source, (readings, _) in zip(SOURCES, gathered)}
+    body += agreement(by_title.get("EXTRACTED CORE", {}), by_title.get("MODEL", {}))
     if kinds:
         netlists = "lna_core simulated as its " + " and ".join(sorted(kinds - {"model"}))
         if "model" in kinds:
@@ -226,8 +322,10 @@ def record(out):
     else:
         netlists = "no run was read, so the simulated netlist is unknown"
     header = [
-        f"# made by: {COMMAND} ({RUN}, and signoff sim signoff/lna.toml model with the same settings, for each case, two runs at a time)",
+        f"# made by: {COMMAND} ({RUN}, and signoff sim signoff/lna.toml model with the same settings,"
+        f" for each case at {LEVEL} and {CHECK_LEVEL} dBm per tone, {jobs} runs at a time)",
         f"# generated by benches/twotone.py from each run's waveform, read by ovafront.twotone; {netlists}",
+        tolerance_line(gathered),
         f"# two tones centred on {post_twotone.CENTRE / 1e9:g} GHz from 50 ohm into a 50 ohm load;"
         f" IIP3 in available power per tone, from the worse IM3 product against the tone on its own side",
         f"# read over whole beat periods, at least {post_twotone.MIN_WINDOW * 1e9:g} ns, at the end of each run;"
@@ -235,7 +333,8 @@ def record(out):
         f" earlier, which starts after {post_twotone.SETTLE * 1e9:g} ns",
         "# asymmetry_db is the lower IM3 product less the upper one, in dBc; gain_db is the lower tone's",
     ]
-    return "\n".join(header + body) + "\n"
+    unread = sum(len(failures) for _, failures in gathered)
+    return "\n".join(header + body) + "\n", unread
 
 
 def main(argv):
@@ -245,12 +344,15 @@ def main(argv):
     collect = commands.add_parser("collect", help="write the record from the runs")
     collect.add_argument("out", help="folder that holds NAME.log, NAME.status and NAME/ for each run")
     collect.add_argument("output")
+    collect.add_argument("--jobs", type=int, default=2, help="runs that went at a time, for the header")
     arguments = parser.parse_args(argv)
     if arguments.command == "plan":
         plan()
-    else:
-        text = record(arguments.out)
-        Path(arguments.output).write_text(text)
+        return
+    text, unread = record(arguments.out, arguments.jobs)
+    Path(arguments.output).write_text(text)
+    if unread:
+        raise errors.InputError(f"{unread} runs were not read, see FAILED RUNS in {arguments.output}")
 
 
 if __name__ == "__main__":

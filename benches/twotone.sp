@@ -20,6 +20,14 @@ rload rfout 0 50
 xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 
+* TOLERANCES
+* The IM3 products are a few microvolts at rfout, close to the default vntol (1 uV)
+* and to the error that reltol=1e-4 allows on the tones. trtol is raised 100 times
+* with reltol, so the step control keeps every step at 2 ps, since uneven steps
+* move the products. Of several .options lines ngspice runs with the last, so this
+* one overrides the reltol that signoff puts in front of the deck.
+.options reltol=1e-6 vntol=1e-10 trtol=700
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,5 +48,9 @@ tran 1p $&stop $&start 2p
 let source = v(src)
 let output = v(rfout)
 wrdata twotone.txt source output
+
+* The listing gives the tolerances that the simulator ran with. $reltol keeps the
+* first .options line's value, so it cannot show them.
+option
 .endc
 .end

@@ -1,8 +1,8 @@
 # Transistor two-tone
 
-The specification judges IIP3 on the model, and the model's intercept is held within 1 dB of the transistors' at a 10 MHz spacing at every corner. `make twotone` gives the transistors' side. Two tones centred on 5.2 GHz, 1, 10 and 100 MHz apart, each at -30 dBm available from 50 ohm, drive the extracted core into a 50 ohm load at the five corners. Every figure in this note is from the extracted core as redrawn to its wiring budget, as the header of runs/twotone.txt says, unless it names the schematic or the first drawn core.
+The specification judges IIP3 on the model, and the model's intercept is held within 1 dB of the transistors' at a 10 MHz spacing at every corner. `make twotone` gives the transistors' side and the model's beside it. Two tones centred on 5.2 GHz, 1, 10 and 100 MHz apart, drive the extracted core into a 50 ohm load at the five corners, once at -30 dBm and once at -40 dBm available per tone from 50 ohm. The intercepts are read at -30 dBm, and the -40 dBm run of the same case checks that the products there grow as a cubic. The model testbench runs the same thirty cases.
 
-benches/twotone.sp keeps the fixture of the tone bench and puts two sine sources in series behind the 50 ohm source resistor. The spacing and the level per tone come from `--at spacing=HZ --at pin=DBM`. The base network settles in about 100 ns, so nothing is kept before 100 ns. The run then goes on for 20 ns and a window of whole beat periods at least 100 ns long (1 us at 1 MHz, 100 ns at 10 MHz, ten beats at 100 MHz), with a largest step of 2 ps.
+benches/twotone.sp keeps the fixture of the tone bench and puts two sine sources in series behind the 50 ohm source resistor. The spacing and the level per tone come from `--at spacing=HZ --at pin=DBM`. The base network settles in about 100 ns, so nothing is kept before 100 ns. The run then goes on for 20 ns and a window of whole beat periods at least 100 ns long (1 us at 1 MHz, 100 ns at 10 MHz, ten beats at 100 MHz), in even steps of 2 ps.
 
 ovafront.twotone fits DC and every mixing product up to third order, together with the two fifth-order products beside the IM3 pair, by weighted least squares at their exact frequencies. Each IM3 product is read against the tone on its own side:
 
@@ -10,11 +10,51 @@ ovafront.twotone fits DC and every mixing product up to third order, together wi
 - IIP3 = P_av + (P_tone - P_IM3) / 2, for the lower product (2 f1 - f2) against f1 and for the upper one (2 f2 - f1) against f2
 - iip3_dbm is the lower of the two, from the product higher in dBc
 
-A window shorter than one beat period, time steps of half a period of the highest fitted product or more, unequal source tones, and a product that does not stand above the fit's rms residual are refused. benches/post_twotone.py reads the last window and the window 20 ns earlier. It fails if the source misses its level by more than 0.01 dB or if either intercept moves by more than 0.1 dB between the two windows. `make twotone` runs `signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL` for each case, two at a time, and benches/twotone.py writes runs/twotone.txt. A failed run is listed there with its reason. The same target runs the model testbench with the same spacing and level (`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL`), whose two-tone is timed and read as the transistors' is, and the record gives the model's intercept beside the transistors' for every case.
+A window shorter than one beat period, time steps of half a period of the highest fitted product or more, unequal source tones, and a product that does not stand above the fit's rms residual are refused. benches/post_twotone.py reads the last window and the window 20 ns earlier. It fails if the source misses its level by more than 0.01 dB, if either intercept moves by more than 0.1 dB between the two windows, if ngspice ran with looser tolerances than those below, or if any time step in the windows but the run's last differs from the median step by more than 1%.
+
+## Running it
+
+`make twotone` runs `signoff sim benches/twotone.toml twotone --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL` for each case, and then the model testbench with the same settings (`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1 --at spacing=SPACING --at pin=LEVEL`). JOBS runs go at a time, two unless `make twotone JOBS=N` says otherwise, each on one thread. benches/twotone.py reads every run and writes runs/twotone.txt, and the record is printed whatever the outcome. A run that failed or could not be read is listed under FAILED RUNS with its reason, and the target then exits with status 1.
+
+For each source, extracted core and model, the record gives:
+
+| Section | Contents |
+|---|---|
+| table at -30 dBm | IIP3 of the worse product, both products in dBc and as intercepts, their asymmetry, the gain and the settling shift, for every corner and spacing |
+| LEVEL CHECK | the fall of each tone and each IM3 product from -30 to -40 dBm, the shift of each intercept, and whether the case holds |
+| WORST IIP3 | the lowest intercept at -30 dBm over corners and spacings, and beside it the lowest among the cases whose level check holds |
+| FAILED RUNS | every run not read, with the reason |
+
+A case holds its level check when both tones fall by 10 dB within 0.1 dB and both IM3 products fall by 30 dB within 1 dB. A case with either run missing does not hold, and it is left out of the second pick. A section MODEL LESS TRANSISTORS at the end gives the model's intercept less the transistors' for every case.
+
+## Tolerances
+
+signoff/lna.toml sets `options = "reltol=1e-4"` under [spice], and signoff writes it as `.option seed=1 reltol=1e-4` at the top of every deck that it runs (line 9 of each run.sp under build/, and of header.spice, which the model bench includes). The two-tone deck's own line, `.options reltol=1e-6 vntol=1e-10 trtol=700`, comes after it. Of several .options lines ngspice runs with the last, so the deck's values hold. The shell variable $reltol does not show this, since it keeps the first line's value (1e-4). The deck therefore runs ngspice's `option` command after the transient, which lists the options that the simulator ran with, and benches/post_twotone.py reads reltol, vntol, abstol and trtol from that listing in run.log. The record's third header line gives them for every run read. The model bench writes the same .options line into its two-tone deck and reads the same listing from model_two_tone.log. tests/test_post_twotone.py runs a small clipper deck with the two lines in signoff's order and shows that the listing and the count of time points both follow the last line.
+
+At -40 dBm per tone the IM3 products lie 2 to 7 uV at rfout, close to the default vntol of 1 uV. With reltol tightened to 1e-6 and trtol at its default of 7, the step control cut about half the 2 ps steps, and the uneven steps moved the products. The following single runs at slow_hot, -40 dBm per tone, on the extracted core, are not recorded in runs/. Each ran as `signoff sim benches/twotone.toml twotone --corner slow_hot --samples 0 -j 1 --at spacing=SPACING --at pin=-40`, the first row on the deck as it stood before this change, and the other rows except the last on scratch copies of the deck with the options and largest step shown (and a print step of 0.1 ps where trtol or the step changed, which left the reading at 2 ps unchanged):
+
+| reltol, vntol, trtol | Largest step | Steps | IIP3, 1 MHz apart | IIP3, 100 MHz apart |
+|---|---|---|---|---|
+| 1e-4, 1e-6 (default), 7 | 2 ps | even | -5.36 dBm | -1.17 dBm |
+| 1e-6, 1e-10, 7 | 2 ps | uneven | -5.02 dBm | +0.31 dBm |
+| 1e-7, 1e-11, 7 | 2 ps | uneven | -5.29 dBm | -0.87 dBm |
+| 1e-8, 1e-12, 7 | 2 ps | uneven | not run | -1.63 dBm |
+| 1e-6, 1e-10, 7 | 0.5 ps | even | -5.55 dBm | -1.74 dBm |
+| 1e-6, 1e-10, 7 | 0.25 ps | even | not run | -1.37 dBm |
+| 1e-6, 1e-10, 700 | 1 ps | even | not run | -1.83 dBm |
+| 1e-8, 1e-12, 70000 | 2 ps | even | -5.60 dBm | -1.82 dBm |
+| 1e-8, 1e-12, 70000 | 0.25 ps | even | not run | -1.83 dBm |
+| 1e-6, 1e-10, 700 (benches/twotone.sp) | 2 ps | even | -5.60 dBm | -1.82 dBm |
+
+With trtol raised 100 times along with reltol, the truncation limit stays where reltol=1e-4 put it, and every step stays at 2 ps. The readings then agree within 0.004 dB from reltol 1e-6 to 1e-8 and from 2 ps to 0.25 ps. Against the deck as it stood, the intercept at -40 dBm moves by -0.24 dB at 1 MHz and -0.66 dB at 100 MHz. The lower product rises from -69.28 to -68.80 dBc at 1 MHz and from -77.66 to -76.35 dBc at 100 MHz, and the upper one from -86.35 to -82.29 dBc at 100 MHz. At -30 dBm the products are ten times larger, and the same case at 100 MHz reads -2.61 dBm against -2.63 dBm in runs/twotone.txt. The model's two-tone at slow_hot, 100 MHz apart and -40 dBm, read -0.77 dBm with reltol 1e-6 and trtol 7 (uneven steps) and -1.03 dBm with trtol 700 (`signoff sim signoff/lna.toml model --corner slow_hot --samples 0 -j 1 --at spacing=100000000 --at pin=-40`, before and after this change). Its model_two_tone.sp, rerun in a copy of the run folder with reltol 1e-8 and trtol 70000, read -1.02 dBm. None of these is recorded.
+
+The model bench's own row moves with its deck. At tt, 10 MHz apart and -30 dBm, the model's iip3_dbm reads -4.83 dBm with trtol 700, where it read -4.70 dBm with trtol 7 (`signoff sim signoff/lna.toml model --corner tt --samples 0`, both rows met, model_s21 0.132 dB).
 
 ## Results
 
-IIP3 in dBm, read from the worse product at -30 dBm per tone, with the side of that product:
+runs/twotone.txt as it stands was made by the target before this change (commit 955a168), at reltol 1e-4 with the default vntol and trtol, with -40 dBm runs at tt only. Its -30 dBm figures below are therefore from that deck. The target as it now stands has not been run in full, and the record is to be re-run when the circuit next changes.
+
+IIP3 in dBm, read from the worse product at -30 dBm per tone, with the side of that product (extracted core, runs/twotone.txt):
 
 | Corner | 1 MHz apart | 10 MHz apart | 100 MHz apart |
 |---|---|---|---|
@@ -28,18 +68,25 @@ The lowest intercept is -6.05 dBm at fast_hot with tones 10 MHz apart. fast_cold
 
 The lower IM3 product lies above the upper one by 0.4 to 1.2 dB at 1 MHz, by 3.6 to 10.0 dB at 10 MHz (10.0 dB at fast_cold, 7.0 dB at tt) and by -1.5 to 4.6 dB at 100 MHz. The asymmetry at 10 MHz fits the beat through the base network that R4 and R12 of the design review describe. A scratch run on the schematic at tt before the core was redrawn, with the base held at its DC voltage through 1 uH, which is not recorded, brought the two products within 1.4 dB and the intercept to -1.04 dBm (doc/notes/model-iip3.md). The asymmetry is largest where the upper product is smallest (-63.7 dBc at fast_cold). The model's comparison at 10 MHz must take the worse product, as the record does.
 
-## Level and step checks
+## Level check
 
-At tt the record repeats each spacing at -40 dBm per tone. For 10 dB less drive both tones fall by 9.93 to 9.95 dB. At 1 MHz the products fall by 30.68 and 30.58 dB, so the intercepts move by 0.4 dB at most, and the record's check holds. At 10 MHz they fall by 31.06 and 30.25 dB. The lower product falls 0.06 dB more than the check's 1 dB allows, and its intercept read at -40 dBm lies 0.56 dB above the one at -30 dBm, so the record marks that spacing as not holding. At 100 MHz they fall by 32.46 and 32.95 dB, and the intercepts read at -40 dBm lie 1.25 and 1.50 dB above those at -30 dBm. At that spacing the products are small (-56 to -58 dBc at tt), and from -30 dBm they do not yet fall as a cubic. The other corners were not run at -40 dBm. Where the check misses, the -30 dBm reading lies under the -40 dBm one, so it errs low and cannot hide a lower intercept. The lowest intercept (fast_hot, 10 MHz) comes from the spacing where, at tt, that reading lies 0.56 dB low.
+In runs/twotone.txt the check ran at tt only, on the deck at reltol 1e-4. For 10 dB less drive both tones fell by 9.93 to 9.95 dB. The products fell by 30.68 and 30.58 dB at 1 MHz, where the check holds, by 31.06 and 30.25 dB at 10 MHz and by 32.46 and 32.95 dB at 100 MHz, where it misses. The -40 dBm readings at 100 MHz in the table above show that the deck at reltol 1e-4 reads those small products up to 4 dB off, so these falls are to be read again.
 
-In the settling check no intercept of the -30 dBm runs moved by more than 0.032 dB (fast_cold, 10 MHz apart), and every other run's moved by 0.03 dB or less.
+The single runs of the present deck at slow_hot (extracted core, not recorded, from the commands above at -30 and -40 dBm, gathered by benches/twotone.py collect into a scratch record) give:
 
-In scratch copies of the deck on the first drawn core at tt with tones 100 MHz apart (not part of the record), a largest step of 5 ps read the lower product's intercept 0.04 dB below the one at 2 ps, and 1 ps agreed with 2 ps within 0.001 dB. The upper product moved by up to 0.04 dB between 2 ps and 1 ps.
+| Spacing | Tone falls | IM3 falls, lower and upper | IIP3 at -30 dBm | IIP3 at -40 dBm | Holds |
+|---|---|---|---|---|---|
+| 1 MHz | 9.92 and 9.92 dB | 30.46 and 30.42 dB | -5.87 dBm | -5.60 dBm | yes |
+| 100 MHz | 9.95 and 9.94 dB | 31.52 and 32.95 dB | -2.61 dBm | -1.82 dBm | no |
+
+At 100 MHz the products at -30 dBm do not yet fall as a cubic. Where the check misses, the -30 dBm reading lies under the -40 dBm one, so it errs low and cannot hide a lower intercept. The model at slow_hot, 100 MHz apart, misses too, with falls of 31.30 and 34.65 dB.
+
+In the settling check of runs/twotone.txt no intercept of the -30 dBm runs moved by more than 0.032 dB (fast_cold, 10 MHz apart). The single runs of the present deck moved by 0.0001 dB or less.
 
 ## Run time
 
-`make twotone` runs two simulations at a time, each on one thread. A run with tones 1 MHz apart is the longest, since its window is 1 us. The run times are not recorded.
+The two single runs of the present deck at slow_hot and -40 dBm per tone ran side by side, each on one ngspice thread, while other jobs shared the machine. With tones 1 MHz apart the run took 135 s, of which ngspice took 124 s and the post script about 9 s. With tones 100 MHz apart it took 31 s, of which ngspice took 28 s. On the deck at reltol 1e-4 ngspice took 101 s and 17 s for the same two cases. With reltol 1e-6 and trtol 7 it took 161 s and 29 s. A run at 10 MHz keeps the same 120 ns as one at 100 MHz. The whole target was not timed.
 
 ## The model beside the transistors
 
-With the same settings the model's intercept lies within 0.5 dB of the transistors' at 10 MHz at every corner (+0.34 dB at tt, +0.50 dB at slow_hot, -0.21 dB at fast_cold). It does not lie within 1 dB at every spacing: with tones 100 MHz apart it reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot, where the first drawn core gave +0.95 and +0.57 dB (runs/twotone.txt as of commit 76892db). No row holds that spacing. The model's lower product lies 3.0 to 11.6 dB above the upper one at 10 MHz. At fast_cold the model's upper product sits at -64.9 dBc against -63.7 dBc on the transistors, so the side that cancels cancels a little deeper in the model, but the worse product, which sets the intercept, agrees. The model's own level check at tt holds at 1 MHz and misses at 10 and 100 MHz, where its upper product falls by 28.9 and 33.8 dB for 10 dB less drive. doc/notes/model-iip3.md describes how the model came to agree.
+In runs/twotone.txt, made at reltol 1e-6 and trtol 7 for the model, the model's intercept lies within 0.5 dB of the transistors' at 10 MHz at every corner (+0.34 dB at tt, +0.50 dB at slow_hot, -0.21 dB at fast_cold). It does not lie within 1 dB at every spacing: with tones 100 MHz apart it reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot, where the first drawn core gave +0.95 and +0.57 dB (runs/twotone.txt as of commit 76892db). No row holds that spacing. The model's lower product lies 3.0 to 11.6 dB above the upper one at 10 MHz. At fast_cold the model's upper product sits at -64.9 dBc against -63.7 dBc on the transistors, so the side that cancels cancels a little deeper in the model, but the worse product, which sets the intercept, agrees. The model's own level check at tt holds at 1 MHz and misses at 10 and 100 MHz, where its upper product falls by 28.9 and 33.8 dB for 10 dB less drive. doc/notes/model-iip3.md describes how the model came to agree. With the present decks the single runs at slow_hot, 100 MHz apart and -30 dBm read -1.70 dBm on the model against -2.61 dBm on the transistors (+0.91 dB).
