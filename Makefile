@@ -3,6 +3,9 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 
+# Runs at a time in the records outside CI, each on one thread
+JOBS ?= 2
+
 .PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep ratings twotone leads coil-tolerance touchstone supply-current clean
 
 # PYTHON ENVIRONMENT
@@ -52,8 +55,6 @@ results: setup gds model
 # schematic keeps its estimated wire loads there, in a scratch copy, because LVS refuses
 # ideal capacitors in circuits/lna_core.spice.
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
-# Runs at a time in the records outside CI, each on one thread
-JOBS ?= 2
 RECORD := runs/schematic_rows.txt
 LOADED := build/schematic_loads
 
@@ -151,7 +152,6 @@ ratings: $(GDS)
 # stops nothing and the collector lists it with its reason. The record is printed
 # whatever the collector's status, which is 1 when a run could not be read.
 TWOTONE := build/twotone
-JOBS ?= 2
 twotone: $(GDS) $(OSDI)
 	rm -rf $(TWOTONE)
 	mkdir -p $(TWOTONE)
