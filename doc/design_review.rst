@@ -107,6 +107,11 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - a 'tool:' row partly untrue, a rule that nothing checks
      - The row keeps its true part (two wide lines too close on Metal1 or Metal2 give no error in the kit's deck). layout/rules.py fails on a negative margin, and ``make test`` runs it on the built GDS.
      - tests/test_rules.py (pairs of wide Metal1 and Metal2 lines 0.01 um under the space fail and 0.01 um over pass); ``make rules`` in CI.
+   * - R21
+     - The stretch row S22 missed at three corners of the first drawn core and at the two slow corners of the redrawn one (-7.42 dB at slow_hot), and no attempt at it was recorded.
+     - stretch row open without attempts
+     - Three attempts are recorded in doc/notes/s22-stretch.md with the collector swing under the -30 dBm tone beside each. The tap and the tank's centre alone reached -9.08 dB at worst. A 1.5 kohm rppd across the tank (xrq, coll to vtank) with the tap chosen again (C1 18 um, C2 18.5 um) meets the row at every corner, -11.12 dB at worst (slow_hot), with S21 15.57 dB at least and the collector swing 15% lower.
+     - the s22 row of ``signoff run signoff/lna.toml`` at the five corners.
    * - R22
      - Six figures in the documents disagreed with their records, commands named for schematic figures simulated the extraction, "zero DRC errors" stood without its limits, and several sentences said that a person did what was done.
      - documents untrue to their records
