@@ -107,6 +107,11 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - a 'tool:' row partly untrue, a rule that nothing checks
      - The row keeps its true part (two wide lines too close on Metal1 or Metal2 give no error in the kit's deck). layout/rules.py fails on a negative margin, and ``make test`` runs it on the built GDS.
      - tests/test_rules.py (pairs of wide Metal1 and Metal2 lines 0.01 um under the space fail and 0.01 um over pass); ``make rules`` in CI.
+   * - R20
+     - At fast_hot the -30 dBm two-tone read IIP3 1.3 dB under the small-signal intercept, the level check ran at tt only, and a -50 dBm product moved 2.2 dB between reltol 1e-4 and 1e-6.
+     - IIP3 reading unsound at some corners
+     - Every case runs at -30 and -40 dBm per tone at every corner, for the transistors and the model, and the record prints the level check of each. The two-tone decks set reltol 1e-6, vntol 1e-10 and trtol 700, because with the default trtol ngspice cut about half of the 2 ps steps and the uneven steps moved the readings. The record states the tolerances that ngspice listed after each run, and a looser run or one with uneven steps is refused. The check holds at 9 of the 15 transistor cases. At fast_hot it misses at every spacing (the products fall 32.5 to 34.8 dB for 10 dB less drive), so the -30 dBm reading lies 1.3 to 2.4 dB under the -40 dBm one and errs low.
+     - ``make twotone`` (runs/twotone.txt); tests/test_twotone_record.py (level check, worst pick, missing runs, tolerance listings).
    * - R21
      - The stretch row S22 missed at three corners of the first drawn core and at the two slow corners of the redrawn one (-7.42 dB at slow_hot), and no attempt at it was recorded.
      - stretch row open without attempts

@@ -60,8 +60,8 @@ Beyond these limits the core may break down or its wiring may wear out early. Ea
 |---|---|---|---|---|
 | Supply vdd | 1.95 V | Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it, at most BVCEO, 1.4 V | highest Vce 1.345 V (fast_hot); highest Vce 1.443 V at 2.05 V (fast_hot) | `make ratings` (ramp bench at 1.65 to 2.05 V, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 | RF input power at rfin, 5.2 GHz | -22 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 6.7 mA | Q2 Vce 1.353 V (fast_cold); Q2 Vce 1.491 V at -20 dBm (fast_cold) | `make tone-sweep` (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
-| Reference current into iref | 330 uA | Core current at most 6.7 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 6.7 mA at 334.5 uA (fast_cold) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
-| Junction temperature | 105 C | The kit's current densities of the wiring, which hold for 11 years at 105 C | core current 5.050 mA (fast_cold), highest Vce 0.904 V (fast_cold) up to 105 C | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Reference current into iref | 330 uA | Core current at most 6.7 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 6.7 mA at 335.1 uA (fast_hot) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Junction temperature | 105 C | The kit's current densities of the wiring, which hold for 11 years at 105 C | core current 5.056 mA (fast_cold), highest Vce 0.904 V (fast_cold) up to 105 C | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 <!-- end of the written table -->
 
 The table is written into this page by doc/ratings_table.py, which `make ratings` and `make tone-sweep` run after their records, so a re-run refreshes it. Every figure in it is from the extracted core. The criteria are the least values that the kit rates for npn13G2 in its process specification (section 3.1, measured on a single emitter): BVCEO 1.4 V (1.6 V typical), BVCBO 3.8 V, BVEBO 1.0 V and at most 3.5 mA per emitter. The wiring's criterion is the kit's current density for metal and vias (section 2.15), which holds for 11 years at 105 C. The kit extracts its temperature coefficients from -40 to 125 C (section 1.2) and gives no other temperature rating.

@@ -25,3 +25,7 @@ Rcomp stays at 20 times Rfeed in every attempt, so the base-current drop is stil
 4. Rfeed of 3.05 kohm drawn, as built. Those two cases read -4.06 and -4.03 dBm with the same commands, and NF at slow_hot is 2.44 dB in `signoff run signoff/lna.toml` at commit 52ff3be, 0.086 dB above the 2.35 dB of commit f250fde.
 
 A smaller Rfeed would buy about 0.1 dB of intercept for each 0.01 dB of NF, and 0.014 dB of the NF allowance is left. The smaller drop also makes the mirror less sensitive to the resistors' mismatch, and the mirror loop keeps more than 90 degrees of phase margin at every corner on the schematic with estimated wire loads (runs/mirror_loop.txt).
+
+## The record
+
+`make twotone` on the core as built, with reltol 1e-6 and vntol 1e-10 (runs/twotone.txt), puts the worst intercept at -4.07 dBm (slow_cold, tones 1 MHz apart), and its level check against -40 dBm holds there. slow_hot reads -3.94 dBm at 1 MHz and -4.06 dBm at 10 MHz. The fall from 100 MHz to the worse of 1 and 10 MHz is 0.5 to 4.3 dB over the corners, against 1.3 to 5.0 dB at commit f250fde, which was read with reltol 1e-4. The model lies within 0.70 dB of the transistors at 10 MHz at every corner. signoff/pending keeps the aim of -4 dBm as iip3_narrow_spacing, since it gates nothing and a lower Rfeed passes the NF allowance.
