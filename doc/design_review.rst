@@ -107,6 +107,11 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - a 'tool:' row partly untrue, a rule that nothing checks
      - The row keeps its true part (two wide lines too close on Metal1 or Metal2 give no error in the kit's deck). layout/rules.py fails on a negative margin, and ``make test`` runs it on the built GDS.
      - tests/test_rules.py (pairs of wide Metal1 and Metal2 lines 0.01 um under the space fail and 0.01 um over pass); ``make rules`` in CI.
+   * - R19
+     - A -10 dBm tone took Q2's peak Vce to 2.36 V at tt and 2.81 V at fast_cold on the first drawn core, against BVCEO of 1.4 V at least. The datasheet had no absolute maximum input power, and the sweep skipped the slow corners.
+     - reliability under a blocker, a datasheet without ratings
+     - The tone sweep runs at the five corners from -40 to 0 dBm and records each transistor's highest Vce, Q2's mean base current (from a copy of Rcb in the bench whose ends follow vtank and cbase) and the highest reverse Vbe. The datasheet's absolute-maximum table rates the supply, the RF input, the reference current and the junction temperature, each with its criterion and run. Q2's base is held by Rcb's 1 kohm at DC and by Ccb at 5.2 GHz, so its breakdown lies between BVCEO and BVCBO. BVCEO is assumed, the lower bound, because the mean base current cannot show the onset of avalanche once Q2 saturates at the bottom of the swing. The RF input is rated at -22 dBm, where Q2 reaches 1.353 V at fast_cold. A -10 dBm blocker takes Q2 to 1.83 to 2.57 V over the corners and cannot be rated in high gain.
+     - ``make tone-sweep`` (runs/tone_sweep.txt) and ``make ratings`` (runs/ratings.txt); the table in doc/datasheet.md is written from both records by doc/ratings_table.py.
    * - R20
      - At fast_hot the -30 dBm two-tone read IIP3 1.3 dB under the small-signal intercept, the level check ran at tt only, and a -50 dBm product moved 2.2 dB between reltol 1e-4 and 1e-6.
      - IIP3 reading unsound at some corners
