@@ -15,7 +15,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R1
      - Forty emitters at 5 mA give far more gain than the plan budgeted. The collector then swings so far under a -30 dBm tone that Q2 runs out of Vce at fast_hot and passes 1.3 V at fast_cold, and the output limits IIP3 near -20 dBm.
      - risks iip3 and the tone rows
-     - Cex of 0.5 pF and a partial tap (the collector sees about 320 ohm, an estimate in doc/match.md) were kept as the plan sizes them. On the redrawn core Cex is drawn at 0.46 pF, and the drawn straps add about 50 fF from base to emit (doc/layout.md). S21 is 20.39 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under a -30 dBm tone Q2's Vce stays between 0.485 and 1.075 V on the extracted core, with a collector swing of 216 to 273 mV, at tt, fast_cold and fast_hot (the -30 dBm step of ``make tone-sweep``, runs/tone_sweep.txt). The tone bench prints the same figures at every corner in ``signoff run signoff/lna.toml``, and they are not kept in runs/. From -30 dBm tones, ``make twotone`` puts IIP3 at -6.05 dBm at worst on the extracted core (fast_hot, tones 10 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
+     - Cex of 0.5 pF and a partial tap were kept as the plan sizes them. The tap now presents about 290 ohm beside a 1.5 kohm shunt across the tank (R21, doc/match.md). On the redrawn core Cex is drawn at 0.46 pF, and the drawn straps add about 50 fF from base to emit (doc/layout.md). S21 is 19.05 dB at least over the band at fast_cold on the extracted core (``signoff run signoff/lna.toml``), above the 16 to 18 dB aimed at. A larger Cex would lower the gain at a cost in noise, and no sweep of it is recorded (doc/notes/cex-versus-noise.md). Under a -30 dBm tone Q2's Vce stays between 0.522 and 1.029 V on the extracted core, with a collector swing of 145 to 226 mV, over the five corners (the tone bench of ``signoff run signoff/lna.toml``, whose figures are not kept in runs/, and the -30 dBm step of ``make tone-sweep``, runs/tone_sweep.txt). From -30 dBm tones, ``make twotone`` puts IIP3 at -4.07 dBm at worst on the extracted core (slow_cold, tones 1 MHz apart, runs/twotone.txt), so the output does not limit IIP3 near -20 dBm. It does shape it: Q2's base-collector charge under the collector swing is one of the terms that the beat mixes with, and the model agreed with the transistors only once it held that charge (doc/notes/model-iip3.md).
      - tone bench (coll_swing_mv, q2_vce_min_v, q2_vce_max_v at every corner), and ``make tone-sweep`` from -40 to -10 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt, doc/notes/tone-sweep.md). On the extracted core the sweep puts the input P1dB at -17.20 to -16.63 dBm, where Q2 saturates at the bottom of the collector swing, and Q2's highest Vce passes 1.3 V from -24 dBm at fast_cold and reaches 2.60 V at -10 dBm. No row holds Vce under a strong tone.
    * - R2
      - ngspice 45 gives a resistor with ``temp=16.85`` the noise of 317 K, so an NF read against 4 k T0 Rs is 0.1 to 0.3 dB off.
@@ -25,7 +25,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex and the drawn straps make 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -5.95 dBm at fast_hot, its worst corner, and -3.34 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``, and runs/model.txt). The transistors' is -6.05 dBm at worst (fast_hot, tones 10 MHz apart) and highest at fast_cold with tones 1 and 10 MHz apart (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 8 dB.
+     - Cex and the drawn straps make 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -3.36 dBm at slow_hot, its worst corner, and -0.19 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``). The transistors' is -4.07 dBm at worst (slow_cold, tones 1 MHz apart) and highest at fast_cold (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 10 dB.
      - model bench iip3_dbm at every corner; ``make twotone`` on the extracted core. tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
@@ -35,7 +35,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
-     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak was 1.3037 V at fast_hot on the first drawn core and is 1.2969 V on the redrawn core (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS, and signoff/pending), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.053 V at fast_hot on the extracted core (``signoff run signoff/lna.toml``) and on the schematic (runs/schematic_rows.txt).
+     - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak was 1.3037 V at fast_hot on the first drawn core and is 1.2940 V on the core as built (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS, and signoff/pending), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.053 V at fast_hot on the extracted core (``signoff run signoff/lna.toml``) and on the schematic (runs/schematic_rows.txt).
      - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the first drawn core it failed at fast_hot by 3.7 mV at 1.3037 V. On the redrawn core it reads 1.2969 V, 3.1 mV under the limit, and is not caught, so the faults check of ``signoff run signoff/lna.toml`` is open and signoff/pending lists lna:faults:no_bleed. The design is not weakened to catch it.
    * - R6
      - The cold ramps start from zero current at -40 C, where the kit's HBT self-heating network can stall ngspice, which voids the ramp rows at two corners.
@@ -50,7 +50,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R8
      - A feed resistor sized as 100 times the source resistance ignores the reactance at the base node, and costs 0.1 to 0.3 dB of NF at 2 to 5 kohm.
      - costs margin
-     - Rfeed is a 10 kohm rhigh, 2 um wide for matching. Its base-current drop is matched by a 200 kohm rhigh in Qref's base. It cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6, before the core was drawn (runs/r8_feed_noise_slow_hot.txt), and the record was not run again.
+     - Rfeed was a 10 kohm rhigh, 2 um wide for matching, with its base-current drop matched by a 200 kohm rhigh in Qref's base, and it cost 0.027 dB of NF at slow_hot on the schematic of commit f0d90a6 (runs/r8_feed_noise_slow_hot.txt, not run again). For IIP3 at narrow tone spacing Rfeed is now 3.05 kohm with Rcomp 61 kohm, which moves the NF at slow_hot on the extracted core from 2.35 to 2.44 dB together with the tank shunt (doc/notes/base-feed.md), still 1.6 dB inside the limit.
      - runs/r8_feed_noise_slow_hot.txt, the noise bench at slow_hot with the feed noisy and noiseless.
    * - S1
      - Only S21 would be held on the extracted core. The other extracted-transistor rows (NF, S11, K, \|Delta\|, supply rejection, power) would stay in the configuration of kind models, whose benches load the schematic, and lose their wire loads once the core is drawn. A layout whose coupling pulls K below 1 or spoils S11 would pass.
@@ -80,7 +80,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design
-     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). On the redrawn core S21 at 5.2 GHz falls to -1.15 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -4.70 to +10.47 dBm at tt (runs/model.txt). On the first drawn core these were -0.96 dB and +10.49 dBm (runs/model.txt at commit 76892db). Rfeed is left as designed, and the bleed too, although its own fault is no longer caught (R5).
+     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). On the core as built S21 at 5.2 GHz falls to -1.84 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -1.99 to +13.08 dBm at tt (runs/model.txt). On the first drawn core these were -0.96 dB and +10.49 dBm (runs/model.txt at commit 76892db). Rfeed is left as designed, and the bleed too, although its own fault is no longer caught (R5).
      - faults check of ``signoff run signoff/lna.toml`` (caught by spec:s21); runs/model.txt gives the model's figures with and without the fault at every corner.
    * - R14
      - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.
@@ -101,7 +101,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - Qref sat 8 um from the centroid of Q1's emitters in x, the emitter legs ran 0.10 to 0.91 ohm, and the nearest ties were 9 to 24 um away, where doc/layout.md said each unit's own ring tied it.
      - mirror accuracy, power_mismatch margin, a false claim
      - Qref's emitter lies at the x of the centroid of Q1's forty emitters. The legs run 0.133 to 0.191 ohm into one Metal4 sheet (``make gds``). Contacted ptap1 strips lie left and right of every unit, 1.17 um from Q1, Q2 and the dummies and 9.5 um from Qref (doc/layout.md, Substrate ties).
-     - tests/test_layout.py (Qref at Q1's centroid, ties within 10 um on two sides of every unit); the mismatch rows of ``signoff run signoff/lna.toml`` on the new layout: S21 18.29 dB at worst and power 8.09 mW at worst over 16 samples.
+     - tests/test_layout.py (Qref at Q1's centroid, ties within 10 um on two sides of every unit); the mismatch rows of ``signoff run signoff/lna.toml``: S21 17.20 dB at worst and power 8.18 mW at worst over 16 samples.
    * - R18
      - The pending row kit_wide_space said that TM2.bR runs only with the deck's RECOMMENDED option and that this was not checked, where signoff's DRC log shows it enabled. rules.py gated nothing.
      - a 'tool:' row partly untrue, a rule that nothing checks
@@ -130,7 +130,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R23
      - 40% of the first drawn core's 0.153 mm2 bounding box was empty, and the thirteenth filter unit sat alone in a fourth row.
      - area (reported)
-     - Fifteen 6.35 pF units (95 pF) fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 478 by 200 um, 95,652 um2.
+     - Fifteen 6.35 pF units (95 pF) fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 478 by 200 um, 95,636 um2.
      - core_area of ``signoff run signoff/lna_core.toml``; tests/test_layout.py (bounding box at most 0.1 mm2, filter units in a full rectangle).
    * - R26
      - Cuts sized for current alone make 0.64 ohm a level at typical and 1.43 ohm at the highest via resistance. Over nine level changes that is a filter drop near 100 mV at wcs, while the capacitance-only filter_drop row reads about 20 mV.
