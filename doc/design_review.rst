@@ -31,7 +31,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
      - risks iip3, judged on the model
      - The model carries Q1's square-law and cubic terms, fitted at the intrinsic junction of an isothermal block sweep, and the base's low-frequency network (Rfeed, Qref behind Rcomp and the ballast, Cm, Cdc to the source). Its two-tone is read after 300 ns of settling. In scratch runs on the schematic at tt before the core was redrawn, which are not recorded, holding the transistors' base at its DC voltage through 1 uH raised their intercept from -4.6 to -1.0 dBm, so the beat at the base is the mechanism (doc/notes/model-iip3.md). R13 replaces the Rfeed fault.
-     - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 0.5 dB at 10 MHz at every corner. At 100 MHz the model reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot, a spacing that no row holds.
+     - ``make twotone`` at 1, 10 and 100 MHz spacing with the model beside the extracted core (runs/twotone.txt): within 0.70 dB at 10 MHz at every corner. At 100 MHz the model reads 1.47 dB above the transistors at slow_cold, a spacing that no row holds.
    * - R5
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
@@ -80,7 +80,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R13
      - Tripling Rfeed leaves about 120 mV of base-current drop uncompensated and is caught by nothing reliably, so it shows nothing about R4.
      - the faults check, pressure to weaken the design
-     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). On the core as built S21 at 5.2 GHz falls to -1.84 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -1.99 to +13.08 dBm at tt (runs/model.txt). On the first drawn core these were -0.96 dB and +10.49 dBm (runs/model.txt at commit 76892db). Rfeed is left as designed, and the bleed too, although its own fault is no longer caught (R5).
+     - The model fault types Cdc's side as 5.16 um in place of 51.6 um (tests/faults/cdc_decimal_slip.patch, which rebuilds the GDS). On the core as built S21 at 5.2 GHz falls to -1.84 dB at slow_hot against the limit of 11 dB, and the model's IIP3 moves from -2.24 to +12.34 dBm at tt (runs/model.txt). On the first drawn core these were -0.96 dB and +10.49 dBm (runs/model.txt at commit 76892db). Rfeed is left as designed, and the bleed too, although its own fault is no longer caught (R5).
      - faults check of ``signoff run signoff/lna.toml`` (caught by spec:s21); runs/model.txt gives the model's figures with and without the fault at every corner.
    * - R14
      - Noise parameters fitted at the pin, outside Lg, count Lg's loss twice when used inside lna.spice's Lg.
