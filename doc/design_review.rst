@@ -60,8 +60,8 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R9
      - A record of the transistor two-tone at tt and fast_cold only would miss the worst corner, and the lower IM3 product lies 4 to 10 dB above the upper one.
      - risks iip3 and the model's agreement
-     - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 3.6 to 10.0 dB above the upper one at 10 MHz, and the lowest intercept is at fast_hot with tones 10 MHz apart (doc/notes/twotone.md).
-     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt), with the model beside it: within 0.5 dB at 10 MHz at every corner.
+     - ``make twotone`` records the two-tone at all five corners and reads IIP3 from the worse product. On the extracted core the lower product lies 2.5 to 4.9 dB above the upper one at 10 MHz, and the lowest intercept is at slow_cold with tones 1 MHz apart (doc/notes/twotone.md).
+     - ``make twotone`` at every corner with tones 1, 10 and 100 MHz apart (runs/twotone.txt), with the model beside it: within 0.70 dB at 10 MHz at every corner.
    * - R10
      - Once the benches simulate the extraction of a GDS from a script that does not read circuits/, a fault patched into a schematic never reaches the simulated netlist, and a size changed in one view goes unseen, since LVS does not compare resistor bodies. Rf (rppd, l of 0.4 um) broke Rppd.e.
      - the faults check cannot fail, drift between views, a DRC error
