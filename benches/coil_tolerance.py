@@ -226,46 +226,11 @@ def read_limits(path):
     return rows
 
 
-def held(row, corner):
-    return corner in row.get("corners", [corner])
-
-
 def read_run(folder, variant, corner, bench, rows, source):
     """Figures and signoff's verdicts of one run, or InputError with the reason it gave none."""
     runs = Path(folder) / "runs"
     name = f"{corner}.{bench}"
-    log = runs / f"{name}.log"
-    status_path = runs / f"{name}.status"
-    if not status_path.is_file():
-        raise errors.InputError("not run (no status file)")
-    status = status_path.read_text().strip()
-    if status not in ("0", "1"):
-        raise errors.InputError(f"signoff sim exited {status or 'without a status'}: {leads.first_line(log)}")
-
-    # signoff sim exits 1 on a missed row and on a failed run alike. A failed run prints
-    # its reason in place of the figures, and that line is given whole.
-    try:
-        figures = crossings.read_figures(log, bench, corner)
-    except errors.InputError as error:
-        said = leads.first_line(log)
-        failed = said.startswith(f"{bench} {corner}: ") and "not a figure" in str(error)
-        raise errors.InputError(said if failed else str(error)) from None
-    verdicts, _ = crossings.read_verdicts(log)
-    mine = [row for row in rows if row["figure"].split(".")[0] == bench and held(row, corner)]
-    for row in mine:
-        if row["figure"].split(".")[1] not in figures:
-            raise errors.InputError(f"printed no {row['figure']}")
-        said = verdicts.get(row["name"])
-        if said is None:
-            raise errors.InputError(f"signoff printed no verdict of row {row['name']}")
-        if said not in ("met", "missed"):
-            raise errors.InputError(f"row {row['name']} {said}: {leads.first_line(log)}")
-    stretch = {row["name"] for row in rows if row.get("stretch")}
-    missed = [row for row, said in verdicts.items() if said == "missed" and row not in stretch]
-    if status == "1" and not missed:
-        raise errors.InputError(f"signoff sim exited 1 with every binding row met: {leads.first_line(log)}")
-    if status == "0" and missed:
-        raise errors.InputError(f"signoff sim exited 0 with {', '.join(missed)} missed")
+    figures, verdicts, mine = leads.judged(runs, name, bench, corner, rows)
 
     # The run must have simulated the extracted core with this variant's coils.
     run = runs / name / "spec" / bench / corner
@@ -344,7 +309,7 @@ def worst_combination(results, corner, row, step):
 # RECORD
 
 def cell(results, variant, corner, row):
-    if not held(row, corner):
+    if not leads.held(row, corner):
         return "-"
     value = figure(results, variant, corner, row)
     return "failed" if value is None else "%.5g %s" % value
@@ -360,7 +325,7 @@ def missed_rows(results, names, corners, rows):
     for name in names:
         for corner in corners:
             for row in rows:
-                if row.get("stretch") or not held(row, corner):
+                if row.get("stretch") or not leads.held(row, corner):
                     continue
                 value = figure(results, name, corner, row)
                 if value is None:
@@ -418,7 +383,7 @@ def record(limits, out, source, rows, results, failures):
                              + [f"Q of {COILS[coil]}" for coil in COILS], table)
 
     for corner in CORNERS:
-        shown = [row for row in rows if held(row, corner)]
+        shown = [row for row in rows if leads.held(row, corner)]
         lines += ["", f"FIGURES AT {corner.upper()}"]
         lines += crossings.table(
             ["variant"] + [crossings.row_label(row) for row in shown],
@@ -430,7 +395,7 @@ def record(limits, out, source, rows, results, failures):
     table = []
     for row in binding:
         for corner in CORNERS:
-            if not held(row, corner):
+            if not leads.held(row, corner):
                 continue
             nominal_value = figure(results, "nominal", corner, row)
             for step in STEPS:

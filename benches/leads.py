@@ -245,12 +245,10 @@ def held(row, corner):
     return corner in row.get("corners", [corner])
 
 
-def read_run(folder, corner, bench, rows, resistors):
-    """Figures and signoff's verdicts of one run, or InputError with the reason it gave none."""
-    runs = Path(folder) / "runs"
-    name = f"{corner}.{bench}"
-    log = runs / f"{name}.log"
-    status_path = runs / f"{name}.status"
+def read_log(runs, name, bench, corner):
+    """Exit status and figures of the run NAME whose log and status file sit in RUNS."""
+    log = Path(runs) / f"{name}.log"
+    status_path = Path(runs) / f"{name}.status"
     if not status_path.is_file():
         raise errors.InputError("not run (no status file)")
     status = status_path.read_text().strip()
@@ -265,6 +263,12 @@ def read_run(folder, corner, bench, rows, resistors):
         said = first_line(log)
         failed = said.startswith(f"{bench} {corner}: ") and "not a figure" in str(error)
         raise errors.InputError(said if failed else str(error)) from None
+    return status, figures, log
+
+
+def judged(runs, name, bench, corner, rows):
+    """Figures, signoff's verdicts and the rows of this bench and corner, checked against the exit status."""
+    status, figures, log = read_log(runs, name, bench, corner)
     verdicts, _ = crossings.read_verdicts(log)
     mine = [row for row in rows if row["figure"].split(".")[0] == bench and held(row, corner)]
     for row in mine:
@@ -281,6 +285,14 @@ def read_run(folder, corner, bench, rows, resistors):
         raise errors.InputError(f"signoff sim exited 1 with every binding row met: {first_line(log)}")
     if status == "0" and missed:
         raise errors.InputError(f"signoff sim exited 0 with {', '.join(missed)} missed")
+    return figures, verdicts, mine
+
+
+def read_run(folder, corner, bench, rows, resistors):
+    """Figures and signoff's verdicts of one run, or InputError with the reason it gave none."""
+    runs = Path(folder) / "runs"
+    name = f"{corner}.{bench}"
+    figures, verdicts, mine = judged(runs, name, bench, corner, rows)
 
     # The run must have simulated this variant's netlist, resistors and values alike.
     cells = sorted((runs / name / "spec" / bench).glob("*/cells.spice"))

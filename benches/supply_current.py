@@ -25,19 +25,7 @@ def read_corners(path):
 
 def read_run(folder, corner, vdd):
     """Power, power over the supply and the metered supply current of one ramp run, in mW and mA."""
-    log = Path(folder) / f"{corner}.log"
-    status_path = Path(folder) / f"{corner}.status"
-    if not status_path.is_file():
-        raise errors.InputError("not run (no status file)")
-    status = status_path.read_text().strip()
-    if status not in ("0", "1"):
-        raise errors.InputError(f"signoff sim exited {status or 'without a status'}: {leads.first_line(log)}")
-    try:
-        figures = crossings.read_figures(log, BENCH, corner)
-    except errors.InputError as error:
-        said = leads.first_line(log)
-        failed = said.startswith(f"{BENCH} {corner}: ") and "not a figure" in str(error)
-        raise errors.InputError(said if failed else str(error)) from None
+    _, figures, _ = leads.read_log(folder, corner, BENCH, corner)
     if POWER not in figures:
         raise errors.InputError(f"printed no {BENCH}.{POWER}")
 
