@@ -19,7 +19,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import post_noise  # noqa: E402
 import post_sp  # noqa: E402
 import post_tone_sweep  # noqa: E402
-from ovafront import compression, errors, noiseparams, png, post, ratings, stability, touchstone, worst  # noqa: E402
+import touchstone as touchstone_files  # noqa: E402
+from ovafront import compression, errors, png, post, ratings, stability, touchstone, worst  # noqa: E402
 from ovafront._checks import number_row, read_text  # noqa: E402
 
 BAND = (5.1e9, 5.3e9)
@@ -27,7 +28,6 @@ FULL_SPAN = (0.1e9, 15e9)
 ZOOM_SPAN = (4.0e9, 6.5e9)
 SP_CORNERS = ("tt", "slow_hot", "fast_cold")
 NOISE_CORNERS = ("tt", "slow_hot")
-MIN_FMIN_POINTS = 3
 SUMMARY = ["corner", "gain_db", "input_p1db_dbm", "output_p1db_dbm", "q2_vce_min_v", "q2_vce_max_v"]
 SUMMARY_TOLERANCE = 0.02  # the record prints steps to 3 decimals and its summary to 2
 STRESS_TOLERANCE = 0.002
@@ -48,32 +48,14 @@ BAND_COLOR = "0.88"
 
 # RUN FOLDERS
 
-def run_folder(runs, corner, bench):
-    """Folder of one run under RUNS/CORNER.BENCH, which must have simulated the extracted core."""
-    folder = Path(runs) / f"{corner}.{bench}" / "spec" / bench / corner
-    if post_tone_sweep.netlist(folder) != "extraction":
-        raise errors.InputError(f"{folder}: {bench} at {corner} simulated the schematic, not the extracted core")
-    return folder
+# The datasheet's runs are read as make touchstone reads them
+run_folder = touchstone_files.run_folder
 
 
 def read_fmin(folder):
     """Frequencies (Hz) and Fmin (dB) of a noiseparams_band run, one subfolder per frequency."""
-    folder = Path(folder)
-    paths = sorted(folder.glob("*/noiseparams.json"))
-    if len(paths) < MIN_FMIN_POINTS:
-        raise errors.InputError(f"{folder}: {len(paths)} noise-parameter fits, at least {MIN_FMIN_POINTS} are needed")
-    points = []
-    for path in paths:
-        freq, params = noiseparams.read_json(path)
-        try:
-            named = float(path.parent.name)
-        except ValueError:
-            raise errors.InputError(f"{path}: folder {path.parent.name} does not name a frequency") from None
-        if not math.isclose(freq, named, rel_tol=1e-6):
-            raise errors.InputError(f"{path}: fit at {freq:g} Hz in the folder of {named:g} Hz")
-        points.append((freq, params.fmin_db))
-    points.sort()
-    return np.array([freq for freq, _ in points]), np.array([fmin for _, fmin in points])
+    points = touchstone_files.read_noise(folder)
+    return np.array([freq for freq, _ in points]), np.array([params.fmin_db for _, params in points])
 
 
 # LIMITS
