@@ -1,6 +1,6 @@
 # ovafront-lna
 
-ovafront-lna is a 5.2 GHz low-noise amplifier for the receiver of a wireless microcontroller, on IHP SG13G2. It is the inductively degenerated cascode LNA of 0.18 um RF CMOS designs carried to npn13G2 heterojunction bipolar transistors. Q1, four npn13G2 units of ten emitters at about 5 mA, works as a common-emitter stage with the emitter coil Le and the base coil Lg. Q2 stacks on it as a common-base stage and drives a coil load with a capacitive tap to 50 ohm. A mirror sets the collector current from a 250 uA reference, and an RC filter isolates the amplifier from the digital supply. The supply is 1.5 V (1.35 to 1.65 V), because npn13G2 breaks down near 1.6 V, and the collector-emitter voltage is split across the two transistors.
+ovafront-lna is a 5.2 GHz low-noise amplifier for the receiver of a wireless microcontroller, on IHP SG13G2. It is the inductively degenerated cascode LNA of 0.18 um RF CMOS designs carried to npn13G2 heterojunction bipolar transistors. Q1, four npn13G2 units of ten emitters at about 5 mA, works as a common-emitter stage with the emitter coil Le and the base coil Lg. Q2 stacks on it as a common-base stage and drives a coil load with a capacitive tap to 50 ohm, and a 1.5 kohm resistor across the coil lowers its Q. A mirror sets the collector current from a 250 uA reference, and an RC filter isolates the amplifier from the digital supply. The supply is 1.5 V (1.35 to 1.65 V), because npn13G2 breaks down near 1.6 V, and the collector-emitter voltage is split across the two transistors.
 
 The emitter length, the current density and 0.5 pF across Q1's base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at 5.2 GHz (a simultaneous noise and power match). The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, and about 50 fF of the drawn straps between base and emitter (doc/layout.md). doc/match.md gives the derivation. The three coils are lumped models with a Q of 8 at 5.2 GHz, kept outside the drawn core, and their loss counts in every figure.
 
@@ -9,8 +9,8 @@ The emitter length, the current density and 0.5 pF across Q1's base and emitter 
                                                    │                  │
                                      [cascode_bias: Rcb, Ccb]     Ld coil (off core)
                                                    │ cbase            │
-                                                   Q2 ───────────── coll ──[lc_load: C1]── rfout
-                                                   │ mid, rhigh bleed to gnd          C2 to gnd
+                                                   Q2 ───────────── coll ──[lc_load: C1, Rq to vtank]── rfout
+                                                   │ mid, rhigh bleed to gnd                    C2 to gnd
  rfin ── Lg coil (off core) ── Cdc ── base ─────── Q1, Cex from base to emitter
  iref ──[mirror_bias: Qref, ballast, Cm]── Rfeed ── base
                                                    Q1 emitter ── emit ── Le coil (off core) ── gnd
@@ -18,38 +18,38 @@ The emitter length, the current density and 0.5 pF across Q1's base and emitter 
 
 ## Results
 
-The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The estimated wire loads hold no capacitance from base to emit, where the extraction adds about 50 fF of drawn straps to Cex's 0.46 pF. The model rows are the Verilog-A model (lna_va) of the same run, against the extracted core. The verdict of that run is SIGNOFF OPEN, with the uncaught fault no_bleed its one open item (below).
+The extracted figures are from `signoff run signoff/lna.toml`, where every bench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds, made by `make gds`). The schematic figures are the same benches on the schematic of lna_core with the estimated wire loads of benches/wire_loads.spice, from `make schematic-record` (runs/schematic_rows.txt). The worst corner is the corner that comes closest to the limit. The estimated wire loads hold no capacitance from base to emit, where the extraction adds about 50 fF of drawn straps to Cex's 0.46 pF. The model rows are the Verilog-A model (lna_va) of the same run, against the extracted core. The verdict of that run is SIGNOFF OPEN, with every row met and the uncaught fault no_bleed its one open item (below).
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz | at least 11 dB | 18.56 dB | 16.17 dB (slow_hot) | 16.60 dB (slow_hot) |
-| S11, 5.1 to 5.3 GHz | at most -8 dB | -20.89 dB | -14.07 dB (slow_hot) | -14.35 dB (fast_cold) |
-| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -11.36 dB | -7.42 dB, missed (slow_hot) | -8.58 dB, missed (slow_hot) |
-| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.59 dB | 2.35 dB (slow_hot) | 2.19 dB (slow_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.59 dB | 1.59 dB | 1.48 dB |
-| Rollett K, 0.1 to 15 GHz | above 1 | 4.71 | 4.07 (fast_cold) | 7.02 (fast_cold) |
-| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.980 | 0.986 (fast_cold) | 0.986 (fast_cold) |
-| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 44.5 dB | 42.5 dB (slow_hot) | 43.0 dB (slow_hot) |
+| S21, 5.1 to 5.3 GHz | at least 11 dB | 17.54 dB | 15.57 dB (slow_hot) | 15.95 dB (slow_hot) |
+| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.38 dB | -14.09 dB (slow_hot) | -14.71 dB (fast_cold) |
+| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -17.69 dB | -11.12 dB (slow_hot) | -10.10 dB (fast_cold) |
+| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.68 dB | 2.44 dB (slow_hot) | 2.28 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.68 dB | 1.68 dB | 1.57 dB |
+| Rollett K, 0.1 to 15 GHz | above 1 | 7.69 | 7.04 (slow_cold) | 11.9 (fast_cold) |
+| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.966 | 0.970 (slow_cold) | 0.970 (slow_cold) |
+| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 44.0 dB | 42.4 dB (slow_hot) | 42.8 dB (slow_hot) |
 | Supply power at tt | at most 12 mW | 7.79 mW | 7.79 mW | 7.79 mW |
 | Supply filter drop | at most 60 mV | 21.6 mV | 23.2 mV (slow_cold) | 23.2 mV (slow_cold) |
 | Highest Vce during the supply ramp | at most 1.3 V | 0.833 V | 1.053 V (fast_hot) | 1.053 V (fast_hot) |
-| Bias settling after the ramp | at most 10 us | 0.0005 us | 0.0045 us (slow_hot) | 0.0054 us (slow_hot) |
-| Gain of a -30 dBm tone at tt | at least 11 dB | 18.71 dB | 18.71 dB | 19.00 dB |
-| Gain of a -30 dBm tone | at least 11 dB | 18.71 dB | 16.48 dB (slow_hot) | 16.87 dB (slow_hot) |
-| S21 over 16 mismatch samples at tt | at least 11 dB | | 18.29 dB (sample 1) | 18.64 dB (sample 14) |
-| Power over 16 mismatch samples at tt | at most 12 mW | | 8.09 mW (sample 14) | 7.95 mW (sample 11) |
-| IIP3 of the model, worst corner | at least -14 dBm | -4.70 dBm (model) | -5.95 dBm, model (fast_hot) | |
-| Model S21 against the transistors | within 0.5 dB | 0.13 dB | 0.31 dB, model against extracted (slow_hot) | |
+| Bias settling after the ramp | at most 10 us | 0.0010 us | 0.0011 us (fast_cold) | 0.0011 us (fast_cold) |
+| Gain of a -30 dBm tone at tt | at least 11 dB | 17.62 dB | 17.62 dB | 17.86 dB |
+| Gain of a -30 dBm tone | at least 11 dB | 17.62 dB | 15.77 dB (slow_hot) | 16.11 dB (slow_hot) |
+| S21 over 16 mismatch samples at tt | at least 11 dB | | 17.20 dB (sample 5) | 17.40 dB (sample 14) |
+| Power over 16 mismatch samples at tt | at most 12 mW | | 8.18 mW (sample 9) | 8.12 mW (sample 11) |
+| IIP3 of the model, worst corner | at least -14 dBm | -2.24 dBm (model) | -3.36 dBm, model (slow_hot) | |
+| Model S21 against the transistors | within 0.5 dB | 0.09 dB | 0.31 dB, model against extracted (slow_hot) | |
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. It has zero DRC errors in the kit's deck and an LVS match, and its planted fault (a dropped via under Rfeed's base end) is caught by LVS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 16.17 dB at slow_hot, the least of the five corners. Its bounding box is 478 by 200 um, 95,652 um2, and the supply filter's fifteen 6.35 pF units fill a 5 by 3 rectangle on its right. doc/layout.md describes the floorplan.
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. It has zero DRC errors in the kit's deck and an LVS match, and its planted fault (a dropped via under Rfeed's base end) is caught by LVS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 15.57 dB at slow_hot, the least of the five corners. Its bounding box is 478 by 200 um, 95,636 um2, and the supply filter's fifteen 6.35 pF units fill a 5 by 3 rectangle on its right. doc/layout.md describes the floorplan.
 
-The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 6.7 mA into the core. The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.57 to 0.95 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.43 dB at typical and 2.47 dB at highest via resistance (slow_hot), and the filter drop is 24.9 mV at most (slow_cold, highest).
+The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 6.7 mA into the core. The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.57 to 0.95 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.51 dB at typical and 2.56 dB at highest via resistance (slow_hot), and the filter drop is 24.8 mV at most (slow_cold, highest).
 
-The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.19 mA at tt and 4.99 to 5.29 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
+The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.20 mA at tt and 5.01 to 5.29 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
 
-Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every binding row is met there, and the stretch row S22 misses at the five crossings with wcs capacitors (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -16.84 dBm at tt and -17.20 dBm at fast_cold, the lowest of its three corners, on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -6.05 dBm at worst on the extraction (fast_hot, tones 10 MHz apart, -30 dBm per tone), with the lower IM3 product 3.6 to 10.0 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md).
+Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every row that they run is met there, the stretch row S22 included (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -14.77 dBm at tt and between -14.03 and -15.11 dBm over the five corners (slow_cold the lowest) on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -4.07 dBm at worst on the extraction (slow_cold, tones 1 MHz apart, -30 dBm per tone, level check against -40 dBm held), with the lower IM3 product 2.5 to 4.9 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md). That misses the design's aim of -4 dBm by 0.07 dB, and doc/notes/base-feed.md gives the attempts on Rfeed that led there.
 
-The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap and fault with its reason: the stretch row S22, the kit's wide-metal space rules, the wire resistance that the extraction leaves out, and the fault no_bleed.
+The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap, fault and aim with its reason: the kit's wide-metal space rules, the wire resistance that the extraction leaves out, the fault no_bleed, and the transistors' IIP3 aim at narrow tone spacing, which gates nothing.
 
 ## Running it
 
@@ -60,7 +60,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, the rule margins, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep, `make twotone` records the transistor two-tone at every corner (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
+`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep from -40 to 0 dBm at the five corners (runs/tone_sweep.txt), `make ratings` runs the ramp bench at supplies up to 2.05 V and the reference-current and temperature sweeps at the five corners (runs/ratings.txt), and both rewrite the datasheet's absolute maximum ratings. `make twotone` records the transistor and model two-tone at every corner and spacing at -30 and -40 dBm per tone (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. `make tone-sweep`, `make ratings`, `make twotone`, `make leads` and `make coil-tolerance` run JOBS simulations at a time, each on one ngspice thread, two unless the command line sets it (`make twotone JOBS=1`). While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
 
 ## Touchstone files
 
@@ -70,7 +70,7 @@ On a fresh machine, from the project's root:
 - The noise block holds Fmin, Gamma_opt and Rn over 50 ohm at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz, fitted by `ovafront noiseparams` in the noiseparams_band bench (`signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`), with the source at 290 K and the load noiseless.
 - Port 1 is the source side of Lg and port 2 is rfout, so the coils (Q 8) are inside the file. The bias fixture of the sp bench is included as well: the supply from its EMF through 1 ohm and 1 nH, and 250 uA into iref.
 
-A simulator that reads the noise block of a Touchstone 1.1 file takes each file as a noisy 2-port. Outside 5.1 to 5.3 GHz the noise data are not defined and each simulator extrapolates in its own way, so no noise figure outside the band is to be read from them (scikit-rf gives NaN there). `make touchstone` reads every file back with scikit-rf and prints its NF from 50 ohm and Fmin at 5.2 GHz. For lna_tt.s2p these are 1.558 dB and 1.543 dB, and runs/model.txt gives the same 1.558 dB for the extracted core at 50 ohm. In Python:
+A simulator that reads the noise block of a Touchstone 1.1 file takes each file as a noisy 2-port. Outside 5.1 to 5.3 GHz the noise data are not defined and each simulator extrapolates in its own way, so no noise figure outside the band is to be read from them (scikit-rf gives NaN there). `make touchstone` reads every file back with scikit-rf and prints its NF from 50 ohm and Fmin at 5.2 GHz. For lna_tt.s2p these are 1.644 dB and 1.623 dB, and runs/model.txt gives the same 1.644 dB for the extracted core at 50 ohm. In Python:
 
     import skrf
     lna = skrf.Network("build/touchstone/lna_tt.s2p")
@@ -85,10 +85,10 @@ The files hold one bias point and small signal only, so they say nothing about c
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, the core, the off-core coils and the top level |
 | layout/ | lna_core.py (the drawn core from the kit's PCells, and its path table), rules.py (rule margins), plot.py (layout picture with the transistor column and the ports) |
-| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep, twotone, model), the configurations and collectors of the crossings and the two-tone, the wiring-resistance runs (leads.py), the coil-tolerance runs (coil_tolerance.py), the supply-current record (supply_current.py), the Touchstone writer (touchstone.py), and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
+| benches/ | ngspice decks and their post scripts (sp, noise, psrr, ramp, tone, match, noiseparams, tone_sweep, twotone, model), the configurations and collectors of the crossings and the two-tone, the wiring-resistance runs (leads.py), the coil-tolerance runs (coil_tolerance.py), the supply-current record (supply_current.py), the absolute maximum runs (ratings.sp, ratings.py), the Touchstone writer (touchstone.py), and the configuration of the datasheet's runs (plots.toml, with noiseparams_band) |
 | model/ | the Verilog-A model of the core (lna_core.va), its wrapper lna_core_va and the model top level lna_va |
 | ovafront/ | Python package: noise parameters from .noise runs, noise and gain circles, Rollett K and \|Delta\|, worst-case picking, a Touchstone reader and writer with noise blocks, a wrdata reader, bench measurements, the two-tone intercept |
 | signoff/ | lna.toml (kind models) and lna_core.toml (kind analog), the locked limits files and the pending list |
 | tests/ | pytest tests, cases/ (inputs the project writes), faults/ (planted bugs) |
-| doc/ | the datasheet, the match derivation, the layout, the design review, failure notes, and the plots with their script plots.py |
+| doc/ | the datasheet, the match derivation, the layout, the design review, failure notes, the plots with their script plots.py, and ratings_table.py, which writes the datasheet's absolute maximum table |
 | runs/ | records of runs outside CI, each with the command that made it |

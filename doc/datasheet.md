@@ -1,8 +1,8 @@
 # ovafront-lna datasheet
 
-ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) matches to 50 ohm. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
+ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) couples to 50 ohm, with a 1.5 kohm resistor (Rq) across the tank. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
 
-The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 43.0 - j3.5 ohm at 5.2 GHz and the NF at 50 ohm lies 0.016 dB above Fmin (noiseparams bench at tt, printed by `make circles` and not kept in runs/).
+The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 42.6 - j5.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.022 dB above Fmin (`signoff sim signoff/lna.toml noiseparams --corner tt --samples 0 -j 1`, the run of `make circles`, not kept in runs/).
 
 ## Changes from the CMOS design
 
@@ -23,7 +23,7 @@ The IP is the drawn core lna_core. The three coils connect to its pins outside t
 | rfin | RF input, Cdc's top plate | from the 50 ohm source through Lg |
 | emit | Q1's emitters | to ground through Le |
 | coll | cascode collector, to C1 | to vtank through Ld |
-| vtank | filtered supply | feeds Ld |
+| vtank | filtered supply | feeds Ld and Rq |
 | rfout | RF output, the tap between C1 and C2 | 50 ohm load |
 | vdd | supply | 1.35 to 1.65 V |
 | iref | reference current input | 250 uA from vdd |
@@ -68,8 +68,8 @@ The table is written into this page by doc/ratings_table.py, which `make ratings
 
 - Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current arrives after the supply and only the bleed holds the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only.
 - RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
-- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1. The sweep's mean base current is the evidence. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current falls from 1.832 to 1.818 uA between -24 and -22 dBm while the core current rises by 1.8%, as its peak Vce goes from 1.333 to 1.465 V, so avalanche at the peaks already takes current out of the base just above 1.4 V. From -20 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 483 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
-- A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.82 V (slow_hot) to 2.60 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
+- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1. The sweep's mean base current is the evidence. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7%, as its peak Vce goes from 1.353 to 1.491 V. It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 476 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
+- A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.83 V (slow_hot) to 2.57 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
 - Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 6.7 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
 - Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
 
@@ -77,58 +77,59 @@ No ESD, latch-up or storage rating is given, since no run and no figure of the k
 
 ## Results
 
-Every figure in this table is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The worst corner is the corner that comes closest to the limit. The limits are the specification's.
+Every figure in this table but the last row is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The last row is the transistors' two-tone on the same extraction from `make twotone` (runs/twotone.txt). The worst corner is the corner that comes closest to the limit. The limits are the specification's, and the last row's aim is the design's own.
 
 | Row | Limit | tt | Worst | Worst corner | Netlist |
 |---|---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 18.56 dB | 16.17 dB | slow_hot | extracted |
-| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -20.89 dB | -14.07 dB | slow_hot | extracted |
-| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -11.36 dB | -7.42 dB, missed | slow_hot | extracted |
-| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.59 dB | 2.35 dB | slow_hot | extracted |
-| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.59 dB | | tt only | extracted |
-| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 4.71 | 4.07 | fast_cold | extracted |
-| \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.980 | 0.986 | fast_cold | extracted |
-| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 44.5 dB | 42.5 dB | slow_hot | extracted |
+| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 17.54 dB | 15.57 dB | slow_hot | extracted |
+| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -21.38 dB | -14.09 dB | slow_hot | extracted |
+| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -17.69 dB | -11.12 dB | slow_hot | extracted |
+| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.68 dB | 2.44 dB | slow_hot | extracted |
+| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.68 dB | | tt only | extracted |
+| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 7.69 | 7.04 | slow_cold | extracted |
+| \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.966 | 0.970 | slow_cold | extracted |
+| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 44.0 dB | 42.4 dB | slow_hot | extracted |
 | Supply power at tt (power) | at most 12 mW | 7.79 mW | | tt only | extracted |
 | Supply filter drop (filter_drop) | at most 60 mV | 21.6 mV | 23.2 mV | slow_cold | extracted |
 | Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.833 V | 1.053 V | fast_hot | extracted |
-| Bias settling after the ramp (settle) | at most 10 us | 0.0005 us | 0.0045 us | slow_hot | extracted |
-| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 18.71 dB | | tt only | extracted |
-| Gain of a -30 dBm tone (function) | at least 11 dB | 18.71 dB | 16.48 dB | slow_hot | extracted |
-| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 18.29 dB | tt, sample 1 | extracted |
-| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.09 mW | tt, sample 14 | extracted |
-| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -4.70 dBm | -5.95 dBm | fast_hot | model |
-| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.13 dB | 0.31 dB | slow_hot | model against extracted |
+| Bias settling after the ramp (settle) | at most 10 us | 0.0010 us | 0.0011 us | fast_cold | extracted |
+| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 17.62 dB | | tt only | extracted |
+| Gain of a -30 dBm tone (function) | at least 11 dB | 17.62 dB | 15.77 dB | slow_hot | extracted |
+| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 17.20 dB | tt, sample 5 | extracted |
+| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.18 mW | tt, sample 9 | extracted |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -2.24 dBm | -3.36 dBm | slow_hot | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.09 dB | 0.31 dB | slow_hot | model against extracted |
+| IIP3 of the transistors, worst corner and spacing (no row, aim in signoff/pending) | at least -4 dBm (aim) | -2.74 dBm (10 MHz) | -4.07 dBm, aim missed | slow_cold, 1 MHz | extracted |
 
-The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every binding row is met and the stretch row S22 is missed, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below).
+The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every row is met, the stretch rows included, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below). The transistors' intercept is read with tones 1, 10 and 100 MHz apart at -30 dBm per tone, and its level check against -40 dBm holds at the worst case. Its aim of -4 dBm gates nothing and is listed in signoff/pending as iip3_narrow_spacing.
 
 The supply current at each corner is the power row's figure (ramp.power_mw, after the supply ramp with the reference current arriving with the supply) over that corner's supply. It includes the 250 uA reference and every bias branch. The figures are from `make supply-current` (runs/supply_current.txt), which runs `signoff sim signoff/lna.toml ramp --corner CORNER --samples 0 -j 1` on the extracted core at each corner. The power row itself holds at tt only.
 
 | Corner | Supply | Temperature | Power | Supply current |
 |---|---|---|---|---|
-| tt | 1.5 V | 27 C | 7.79 mW | 5.19 mA |
+| tt | 1.5 V | 27 C | 7.79 mW | 5.20 mA |
 | slow_cold | 1.35 V | -40 C | 6.98 mW | 5.17 mA |
-| slow_hot | 1.35 V | 85 C | 6.74 mW | 4.99 mA |
-| fast_cold | 1.65 V | -40 C | 8.72 mW | 5.29 mA |
-| fast_hot | 1.65 V | 85 C | 8.72 mW | 5.29 mA |
+| slow_hot | 1.35 V | 85 C | 6.76 mW | 5.01 mA |
+| fast_cold | 1.65 V | -40 C | 8.71 mW | 5.28 mA |
+| fast_hot | 1.65 V | 85 C | 8.73 mW | 5.29 mA |
 
 The power is taken at the vdd pin, which sits 1 ohm times the current below the testbench's EMF, so the EMF's own current, which the record also gives, is about 0.02 mA higher at every corner.
 
-The following figures are not rows of the specification. Each is from the extracted core. `make circles` and `make plots` print their figures and keep no record in runs/. `make tone-sweep`, `make ratings`, `make leads` and `make coil-tolerance` keep theirs.
+The following figures are not rows of the specification. Each is from the extracted core. The noise-parameter runs print their figures and keep no record in runs/. `make tone-sweep`, `make ratings`, `make leads` and `make coil-tolerance` keep theirs.
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
-| Fmin at 5.2 GHz | 1.54 dB | 2.20 dB at slow_hot | `make plots` (noiseparams_band) |
-| Zopt at 5.2 GHz | 43.0 - j3.5 ohm | | `make circles` (noiseparams at tt) |
-| Rn at 5.2 GHz | 7.8 ohm | | `make circles` (noiseparams at tt) |
-| Maximum available gain at 5.2 GHz | 18.94 dB | | `make circles` |
-| NF with a conjugate-matched source at 5.2 GHz | 1.55 dB | | `make circles` |
-| Input 1 dB compression point | -16.84 dBm | -16.64 dBm at slow_cold, -15.81 dBm at slow_hot, -17.20 dBm at fast_cold, -16.63 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| Output 1 dB compression point | 0.87 dBm | 1.07 dBm at slow_cold, -0.32 dBm at slow_hot, 2.30 dBm at fast_cold, 1.06 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.65 dB | 2.43 dB at slow_hot | `make leads` (runs/leads.txt) |
-| NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.69 dB | 2.47 dB at slow_hot | `make leads` (runs/leads.txt) |
-| Supply filter drop with the wiring resistance at highest via resistance | 23.3 mV | 24.9 mV at slow_cold | `make leads` (runs/leads.txt) |
-| Core area, bounding box | 95,652 um2 (478 by 200 um) | | `signoff run signoff/lna_core.toml` |
+| Fmin at 5.2 GHz | 1.62 dB | 2.27 dB at slow_hot | `signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`, as `make plots` runs it |
+| Zopt at 5.2 GHz | 42.6 - j5.3 ohm | 36.0 - j9.1 ohm at slow_hot | `signoff sim signoff/lna.toml noiseparams --corner CORNER --samples 0 -j 1` |
+| Rn at 5.2 GHz | 8.2 ohm | 10.6 ohm at slow_hot | the same noiseparams runs |
+| Maximum available gain at 5.2 GHz | 17.70 dB | 16.15 dB at slow_hot | `python -m ovafront circles` on the sp and noiseparams runs of the corner, as `make circles` runs it at tt |
+| NF with a conjugate-matched source at 5.2 GHz | 1.64 dB | 2.28 dB at slow_hot | the same circles runs |
+| Input 1 dB compression point | -14.77 dBm | -15.11 dBm at slow_cold, -14.24 dBm at slow_hot, -15.01 dBm at fast_cold, -14.03 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Output 1 dB compression point | 1.86 dBm | 1.85 dBm at slow_cold, 0.54 dBm at slow_hot, 3.13 dBm at fast_cold, 2.31 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.74 dB | 2.51 dB at slow_hot | `make leads` (runs/leads.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.77 dB | 2.56 dB at slow_hot | `make leads` (runs/leads.txt) |
+| Supply filter drop with the wiring resistance at highest via resistance | 23.2 mV | 24.8 mV at slow_cold | `make leads` (runs/leads.txt) |
+| Core area, bounding box | 95,636 um2 (478 by 200 um) | | `signoff run signoff/lna_core.toml` |
 | Coil tolerance with every binding row met, tt and slow_hot | each coil within 30 % in any combination at Q 8, or at Q 6 or 10 at its value | | `make coil-tolerance` (runs/coil_tolerance.txt) |
 
 The extraction holds capacitance only. The wiring resistance in the `make leads` rows is the path table that layout/lna_core.py writes beside the GDS, put in series at each path's node of the extraction (doc/layout.md, Wiring). Every binding row holds there at the five corners.
@@ -147,23 +148,23 @@ Lg, Le and Ld are the user's parts. `make coil-tolerance` runs the sp and noise 
 - each coil alone, and all three together, at a Q of 6 and of 10, which a copy of coil_q8 takes as a parameter of its series resistor;
 - all eight sign combinations of the three coils at 10, 20, 30 and 40 %.
 
-The worst combination of a step is, for each row and corner, the one of its eight that leaves the least margin to the row's limit. At 10 % it is the combination that the coils moved alone predict for every binding row, each coil on the side that lowered the margin. The prediction fails for S21 at slow_hot from 30 % on, where Ld low is worse than Ld high. The drawn straps tune the tank low, so a small step down in Ld brings its resonance towards the band, and a step of 30 % carries it well above.
+The worst combination of a step is, for each row and corner, the one of its eight that leaves the least margin to the row's limit. At 10 % it is the combination that the coils moved alone predict for S21, S11, NF and Rollett K, each coil on the side that lowered the margin. The prediction fails for S21 at slow_hot from 20 % on, where Ld low is worse than Ld high. The tank sits low at slow_hot, so a small step down in Ld brings its resonance towards the band, and a step of 20 % or more carries it above. |Delta| moves by 0.0007 at most, and its worst combination at slow_hot differs from the prediction at 10 and 30 %.
 
 Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8 (Lg 0.98 to 1.82 nH, Le 0.175 to 0.325 nH, Ld 1.4 to 2.6 nH), and with any one coil, or all three, at a Q of 6 or of 10 at their values. Q and value were not varied together. This table gives the worst figure over tt and slow_hot at each step.
 
 | Row | Limit | Nominal coils | 10 % | 20 % | 30 % | 40 % | Worst combination |
 |---|---|---|---|---|---|---|---|
-| S21 | at least 11 dB | 16.17 dB | 15.10 dB | 13.97 dB | 12.31 dB | 9.29 dB, missed | slow_hot, Lg and Le high, Ld high to 20 % and low from 30 % |
-| S11 | at most -8 dB | -14.07 dB | -11.76 dB | -9.87 dB | -8.33 dB | -7.00 dB, missed | slow_hot, Lg high, Le and Ld low |
-| NF | at most 4.0 dB | 2.35 dB | 2.47 dB | 2.61 dB | 2.77 dB | 2.95 dB | slow_hot, Lg and Le high, Ld low |
-| Rollett K | above 1 | 4.71 | 4.44 | 4.22 | 4.02 | 3.85 | tt, Lg low, Le and Ld high |
-| \|Delta\| | below 1 | 0.9797 | 0.9798 | 0.9799 | 0.9801 | 0.9802 | tt, Le high |
+| S21 | at least 11 dB | 15.57 dB | 14.79 dB | 13.74 dB | 11.55 dB | 8.81 dB, missed | slow_hot, Lg and Le high, Ld high at 10 % and low from 20 % |
+| S11 | at most -8 dB | -14.09 dB | -11.86 dB | -9.99 dB | -8.43 dB | -7.08 dB, missed | slow_hot, Lg high, Le and Ld low |
+| NF | at most 4.0 dB | 2.44 dB | 2.57 dB | 2.71 dB | 2.88 dB | 3.06 dB | slow_hot, Lg and Le high, Ld low |
+| Rollett K | above 1 | 7.68 | 7.21 | 6.82 | 6.48 | 6.19 | slow_hot, Lg low, Le and Ld high |
+| \|Delta\| | below 1 | 0.9657 | 0.9658 | 0.9659 | 0.9660 | 0.9660 | tt, Le high |
 
-At 40 % the binding rows fail in two ways. S21 falls below 11 dB with Le high and Ld low (10.10 dB at tt and 9.29 dB at slow_hot with Lg high as well), since the tank then resonates above the band and Le's feedback lowers the gain further. S11 rises above -8 dB at slow_hot in all four combinations with Le low (-7.00 dB at worst, with Lg high and Ld low), since Le sets the real part of the input impedance. A Q of 6 on all three coils costs 1.1 dB of S21 and 0.25 dB of NF at slow_hot (15.06 dB and 2.60 dB), and a Q of 10 gains 0.71 dB and 0.15 dB.
+At 40 % the binding rows fail in two ways. S21 falls below 11 dB with Le high and Ld low (9.66 dB at tt and 8.81 dB at slow_hot with Lg high as well), since the tank then resonates above the band and Le's feedback lowers the gain further, and at slow_hot also with Lg high and Le and Ld low (10.95 dB). S11 rises above -8 dB at slow_hot in all four combinations with Le low (-7.08 dB at worst, with Lg high and Ld low), since Le sets the real part of the input impedance. A Q of 6 on all three coils costs 1.07 dB of S21 and 0.25 dB of NF at slow_hot (14.51 dB and 2.69 dB), and a Q of 10 gains 0.68 dB and 0.16 dB.
 
-The stretch row S22 depends almost only on Ld. With the nominal coils it misses at slow_hot (-7.42 dB) and meets at tt (-11.36 dB). Ld 10 % high makes it miss at tt as well (-6.54 dB), and Ld 10 % low meets it at both corners (-10.05 dB at tt, -14.28 dB at slow_hot). A Q of 10 on Ld narrows the tank and misses it at tt (-9.47 dB).
+The stretch row S22 depends almost only on Ld. With the nominal coils it meets at both corners (-17.69 dB at tt, -11.12 dB at slow_hot). Ld 10 % high makes it miss at both (-9.92 dB at tt, -6.80 dB at slow_hot), and Ld 10 % low misses at tt (-9.87 dB) and meets at slow_hot (-15.11 dB). A Q of 10 on Ld keeps it met (-14.68 dB at tt, -10.07 dB at slow_hot).
 
-These runs cover tt and slow_hot only. Rollett K and |Delta| are worst at fast_cold, where the coils were not moved. Over the 40 % step |Delta| moves by less than 0.001 at either corner, since its largest value lies at the bottom of the 0.1 to 15 GHz sweep, where the coils' reactance is small.
+These runs cover tt and slow_hot only. Rollett K and |Delta| are worst at slow_cold, where the coils were not moved. Over the 40 % step |Delta| moves by less than 0.001 at either corner, since its largest value lies at the bottom of the 0.1 to 15 GHz sweep, where the coils' reactance is small.
 
 ## Model
 
@@ -171,7 +172,7 @@ model/lna_core.va is a Verilog-A model of the core, compiled with OpenVAF (`make
 
 - the input network: Cdc, Cex, Q1's base resistance rb, its emitter resistance re and Cpi;
 - Q1's collector current ic = ic0 + gm v + g2 v^2 + g3 v^3, with v the intrinsic base-emitter voltage less its operating point, delayed by Q1's excess phase (tau1), and a base current of ic over beta;
-- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's base-collector and collector-substrate depletion charges, fitted at the corner's temperature, the rest of its output capacitance and its output conductance, and the tap C1, C2;
+- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's base-collector and collector-substrate depletion charges, fitted at the corner's temperature, the rest of its output capacitance and its output conductance, the tap C1, C2 and the tank shunt rq from coll to vtank, at Rq's value at the corner;
 - the base feed Rfeed and a DC-correct mirror, with Qref as a junction behind Rcomp and the ballast, and Cm with its series resistor;
 - the supply filter, and the wiring capacitance of the extraction lumped onto these nets;
 - a series noise voltage and a correlated shunt noise current at rfin, from Fmin, Zopt and Rn fitted at the core's own input with Le and Ld noiseless and without Lg, so that no coil's noise is counted twice.
@@ -180,27 +181,27 @@ At each corner the model testbench (benches/model.py, bench model of signoff/lna
 
 | Corner | gm (S) | g2 (A/V2) | g3 (A/V3) | beta | ic0 (mA) | rb (ohm) | re (ohm) | Cpi (fF) | Cmu (fF) | Rn (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.177 | 3.08 | 32.6 | 798 | 4.92 | 2.62 | 0.71 | 165 | 76 | 7.7 |
-| slow_cold | 0.230 | 5.25 | 72.0 | 849 | 4.92 | 2.90 | 0.91 | 200 | 86 | 6.2 |
-| slow_hot | 0.142 | 2.05 | 18.0 | 318 | 4.73 | 2.95 | 0.91 | 187 | 88 | 11.0 |
-| fast_cold | 0.234 | 5.32 | 72.8 | 2775 | 5.01 | 2.28 | 0.52 | 144 | 67 | 4.8 |
-| fast_hot | 0.149 | 2.14 | 18.7 | 1050 | 4.98 | 2.32 | 0.52 | 135 | 68 | 9.1 |
+| tt | 0.177 | 3.09 | 32.6 | 798 | 4.93 | 2.62 | 0.71 | 165 | 76 | 7.8 |
+| slow_cold | 0.230 | 5.25 | 72.0 | 849 | 4.92 | 2.90 | 0.91 | 200 | 86 | 6.3 |
+| slow_hot | 0.142 | 2.05 | 18.0 | 318 | 4.75 | 2.95 | 0.91 | 187 | 88 | 11.2 |
+| fast_cold | 0.234 | 5.32 | 72.8 | 2775 | 5.00 | 2.28 | 0.52 | 144 | 67 | 4.8 |
+| fast_hot | 0.149 | 2.14 | 18.7 | 1050 | 4.99 | 2.32 | 0.52 | 135 | 68 | 9.3 |
 
-The parameters are from `make model-record` (runs/model.txt), which lists every parameter. The same record gives the model against the transistors at 5.2 GHz:
+The parameters are from `make model-record` (runs/model.txt), which lists every fitted parameter. The passives that the model takes at their drawn values, rq among them, are in each run's model_params.spice and model_params.json, not in the record. The same record gives the model against the transistors at 5.2 GHz, and the last column is the transistors' intercept at the same spacing from `make twotone` (runs/twotone.txt):
 
-| Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model |
-|---|---|---|---|---|---|---|
-| tt | 18.72 dB | 18.59 dB | 0.13 dB | 1.558 dB | 1.574 dB | -4.70 dBm |
-| slow_cold | 18.72 dB | 18.56 dB | 0.16 dB | 1.398 dB | 1.411 dB | -4.42 dBm |
-| slow_hot | 16.50 dB | 16.19 dB | 0.31 dB | 2.297 dB | 2.319 dB | -5.22 dBm |
-| fast_cold | 20.50 dB | 20.62 dB | 0.12 dB | 0.981 dB | 0.990 dB | -3.34 dBm |
-| fast_hot | 18.68 dB | 18.69 dB | 0.005 dB | 1.653 dB | 1.669 dB | -5.95 dBm |
+| Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model | IIP3, transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 17.63 dB | 17.54 dB | 0.09 dB | 1.645 dB | 1.660 dB | -2.24 dBm | -2.74 dBm |
+| slow_cold | 17.96 dB | 17.81 dB | 0.15 dB | 1.448 dB | 1.462 dB | -3.27 dBm | -3.55 dBm |
+| slow_hot | 15.79 dB | 15.48 dB | 0.31 dB | 2.383 dB | 2.405 dB | -3.36 dBm | -4.06 dBm |
+| fast_cold | 19.15 dB | 19.34 dB | 0.19 dB | 1.061 dB | 1.070 dB | -0.19 dBm | -0.35 dBm |
+| fast_hot | 17.34 dB | 17.41 dB | 0.07 dB | 1.797 dB | 1.813 dB | -1.96 dBm | -2.62 dBm |
 
 The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
 ![IIP3 against tone spacing, extracted core and model](plots/twotone.png)
 
-The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart. At 10 MHz the model lies within 0.5 dB of the transistors at every corner, the largest difference being 0.50 dB at slow_hot. It does not lie within 1 dB at every spacing: with tones 100 MHz apart it reads 1.68 dB above the transistors at slow_cold and 1.08 dB above at slow_hot. The lowest transistor intercept is -6.05 dBm at fast_hot with tones 10 MHz apart, and the model reads -5.95 dBm there. The intercept falls at 1 and 10 MHz because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/twotone.md).
+The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart at -30 and -40 dBm per tone. The model reads above the transistors in every case. At 10 MHz it lies within 0.70 dB of them (slow_hot), and with tones 100 MHz apart it reads 1.47 dB above them at slow_cold, a spacing that no row holds. The lowest transistor intercept is -4.07 dBm at slow_cold with tones 1 MHz apart, where the model reads -3.92 dBm. The level check against -40 dBm holds there and at 8 other transistor cases. It misses at fast_hot at every spacing and at 100 MHz at tt, slow_hot and fast_cold, where the -30 dBm reading lies under the -40 dBm one and so errs low. The intercept falls by 0.5 to 4.3 dB from 100 MHz to the worse of 1 and 10 MHz, because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/base-feed.md, doc/notes/twotone.md).
 
 ## Curves
 
@@ -212,23 +213,23 @@ Every curve below is from the extracted core with its three coils, at the corner
 
 ![S-parameters from 4 to 6.5 GHz](plots/s_parameters_band.png)
 
-Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the worst corner for Rollett K and |Delta|). The rows hold over 5.1 to 5.3 GHz only, which is shaded, and their limits are drawn over that band alone. S22 misses its stretch limit at slow_hot and slow_cold (-7.87 dB, not drawn) and meets it at tt and the fast corners. The drawn straps' capacitance on coll tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched (doc/notes/s22-stretch.md).
+Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the corner with the most gain). The rows hold over 5.1 to 5.3 GHz only, which is shaded, and their limits are drawn over that band alone. S22 meets its stretch limit at every corner, -11.12 dB at worst (slow_hot). The drawn straps on coll and the cap corners move the tank's centre from about 4.9 to 5.3 GHz, and Rq lowers the tank's Q so that the output stays matched over that spread (doc/notes/s22-stretch.md).
 
 ### Stability
 
 ![Reverse isolation, Rollett K and |Delta| from 0.1 to 15 GHz](plots/stability.png)
 
-S12, Rollett K and |Delta| are drawn from the same sp.s2p files, over the sp testbench's own sweep of 1490 points from 0.1 to 15 GHz, the span over which the rows rollett_k and delta hold. Their limit, 1 for both, is drawn over that span. K is least at 15 GHz at each corner drawn (4.71 at tt, 5.15 at slow_hot and 4.07 at fast_cold), and |Delta| is greatest at 0.1 GHz (0.980, 0.968 and 0.986), where the gain is small and both ports reflect almost fully. S12 peaks with the tank, at -49.2 dB at tt (5.37 GHz), and the reverse isolation is at least 48.7 dB over the whole span (fast_cold at 5.63 GHz). These figures are printed by `make plots` and not kept in runs/.
+S12, Rollett K and |Delta| are drawn from the same sp.s2p files, over the sp testbench's own sweep of 1490 points from 0.1 to 15 GHz, the span over which the rows rollett_k and delta hold. Their limit, 1 for both, is drawn over that span. K is least at 15 GHz at each corner drawn (7.69 at tt, 7.68 at slow_hot and 7.28 at fast_cold), and |Delta| is greatest at 0.1 GHz (0.966, 0.956 and 0.970), where the gain is small and both ports reflect almost fully. Over the five corners both are worst at slow_cold (7.04 and 0.970), which is not drawn. S12 peaks with the tank, at -50.0 dB at tt (5.57 GHz), and the reverse isolation is at least 49.6 dB over the whole span (fast_cold at 5.87 GHz). doc/plots.py prints these figures from the sp runs, and they are not kept in runs/.
 
 ### Noise
 
 ![Noise figure and Fmin](plots/noise.png)
 
-The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.590 dB at tt and 2.351 dB at slow_hot, the same as the noise testbench (printed by `make plots`, not kept in runs/).
+The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.677 dB at tt and 2.437 dB at slow_hot, the same as the noise testbench (`signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`, not kept in runs/).
 
 ![Noise and available-gain circles at tt](plots/circles_tt.png)
 
-The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.084 at -151 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.087 at 164 degrees) both lie within 0.09 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
+The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.098 at -141 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.079 at 165 degrees) both lie within 0.10 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
 
 ### Compression
 
@@ -236,7 +237,7 @@ The circles are drawn by `make circles` from the sp and noiseparams testbenches 
 
 ![Vce of Q1 and Q2 and Q2's base current against input power](plots/tone_sweep_vce.png)
 
-Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners on the extracted core. The 5.2 GHz tone steps from -40 to 0 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.3 dB of its small-signal value up to -20 dBm, where Q2 starts to saturate at the bottom of the collector swing (doc/notes/tone-sweep.md). Q2's highest Vce passes BVCEO (1.4 V) from -22 dBm at fast_cold, -20 dBm at slow_cold, -18 dBm at tt and fast_hot and -16 dBm at slow_hot, and stays under BVCBO (3.8 V) up to 0 dBm. Q2's mean base current, from a copy of Rcb in the bench whose ends follow vtank and cbase, stays within 5% of its value at -40 dBm up to -22 dBm and then rises to 200 to 630 uA at 0 dBm, as Q2's base-collector junction conducts at the bottom of the swing. The two pictures were redrawn from the record alone by doc/plots.py's draw_compression and draw_vce, and `make plots` was not re-run with them.
+Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners on the extracted core. The 5.2 GHz tone steps from -40 to 0 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.2 dB of its small-signal value up to -20 dBm, and Q2 starts to saturate at the bottom of the collector swing from -18 dBm (doc/notes/tone-sweep.md). Q2's highest Vce passes BVCEO (1.4 V) from -20 dBm at fast_cold, -18 dBm at tt and slow_cold, -16 dBm at fast_hot and -14 dBm at slow_hot, and stays under BVCBO (3.8 V) up to 0 dBm. Q2's mean base current, from a copy of Rcb in the bench whose ends follow vtank and cbase, stays within 5% of its value at -40 dBm up to -22 dBm and then rises to 227 to 637 uA at 0 dBm, as Q2's base-collector junction conducts at the bottom of the swing.
 
 ## Files for a simulator
 
@@ -244,9 +245,9 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 ## Open items
 
-signoff/pending lists every open row, tool limit and fault under its key, with its reason. It holds four rows:
+signoff/pending lists every open row, tool limit, fault and aim under its key, with its reason. It holds four rows:
 
-- s22_stretch: the stretch row S22 (at most -10 dB) misses on the extracted core at slow_hot (-7.42 dB) and slow_cold (-7.87 dB) in `signoff run signoff/lna.toml`, and at -7.46 and -7.90 dB with the wiring resistance at typical via resistance (runs/leads.txt). The drawn straps put about 28 fF from coll to gnd and 17 fF to the middle node, which tunes the tank low, and the partial tap that keeps the collector swing low leaves the output mismatched. The row gates nothing.
 - kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so two wide lines too close on Metal1 or Metal2 give no error. `make rules` (layout/rules.py, run by `make test`) stands in, printing the least margin of each rule on the drawn core and failing on a negative one.
 - wire_resistance: Magic extracts no resistance in the wires to an npn13G2, even with parasitics = "rc" (doc/notes/rc-extraction.md), so the resistance of the base feed, the emitter legs and the collector path is in no signed-off figure. The path table that layout/lna_core.py writes beside the GDS, with its budgets and current densities gated by tests/test_layout.py, and `make leads` (runs/leads.txt) stand in.
-- lna:faults:no_bleed: the planted fault no_bleed is not caught on the redrawn core. Without the bleed, vce_peak reads 1.2969 V at fast_hot, 3.1 mV under the 1.3 V limit (`signoff run signoff/lna.toml`, faults), where the first drawn core read 1.3037 V. The design is not weakened to catch it.
+- lna:faults:no_bleed: the planted fault no_bleed is not caught on the drawn core. Without the bleed, vce_peak reads 1.2940 V at fast_hot, 6.0 mV under the 1.3 V limit (`signoff run signoff/lna.toml`, faults), where the first drawn core read 1.3037 V. The design is not weakened to catch it.
+- iip3_narrow_spacing: the transistors' worst IIP3 over the five corners and the three spacings is -4.07 dBm (slow_cold, tones 1 MHz apart, level check held; `make twotone`, runs/twotone.txt), against an aim of -4 dBm with the NF at slow_hot moving by at most 0.1 dB. Rfeed went from 10 to 3.05 kohm over four attempts, which moved the NF at slow_hot from 2.35 to 2.44 dB (doc/notes/base-feed.md). A lower Rfeed would pass the NF allowance. The aim gates nothing.

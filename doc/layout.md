@@ -37,7 +37,7 @@ The budgets, read from the path table of `make gds`, are all met.
 
 Every wire and via array that carries DC is sized for 6.7 mA into the core, the current of a 3 sigma mismatch sample, with each unit's stubs at 2 mA and the mirror's paths at 0.5 mA, twice the reference. The highest ratio to the kit's limit (process specification, section 2.15) in the path table is 0.83, in the mirror's 0.6 um Metal1 buses at their bound, and 0.74 in the coll bus at 6.7 mA. tests/test_layout.py fails on any budget or density over its limit and checks the arithmetic on a drawn wire and via stack of known squares and cuts.
 
-`make leads` puts each path's resistance in series at its node of the extraction, at typical and at highest via resistance, and runs sp, noise and ramp at the five corners (runs/leads.txt). Every binding row holds there. The worst NF moves from 2.35 dB to 2.43 dB at slow_hot at typical via resistance and to 2.47 dB at the highest, and the filter drop is 24.9 mV at most (slow_cold, highest).
+`make leads` puts each path's resistance in series at its node of the extraction, at typical and at highest via resistance, and runs sp, noise and ramp at the five corners (runs/leads.txt). Every binding row holds there. The worst NF moves from 2.44 dB to 2.51 dB at slow_hot at typical via resistance and to 2.56 dB at the highest, and the filter drop is 24.8 mV at most (slow_cold, highest).
 
 ## Substrate ties
 
@@ -67,7 +67,7 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 
 ## Checks
 
-`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 16.17 dB at slow_hot being the least. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
+`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 15.57 dB at slow_hot being the least. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
 
 The deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so it misses two wide lines too close to each other. On a small GDS, two 1 um Metal1 lines 0.20 um apart, two 12 um Metal1 lines 0.40 um apart and two 1 um Metal2 lines 0.22 um apart gave no error, while a 1 um line 0.20 um from a 0.2 um line gave M1.e. For LU.b the deck flags only an N+ area with no part within 20 um of a tie.
 
@@ -80,11 +80,11 @@ layout/rules.py measures both rules on the built GDS. It takes the space beside 
 | M2.e, beside Metal2 wider than 0.39 um | 0.315 um | 0.075 um |
 | M3.e, beside Metal3 wider than 0.39 um | 0.300 um | 0.060 um |
 | M4.e, beside Metal4 wider than 0.39 um | 0.500 um | 0.260 um |
-| M5.e, beside Metal5 wider than 0.39 um | 0.980 um | 0.740 um |
-| M5.f, beside Metal5 wider than 10 um | 1.800 um | 1.200 um |
+| M5.e, beside Metal5 wider than 0.39 um | 1.500 um | 1.260 um |
+| M5.f, beside Metal5 wider than 10 um | 2.300 um | 1.700 um |
 
 No Metal1 to Metal3 shape is wider than 10 um, the Metal4 sheet has no neighbour within 6 um over a run of 10 um, and the core has no TopMetal2. The nact_fet strip that LU.b measures is the npn13G2 PCell's own, and its nearest tie is the strip between the columns.
 
 ## Cost of the layout
 
-The extraction at tt (cells.spice of `signoff sim signoff/lna.toml sp --corner tt --samples 0`) puts 101 fF of wiring on base, 89 fF on emit, 59 fF on coll and 89 fF on the middle node. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. With that trim the worst NF on the extraction is 2.35 dB at slow_hot, as before the wiring was redrawn, and the worst S21 16.17 dB (`signoff run signoff/lna.toml`). The 28 fF from coll to gnd and 17 fF to the middle node tune the tank low, and the stretch row S22 now misses at the slow corners (doc/notes/s22-stretch.md).
+The extraction at tt (cells.spice of `signoff sim signoff/lna.toml sp --corner tt --samples 0 -j 1`) puts 101 fF of wiring on base, 89 fF on emit, 62 fF on coll and 89 fF on the middle node. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. The 29 fF from coll to gnd and 17 fF to the middle node tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them, so that S21 peaks at 5.09 GHz at tt (doc/notes/s22-stretch.md). On the core as built the worst NF is 2.44 dB and the least S21 15.57 dB, both at slow_hot (`signoff run signoff/lna.toml`). Against the core of commit f250fde (2.35 dB) the NF at slow_hot rose by 0.09 dB, about 0.02 dB of it from the tank shunt and the rest from the lower Rfeed (doc/notes/base-feed.md).

@@ -18,31 +18,31 @@ The schematic figures are from `make schematic-record` (runs/schematic_rows.txt)
 
 | Corner | settle_us | power_mw | filter_drop_mv | vce_peak_v | Netlist |
 |---|---|---|---|---|---|
-| tt | 0.00066 | 7.79 | 21.6 | 0.833 | schematic |
-| slow_cold | 0.00069 | 6.98 | 23.2 | 0.842 | schematic |
-| slow_hot | 0.0054 | 6.74 | 21.8 | 0.763 | schematic |
-| fast_cold | 0.00078 | 8.72 | 20.9 | 0.893 | schematic |
-| fast_hot | 0.00046 | 8.72 | 20.2 | 1.053 | schematic |
+| tt | 0.00060 | 7.79 | 21.6 | 0.833 | schematic |
+| slow_cold | 0.00064 | 6.98 | 23.2 | 0.843 | schematic |
+| slow_hot | 0.00073 | 6.76 | 21.9 | 0.763 | schematic |
+| fast_cold | 0.0011 | 8.71 | 20.9 | 0.893 | schematic |
+| fast_hot | 0.00075 | 8.73 | 20.3 | 1.053 | schematic |
 
-On the redrawn core (the GDS built by `make gds`, Magic's capacitance extraction) `signoff run signoff/lna.toml` gives the figures below from its ramp bench. They are not kept in runs/. The run judges power_mw at tt only, and settle_before_us and settle_after_us, which it prints without judging, are not kept at the five corners.
+On the core as built (the GDS built by `make gds`, Magic's capacitance extraction) `signoff run signoff/lna.toml` gives the figures below from its ramp bench. The run judges power_mw at tt only, and `make supply-current` keeps the power at every corner (runs/supply_current.txt). The other figures are not kept in runs/, and settle_before_us and settle_after_us, which the run prints without judging, are not kept at the five corners.
 
 | Corner | settle_us | power_mw | filter_drop_mv | vce_peak_v | Netlist |
 |---|---|---|---|---|---|
-| tt | 0.00050 | 7.79 | 21.6 | 0.833 | extracted |
-| slow_cold | 0.00062 | | 23.2 | 0.842 | extracted |
-| slow_hot | 0.0045 | | 21.8 | 0.763 | extracted |
-| fast_cold | 0.00083 | | 20.9 | 0.893 | extracted |
-| fast_hot | 0.00069 | | 20.2 | 1.053 | extracted |
+| tt | 0.00097 | 7.79 | 21.6 | 0.833 | extracted |
+| slow_cold | 0.00094 | 6.98 | 23.2 | 0.843 | extracted |
+| slow_hot | 0.00058 | 6.76 | 21.9 | 0.763 | extracted |
+| fast_cold | 0.0011 | 8.71 | 20.9 | 0.893 | extracted |
+| fast_hot | 0.00065 | 8.73 | 20.3 | 1.053 | extracted |
 
-benches/post_ramp.py fails a run that stops short of 50 us, so every run at the five corners reached 50 us on both netlists. On the extracted core the core current settles within 5 ns of the supply's end when the reference comes with it. At the ten crossings on the extracted core (runs/crossings.txt), settle_before_us lies between 1.8 and 51 ns and settle_after_us between 3.8 and 55 ns, the longest both at the fast_wcs cold cases. The reference arriving 20 us late gives the highest Vce in every case except slow_bcs_cold_low and fast_wcs_cold_low, both cold at 1.35 V, where Q2 peaks while the supply rises.
+benches/post_ramp.py fails a run that stops short of 50 us, so every run at the five corners reached 50 us on both netlists. On the extracted core the core current settles within 1.1 ns of the supply's end when the reference comes with it. At the ten crossings on the extracted core (runs/crossings.txt), settle_before_us lies between 0.9 and 13 ns and settle_after_us is at most 12 ns, the longest both at the fast_wcs cold cases. The reference arriving 20 us late gives the highest Vce in every case except slow_bcs_cold_low and fast_wcs_cold_low, both cold at 1.35 V, where Q2 peaks while the supply rises.
 
-`make leads` runs the same bench with the path table's wiring resistance in series (runs/leads.txt). The filter drop rises by 1.3 mV at typical via resistance and by 1.6 to 1.7 mV at the highest, to 24.9 mV at most (slow_cold), and vce_peak and settle_us stay within 0.1 mV and 0.3 ns of the figures above.
+`make leads` runs the same bench with the path table's wiring resistance in series (runs/leads.txt). The filter drop rises by 1.3 mV at typical via resistance and by 1.6 mV at the highest, to 24.8 mV at most (slow_cold), and vce_peak and settle_us stay within 0.1 mV and 0.4 ns of the figures above.
 
-With the 16 mismatch samples at tt on the schematic, `make schematic-record` puts power_mw between 7.34 and 7.95 mW, the highest in sample 11 (power_mismatch in runs/schematic_rows.txt). On the extracted core `signoff run signoff/lna.toml` puts it between 7.25 and 8.09 mW, the highest in sample 14.
+With the 16 mismatch samples at tt on the schematic, `make schematic-record` puts power_mw between 7.04 and 8.12 mW, the highest in sample 11 (power_mismatch in runs/schematic_rows.txt). On the extracted core `signoff run signoff/lna.toml` puts it between 7.02 and 8.18 mW, the highest in sample 9.
 
 ## Mirror loop
 
-Qref drives its own base through the 200 kohm compensation resistor, so the mirror node closes a loop. benches/mirror_loop.py breaks it where xrcomp leaves the mirror node and also steps the reference by 5% on the mirror as drawn. The record is runs/mirror_loop.txt, on the schematic with estimated wire loads as it stood before the core was redrawn (Cex of 0.5 pF, thirteen filter units). It was not run again. The phase margin is 69.5 degrees at fast_cold and 80 to 93 degrees elsewhere, the step shows no overshoot, and the core current settles to 1% of the step within 113 ns. With Cm's series rppd shorted the margin at fast_cold falls to 61 degrees. No size was changed.
+Qref drives its own base through the 61 kohm compensation resistor Rcomp, so the mirror node closes a loop. benches/mirror_loop.py breaks it where xrcomp leaves the mirror node and also steps the reference by 5% on the mirror as drawn. The record is runs/mirror_loop.txt, on the schematic with estimated wire loads with Rfeed at 3.05 kohm and Rcomp at 61 kohm. The phase margin is 90.8 degrees at fast_cold and 93 to 99 degrees elsewhere, the step overshoots by 0.01% at most, and the core current settles to 1% of the step within 64 ns. With Cm's series rppd shorted the margin at fast_cold falls to 75.7 degrees. With Rcomp at 200 kohm the margin at fast_cold was 69.5 degrees (runs/mirror_loop.txt at commit 6c63e17, on the schematic as it then stood, with Cex of 0.5 pF and thirteen filter units).
 
 ## Self-heating
 
@@ -50,8 +50,8 @@ benches/selfheat_check.py runs the ramp bench at tt on two scratch copies of the
 
 ## Problems met
 
-- signoff refused settle_us as lacking its unit prefix (0.00066 us at tt on the schematic, runs/schematic_rows.txt). The figure is right. The bias follows the ramp, and only the charging current of Cf has to decay after it. As an estimate, Cf (15 units of 6.35 pF, 95 pF) draws about 0.14 mA while the supply rises 1.5 V in 1 us, which is 3% of the core current, and Rf Cf is 0.41 ns. The bench therefore lists settle_us in as_printed.
+- signoff refused settle_us as lacking its unit prefix (0.00060 us at tt on the schematic, runs/schematic_rows.txt). The figure is right. The bias follows the ramp, and only the charging current of Cf has to decay after it. As an estimate, Cf (15 units of 6.35 pF, 95 pF) draws about 0.14 mA while the supply rises 1.5 V in 1 us, which is 3% of the core current, and Rf Cf is 0.41 ns. The bench therefore lists settle_us in as_printed.
 - The cold ramps could stall in the self-heating network. With gear they reach 50 us at slow_cold and fast_cold and at the five cold crossings (runs/crossings.txt). No run with other integration settings is recorded.
 - Without the bleed, Q1's Vce before a late reference is held down only by the current that the fixture's 200 kohm across the reference source feeds the mirror. The schematic runs of the fault tests/faults/no_bleed.patch are not recorded.
-- On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. On the first drawn core the fault was caught by 3.7 mV, at 1.3037 V at fast_hot. On the redrawn core it reads 1.2969 V there, 3.1 mV under the 1.3 V limit, so it is no longer caught and signoff/pending lists it as lna:faults:no_bleed. The redraw moved this margin by 6.8 mV, and the design is not weakened to win it back.
-- The filter drop is 20.2 to 23.2 mV on both netlists. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives an estimate of 21.8 mV. The extraction holds no wiring resistance, and `make leads` adds that of the supply path (above).
+- On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. On the first drawn core the fault was caught by 3.7 mV, at 1.3037 V at fast_hot. The core redrawn to its wiring budget read 1.2969 V there (commit f250fde), and the core as built reads 1.2940 V, 6.0 mV under the 1.3 V limit, so it is no longer caught and signoff/pending lists it as lna:faults:no_bleed. The design is not weakened to win the margin back.
+- The filter drop is 20.3 to 23.2 mV on both netlists. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives an estimate of 21.8 mV. The extraction holds no wiring resistance, and `make leads` adds that of the supply path (above).

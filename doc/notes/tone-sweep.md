@@ -19,42 +19,42 @@ Every step also gives these figures over the same 10 cycles:
 
 The extraction renumbers its devices, so no device current can be probed in it. The bench holds a twin of Rcb (rppd, 2 by 7.5 um) whose ends copy vtank and cbase through two unity-gain sources, so its current is Rcb's at the corner's own sheet resistance and temperature. Ccb carries no mean current once the step has settled, so the twin's mean over whole cycles is the current into Q2's bases. The post script checks the twin's size against the rppd between vtank and cbase in the run's netlist, and fails on a difference or if the mean moved by more than 0.2 uA over the last 20 ns. tests/test_post_tone_sweep.py runs the deck's twin lines in the kit against Rcb itself, with cbase 10 mV under and over vtank.
 
-`make tone-sweep` runs `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners, two at a time and each on one thread, keeps each run's exit status, and writes runs/tone_sweep.txt only when every status is 0. It then rewrites the datasheet's absolute maximum table from the new record. A corner takes 10 to 30 minutes. Every figure below is from the extracted core, as the record's header says, unless a line names the schematic or the first drawn core.
+`make tone-sweep` runs `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners, JOBS at a time (two unless the command line sets it) and each on one thread, keeps each run's exit status, and writes runs/tone_sweep.txt only when every status is 0. It then rewrites the datasheet's absolute maximum table from the new record. A corner takes 10 to 30 minutes. Every figure below is from the extracted core, as the record's header says, unless a line names the schematic or an earlier commit.
 
 ## Results
 
 | Corner | Gain at -40 dBm | Input P1dB | Output P1dB | Q2 Vce passes 1.4 V from |
 |---|---|---|---|---|
-| tt | 18.72 dB | -16.84 dBm | 0.87 dBm | -18 dBm (1.522 V) |
-| slow_cold | 18.72 dB | -16.64 dBm | 1.07 dBm | -20 dBm (1.436 V) |
-| slow_hot | 16.49 dB | -15.81 dBm | -0.32 dBm | -16 dBm (1.404 V) |
-| fast_cold | 20.50 dB | -17.20 dBm | 2.30 dBm | -22 dBm (1.465 V) |
-| fast_hot | 18.68 dB | -16.63 dBm | 1.06 dBm | -18 dBm (1.500 V) |
+| tt | 17.63 dB | -14.77 dBm | 1.86 dBm | -18 dBm (1.427 V) |
+| slow_cold | 17.96 dB | -15.11 dBm | 1.85 dBm | -18 dBm (1.492 V) |
+| slow_hot | 15.79 dB | -14.24 dBm | 0.54 dBm | -14 dBm (1.477 V) |
+| fast_cold | 19.15 dB | -15.01 dBm | 3.13 dBm | -20 dBm (1.491 V) |
+| fast_hot | 17.34 dB | -14.03 dBm | 2.31 dBm | -16 dBm (1.553 V) |
 
 At -10 dBm, the level of a strong blocker:
 
 | Corner | Q2 highest Vce | Q2 base current | Q1 highest Vce | Core current | Gain |
 |---|---|---|---|---|---|
-| tt | 2.242 V | 264.5 uA | 0.537 V | 6.24 mA | 14.66 dB |
-| slow_cold | 2.091 V | 170.8 uA | 0.386 V | 5.80 mA | 14.10 dB |
-| slow_hot | 1.824 V | 176.9 uA | 0.485 V | 5.22 mA | 12.86 dB |
-| fast_cold | 2.601 V | 277.6 uA | 0.697 V | 7.99 mA | 15.82 dB |
-| fast_hot | 2.462 V | 382.5 uA | 0.682 V | 6.96 mA | 15.31 dB |
+| tt | 2.255 V | 257.0 uA | 0.526 V | 7.15 mA | 14.93 dB |
+| slow_cold | 2.122 V | 171.6 uA | 0.371 V | 6.58 mA | 14.53 dB |
+| slow_hot | 1.832 V | 174.1 uA | 0.475 V | 5.86 mA | 13.19 dB |
+| fast_cold | 2.570 V | 258.9 uA | 0.681 V | 8.76 mA | 15.90 dB |
+| fast_hot | 2.387 V | 340.9 uA | 0.695 V | 7.76 mA | 15.21 dB |
 
-At -30 dBm and tt the sweep gives 18.70 dB with Q2 between 0.555 and 0.967 V, against 18.71 dB from the tone bench on the same extraction (function_typical of `signoff run signoff/lna.toml`). The tone bench's Vce figures on the redrawn core are not kept in runs/.
+At -30 dBm and tt the sweep gives 17.62 dB with Q2 between 0.587 and 0.935 V, and the tone bench gives 17.62 dB on the same extraction (function_typical of `signoff run signoff/lna.toml`). The tone bench's Vce figures on the core as built are not kept in runs/.
 
-The gain stays within 0.3 dB of its small-signal value up to -20 dBm and then falls quickly. That is where the lowest Vce of Q2 over a cycle drops from 0.49 to 0.63 V at -30 dBm to 0.05 to 0.25 V at -20 dBm, and to 0.02 to 0.07 V from -16 dBm on. Q2 saturates at the bottom of the collector swing, which points to the output, not Q1's exponential, as what sets the compression point. The output power levels off at 3.6 (slow_hot) to 7.6 dBm (fast_cold) at 0 dBm. The transistor two-tone reads IIP3 from products at -30 dBm per tone, well below this saturation, and puts it at -6.05 dBm at worst on the extraction (doc/notes/twotone.md).
+The gain stays within 0.2 dB of its small-signal value up to -20 dBm and then falls quickly. That is where the lowest Vce of Q2 over a cycle drops from 0.52 to 0.65 V at -30 dBm to 0.13 to 0.30 V at -20 dBm, and to 0.03 to 0.09 V from -16 dBm on. Q2 saturates at the bottom of the collector swing, which points to the output, not Q1's exponential, as what sets the compression point. The output power levels off at 4.3 (slow_hot) to 7.8 dBm (fast_cold) at 0 dBm. The transistor two-tone reads IIP3 from products at -30 dBm per tone, well below this saturation, and puts it at -4.07 dBm at worst on the extraction (doc/notes/twotone.md).
 
 ## Junctions and supply current
 
-On the other half of the cycle Q2's highest Vce passes 1.4 V, the kit's least BVCEO, from -22 dBm at fast_cold to -16 dBm at slow_hot, and reaches 1.98 to 2.98 V as the output levels off. It stays under the kit's least BVCBO (3.8 V) at every step. Q1's highest Vce stays at or under 0.925 V (fast_cold, 0 dBm), since the middle node follows Q2's base. Neither base-emitter junction ever reverses: emit stays at least 0.088 V under Q1's base (fast_hot, 0 dBm) and the middle node at least 0.397 V under cbase.
+On the other half of the cycle Q2's highest Vce passes 1.4 V, the kit's least BVCEO, from -20 dBm at fast_cold to -14 dBm at slow_hot, and reaches 2.08 to 3.07 V as the output levels off. It stays under the kit's least BVCBO (3.8 V) at every step. Q1's highest Vce stays at or under 0.926 V (fast_hot, -18 dBm), since the middle node follows Q2's base. Neither base-emitter junction ever reverses: emit stays at least 0.161 V under Q1's base (fast_hot, 0 dBm) and the middle node at least 0.389 V under cbase (fast_cold, 0 dBm).
 
-Q2's mean base current stays within 5% of its value at -40 dBm up to -22 dBm, following the core current. At fast_cold, between -24 and -22 dBm, it falls from 1.832 to 1.818 uA while the core current rises by 1.8% and Q2's peak Vce goes from 1.333 to 1.465 V. That shortfall is avalanche at the peaks taking current out of the base. From -20 dBm the forward current of Q2's base-collector junction at the bottom of the swing dominates the mean, which rises to 200 to 630 uA at 0 dBm and hides any avalanche at the top. The mean never turns negative, so Rcb never carries a net reverse current, but the mean cannot show whether Q2 survives peaks above BVCEO. The datasheet therefore holds Q2 to BVCEO.
+Q2's mean base current stays within 5% of its value at -40 dBm up to -22 dBm, following the core current. At fast_cold it rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7% and Q2's peak Vce goes from 1.353 to 1.491 V. It never falls, so the record shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction at the bottom of the swing dominates the mean, which rises to 227 to 637 uA at 0 dBm and would hide any avalanche at the top. The mean never turns negative, so Rcb never carries a net reverse current, but the mean cannot show whether Q2 survives peaks above BVCEO. The datasheet therefore holds Q2 to BVCEO.
 
-The core current rises with the drive, as Q1 rectifies the tone. It passes the 6.7 mA to which the wiring is sized from -12 dBm at fast_cold (7.04 mA) and at -10 dBm at fast_hot (6.96 mA), and reaches 10.7 mA at fast_cold at 0 dBm. At the other corners it stays at or under 6.63 mA.
+The core current rises with the drive, as Q1 rectifies the tone. It passes the 6.7 mA to which the wiring is sized from -14 dBm at fast_cold (6.84 mA), -12 dBm at fast_hot (6.90 mA) and -10 dBm at tt (7.15 mA), and reaches 12.2 mA at fast_cold at -2 dBm. At the slow corners it stays at or under 6.58 mA.
 
 The sweep was not run at the crossings.
 
 ## History
 
-On the schematic with estimated wire loads, before the core was drawn, the same sweep to -10 dBm gave input P1dB of -16.92, -17.05 and -16.46 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt as of commit b9bda8a). The first drawn core gave -16.58, -16.39 and -15.79 dBm (runs/tone_sweep.txt as of commit 76892db). The redrawn core lies within 0.2 dB of the schematic figures and 0.3 to 0.8 dB under those of the first drawn core. The sweep of the redrawn core to -10 dBm at three corners (runs/tone_sweep.txt as of commit f250fde) gave the same compression points at tt, fast_cold and fast_hot as the present one, which adds the core current meter and the twin of Rcb to the bench.
+On the schematic with estimated wire loads, before the core was drawn, the same sweep to -10 dBm gave input P1dB of -16.92, -17.05 and -16.46 dBm at tt, fast_cold and fast_hot (runs/tone_sweep.txt as of commit b9bda8a). The first drawn core gave -16.58, -16.39 and -15.79 dBm (runs/tone_sweep.txt as of commit 76892db). The core redrawn to its wiring budget, before the tank shunt and the 3.05 kohm feed, gave -16.84, -16.64, -15.81, -17.20 and -16.63 dBm at the five corners, with Q2's Vce passing 1.4 V from -22 dBm at fast_cold (runs/tone_sweep.txt as of commit 149c9af, on the circuit of commit f250fde). With the tank shunt the gain is 0.7 to 1.4 dB lower and the collector swing at -30 dBm 12 to 17% smaller (doc/notes/s22-stretch.md), and the compression points of the core as built lie 1.5 to 2.6 dB above those figures.

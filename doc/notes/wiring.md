@@ -8,7 +8,7 @@ The first drawn core was wired for connectivity only. Its base feed ran through 
 - Ten V1.b errors (0.22 um) sat in small arrays whose cuts were snapped to the 5 nm grid one by one, which can leave a gap of 0.215 um. The array's corner is now snapped once and the cuts step from it, and the errors are gone.
 - LVS found Cex's plates on nets of their own. Its straps to the emitter sheet and the base bus had not been drawn.
 - Rcb's TopMetal1 landed 1.18 um from the widened cbase drop (TM1.b, 1.64 um). Rcb moved 1.8 um right.
-- With the straps widened beside the emitter strips, the extraction put 50 fF from base to emit, against 9 fF before. S21 fell by 0.3 dB and the NF rose by 0.1 dB at tt (1.68 dB). Cex was cut from 0.5 to 0.46 pF so that the two together keep the 0.5 pF that the match was sized with, and the NF at tt went back to 1.59 dB (`signoff sim signoff/lna.toml noise --corner tt --samples 0`).
+- With the straps widened beside the emitter strips, the extraction put 50 fF from base to emit, against 9 fF before. S21 fell by 0.3 dB and the NF rose by 0.1 dB at tt (1.68 dB). Cex was cut from 0.5 to 0.46 pF so that the two together keep the 0.5 pF that the match was sized with, and the NF at tt went back to 1.59 dB (`signoff sim signoff/lna.toml noise --corner tt --samples 0`, on the circuit of commit f250fde).
 - Metal3 on the middle node beside the cbase and coll straps added about 25 fF to each. The mid bar and Q2's emitter connection are Metal2 only, which costs 0.3 ohm of strap that no budget holds.
 - The Cdc fault draws a 5 um Cdc, and Rfeed's strap, which ended on the plate, then floated and failed LVS instead of the s21 row. Rfeed's strap now runs to the base bus itself.
 - Two fault builds at once failed inside the kit's PCell library, which writes its preprocessed modules to fixed names in the temporary folder and removes them. The layout script gives that load a temporary folder of its own.
@@ -16,4 +16,4 @@ The first drawn core was wired for connectivity only. Its base feed ran through 
 
 ## Margin that the redraw cost
 
-The planted fault no_bleed read 1.3037 V at fast_hot on the first drawn core, 3.7 mV over the 1.3 V row. On the redrawn core it reads 1.2969 V and is no longer caught (`signoff run signoff/lna.toml`, faults). The fault stays as it is, listed in signoff/pending as lna:faults:no_bleed, and the design is not changed to catch it.
+The planted fault no_bleed read 1.3037 V at fast_hot on the first drawn core, 3.7 mV over the 1.3 V row. On the redrawn core it read 1.2969 V (commit f250fde), and on the core as built, with the tank shunt and the 3.05 kohm feed, it reads 1.2940 V, so it is no longer caught (`signoff run signoff/lna.toml`, faults). The fault stays as it is, listed in signoff/pending as lna:faults:no_bleed, and the design is not changed to catch it.
