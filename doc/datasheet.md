@@ -68,7 +68,7 @@ The table is written into this page by doc/ratings_table.py, which `make ratings
 
 - Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current arrives after the supply and only the bleed holds the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only.
 - RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
-- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1. The sweep's mean base current is the evidence. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7%, as its peak Vce goes from 1.353 to 1.491 V. It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 476 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
+- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1, the lower bound. The sweep's mean base current is the only evidence, and it settles nothing. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7%, as its peak Vce goes from 1.353 to 1.491 V. It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 476 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
 - A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.83 V (slow_hot) to 2.57 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
 - Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 6.7 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
 - Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
