@@ -554,12 +554,12 @@ def wire(canvas, parts):
 
     # TANK SHUNT
     # Under C1, from the foot of the coll bus to the vtank strip of the cascode base feed
-    vtank_strip = vtank_end.bottom + 1.87
-    coll_end, vtank_end = parts["xload.xrq"].ends()
+    strip = vtank_end.bottom
+    coll_end, tank_end = parts["xload.xrq"].ends()
     c.stack(coll_end.right - 1.87, coll_end.bottom - 0.02, coll_end.right, coll_end.top + 0.02, "Metal1", "Metal2")
     c.box("Metal2", COLL_BUS[0], coll_end.bottom - 0.02, coll_end.right, coll_end.top + 0.02)
-    c.stack(vtank_end.left, vtank_end.bottom - 0.02, vtank_end.left + 1.87, vtank_end.top + 0.02, "Metal1", "TopMetal1")
-    c.box("TopMetal1", vtank_end.left, vtank_strip - 1.87, vtank_end.left + 1.87, vtank_end.top + 0.02)
+    c.stack(tank_end.left, tank_end.bottom - 0.02, tank_end.left + 1.87, tank_end.top + 0.02, "Metal1", "TopMetal1")
+    c.box("TopMetal1", tank_end.left, strip, tank_end.left + 1.87, tank_end.top + 0.02)
 
     # GROUND RETURNS OF CCB AND C2
     # gnd is labelled where C2's bottom plate meets the filter, whose bottom plates make one sheet
