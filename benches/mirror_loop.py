@@ -10,7 +10,7 @@ from ovafront.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror_loop"
-CELLS = ["coil_q8", "coils", "cascode", "cascode_bias", "lc_load", "supply_filter", "lna_core", "lna"]
+CELLS = ["coil_q8", "coils", "cascode", "cascode_bias", "lc_load", "supply_filter", "mode_control", "lna_core", "lna"]
 FIGURES = ["loop_dc_db", "crossover_hz", "phase_margin_deg", "step_overshoot_pct", "step_settle_ns"]
 COLUMNS = FIGURES + ["margin_cm_shorted_deg"]
 
@@ -24,7 +24,10 @@ rref vdd irefn 200k
 cref vdd irefn 0.2p
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout vddcore irefn 0 lna
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
+xdut rfin rfout vddcore irefn 0 en gain lna
 """
 
 # The loop is broken where the compensation resistor leaves the mirror node. The load side

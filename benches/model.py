@@ -35,9 +35,12 @@ lsup sx vdd 1n
 iref vdd irefn dc 250u
 rref vdd irefn 200k
 cref vdd irefn 0.2p
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
 """
 CORE = """\
-xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 """
 MODEL = "xdut rfin rfout vdd irefn 0 lna_va\n"
@@ -112,7 +115,7 @@ rload rfout 0 50
 vmi irefn irefc dc 0
 vme emit emitc dc 0
 vmc collc coll dc 0
-xdut rfcore emit coll vtank rfout vdd irefc 0 lna_core
+xdut rfcore emit coll vtank rfout vdd irefc 0 en gain lna_core
 xcoils rfin rfcore emitc collc vtank 0 lna_coils
 .control
 set num_threads=1
@@ -439,7 +442,7 @@ def core_noise(folder):
     noiseless 1 Gohm holds it at ground."""
     path = Path(folder) / "core_two_port.cir"
     path.write_text(header("lna_core as a two-port at its own input, without Lg", True) + FIXTURE + f"""\
-xdut nin emit coll vtank nout vdd irefn 0 lna_core
+xdut nin emit coll vtank nout vdd irefn 0 en gain lna_core
 rdc nin 0 1e9 noisy=0
 lle emit lex 0.25n
 rle lex 0 {coil_loss(0.25e-9):.9g} noisy=0

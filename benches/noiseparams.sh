@@ -18,8 +18,11 @@ lsup supply vdd 1n
 iref vdd irefn dc 250u
 rref vdd irefn 200k
 cref vdd irefn 0.2p
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
 
-xdut ncore emit coll vtank nout vdd irefn 0 lna_core
+xdut ncore emit coll vtank nout vdd irefn 0 en gain lna_core
 xcoils nin ncore emit coll vtank 0 lna_coils
 rload nout 0 50 noisy=0
 EOF_NETLIST

@@ -17,7 +17,12 @@ cref vdd irefn 0.2p
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfcore emit coll vtank rfout vddcore irefn 0 lna_core
+* LOGIC PINS, HIGH GAIN
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
+
+xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 * Gear with a bounded step, so that the cold ramps do not stall in the HBT self-heating network

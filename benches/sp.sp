@@ -12,7 +12,12 @@ v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .csparam Rbase=50
 
-xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+* LOGIC PINS, HIGH GAIN
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
+
+xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control

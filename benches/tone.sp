@@ -15,7 +15,12 @@ vsrc src 0 dc 0 sin(0 20m 5.2e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfcore emit coll vtank rfout vdd irefn 0 lna_core
+* LOGIC PINS, HIGH GAIN
+vlogic logic 0 dc 1.2
+ren logic en 1k
+rgain logic gain 1k
+
+xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 
 .control

@@ -1,5 +1,5 @@
-* Common-emitter, common-base cascode
-.subckt cascode rfin base emit cbase coll gnd
+* Common-emitter, common-base cascode with its gain step and standby
+.subckt cascode rfin base emit cbase coll vtank hg_b lg_b en_v en_b vdd gnd
 
 * INPUT DEVICE
 * Four units of ten emitters at 1.25 mA each, so Ropt lands near 50 ohm with Cex
@@ -9,11 +9,33 @@ xq1c mid base emit gnd npn13G2 Nx=10
 xq1d mid base emit gnd npn13G2 Nx=10
 
 * CASCODE DEVICE
-* Same emitter count as Q1, for a low Vbe and Q1's headroom at slow_cold
+* Same emitter count as Q1, for a low Vbe and Q1's headroom at slow_cold. xq2a stays on
+* cbase in every mode; xq2b to xq2d sit on their own switched base node gq2.
 xq2a coll cbase mid gnd npn13G2 Nx=10
-xq2b coll cbase mid gnd npn13G2 Nx=10
-xq2c coll cbase mid gnd npn13G2 Nx=10
-xq2d coll cbase mid gnd npn13G2 Nx=10
+xq2b coll gq2 mid gnd npn13G2 Nx=10
+xq2c coll gq2 mid gnd npn13G2 Nx=10
+xq2d coll gq2 mid gnd npn13G2 Nx=10
+
+* DUMP GROUP
+* Takes the share of xq2b to xq2d into vtank in low gain, so that no unit ever carries
+* more than its high-gain current and Q1 keeps its bias, match and noise
+xq3a vtank gdump mid gnd npn13G2 Nx=10
+xq3b vtank gdump mid gnd npn13G2 Nx=10
+xq3c vtank gdump mid gnd npn13G2 Nx=10
+
+* GAIN STEP SWITCHES
+* Each switched base node has its own cmim to gnd, so no switch resistance stands in
+* series with an RF-grounded base. The PMOS passes cbase, so it is off only with its gate
+* at vdd, and it is thick oxide. It is wide so that its 10 to 20 uA of base current drops
+* under 3 mV and the units still share evenly. The ties hold an off group's bases at mid,
+* never at gnd, because mid reaches 0.9 V at fast_hot against BVEBO of 1 V. A fixed tie
+* replaces a switched 10 kohm one, whose NMOS would see only 0.3 to 0.7 V of Vgs above mid.
+xpq2 cbase hg_b gq2 vdd sg13_hv_pmos w=120u l=0.4u ng=12   ; on in high gain, 120 to 170 ohm
+xcq2 gq2 gnd cap_cmim w=36.5u l=36.5u                       ; 2 pF, base RF ground
+xrq2 gq2 mid gnd rhigh w=0.5u l=36u                         ; 106 kohm tie, 8 uA through the switch when on
+xpdump cbase lg_b gdump vdd sg13_hv_pmos w=120u l=0.4u ng=12 ; on in low gain
+xcdump gdump gnd cap_cmim w=36.5u l=36.5u                   ; 2 pF
+xrdump gdump mid gnd rhigh w=0.5u l=36u                     ; 106 kohm tie
 
 * DUMMIES
 * Ends of Q1's row, shorted, so that every Q1 and Qref unit has a neighbour on each side
@@ -25,6 +47,14 @@ xcdc rfin base cap_cmim w=51.6u l=51.6u     ; 4 pF, 7.7 ohm at 5.2 GHz
 xcex base emit cap_cmim w=17.6u l=17.6u     ; 0.46 pF, 0.5 pF with the drawn base and emitter straps, for IIP3 at fast_cold
 
 * BLEED
-* Holds Q1 under 1.3 V when the reference current is absent or late
-xrbl mid gnd gnd rhigh w=1u l=13.4u         ; 20 kohm, 30 to 70 uA
+* Holds Q1 under 1.3 V when the reference current is absent or late, and opens in standby
+xrbl mid bleed gnd rhigh w=1u l=13.4u       ; 20 kohm, 30 to 70 uA
+xnbl bleed en_v gnd gnd sg13_hv_nmos w=4u l=0.45u ; 500 to 900 ohm, 4 % of the bleed
+
+* STANDBY HOLDER
+* With Q1 off, xq2a follows cbase and this sink sets mid at cbase less a Vbe of a few
+* hundred nA, so Q1 sees at most about 1.2 V. Three long devices keep it under 1 uA.
+xnh1 mid en_b hold1 gnd sg13_hv_nmos w=0.3u l=10u ; 0.2 to 0.7 uA at 1.2 V
+xnh2 hold1 en_b hold2 gnd sg13_hv_nmos w=0.3u l=10u
+xnh3 hold2 en_b gnd gnd sg13_hv_nmos w=0.3u l=10u
 .ends cascode

@@ -1,5 +1,5 @@
 * Mirror bias for Q1
-.subckt mirror_bias iref base gnd
+.subckt mirror_bias iref base en_b gnd
 
 * REFERENCE DEVICE
 * Two single-emitter units against Q1's forty, ratio 20 at equal density
@@ -20,4 +20,8 @@ xrcm cmz gnd gnd rppd w=10u l=2u            ; 59 ohm
 
 * FEED
 xrfeed iref base gnd rhigh w=2u l=4.2u       ; 3.05 kohm, low at the tone spacing for IIP3, high enough at 5.2 GHz for NF
+
+* STANDBY PULL-DOWN
+* Sinks the reference in standby, so Q1 and Qref see under 0.2 V of Vbe at 250 uA
+xnoff iref en_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 ; 180 to 530 ohm
 .ends mirror_bias

@@ -3,7 +3,8 @@ import re
 
 from .errors import InputError
 
-BLOCKS = ["cascode", "mirror_bias", "cascode_bias", "lc_load", "supply_filter"]
+COUNTS = ("nx", "ng")  # emitters of an npn13G2, fingers of a MOS
+BLOCKS = ["cascode", "mirror_bias", "cascode_bias", "lc_load", "supply_filter", "mode_control"]
 
 
 def _lines(path):
@@ -71,6 +72,6 @@ def read_devices(folder, top="lna_core", blocks=BLOCKS):
             sizes = {}
             for param in params:
                 key, text = param.split("=", 1)
-                sizes[key.lower()] = int(text) if key.lower() == "nx" else _value(text)
+                sizes[key.lower()] = int(text) if key.lower() in COUNTS else _value(text)
             devices[words[0].lower() + "." + name] = (model, nets, sizes)
     return devices
