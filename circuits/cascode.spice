@@ -1,5 +1,5 @@
 * Common-emitter, common-base cascode with its gain step and standby
-.subckt cascode rfin base emit cbase coll vtank hg_b lg_b en_v en_b vdd gnd
+.subckt cascode rfin base emit cbase coll vtank hg lg en_v vdd gnd
 
 * INPUT DEVICE
 * Four units of ten emitters at 1.25 mA each, so Ropt lands near 50 ohm with Cex
@@ -24,18 +24,19 @@ xq3b vtank gdump mid gnd npn13G2 Nx=10
 xq3c vtank gdump mid gnd npn13G2 Nx=10
 
 * GAIN STEP SWITCHES
-* Each switched base node has its own cmim to gnd, so no switch resistance stands in
-* series with an RF-grounded base. The PMOS passes cbase, so it is off only with its gate
-* at vdd, and it is thick oxide. It is wide so that its 10 to 20 uA of base current drops
-* under 3 mV and the units still share evenly. The ties hold an off group's bases at mid,
-* never at gnd, because mid reaches 0.9 V at fast_hot against BVEBO of 1 V. A fixed tie
-* replaces a switched 10 kohm one, whose NMOS would see only 0.3 to 0.7 V of Vgs above mid.
-xpq2 cbase hg_b gq2 vdd sg13_hv_pmos w=120u l=0.4u ng=12   ; on in high gain, 120 to 170 ohm
+* Each switched base node is the output of an inverter between cbase and mid, with its own
+* cmim to gnd, so no switch resistance stands in series with an RF-grounded base. The PMOS
+* passes cbase, so it is off only with its gate at vdd, and it is wide so that 10 to 20 uA
+* of base current drops under 3 mV and the units still share evenly. The NMOS ties an off
+* group's bases to mid, never to gnd, because mid reaches 0.9 V at fast_hot against BVEBO
+* of 1 V. In standby both groups sit on cbase and no tie conducts, because a tie from a
+* charged base node would pump current into mid faster than the holder sinks it.
+xpq2 cbase lg gq2 vdd sg13_hv_pmos w=120u l=0.4u ng=12     ; off in low gain only, 120 to 170 ohm
+xnq2 gq2 lg mid gnd sg13_hv_nmos w=4u l=0.45u              ; tie in low gain
 xcq2 gq2 gnd cap_cmim w=36.5u l=36.5u                       ; 2 pF, base RF ground
-xrq2 gq2 mid gnd rhigh w=0.5u l=36u                         ; 106 kohm tie, 8 uA through the switch when on
-xpdump cbase lg_b gdump vdd sg13_hv_pmos w=120u l=0.4u ng=12 ; on in low gain
+xpdump cbase hg gdump vdd sg13_hv_pmos w=120u l=0.4u ng=12 ; off in high gain only
+xndump gdump hg mid gnd sg13_hv_nmos w=4u l=0.45u          ; tie in high gain
 xcdump gdump gnd cap_cmim w=36.5u l=36.5u                   ; 2 pF
-xrdump gdump mid gnd rhigh w=0.5u l=36u                     ; 106 kohm tie
 
 * DUMMIES
 * Ends of Q1's row, shorted, so that every Q1 and Qref unit has a neighbour on each side
@@ -52,9 +53,11 @@ xrbl mid bleed gnd rhigh w=1u l=13.4u       ; 20 kohm, 30 to 70 uA
 xnbl bleed en_v gnd gnd sg13_hv_nmos w=4u l=0.45u ; 500 to 900 ohm, 4 % of the bleed
 
 * STANDBY HOLDER
-* With Q1 off, xq2a follows cbase and this sink sets mid at cbase less a Vbe of a few
-* hundred nA, so Q1 sees at most about 1.2 V. Three long devices keep it under 1 uA.
-xnh1 mid en_b hold1 gnd sg13_hv_nmos w=0.3u l=10u ; 0.2 to 0.7 uA at 1.2 V
-xnh2 hold1 en_b hold2 gnd sg13_hv_nmos w=0.3u l=10u
-xnh3 hold2 en_b gnd gnd sg13_hv_nmos w=0.3u l=10u
+* With Q1 off, Q2 and the dump units follow cbase and this sink sets mid at cbase less
+* a Vbe of under 100 nA a unit, so Q1 sees at most about 1.25 V. Three long devices keep
+* it under 1 uA. Their gates sit at vdd in every mode, since a stack switched off leaves
+* its inner nodes floating, and the gate edges kick them past the rails.
+xnh1 mid vdd hold1 gnd sg13_hv_nmos w=0.3u l=10u ; 0.2 to 0.7 uA at 1.2 V
+xnh2 hold1 vdd hold2 gnd sg13_hv_nmos w=0.3u l=10u
+xnh3 hold2 vdd gnd gnd sg13_hv_nmos w=0.3u l=10u
 .ends cascode

@@ -1,9 +1,9 @@
 * Drawn core of the amplifier
 .subckt lna_core rfin emit coll vtank rfout vdd iref gnd en gain
-xcascode rfin base emit cbase coll vtank hg_b lg_b en_v en_b vdd gnd cascode
+xcascode rfin base emit cbase coll vtank hg lg en_v vdd gnd cascode
 xmirror iref base en_b gnd mirror_bias
 xcbias vtank cbase gnd cascode_bias
 xload coll vtank rfout gnd lc_load
 xfilter vdd vtank gnd supply_filter
-xmode en gain en_b en_v hg_b lg_b vdd gnd mode_control
+xmode en gain en_b en_v hg lg vdd gnd mode_control
 .ends lna_core

@@ -1,5 +1,5 @@
 * Mode decoding from the 1.2 V pins to vdd-level switch gates
-.subckt mode_control en gain en_b en_v hg_b lg_b vdd gnd
+.subckt mode_control en gain en_b en_v hg lg vdd gnd
 
 * PIN PULLS
 * A floating en gives standby and a floating gain high gain. Each pull draws under 1 uA
@@ -32,4 +32,11 @@ xnl1 lg_b en_v lgn gnd sg13_hv_nmos w=2u l=0.45u
 xnl2 lgn hg_b gnd gnd sg13_hv_nmos w=2u l=0.45u
 xpl1 lg_b en_v vdd vdd sg13_hv_pmos w=2u l=0.4u
 xpl2 lg_b hg_b vdd vdd sg13_hv_pmos w=2u l=0.4u
+
+* SWITCH DRIVERS
+* Each drives a 120 um PMOS and a tie, about 0.3 pF, in a few ns
+xnhd hg hg_b gnd gnd sg13_hv_nmos w=2u l=0.45u
+xphd hg hg_b vdd vdd sg13_hv_pmos w=4u l=0.4u
+xnld lg lg_b gnd gnd sg13_hv_nmos w=2u l=0.45u
+xpld lg lg_b vdd vdd sg13_hv_pmos w=4u l=0.4u
 .ends mode_control

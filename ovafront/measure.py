@@ -188,6 +188,101 @@ def settle_time(t, x, t_start, tolerance=0.01, *, final_window):
     return float(crossing - t_start)
 
 
+# ENVELOPE AND MODE CHANGES
+
+def windows(t, length, start, stop):
+    """Consecutive (start, end) windows of the given length from start, the last ending at or before stop."""
+    t = finite_array("t", t)
+    length = positive_number("window length", length)
+    start, stop = finite_number("start", start), finite_number("stop", stop)
+    if not t[0] <= start < stop <= t[-1] * (1 + EDGE_TOLERANCE):
+        raise InputError(f"windows from {start:g} s to {stop:g} s do not lie inside the record ({t[0]:g} s to {t[-1]:g} s)")
+    count = int((stop - start) / length * (1 + 1e-12))
+    if count < 1:
+        raise InputError(f"no window of {length:g} s fits between {start:g} s and {stop:g} s")
+    return [(start + index * length, start + (index + 1) * length) for index in range(count)]
+
+
+def envelope(t, v, frequency, cycles, start, stop):
+    """Peak amplitude of a tone of known frequency over consecutive windows of whole cycles.
+
+    Returns the windows' end times and amplitudes. Each window is fitted on its own, so a
+    window needs MIN_POINTS_PER_CYCLE points a cycle and no step above a quarter period."""
+    t, v = time_record(t, v, "v")
+    frequency = positive_number("frequency", frequency)
+    cycles = positive_number("cycles", cycles)
+    ends, amplitudes = [], []
+    for first, last in windows(t, cycles / frequency, start, stop):
+        inside = (t >= first) & (t <= last)
+        t_window, v_window = t[inside], v[inside]
+        if t_window.size < MIN_POINTS_PER_CYCLE * cycles:
+            raise InputError(f"{t_window.size} points in the window from {first:g} s, at least"
+                             f" {MIN_POINTS_PER_CYCLE * cycles:g} are needed")
+        if np.max(np.diff(t_window)) > 0.25 / frequency:
+            raise InputError(f"time step above a quarter period in the window from {first:g} s")
+        coefficients, _ = weighted_sines(t_window, v_window, [frequency], first, MAX_TONE_CONDITION,
+                                         "window too short for the tone")
+        ends.append(last)
+        amplitudes.append(float(np.hypot(coefficients[1], coefficients[2])))
+    return np.array(ends), np.array(amplitudes)
+
+
+def window_means(t, x, length, start, stop):
+    """Trapezoid mean of x over consecutive windows, as the windows' end times and means."""
+    t, x = time_record(t, x)
+    ends, means = [], []
+    for first, last in windows(t, length, start, stop):
+        ends.append(last)
+        means.append((_integral_from(t, x, first) - _integral_from(t, x, last)) / (last - first))
+    return np.array(ends), np.array(means)
+
+
+def settled_after(ends, inside, t_edge):
+    """Time from t_edge to the end of the last window after it that is not inside its band.
+
+    The last window must be inside, or the record never shows the settled state."""
+    ends = finite_array("ends", ends)
+    inside = np.asarray(inside, dtype=bool)
+    if ends.shape != inside.shape or ends.size == 0:
+        raise InputError("window ends and verdicts differ in length or are empty")
+    t_edge = finite_number("t_edge", t_edge)
+    if not ends[0] <= t_edge < ends[-1]:
+        raise InputError(f"the edge at {t_edge:g} s is outside the windows ({ends[0]:g} s to {ends[-1]:g} s)")
+    if not inside[-1]:
+        raise InputError("still outside its band in the last window of the record")
+    late = (ends > t_edge) & ~inside
+    if not np.any(late):
+        return 0.0
+    return float(ends[late][-1] - t_edge)
+
+
+def gain_settle(t, source, output, frequency, cycles, t_edge, band_db, final_window):
+    """Time from t_edge until the gain of a tone stays within band_db of its final value.
+
+    The gain is read window by window as output over source amplitude, and its final value
+    is the mean over the windows in the last final_window of the record. Returns the time
+    and the final gain in dB."""
+    band_db = positive_number("band", band_db)
+    final_window = positive_number("final window", final_window)
+    start, stop = float(t[0]), float(t[-1])
+    ends, source_amplitude = envelope(t, source, frequency, cycles, start, stop)
+    _, output_amplitude = envelope(t, output, frequency, cycles, start, stop)
+    gain = db20(output_amplitude / positive_values("source amplitude", source_amplitude))
+    last = ends > ends[-1] - final_window
+    if np.count_nonzero(last) < 2:
+        raise InputError(f"the final window of {final_window:g} s holds fewer than two windows")
+    final = float(np.mean(gain[last]))
+    return settled_after(ends, np.abs(gain - final) <= band_db, t_edge), final
+
+
+def gain_before(t, source, output, frequency, cycles, t_edge, window):
+    """Mean gain in dB of a tone over the windows in the last window seconds before t_edge."""
+    window = positive_number("window", window)
+    ends, source_amplitude = envelope(t, source, frequency, cycles, t_edge - window, t_edge)
+    _, output_amplitude = envelope(t, output, frequency, cycles, t_edge - window, t_edge)
+    return float(np.mean(db20(output_amplitude / positive_values("source amplitude", source_amplitude))))
+
+
 # POWER AND PEAK
 
 def mean_power(t, v, i, window):

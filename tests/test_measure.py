@@ -213,3 +213,80 @@ def test_tones_too_close_for_window():
     v = np.cos(2 * np.pi * FREQ * t)
     with pytest.raises(InputError, match="too close"):
         measure.fit_tones(t, v, [FREQ, FREQ * 1.0001], 2 * PERIOD)
+
+
+# ENVELOPE AND MODE CHANGES
+
+def tone_record(amplitude, stop, points_per_cycle=16):
+    """Time, a 20 mV source and an output whose amplitude follows amplitude(t)."""
+    t = np.linspace(0, stop, int(stop * FREQ * points_per_cycle) + 1)
+    phase = 2 * np.pi * FREQ * t
+    return t, 0.02 * np.sin(phase), amplitude(t) * np.sin(phase + 0.4)
+
+
+def test_envelope_of_a_step_at_a_window_edge():
+    t = uneven_time(40 * PERIOD, 2000)
+    v = np.where(t < 20 * PERIOD, 1.0, 0.25) * np.cos(2 * np.pi * FREQ * t)
+    ends, amplitudes = measure.envelope(t, v, FREQ, 5, 0.0, 40 * PERIOD)
+    assert ends == pytest.approx(PERIOD * np.array([5, 10, 15, 20, 25, 30, 35, 40]), rel=1e-9)
+    assert amplitudes == pytest.approx([1, 1, 1, 1, 0.25, 0.25, 0.25, 0.25], rel=1e-3)
+
+
+def test_envelope_refuses_sparse_points():
+    t = np.linspace(0, 20 * PERIOD, 20 * 6 + 1)
+    with pytest.raises(InputError, match="points in the window"):
+        measure.envelope(t, np.sin(2 * np.pi * FREQ * t), FREQ, 5, 0.0, 20 * PERIOD)
+
+
+def test_window_means_of_a_ramp():
+    t = uneven_time(1e-6, 5000)
+    ends, means = measure.window_means(t, 3 * t, 1e-7, 0.0, 1e-6)
+    assert ends == pytest.approx(np.arange(1, 11) * 1e-7, rel=1e-9)
+    assert means == pytest.approx(3 * (ends - 0.5e-7), rel=1e-4)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_gain_settle_from_above(tau):
+    # 1 + 2 exp(-x / tau) falls within 1 dB of 1 at x = tau ln(2 / (10^(1/20) - 1))
+    edge, final = 50e-9, 0.1
+    t, source, output = tone_record(lambda t: final * (1 + 2 * np.exp(-np.clip(t - edge, 0, None) / tau)), 400e-9)
+    settle, final_db = measure.gain_settle(t, source, output, FREQ, 5, edge, 1.0, 50e-9)
+    expected = tau * math.log(2 / (10 ** (1 / 20) - 1))
+    assert settle == pytest.approx(expected, abs=5 * PERIOD)
+    assert final_db == pytest.approx(20 * math.log10(final / 0.02), abs=0.01)
+
+
+def test_gain_settle_from_below():
+    # 1 - 0.9 exp(-x / tau) rises within 1 dB of 1 at x = tau ln(0.9 / (1 - 10^(-1/20)))
+    edge, tau = 50e-9, 30e-9
+    t, source, output = tone_record(lambda t: 0.1 * (1 - 0.9 * np.exp(-np.clip(t - edge, 0, None) / tau)), 400e-9)
+    settle, _ = measure.gain_settle(t, source, output, FREQ, 5, edge, 1.0, 50e-9)
+    assert settle == pytest.approx(tau * math.log(0.9 / (1 - 10 ** (-1 / 20))), abs=5 * PERIOD)
+
+
+def test_gain_settle_fails_while_still_moving():
+    t, source, output = tone_record(lambda t: 0.1 * (1 + t / 100e-9), 400e-9)
+    with pytest.raises(InputError, match="last window"):
+        measure.gain_settle(t, source, output, FREQ, 5, 50e-9, 0.1, 50e-9)
+
+
+def test_gain_before_the_edge():
+    t, source, output = tone_record(lambda t: np.where(t < 100e-9, 0.2, 0.05), 200e-9)
+    assert measure.gain_before(t, source, output, FREQ, 5, 100e-9, 20e-9) == pytest.approx(20, abs=1e-3)
+
+
+def test_settled_after_takes_the_last_exit():
+    ends = np.arange(1, 11) * 1e-9
+    inside = np.array([0, 0, 1, 0, 1, 1, 0, 1, 1, 1], dtype=bool)
+    assert measure.settled_after(ends, inside, 2.5e-9) == pytest.approx(4.5e-9)
+    assert measure.settled_after(ends, np.ones(10, dtype=bool), 2.5e-9) == 0.0
+
+
+@pytest.mark.parametrize("ends, inside, edge, message", [
+    (np.arange(1, 4) * 1e-9, np.ones(2, dtype=bool), 1.5e-9, "differ in length"),
+    (np.arange(1, 4) * 1e-9, np.ones(3, dtype=bool), 5e-9, "outside the windows"),
+    (np.arange(1, 4) * 1e-9, np.array([1, 1, 0], dtype=bool), 1.5e-9, "last window"),
+])
+def test_settled_after_refuses(ends, inside, edge, message):
+    with pytest.raises(InputError, match=message):
+        measure.settled_after(ends, inside, edge)
