@@ -26,7 +26,8 @@ xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
 xcoils rfin rfcore emit collm vtank 0 lna_coils
 vcoll collm coll dc 0                       ; load coil current meter
 
-* Gear with a bounded step, because the HBT self-heating network stalls near zero current
+* Gear with a 5 ns step, because the HBT self-heating network stalls near zero current
+* (a 10 ns step stopped Qref at fast_cold)
 .option method=gear
 
 .control
@@ -63,7 +64,7 @@ foreach case 1 2 3 4 5
     alter @ven[pwl] = [ 0 1.32 1 1.32 ]
     alter @vgain[pwl] = [ 0 1.32 1 1.32 ]
   end
-  tran 10n 30u 0 10n
+  tran 5n 30u 0 5n
   let core = i(vpin)
   let coil = i(vcoll)
   let reference = i(vref)
