@@ -19,6 +19,7 @@ TONE_DBM = -30.0  # available power of each tone
 MODEL_SETTLE = 300e-9
 SOURCE_OHM = 50.0
 SWEEP_MV = 12.0  # half-width of Q1's intrinsic fit window
+TAIL_MV = 2 * SWEEP_MV  # below this, Q1's cubic gives way to an exponential
 COLLECTOR_SWEEP = 0.4  # V either side of Q2's collector bias
 
 # The model sees every net that it holds by name; the rest of the extracted core's nets
@@ -35,15 +36,20 @@ lsup sx vdd 1n
 iref vdd irefn dc 250u
 rref vdd irefn 200k
 cref vdd irefn 0.2p
-vlogic logic 0 dc 1.2
-ren logic en 1k
-rgain logic gain 1k
+ven enlogic 0 dc 1.2
+ren enlogic en 1k
+vgain gainlogic 0 dc 1.2
+rgain gainlogic gain 1k
 """
 CORE = """\
 xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 """
-MODEL = "xdut rfin rfout vdd irefn 0 lna_va\n"
+MODEL = "xdut rfin rfout vdd irefn 0 en gain lna_va\n"
+
+# Control lines that take the fixture from high gain into each mode
+LOW_GAIN = "alter vgain dc=0\n"
+STANDBY = "alter vgain dc=1.2\nalter ven dc=0\n"
 
 
 # RUNS
@@ -55,6 +61,9 @@ def run(folder, name, text):
     output = noiseparams.run_ngspice(deck)
     if re.search(r"redefinition", output, re.IGNORECASE):
         raise errors.InputError(f"{deck}: ngspice warns of a redefinition, see {deck.with_suffix('.log')}")
+    # ngspice falls back to a transient when an operating point fails, and says so only here
+    if re.search(r"transient op started", output, re.IGNORECASE):
+        raise errors.InputError(f"{deck}: an operating point failed to converge, see {deck.with_suffix('.log')}")
     values = {}
     for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.MULTILINE):
         try:
@@ -104,25 +113,95 @@ def inner_nets(core_text):
 
 
 def core_op(folder):
+    """The core's operating point in high gain, and with the suffixes _low and _standby in the other modes."""
     nets = inner_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     probes = {"v_base": "v(xdut.base)", "v_emit": "v(emit)", "v_mid": f"v(xdut.{nets['mid']})",
               "v_coll": "v(coll)", "v_cbase": f"v(xdut.{nets['cbase']})", "v_vtank": "v(vtank)",
               "v_iref": "v(irefc)", "v_bref": f"v(xdut.{nets['bref']})", "v_eref": f"v(xdut.{nets['eref']})",
-              "i_iref": "i(vmi)", "i_emit": "i(vme)", "i_coll": "i(vmc)"}
+              "i_iref": "i(vmi)", "i_emit": "i(vme)", "i_coll": "i(vmc)", "i_vdd": "i(vmv)"}
     text = header("lna_core operating point for the model", True) + FIXTURE + """\
 rsrc rfin 0 50
 rload rfout 0 50
 vmi irefn irefc dc 0
 vme emit emitc dc 0
 vmc collc coll dc 0
-xdut rfcore emit coll vtank rfout vdd irefc 0 en gain lna_core
+vmv vdd vddc dc 0
+xdut rfcore emit coll vtank rfout vddc irefc 0 en gain lna_core
 xcoils rfin rfcore emitc collc vtank 0 lna_coils
 .control
 set num_threads=1
+"""
+    names = []
+    for suffix, alter in (("", ""), ("_low", LOW_GAIN), ("_standby", STANDBY)):
+        text += alter + "op\n"
+        text += "".join(f"let {name}{suffix} = {probe}\n" for name, probe in probes.items())
+        text += echo(name + suffix for name in probes)
+        names += [name + suffix for name in probes]
+    values = run(folder, "core_op", text + ".endc\n.end\n")
+    return dict(zip(names, need(values, names, "core_op")))
+
+
+# MODE DECODING
+
+def switching_point(v, output, supply):
+    """Input voltage where a falling logic output crosses half the supply, and its 10 to 90 % width."""
+    order = np.argsort(v)
+    v, output = np.asarray(v, dtype=float)[order], np.asarray(output, dtype=float)[order]
+
+    def crossing(level):
+        above = output >= level
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        rises = np.flatnonzero(~above[:-1] & above[1:])
+        if not above[0] or len(falls) != 1 or len(rises):
+            raise errors.InputError(f"the output does not fall once through {level:.3g} V")
+        i = falls[0]
+        return float(v[i] + (level - output[i]) * (v[i + 1] - v[i]) / (output[i + 1] - output[i]))
+
+    start, middle, stop = (crossing(share * supply) for share in (0.9, 0.5, 0.1))
+    return middle, stop - start
+
+
+def mode_decoding(folder):
+    """Thresholds and widths of the en and gain decoding, and the pins' pulls, from mode_control alone."""
+    text = header("lna_core mode decoding", False) + f"""\
+.include {ROOT / 'circuits' / 'mode_control.spice'}
+vsupply vdd 0 dc {{vdd}}
+ven en 0 dc 1.2
+vgain gain 0 dc 1.2
+xmode en gain en_b en_v hg_b lg_b vdd 0 mode_control
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
-""" + "".join(f"let {name} = {probe}\n" for name, probe in probes.items()) + echo(probes) + ".endc\n.end\n"
-    values = run(folder, "core_op", text)
-    return dict(zip(probes, need(values, list(probes), "core_op")))
+let supply = v(vdd)
+let en_high = v(en)
+let en_current = -i(ven)
+""" + echo(["supply", "en_high", "en_current"]) + """\
+alter vgain dc=0
+op
+let gain_current = i(vgain)
+""" + echo(["gain_current"]) + """\
+alter vgain dc=1.2
+dc ven 0 1.2 0.5m
+let output = v(en_b)
+wrdata en_sweep.txt output
+dc vgain 0 1.2 0.5m
+let output = v(hg_b)
+wrdata gain_sweep.txt output
+.endc
+.end
+"""
+    values = run(folder, "mode_decoding", text)
+    supply, en_high, en_current, gain_current = need(values, ["supply", "en_high", "en_current", "gain_current"],
+                                                     "mode_decoding")
+    if en_current <= 0 or gain_current <= 0:
+        raise errors.InputError(f"the pin pulls draw {en_current:.3g} A (en) and {gain_current:.3g} A (gain)")
+    result = {"rpullen": en_high / en_current, "rpullgain": supply / gain_current}
+    for pin in ("en", "gain"):
+        sweep = wrdata.read(Path(folder) / f"{pin}_sweep.txt", names=["v-sweep", "output"])
+        result[f"vth{pin}"], result[f"span{pin}"] = switching_point(sweep["v-sweep"], sweep["output"], supply)
+    return result
 
 
 # BLOCK DEVICES
@@ -198,11 +277,24 @@ def model_columns(log, names):
     return result
 
 
-def block_devices(folder, devices, op, q2_emitter_current):
-    """Q1, Q2 and Qref units at the core's operating point, and Q1's intrinsic sweep."""
+def q2_groups(devices):
+    """Q2's units that stay on cbase in low gain, those that switch off, and the dump units."""
+    q2_count = units(devices, "xcascode.xq2")[0]
+    dump_count = units(devices, "xcascode.xq3")[0]
+    on_count = sum(1 for path, (_, nets, _) in devices.items()
+                   if path.startswith("xcascode.xq2") and nets[1] == "cbase")
+    if not 0 < on_count < q2_count:
+        raise errors.InputError(f"{on_count} of Q2's {q2_count} units have their base on cbase")
+    return {"on": on_count, "switched": q2_count - on_count, "dump": dump_count}
+
+
+def block_devices(folder, devices, op, q2_emitter_current, on_unit_current):
+    """Q1, Q2 and Qref units at the core's operating point, Q1's intrinsic sweep, and Q2's
+    units in low gain with the off units of either mode."""
     q1_count, q1 = units(devices, "xcascode.xq1")
     q2_count, q2 = units(devices, "xcascode.xq2")
     qref_count, qref = units(devices, "xmirror.xqr")
+    dump = units(devices, "xcascode.xq3")[1]
     vbe1 = op["v_base"] - op["v_emit"]
     vce1 = op["v_mid"] - op["v_emit"]
     text = header("Q1, Q2 and Qref units at the core's operating point", False) + f"""\
@@ -226,6 +318,21 @@ vb2a b2a 0 dc {op['v_cbase']:.9g}
 ie2a e2a 0 dc {q2_emitter_current / q2_count:.9g} ac 1
 vc2a c2a 0 dc {op['v_coll']:.9g}
 xq2a c2a b2a e2a 0 {q2}
+vb2l b2l 0 dc {op['v_cbase_low']:.9g}
+ie2l e2l 0 dc {on_unit_current:.9g}
+vc2l c2l 0 dc {op['v_coll_low']:.9g} ac 1
+xq2l c2l b2l e2l 0 {q2}
+vb2o b2o 0 dc {op['v_mid_low']:.9g}
+vc2o c2o 0 dc {op['v_coll_low']:.9g} ac 1
+xq2o c2o b2o b2o 0 {q2}
+vb2s b2s 0 dc {op['v_mid_low']:.9g}
+ve2s e2s 0 dc {op['v_mid_low']:.9g} ac 1
+vc2s c2s 0 dc {op['v_coll_low']:.9g}
+xq2s c2s b2s e2s 0 {q2}
+vb3o b3o 0 dc {op['v_mid']:.9g}
+ve3o e3o 0 dc {op['v_mid']:.9g} ac 1
+vc3o c3o 0 dc {op['v_vtank']:.9g}
+xq3o c3o b3o e3o 0 {dump}
 .control
 set num_threads=1
 set wr_singlescale
@@ -242,7 +349,8 @@ op
     text += "ac lin 1 1e6 1e6\nlet ze_lf = -real(v(e2a))\n" + echo(["ze_lf"])
     text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
     text += "let y22 = -i(vc2)\nlet q2_gout = real(y22)\nlet q2_cout = imag(y22) / (2 * pi * frequency)\n"
-    small_signal = {"y11": "-i(vb1a)", "y21": "-i(vc1a)", "y12": "-i(vb1b)", "ye2": "-1 / v(e2a)"}
+    small_signal = {"y11": "-i(vb1a)", "y21": "-i(vc1a)", "y12": "-i(vb1b)", "ye2": "-1 / v(e2a)",
+                    "y22_on_low": "-i(vc2l)", "y22_off": "-i(vc2o)", "ye_off_low": "-i(ve2s)", "ye_off_high": "-i(ve3o)"}
     for name, probe in small_signal.items():
         text += f"let {name}_re = real({probe})\nlet {name}_im = imag({probe})\n"
     ac_names = ["q2_gout", "q2_cout"] + [f"{name}_{part}" for name in small_signal for part in ("re", "im")]
@@ -331,6 +439,71 @@ def fit_q1(y11, y21, rb, re, gm, beta, cmu, cpi_start):
     return result.x[0] * 1e-15, result.x[1] * 1e-12
 
 
+def tail_knee(ic0, gm, g2, g3, vtail):
+    """Current and slope of Q1's cubic at vtail, where the model continues it as an exponential."""
+    current = ic0 + gm * vtail + g2 * vtail ** 2 + g3 * vtail ** 3
+    slope = gm + 2 * g2 * vtail + 3 * g3 * vtail ** 2
+    if current <= 0 or slope <= 0:
+        raise errors.InputError(f"Q1's cubic gives {current:.4g} A and {slope:.4g} S at {vtail * 1e3:g} mV")
+    return current, slope
+
+
+# MODES
+
+def cascode_share(folder, op):
+    """Share of Q2's current that reaches coll at 5.2 GHz in low gain, against high gain's.
+
+    The cascode block and its base bias run at the core's operating point with Q1 driven
+    at its base and every other pin held, so the switched bases' own RF swing counts."""
+    subckts = netlist.read_subckts([ROOT / "circuits" / "cascode.spice"])
+    if "cascode" not in subckts:
+        raise errors.InputError("circuits/cascode.spice holds no .subckt cascode")
+    nodes = {"rfin": "base", "gnd": "0"}
+    ports = " ".join(nodes.get(port, port) for port in subckts["cascode"][0])
+    text = header("cascode block in either gain", False) + f"""\
+.include {ROOT / 'circuits' / 'cascode.spice'}
+.include {ROOT / 'circuits' / 'cascode_bias.spice'}
+vsupply vdd 0 dc {{vdd}}
+vbase base 0 dc {op['v_base']:.9g} ac 1
+vemit emit 0 dc {op['v_emit']:.9g}
+vcoll coll 0 dc {op['v_coll']:.9g}
+vtank vtank 0 dc {op['v_vtank']:.9g}
+vhigh hg_b 0 dc 0
+vlow lg_b 0 dc {{vdd}}
+venv en_v 0 dc {{vdd}}
+venb en_b 0 dc 0
+xcascode {ports} cascode
+xcbias vtank cbase 0 cascode_bias
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = $&supply
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let coll_high = mag(i(vcoll))
+""" + echo(["coll_high"]) + f"""\
+alter vhigh dc=$supply
+alter vlow dc=0
+alter vcoll dc={op['v_coll_low']:.9g}
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let coll_low = mag(i(vcoll))
+""" + echo(["coll_low"]) + ".endc\n.end\n"
+    high, low = need(run(folder, "cascode_share", text), ["coll_high", "coll_low"], "cascode_share")
+    if not 0 < low < high:
+        raise errors.InputError(f"coll takes {low:.4g} A in low gain against {high:.4g} A in high gain")
+    return low / high
+
+
+def standby(op):
+    """Pull-down of the mirror node and the holder at mid, from the core in standby."""
+    for name in ("i_iref_standby", "i_vdd_standby", "v_iref_standby", "v_mid_standby"):
+        if op[name] <= 0:
+            raise errors.InputError(f"{name} is {op[name]:.4g} in standby")
+    if op["i_vdd_standby"] > 0.01 * op["i_vdd"]:
+        raise errors.InputError(f"the core draws {op['i_vdd_standby']:.4g} A in standby, {op['i_vdd']:.4g} A in high gain")
+    return {"roff": op["v_iref_standby"] / op["i_iref_standby"], "rhold": op["v_mid_standby"] / op["i_vdd_standby"]}
+
+
 # WIRING
 
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -381,7 +554,9 @@ def parameters(folder):
     ibr = (op["v_iref"] - op["v_bref"]) / rcomp
     icr = op["i_iref"] - ib1 - ibr
 
-    blocks = block_devices(folder, devices, op, ic1 + ibl)
+    alpha2 = op["i_coll"] / (ic1 + ibl)
+    groups = q2_groups(devices)
+    blocks = block_devices(folder, devices, op, ic1 + ibl, op["i_coll_low"] / alpha2 / groups["on"])
     q = blocks["values"]
     n1, nr = blocks["q1_count"], blocks["qref_count"]
     re_q1 = blocks["q1"]["re"] / n1
@@ -395,6 +570,13 @@ def parameters(folder):
     cjc2, pc2 = fit_junction(op["v_cbase"] - blocks["q2_collector_v"], n2 * blocks["q2_cbc"], q2["mc"], q2["fc"], q2["pc"])
     cjs2, ps2 = fit_junction(-blocks["q2_collector_v"], n2 * blocks["q2_ccs"], q2["ms"], q2["fc"], q2["ps"])
     cpi, tau1 = fit_q1(y["y11"], y["y21"], rb_q1, re_q1, n1 * gm, ic1 / ib1, cmu, n1 * q["q1_cbe"])
+    vtail = -TAIL_MV * 1e-3
+    tail_knee(ic1, n1 * gm, n1 * g2, n1 * g3, vtail)
+
+    # Units at coll in low gain, off units at mid
+    small = {name: complex(q[f"{name}_re"], q[f"{name}_im"]) for name in ("y22_on_low", "y22_off", "ye_off_low", "ye_off_high")}
+    coll_low = groups["on"] * small["y22_on_low"] + groups["switched"] * small["y22_off"]
+    vbc2_low = op["v_cbase_low"] - op["v_coll_low"]
 
     run_noise = core_noise(folder)
     rn, gu, ycor = run_noise.params.correlation_form()
@@ -411,7 +593,7 @@ def parameters(folder):
         "betar": icr / ibr, "cpir": nr * (q["qr_cbe"] + q["qr_cbex"]),
         "cm": value["xmirror.xcma"] + value["xmirror.xcmb"], "rcm": value["xmirror.xrcm"],
         "ie20": ic1 + ibl, "vbe20": op["v_cbase"] - op["v_mid"],
-        "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": op["i_coll"] / (ic1 + ibl),
+        "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": alpha2,
         "cpi2": ye2.imag / OMEGA, "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
         "rcb": value["xcbias.xrcb"], "ccb": value["xcbias.xccb"],
         "cout": n2 * q["q2_cout"] - depletion_capacitance(cjc2, vbc2, pc2, q2["mc"], q2["fc"])
@@ -422,7 +604,15 @@ def parameters(folder):
         "c1": value["xload.xc1"], "c2": value["xload.xc2"], "rq": value["xload.xrq"],
         "rf": value["xfilter.xrf"], "cf": sum(c for path, c in value.items() if path.startswith("xfilter.xcf")),
         "rn": rn, "gu": gu, "gcor": ycor.real, "ccor": ycor.imag / OMEGA,
+        "vtail": vtail, "sharelg": cascode_share(folder, op),
+        "cmidhg": groups["dump"] * small["ye_off_high"].imag / OMEGA,
+        "cmidlg": groups["switched"] * small["ye_off_low"].imag / OMEGA,
+        "coutlg": coll_low.imag / OMEGA - depletion_capacitance(cjc2, vbc2_low, pc2, q2["mc"], q2["fc"])
+                  - depletion_capacitance(cjs2, -op["v_coll_low"], ps2, q2["ms"], q2["fc"]),
+        "goutlg": coll_low.real, "vcolllg": op["v_coll_low"],
     }
+    p.update(mode_decoding(folder))
+    p.update(standby(op))
     p.update(wiring(core_text, inner_nets(core_text)))
     for name, number in p.items():
         if not math.isfinite(number):
@@ -468,7 +658,8 @@ def write_parameters(folder, p, run_noise):
 # MODEL AGAINST THE TRANSISTORS
 
 def s21_deck(text):
-    return text + """\
+    """S21 at 5.2 GHz in high gain, then in low gain, which the deck is left in."""
+    return text + f"""\
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
@@ -476,24 +667,32 @@ set num_threads=1
 sp lin 3 5.1e9 5.3e9
 let s21_db = db(s_2_1[1])
 echo "s21_db = $&s21_db"
+{LOW_GAIN}sp lin 3 5.1e9 5.3e9
+let s21_low_db = db(s_2_1[1])
+echo "s21_low_db = $&s21_low_db"
 """
 
 
 def compare_s21(folder):
+    """S21 of the transistors and the model in either gain, and the model's own Q1 current and low-gain share."""
     core = header("lna_core S21 at 5.2 GHz", True) + FIXTURE + CORE
     core = s21_deck(core) + ".endc\n.end\n"
-    transistors = need(run(folder, "core_sp", core), ["s21_db"], "core_sp")[0]
+    transistors = need(run(folder, "core_sp", core), ["s21_db", "s21_low_db"], "core_sp")
     model = model_header("lna_va S21 at 5.2 GHz", folder) + FIXTURE + MODEL
     model = s21_deck(model) + """\
+op
+let model_share_low = @n.xdut.xcore.n1[share]
+echo "model_share_low = $&model_share_low"
+alter vgain dc=1.2
 op
 let model_ic_ma = @n.xdut.xcore.n1[ic] * 1000
 echo "model_ic_ma = $&model_ic_ma"
 .endc
 .end
 """
-    values = run(folder, "model_sp", model)
-    model_db, ic_ma = need(values, ["s21_db", "model_ic_ma"], "model_sp")
-    return transistors, model_db, ic_ma
+    values = need(run(folder, "model_sp", model), ["s21_db", "s21_low_db", "model_ic_ma", "model_share_low"], "model_sp")
+    return {"transistors": transistors[0], "transistors_low": transistors[1], "model": values[0],
+            "model_low": values[1], "ic_ma": values[2], "share_low": values[3]}
 
 
 def model_two_tone(folder):
@@ -565,17 +764,21 @@ def compare_noise(folder):
 def main():
     folder = post.run_folder()
     p, run_noise = parameters(folder)
-    transistors_db, model_db, ic_ma = compare_s21(folder)
+    s21 = compare_s21(folder)
     reading = model_two_tone(folder)
     nf_core, nf_model = compare_noise(folder)
     post.print_figures([
-        ("s21_error_db", abs(model_db - transistors_db)),
-        ("s21_model_db", model_db),
-        ("s21_transistors_db", transistors_db),
+        ("s21_error_db", abs(s21["model"] - s21["transistors"])),
+        ("s21_model_db", s21["model"]),
+        ("s21_transistors_db", s21["transistors"]),
+        ("s21_error_low_db", abs(s21["model_low"] - s21["transistors_low"])),
+        ("s21_low_model_db", s21["model_low"]),
+        ("s21_low_transistors_db", s21["transistors_low"]),
+        ("model_share_low", s21["share_low"]),
         ("iip3_dbm", reading.iip3_dbm),
         ("im3_lower_dbc", reading.im3_lower_dbc),
         ("im3_upper_dbc", reading.im3_upper_dbc),
-        ("model_ic_ma", ic_ma),
+        ("model_ic_ma", s21["ic_ma"]),
         ("nf_model_db", nf_model),
         ("nf_transistors_db", nf_core),
         ("fmin_core_db", run_noise.params.fmin_db),

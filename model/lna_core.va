@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
-    inout rfin, emit, coll, vtank, rfout, vdd, iref, gnd;
-    electrical rfin, emit, coll, vtank, rfout, vdd, iref, gnd;
+module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
+    inout rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain;
+    electrical rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain;
     electrical rfx, b, bi, ei, mid, cb, bref, eref, cmz, nn, lag1;
 
     // INPUT NETWORK
@@ -22,6 +22,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real g3 = 45.0;
     parameter real beta = 400.0;
     parameter real tau1 = 0.0;
+    parameter real vtail = -24e-3;      // exponential below this v, where the cubic is not fitted
 
     // BASE NETWORK AND MIRROR
     parameter real rfeed = 10e3;
@@ -59,6 +60,22 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real c2 = 0.6e-12;
     parameter real rq = 1.5e3;
 
+    // MODES
+    parameter real vthen = 0.55;        // en where the enable decoding crosses half the supply
+    parameter real spanen = 20e-3;      // its 10 to 90 % width
+    parameter real vthgain = 0.55;
+    parameter real spangain = 20e-3;
+    parameter real rpullen = 3e6;       // en to gnd
+    parameter real rpullgain = 4e6;     // gain to vdd, with en high
+    parameter real roff = 330.0;        // iref to gnd in standby
+    parameter real rhold = 2e6;         // mid to gnd in standby
+    parameter real sharelg = 0.25;      // Q2's emitter current reaching coll in low gain
+    parameter real cmidhg = 0.0;        // off units at mid, high gain
+    parameter real cmidlg = 0.0;        // off units at mid, low gain
+    parameter real coutlg = 100e-15;
+    parameter real goutlg = 1e-5;
+    parameter real vcolllg = 1.45;
+
     // SUPPLY FILTER
     parameter real rf = 4.35;
     parameter real cf = 100e-12;
@@ -83,7 +100,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
     parameter real gcor = 1e-3;
     parameter real ccor = 0.0;
 
-    real v, icr, ie2;
+    real v, icr, ie2, enabled, high;
 
     // Junction depletion charge, linear in capacitance beyond fc of the built-in voltage, as in SPICE
     analog function real depletion;
@@ -98,9 +115,42 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
                     / pow(1 - fc, 1 + mj));
         end
     endfunction
+
+    // Logistic step of the pin voltage, 10 to 90 % over span
+    analog function real decode;
+        input v, threshold, span;
+        real v, threshold, span;
+        decode = 0.5 * (1 + tanh(ln(9.0) * (v - threshold) / span));
+    endfunction
+
+    // Q1's cubic about its operating point, continued below vtail as an exponential
+    // of the same current and slope, so that Q1 turns off in standby instead of
+    // following the cubic to a negative current
+    analog function real collector;
+        input v, ic0, gm, g2, g3, vtail;
+        real v, ic0, gm, g2, g3, vtail, knee, slope;
+        begin
+            if (v >= vtail)
+                collector = ic0 + gm * v + g2 * v * v + g3 * v * v * v;
+            else begin
+                knee = ic0 + gm * vtail + g2 * vtail * vtail + g3 * vtail * vtail * vtail;
+                slope = gm + 2 * g2 * vtail + 3 * g3 * vtail * vtail;
+                collector = knee * exp(slope / knee * (v - vtail));
+            end
+        end
+    endfunction
     (* desc = "collector current of Q1", units = "A" *) real ic;
+    (* desc = "share of Q2's emitter current that reaches coll", units = "" *) real share;
 
     analog begin
+        // MODES
+        enabled = decode(V(en, gnd), vthen, spanen);
+        high = decode(V(gain, gnd), vthgain, spangain);
+        share = sharelg + (1 - sharelg) * high;
+        I(en, gnd) <+ V(en, gnd) / rpullen;
+        // The core leaves gain floating in standby; 1 pS keeps its node defined here
+        I(vdd, gain) <+ V(vdd, gain) * (enabled / rpullgain + 1e-12);
+
         // Input noise: en in series, in across the input, correlated through the noise node nn
         I(nn, gnd) <+ V(nn, gnd);
         I(nn, gnd) <+ white_noise(4 * `P_K * 290.0 * rn, "en");
@@ -119,18 +169,24 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
         // lag1 holds Q1's drive delayed by its excess phase, so that at DC v is V(bi, ei) less vbe0
         I(lag1, gnd) <+ V(lag1, gnd) - (V(bi, ei) - vbe0) + tau1 * ddt(V(lag1, gnd));
         v = V(lag1, gnd);
-        ic = ic0 + gm * v + g2 * v * v + g3 * v * v * v;
+        ic = collector(v, ic0, gm, g2, g3, vtail);
         I(bi, ei) <+ ic / beta;
 
         // Q2, a junction at its own bias, passes alpha2 of its emitter current to the
-        // collector, and the rest leaves through its base
+        // collectors, and the rest leaves through its base. In low gain the dump group
+        // takes all but sharelg of it into vtank.
         ie2 = ie20 * limexp((V(cb, mid) - vbe20) / nvt2);
-        I(coll, mid) <+ alpha2 * ie2;
+        I(coll, mid) <+ alpha2 * share * ie2;
+        I(vtank, mid) <+ alpha2 * (1 - share) * ie2;
         I(cb, mid) <+ (1 - alpha2) * ie2 + cpi2 * ddt(V(cb, mid));
         I(bi, mid) <+ cmu * ddt(V(bi, mid));
         I(mid, ei) <+ ic;
-        I(mid, gnd) <+ V(mid, gnd) / rbl + cmid * ddt(V(mid, gnd));
-        I(coll, gnd) <+ cout * ddt(V(coll, gnd)) + gout * (V(coll, gnd) - vcoll0);
+
+        // The bleed opens in standby, where the holder sinks mid
+        I(mid, gnd) <+ V(mid, gnd) * (enabled / rbl + (1 - enabled) / rhold);
+        I(mid, gnd) <+ ddt((cmid + high * cmidhg + (1 - high) * cmidlg) * V(mid, gnd));
+        I(coll, gnd) <+ ddt((high * cout + (1 - high) * coutlg) * V(coll, gnd));
+        I(coll, gnd) <+ enabled * (high * gout * (V(coll, gnd) - vcoll0) + (1 - high) * goutlg * (V(coll, gnd) - vcolllg));
 
         // Q2's base-collector and collector-substrate depletion charges, because the
         // collector swings to within a few hundred mV of Q2's base under a strong tone
@@ -151,6 +207,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd);
         I(iref, bref) <+ V(iref, bref) / rcomp;
         icr = icr0 * limexp((V(bref, eref) - vbr0) / nvtr);
         I(iref, eref) <+ icr;
+        I(iref, gnd) <+ (1 - enabled) * V(iref, gnd) / roff;
         I(bref, eref) <+ icr / betar + cpir * ddt(V(bref, eref));
         I(eref, gnd) <+ V(eref, gnd) / rbal;
         I(iref, cmz) <+ cm * ddt(V(iref, cmz));

@@ -12,7 +12,10 @@
 + cf={va_cf} cwrfin={va_cwrfin} cwbase={va_cwbase} cwemit={va_cwemit} cwcoll={va_cwcoll}
 + cwrfout={va_cwrfout} cwvtank={va_cwvtank} cwiref={va_cwiref} cwbe={va_cwbe} cwrb={va_cwrb}
 + cwco={va_cwco} cwmid={va_cwmid} cwcb={va_cwcb} rn={va_rn} gu={va_gu}
-+ gcor={va_gcor} ccor={va_ccor}
-.subckt lna_core_va rfin emit coll vtank rfout vdd iref gnd
-n1 rfin emit coll vtank rfout vdd iref gnd lna_core_model
++ gcor={va_gcor} ccor={va_ccor} vtail={va_vtail} vthen={va_vthen} spanen={va_spanen}
++ vthgain={va_vthgain} spangain={va_spangain} rpullen={va_rpullen} rpullgain={va_rpullgain} roff={va_roff}
++ rhold={va_rhold} sharelg={va_sharelg} cmidhg={va_cmidhg} cmidlg={va_cmidlg} coutlg={va_coutlg}
++ goutlg={va_goutlg} vcolllg={va_vcolllg}
+.subckt lna_core_va rfin emit coll vtank rfout vdd iref gnd en gain
+n1 rfin emit coll vtank rfout vdd iref gnd en gain lna_core_model
 .ends lna_core_va

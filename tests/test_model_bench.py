@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from ovafront import netlist as schematic
 from ovafront import noiseparams
 from ovafront.errors import InputError
 
@@ -65,6 +66,93 @@ def test_fit_q1_recovers_cpi_and_lag():
 def test_degeneration_lowers_the_transconductance():
     y11, y21 = model.q1_two_port(165e-15, 0.0, rb=2.6, re=0.71, gm=0.177, beta=800.0, cmu=0.0)
     assert abs(y21) == pytest.approx(0.177 / (1 + 0.177 * 0.71), rel=0.02)
+
+
+# Q1'S EXPONENTIAL TAIL
+
+def test_tail_knee_of_a_known_cubic():
+    # 5 mA + 0.1 S v + 2 A/V2 v^2 + 10 A/V3 v^3 at -20 mV
+    assert model.tail_knee(5e-3, 0.1, 2.0, 10.0, -0.02) == pytest.approx((3.72e-3, 0.032))
+
+
+def test_tail_knee_of_an_exponential_follows_it():
+    # The cubic is the exponential's series, 6.5 % under it a junction voltage of 24 mV down
+    ic0 = 5e-3
+    current, slope = model.tail_knee(ic0, ic0 / VT, ic0 / (2 * VT ** 2), ic0 / (6 * VT ** 3), -0.024)
+    assert current == pytest.approx(ic0 * math.exp(-0.024 / VT), rel=0.08)
+    assert 1 / VT < slope / current < 1.5 / VT
+
+
+def test_tail_knee_refuses_a_cubic_below_zero():
+    with pytest.raises(InputError, match="cubic gives"):
+        model.tail_knee(5e-3, 0.18, 3.0, 33.0, -0.06)
+
+
+# MODE DECODING
+
+def falling_output(threshold, width, supply=1.5):
+    v = np.linspace(0, 1.2, 2401)
+    return v, supply / (1 + np.exp((v - threshold) / width))
+
+
+def test_switching_point_of_a_logistic():
+    v, output = falling_output(0.55, 0.004)
+    threshold, span = model.switching_point(v, output, 1.5)
+    assert threshold == pytest.approx(0.55, abs=1e-4)
+    assert span == pytest.approx(2 * math.log(9) * 0.004, rel=0.01)
+
+
+def test_switching_point_in_either_sweep_direction():
+    v, output = falling_output(0.5, 0.01)
+    assert model.switching_point(v[::-1], output[::-1], 1.5) == pytest.approx(model.switching_point(v, output, 1.5))
+
+
+def test_switching_point_refuses_a_rising_output():
+    v, output = falling_output(0.55, 0.004)
+    with pytest.raises(InputError, match="does not fall once"):
+        model.switching_point(v, 1.5 - output, 1.5)
+
+
+def test_switching_point_refuses_an_output_that_never_switches():
+    v, output = falling_output(2.0, 0.004)
+    with pytest.raises(InputError, match="does not fall once"):
+        model.switching_point(v, output, 1.5)
+
+
+# MODES OF THE CORE
+
+def test_q2_groups_of_the_schematic():
+    groups = model.q2_groups(schematic.read_devices(ROOT / "circuits"))
+    assert groups == {"on": 1, "switched": 3, "dump": 3}
+
+
+def test_q2_groups_refuse_a_cascode_without_a_switched_unit():
+    devices = schematic.read_devices(ROOT / "circuits")
+    for path in [path for path in devices if path.startswith("xcascode.xq2")]:
+        kind, nets, sizes = devices[path]
+        devices[path] = (kind, [nets[0], "cbase"] + nets[2:], sizes)
+    with pytest.raises(InputError, match="base on cbase"):
+        model.q2_groups(devices)
+
+
+STANDBY_OP = {"i_iref_standby": 250e-6, "v_iref_standby": 0.08, "i_vdd_standby": 0.4e-6, "v_mid_standby": 0.92,
+              "i_vdd": 5.2e-3}
+
+
+def test_standby_pulls():
+    pulls = model.standby(STANDBY_OP)
+    assert pulls["roff"] == pytest.approx(320.0)
+    assert pulls["rhold"] == pytest.approx(2.3e6)
+
+
+def test_standby_refuses_a_core_that_stays_on():
+    with pytest.raises(InputError, match="in standby"):
+        model.standby(dict(STANDBY_OP, i_vdd_standby=5.2e-3))
+
+
+def test_standby_refuses_a_reversed_current():
+    with pytest.raises(InputError, match="i_iref_standby"):
+        model.standby(dict(STANDBY_OP, i_iref_standby=-250e-6))
 
 
 # SHOWMOD TABLES
@@ -147,6 +235,12 @@ def test_run_reads_printed_figures(tmp_path):
     assert values["current"] == pytest.approx(-1e-3)
 
 
+def test_run_fails_on_a_transient_operating_point(tmp_path):
+    deck = '* fallback\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho "Transient op started"\n.endc\n.end\n'
+    with pytest.raises(InputError, match="failed to converge"):
+        model.run(tmp_path, "fallback", deck)
+
+
 def test_run_fails_on_a_redefined_subcircuit(tmp_path):
     deck = ("* redefinition\n.subckt cell a b\nr1 a b 1k\n.ends cell\n.subckt cell a b\nr1 a b 2k\n.ends cell\n"
             "v1 a 0 1\nx1 a 0 cell\n.control\nop\n.endc\n.end\n")
@@ -178,7 +272,8 @@ def test_model_noise_gives_back_its_noise_parameters(tmp_path, osdi, monkeypatch
 .include {ROOT / 'model' / 'lna_core_va.spice'}
 vdd vdd 0 dc 1.5
 iref vdd irefn dc 250u
-xdut nin emit coll vtank nout vdd irefn 0 lna_core_va
+ven en 0 dc 1.2
+xdut nin emit coll vtank nout vdd irefn 0 en gain lna_core_va
 rdc nin 0 1e9 noisy=0
 lle emit lex 0.25n
 rle lex 0 {loss * 0.25e-9:.6g} noisy=0
@@ -195,3 +290,94 @@ rload nout 0 50 noisy=0
     assert result.params.fmin == pytest.approx(1 + 2 * rn * (gopt + gcor), rel=0.005)
     assert result.params.yopt.real == pytest.approx(gopt, rel=0.01)
     assert result.params.yopt.imag == pytest.approx(-bcor, rel=0.03)
+
+
+# THE MODEL'S MODES
+
+def case_parameters():
+    lines = (CASES / "model" / "model_params_tt.spice").read_text().splitlines()[1:]
+    return {key[3:]: float(value) for key, value in (line.split()[1].split("=") for line in lines)}
+
+
+def model_deck(osdi, pins, control):
+    return f"""* lna_va with its pins set
+.control
+pre_osdi {osdi}
+.endc
+.include {CASES / 'model' / 'model_params_tt.spice'}
+.include {ROOT / 'model' / 'lna_core_va.spice'}
+.include {ROOT / 'circuits' / 'coil_q8.spice'}
+.include {ROOT / 'circuits' / 'coils.spice'}
+.include {ROOT / 'model' / 'lna_va.spice'}
+vsupply vdd 0 dc 1.5
+vref refsupply 0 dc 1.5
+iref refsupply irefn dc 250u
+{pins}
+xdut rfin rfout vdd irefn 0 en gain lna_va
+.control
+{control}
+.endc
+.end
+"""
+
+
+OP = """op
+let ic = @n.xdut.xcore.n1[ic]
+let share = @n.xdut.xcore.n1[share]
+let supply = -i(vsupply)
+echo "ic = $&ic"
+echo "share = $&share"
+echo "supply = $&supply"
+"""
+LOADS = "rsrc rfin 0 50\nrload rfout 0 50\n"
+
+
+def model_op(tmp_path, osdi, name, pins):
+    return model.run(tmp_path, name, model_deck(osdi, LOADS + pins, OP))
+
+
+def test_model_floating_en_is_standby(tmp_path, osdi):
+    values = model_op(tmp_path, osdi, "floating", "")
+    assert abs(values["ic"]) < 1e-9
+    assert 0 < values["supply"] < 1e-6
+
+
+def test_model_floating_gain_is_high_gain(tmp_path, osdi):
+    values = model_op(tmp_path, osdi, "high", "ven enlogic 0 dc 1.2\nren enlogic en 1k\n")
+    assert values["share"] == pytest.approx(1.0, abs=1e-9)
+    # The fixture of the model bench adds 200 kohm beside the reference source
+    assert values["ic"] == pytest.approx(case_parameters()["ic0"], rel=0.03)
+
+
+def test_model_low_gain_share(tmp_path, osdi):
+    values = model_op(tmp_path, osdi, "low", "ven en 0 dc 1.2\nvgain gain 0 dc 0\n")
+    assert values["share"] == pytest.approx(case_parameters()["sharelg"], rel=1e-5)
+    assert values["ic"] == pytest.approx(case_parameters()["ic0"], rel=0.03)
+
+
+def test_model_gain_decoding_about_its_threshold(tmp_path, osdi):
+    p = case_parameters()
+    for offset, step in ((0.0, 0.5), (0.5, 0.9), (-0.5, 0.1)):
+        gain = p["vthgain"] + offset * p["spangain"]
+        values = model_op(tmp_path, osdi, "threshold", f"ven en 0 dc 1.2\nvgain gain 0 dc {gain:.9g}\n")
+        assert values["share"] == pytest.approx(p["sharelg"] + step * (1 - p["sharelg"]), rel=1e-3)
+
+
+def test_model_pins_draw_under_a_microampere(tmp_path, osdi):
+    pins = "ven en 0 dc 1.32\nvgain gain 0 dc 0\n"
+    control = OP + 'let pin_en = -i(ven)\nlet pin_gain = i(vgain)\necho "pin_en = $&pin_en"\necho "pin_gain = $&pin_gain"\n'
+    values = model.run(tmp_path, "pins", model_deck(osdi, LOADS + pins, control))
+    assert 0 < values["pin_en"] < 1e-6
+    assert 0 < values["pin_gain"] < 1e-6
+
+
+def test_model_gain_step_and_standby(tmp_path, osdi):
+    ports = "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nv2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n"
+    pins = "ven en 0 dc 1.2\nvgain gain 0 dc 1.2\n"
+    control = ""
+    for name, alter in (("high", ""), ("low", "alter vgain dc=0\n"), ("standby", "alter ven dc=0\n")):
+        control += f'{alter}sp lin 3 5.1e9 5.3e9\nlet {name} = db(s_2_1[1])\necho "{name} = $&{name}"\n'
+    values = model.run(tmp_path, "step", model_deck(osdi, ports + pins, control))
+    step = values["high"] - values["low"]
+    assert step == pytest.approx(-20 * math.log10(case_parameters()["sharelg"]), abs=1.0)
+    assert values["high"] - values["standby"] > 40
