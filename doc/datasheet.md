@@ -177,7 +177,14 @@ model/lna_core.va is a Verilog-A model of the core, compiled with OpenVAF (`make
 - the supply filter, and the wiring capacitance of the extraction lumped onto these nets;
 - a series noise voltage and a correlated shunt noise current at rfin, from Fmin, Zopt and Rn fitted at the core's own input with Le and Ld noiseless and without Lg, so that no coil's noise is counted twice.
 
-At each corner the model testbench (benches/model.py, bench model of signoff/lna.toml) runs the extracted core's operating point, the core's passives at their drawn sizes, Q1, Q2 and Qref units at that operating point, an isothermal sweep of a Q1 unit for gm, g2 and g3 at its intrinsic junction, and the noise-parameter tool at the core's input. It writes the parameters into its run folder (model_params.spice and model_params.json), so that the model reproduces the core's own operating point exactly, and then simulates the model against the extracted core in the same run.
+The model has the core's pins en and gain, last in the port lists of lna_core_va and lna_va as in lna_core and lna. A floating en gives standby and a floating gain gives high gain, as in the core:
+
+- en is pulled to gnd and gain to vdd (with en high) through resistances that draw mode_control's own pin currents, under 1 uA.
+- Each pin is decoded by a logistic step about the threshold of mode_control at the corner, with the same 10 to 90 % width.
+- In low gain Q2 passes the share sharelg of its emitter current to coll and the rest to vtank. The collector admittance of the one Q2 unit left on and the three switched off, and the off units' capacitance at mid, replace those of high gain.
+- In standby iref is pulled to gnd, the bleed opens and a holder sinks mid, so Q1 and Q2 carry no current and the supply current is the core's own. Q1's cubic is continued as an exponential more than 24 mV under its operating point, so that its current falls to zero there.
+
+At each corner the model testbench (benches/model.py, bench model of signoff/lna.toml) runs the extracted core's operating point, the core's passives at their drawn sizes, Q1, Q2 and Qref units at that operating point, an isothermal sweep of a Q1 unit for gm, g2 and g3 at its intrinsic junction, and the noise-parameter tool at the core's input. For the modes it also runs the core's operating point in low gain and in standby, a sweep of mode_control alone, Q2's units at their low-gain bias, and the cascode block with its base bias in either gain. sharelg is the ratio of that block's collector current at 5.2 GHz in low gain to high gain, with Q1 driven at its base, because the switched bases' own RF swing moves the share by about 0.2 dB against the DC one at tt. It writes the parameters into its run folder (model_params.spice and model_params.json), so that the model reproduces the core's own operating point exactly, and then simulates the model against the extracted core in the same run, in high gain and in low gain (s21_error_low_db).
 
 | Corner | gm (S) | g2 (A/V2) | g3 (A/V3) | beta | ic0 (mA) | rb (ohm) | re (ohm) | Cpi (fF) | Cmu (fF) | Rn (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
