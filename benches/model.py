@@ -168,7 +168,7 @@ def mode_decoding(folder):
 vsupply vdd 0 dc {{vdd}}
 ven en 0 dc 1.2
 vgain gain 0 dc 1.2
-xmode en gain en_b en_v hg_b lg_b vdd 0 mode_control
+xmode en gain en_b en_v hg lg vdd 0 mode_control
 .control
 set num_threads=1
 set wr_singlescale
@@ -187,7 +187,7 @@ dc ven 0 1.2 0.5m
 let output = v(en_b)
 wrdata en_sweep.txt output
 dc vgain 0 1.2 0.5m
-let output = v(hg_b)
+let output = v(xmode.hg_b)
 wrdata gain_sweep.txt output
 .endc
 .end
@@ -468,10 +468,9 @@ vbase base 0 dc {op['v_base']:.9g} ac 1
 vemit emit 0 dc {op['v_emit']:.9g}
 vcoll coll 0 dc {op['v_coll']:.9g}
 vtank vtank 0 dc {op['v_vtank']:.9g}
-vhigh hg_b 0 dc 0
-vlow lg_b 0 dc {{vdd}}
+vhigh hg 0 dc {{vdd}}
+vlow lg 0 dc 0
 venv en_v 0 dc {{vdd}}
-venb en_b 0 dc 0
 xcascode {ports} cascode
 xcbias vtank cbase 0 cascode_bias
 .control
@@ -482,8 +481,8 @@ set supply = $&supply
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let coll_high = mag(i(vcoll))
 """ + echo(["coll_high"]) + f"""\
-alter vhigh dc=$supply
-alter vlow dc=0
+alter vhigh dc=0
+alter vlow dc=$supply
 alter vcoll dc={op['v_coll_low']:.9g}
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let coll_low = mag(i(vcoll))

@@ -12,13 +12,15 @@ LOSS = 2.0  # 3.01 dB pad
 # matched T pad of loss LOSS in 50 ohm, in place of the core, and coils that are plain wires
 K = math.sqrt(LOSS)
 PAD = f"""
-.subckt lna_core rfin emit coll vtank rfout vdd iref gnd
+.subckt lna_core rfin emit coll vtank rfout vdd iref gnd en gain
 rseries1 rfin mid {50 * (K - 1) / (K + 1):.6f}
 rshunt mid gnd {2 * 50 * K / (K * K - 1):.6f}
 rseries2 mid rfout {50 * (K - 1) / (K + 1):.6f}
 remit emit gnd 1k noisy=0
 rcoll coll gnd 1k noisy=0
 rvtank vtank gnd 1k noisy=0
+ren en gnd 1k noisy=0
+rgain gain gnd 1k noisy=0
 .ends lna_core
 .subckt lna_coils rfin rfcore emit coll vtank gnd
 vwire rfin rfcore dc 0
