@@ -9,9 +9,9 @@ RUN_LENGTH = 50e-6
 FINAL_WINDOW = 5e-6
 TWINS = {
     "xq1twin": (("mid", "base", "emit"), 4),
-    "xq2atwin": (("coll", "cbase", "mid"), 1),
-    "xq2btwin": (("coll", "gq2", "mid"), 3),
-    "xq3twin": (("vtank", "gdump", "mid"), 3),
+    "xq2atwin": (("coll", "cbase", "e2a"), 1),
+    "xq2btwin": (("coll", "gq2", "e2b"), 1),
+    "xq3twin": (("vtank", "gdump", "e3a"), 1),
 }
 
 

@@ -12,9 +12,9 @@ NAMES = ["time", "source", "output", "coll", "vtank", "emit", "base", "cbase", "
 
 # Twins: (collector, base, emitter) nets that each copies, and the units on them
 TWINS = {
-    "xq2atwin": (("coll", "cbase", "mid"), 1),
-    "xq2btwin": (("coll", "gq2", "mid"), 3),
-    "xq3twin": (("vtank", "gdump", "mid"), 3),
+    "xq2atwin": (("coll", "cbase", "e2a"), 1),
+    "xq2btwin": (("coll", "gq2", "e2b"), 1),
+    "xq3twin": (("vtank", "gdump", "e3a"), 1),
 }
 
 

@@ -33,16 +33,19 @@ eq1e q1e 0 emit 0 1
 vq1 q1c q1cm dc 0
 xq1twin q1cm q1b q1e 0 npn13G2 Nx=10
 eq2ab q2ab 0 xdut.cbase 0 1
+eq2ae q2ae 0 xdut.xcascode.e2a 0 1
 eq2c q2c 0 coll 0 1
 vq2a q2c q2acm dc 0
-xq2atwin q2acm q2ab q1c 0 npn13G2 Nx=10
+xq2atwin q2acm q2ab q2ae 0 npn13G2 Nx=10
 eq2bb q2bb 0 xdut.xcascode.gq2 0 1
+eq2be q2be 0 xdut.xcascode.e2b 0 1
 vq2b q2c q2bcm dc 0
-xq2btwin q2bcm q2bb q1c 0 npn13G2 Nx=10
+xq2btwin q2bcm q2bb q2be 0 npn13G2 Nx=10
 eq3b q3b 0 xdut.xcascode.gdump 0 1
+eq3e q3e 0 xdut.xcascode.e3a 0 1
 eq3c q3c 0 vtank 0 1
 vq3 q3c q3cm dc 0
-xq3twin q3cm q3b q1c 0 npn13G2 Nx=10
+xq3twin q3cm q3b q3e 0 npn13G2 Nx=9
 
 * Gear with a bounded step, because the HBT self-heating network stalls near zero current
 .option method=gear

@@ -30,17 +30,19 @@ xcoils rfin rfcore emit coll vtank 0 lna_coils
 * switch off, and one dump unit. benches/post_tone_low.py checks each twin's size
 * against the netlist.
 eq2ab q2ab 0 xdut.cbase 0 1
-eq2ae q2ae 0 xdut.xcascode.mid 0 1
+eq2ae q2ae 0 xdut.xcascode.e2a 0 1
 eq2ac q2ac 0 coll 0 1
 vq2a q2ac q2acm dc 0
 xq2atwin q2acm q2ab q2ae 0 npn13G2 Nx=10
 eq2bb q2bb 0 xdut.xcascode.gq2 0 1
-vq2b coll q2bcm dc 0
-xq2btwin q2bcm q2bb q2ae 0 npn13G2 Nx=10
+eq2be q2be 0 xdut.xcascode.e2b 0 1
+vq2b q2ac q2bcm dc 0
+xq2btwin q2bcm q2bb q2be 0 npn13G2 Nx=10
 eq3b q3b 0 xdut.xcascode.gdump 0 1
+eq3e q3e 0 xdut.xcascode.e3a 0 1
 eq3c q3c 0 vtank 0 1
 vq3 q3c q3cm dc 0
-xq3twin q3cm q3b q2ae 0 npn13G2 Nx=10
+xq3twin q3cm q3b q3e 0 npn13G2 Nx=9
 
 .control
 set num_threads=1

@@ -11,17 +11,30 @@ xq1d mid base emit gnd npn13G2 Nx=10
 * CASCODE DEVICE
 * Same emitter count as Q1, for a low Vbe and Q1's headroom at slow_cold. xq2a stays on
 * cbase in every mode; xq2b to xq2d sit on their own switched base node gq2.
-xq2a coll cbase mid gnd npn13G2 Nx=10
-xq2b coll gq2 mid gnd npn13G2 Nx=10
-xq2c coll gq2 mid gnd npn13G2 Nx=10
-xq2d coll gq2 mid gnd npn13G2 Nx=10
+xq2a coll cbase e2a gnd npn13G2 Nx=10
+xq2b coll gq2 e2b gnd npn13G2 Nx=10
+xq2c coll gq2 e2c gnd npn13G2 Nx=10
+xq2d coll gq2 e2d gnd npn13G2 Nx=10
 
 * DUMP GROUP
 * Takes the share of xq2b to xq2d into vtank in low gain, so that no unit ever carries
-* more than its high-gain current and Q1 keeps its bias, match and noise
-xq3a vtank gdump mid gnd npn13G2 Nx=10
-xq3b vtank gdump mid gnd npn13G2 Nx=10
-xq3c vtank gdump mid gnd npn13G2 Nx=10
+* more than its high-gain current and Q1 keeps its bias, match and noise. Nine emitters
+* a unit centre the step near 11.7 dB in its 10 to 13 dB window.
+xq3a vtank gdump e3a gnd npn13G2 Nx=9
+xq3b vtank gdump e3b gnd npn13G2 Nx=9
+xq3c vtank gdump e3c gnd npn13G2 Nx=9
+
+* SPLIT BALLAST
+* The kit spreads each unit's emitter area by 10 % at one sigma, so one unit against three
+* spreads the step by 0.78 dB. About 25 mV across each unit's own ballast halves that, for
+* 0.45 dB of high-gain S21 and 25 mV of Q1's headroom.
+xre2a e2a mid gnd rppd w=10u l=0.5u         ; 20 ohm
+xre2b e2b mid gnd rppd w=10u l=0.5u
+xre2c e2c mid gnd rppd w=10u l=0.5u
+xre2d e2d mid gnd rppd w=10u l=0.5u
+xre3a e3a mid gnd rppd w=10u l=0.5u
+xre3b e3b mid gnd rppd w=10u l=0.5u
+xre3c e3c mid gnd rppd w=10u l=0.5u
 
 * GAIN STEP SWITCHES
 * Each switched base node is the output of an inverter between cbase and mid, with its own
