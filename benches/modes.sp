@@ -38,7 +38,7 @@ save v(src) v(rfout) v(en) v(gain) vpin#branch vref#branch v(vddcore) v(emit) v(
 + v(xdut.xmode.hgn) v(xdut.xmode.lgn) v(xdut.xmode.pull1) v(xdut.xmode.pull2)
 + v(xdut.xcascode.hold1) v(xdut.xcascode.hold2) v(xdut.xcascode.bleed)
 
-* The envelope is read over windows of whole cycles, so every step is at most 16 ps, twelve
+* The envelope is read over windows of whole cycles, so every step is at most 18 ps, eleven
 * points a cycle. Its level against the final value is all that the timing needs, and a
 * window's peak Vce reads at most 3 % of the collector swing low.
 
@@ -61,7 +61,7 @@ foreach change 1 2 3 4
     alter @ven[pwl] = [ 0 1.2 50n 1.2 51n 0 ]
     alter @iref[pwl] = [ 0 250u 50n 250u 51n 0 ]
   end
-  tran 16p 400n 0 16p
+  tran 18p 300n 0 18p
   let source = v(src)
   let output = v(rfout)
   let core = i(vpin)

@@ -7,7 +7,7 @@ from ovafront import errors, measure, post, wrdata
 FREQUENCY = 5.2e9
 CYCLES = 5  # a window of the envelope
 EDGE = 50e-9  # en, gain and the reference change here, with 1 ns edges
-RUN_LENGTH = 400e-9
+RUN_LENGTH = 300e-9
 FINAL_WINDOW = 50e-9
 STEADY_WINDOW = 20e-9
 BAND_DB = 1.0
