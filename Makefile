@@ -114,26 +114,28 @@ crossings: setup
 	cat runs/crossings.txt
 
 # SINGLE-TONE SWEEP
-# Two corners run at a time, each on one thread, and each keeps its log and exit status,
-# which the record refuses unless it is 0.
+# Both gains at every corner, JOBS runs at a time, each on one thread, and each keeps its
+# log and exit status, which the record refuses unless it is 0.
 TONE_SWEEP := build/tone_sweep
 tone-sweep: $(GDS)
 	rm -rf $(TONE_SWEEP)
-	mkdir -p $(TONE_SWEEP)
-	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
-	    'signoff sim benches/tone_sweep.toml tone_sweep --corner $$0 --samples 0 -j 1 --out $(TONE_SWEEP)/$$0 \
-	        < /dev/null > $(TONE_SWEEP)/$$0.log 2>&1; echo $$? > $(TONE_SWEEP)/$$0.status'
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP) runs/tone_sweep.txt $(CORNERS)
+	mkdir -p $(TONE_SWEEP)/high $(TONE_SWEEP)/low
+	for corner in $(CORNERS); do echo "high $$corner"; echo "low $$corner --at gain_pin=0"; done | \
+	    OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
+	    'signoff sim benches/tone_sweep.toml tone_sweep --corner $$1 --samples 0 -j 1 $$2 $$3 --out $(TONE_SWEEP)/$$0/$$1 \
+	        < /dev/null > $(TONE_SWEEP)/$$0/$$1.log 2>&1; echo $$? > $(TONE_SWEEP)/$$0/$$1.status'
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP)/high runs/tone_sweep.txt $(CORNERS)
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/post_tone_sweep.py record $(TONE_SWEEP)/low runs/tone_sweep_low.txt $(CORNERS) --gain low
 	$(RATING_TABLE)
-	cat runs/tone_sweep.txt
+	cat runs/tone_sweep.txt runs/tone_sweep_low.txt
 
 # ABSOLUTE MAXIMUM RATINGS
 # The ramp bench runs at supplies up to 2.05 V, where its vce_peak row misses and signoff
 # sim exits 1, so its status is dropped and the collector reads each log for its figures.
-# The datasheet's table is written from runs/ratings.txt and runs/tone_sweep.txt.
+# The datasheet's table is written from runs/ratings.txt and the two tone-sweep records.
 RATINGS := build/ratings
 RATING_SUPPLIES := 1.65,1.75,1.85,1.95,2.05
-RATING_TABLE := $(PYTHON) doc/ratings_table.py runs/ratings.txt runs/tone_sweep.txt doc/datasheet.md
+RATING_TABLE := $(PYTHON) doc/ratings_table.py runs/ratings.txt runs/tone_sweep.txt doc/datasheet.md --low-gain runs/tone_sweep_low.txt
 ratings: $(GDS)
 	rm -rf $(RATINGS)
 	mkdir -p $(RATINGS)

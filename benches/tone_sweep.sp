@@ -16,10 +16,13 @@ vsrc src 0 dc 0 sin(0 20m 5.2e9)
 rsrc src rfin 50
 rload rfout 0 50
 
-* LOGIC PINS, HIGH GAIN
+* LOGIC PINS
+* en high, and gain high unless a run sets gain_pin to 0
+.param gain_pin=1.2
 vlogic logic 0 dc 1.2
 ren logic en 1k
-rgain logic gain 1k
+vgain logic_gain 0 dc {gain_pin}
+rgain logic_gain gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils

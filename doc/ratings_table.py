@@ -11,7 +11,7 @@ import post_ratings  # noqa: E402
 import ratings as ratings_record  # noqa: E402
 from ovafront import errors, post, ratings  # noqa: E402
 
-START = "<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and runs/tone_sweep.txt -->"
+START = "<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and the tone-sweep records -->"
 END = "<!-- end of the written table -->"
 REFERENCE_STEP_UA = 10.0
 
@@ -59,20 +59,40 @@ def beyond(rating, unit):
     return f"{rating.check.text(value)} at {step:g} {unit} ({corner})"
 
 
-def table(ratings_path, sweep_path):
+def read_sweeps(paths):
+    """The tone-sweep records by gain, each of the extracted core and of the gain it is given for."""
+    sweeps = {}
+    for gain, path in paths.items():
+        sweep = plots.read_sweep(path)
+        if sweep.netlist != "extraction":
+            raise errors.InputError(f"{path}: the runs simulated the {sweep.netlist}, not the extracted core")
+        if sweep.gain != gain:
+            raise errors.InputError(f"{path}: the sweep ran in {sweep.gain} gain, given as the {gain}-gain record")
+        sweeps[gain] = sweep
+    return sweeps
+
+
+def tone_row(title, sweep, rating, core_ma, bvceo, bvebo, command):
+    return (title, f"{rating.value:g} dBm",
+            f"Vce of Q1 and Q2 at most {bvceo}, reverse Vbe of Q1 and Q2 at most {bvebo}, Q2's mean base current"
+            f" positive and the core current at most {core_ma:g} mA",
+            f"{rating.check.text(rating.worst[1])} ({rating.worst[0]}); {beyond(rating, 'dBm')}",
+            f"{command} ({', '.join(sweep.steps)})")
+
+
+def table(ratings_path, sweep_path, low_path=None):
     kind, corners, supplies, ramp, bench = ratings_record.read_record(ratings_path)
-    sweep = plots.read_sweep(sweep_path)
-    for path, netlist in ((ratings_path, kind), (sweep_path, sweep.netlist)):
-        if netlist != "extraction":
-            raise errors.InputError(f"{path}: the runs simulated the {netlist}, not the extracted core")
+    if kind != "extraction":
+        raise errors.InputError(f"{ratings_path}: the runs simulated the {kind}, not the extracted core")
+    paths = {"high": sweep_path} if low_path is None else {"high": sweep_path, "low": low_path}
+    sweeps = read_sweeps(paths)
     core_ma = post_ratings.sized_current_ma("CORE_MA")
     mirror_ma = post_ratings.sized_current_ma("MIRROR_MA")
 
     supply = supply_rating(corners, supplies, ramp)
-    tone = tone_rating(sweep, core_ma)
+    tones = {gain: tone_rating(sweep, core_ma) for gain, sweep in sweeps.items()}
     reference, reference_corner, budget = reference_rating(bench, mirror_ma)
     core, vce = temperature_check(bench, core_ma)
-    sweep_corners = ", ".join(sweep.steps)
     bvceo, bvebo = f"BVCEO, {ratings.BVCEO_V:.1f} V", f"BVEBO, {ratings.BVEBO_V:.1f} V"
 
     rows = [
@@ -80,11 +100,8 @@ def table(ratings_path, sweep_path):
          f"Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it, at most {bvceo}",
          f"{supply.check.text(supply.worst[1])} ({supply.worst[0]}); {beyond(supply, 'V')}",
          f"`make ratings` (ramp bench at {supplies[0]:g} to {supplies[-1]:g} V, {', '.join(corners)})"),
-        ("RF input power at rfin, 5.2 GHz", f"{tone.value:g} dBm",
-         f"Vce of Q1 and Q2 at most {bvceo}, reverse Vbe of Q1 and Q2 at most {bvebo}, Q2's mean base current"
-         f" positive and the core current at most {core_ma:g} mA",
-         f"{tone.check.text(tone.worst[1])} ({tone.worst[0]}); {beyond(tone, 'dBm')}",
-         f"`make tone-sweep` ({sweep_corners})"),
+        tone_row("RF input power at rfin, 5.2 GHz" + (", high gain" if "low" in sweeps else ""), sweeps["high"],
+                 tones["high"], core_ma, bvceo, bvebo, "`make tone-sweep`"),
         ("Reference current into iref", f"{reference:g} uA",
          f"Core current at most {core_ma:g} mA, the current to which the drawn wiring is sized at the kit's current"
          f" densities, and at most {mirror_ma * 1e3:g} uA in the mirror's paths",
@@ -95,6 +112,9 @@ def table(ratings_path, sweep_path):
          f"core current {core[1]:.3f} mA ({core[0]}), highest Vce {vce[1]:.3f} V ({vce[0]}) up to {ratings.WIRING_C:g} C",
          f"`make ratings` (ratings bench, {', '.join(corners)})"),
     ]
+    if "low" in sweeps:
+        rows.insert(2, tone_row("RF input power at rfin, 5.2 GHz, low gain", sweeps["low"], tones["low"], core_ma,
+                                bvceo, bvebo, "`make tone-sweep`, low gain"))
     lines = [START, "| Parameter | Maximum | Criterion | Worst figure at the maximum; first miss above it | Run |",
              "|---|---|---|---|---|"]
     lines += ["| %s |" % " | ".join(row) for row in rows]
@@ -116,8 +136,9 @@ def main(argv=None):
     parser.add_argument("ratings", help="record of make ratings")
     parser.add_argument("sweep", help="record of make tone-sweep")
     parser.add_argument("datasheet")
+    parser.add_argument("--low-gain", help="record of make tone-sweep in low gain")
     arguments = parser.parse_args(argv)
-    block = table(arguments.ratings, arguments.sweep)
+    block = table(arguments.ratings, arguments.sweep, arguments.low_gain)
     write(arguments.datasheet, block)
     print(block)
 

@@ -253,8 +253,8 @@ def test_record_without_a_cells_file_fails(tmp_path):
         post_tone_sweep.netlist(tmp_path)
 
 
-def write_corner(out, corner, changes=None, status="0"):
-    folder = out / corner / "spec" / "tone_sweep" / corner
+def write_corner(out, corner, changes=None, status="0", suffix=""):
+    folder = out / corner / "spec" / "tone_sweep" / (corner + suffix)
     folder.mkdir(parents=True)
     write_sweep(folder, changes)
     if status is not None:
@@ -304,6 +304,21 @@ def test_record_stress_takes_the_worst_in_either_order(tmp_path, early, late):
     assert untouched["q2_base_min_ua"] == pytest.approx(BASE_UA, abs=0.002)
     assert untouched["q2_vbe_rev_v"] == pytest.approx(0.6 - 1.44 + 0.02, abs=1e-3)
     assert untouched["core_max_ma"] == pytest.approx(CORE_MA, abs=2e-3)
+
+
+def test_low_gain_record_reads_its_own_runs(tmp_path):
+    write_corner(tmp_path, "tt", {-30: {"swing": 0.3}}, suffix="_gain_pin_0")
+    text = post_tone_sweep.record(tmp_path, ["tt"], "low")
+    assert "--at gain_pin=0)" in text.splitlines()[0]
+    assert "# low gain: en at 1.2 V, gain at 0 V" in text.splitlines()
+    vce_min, vce_max = window_vce(step_record(-30, swing=0.3))
+    assert stress_line(text, "tt")["q2_vce_max_v"] == pytest.approx(vce_max, abs=1e-3)
+
+
+def test_record_of_the_other_gain_fails(tmp_path):
+    write_corner(tmp_path, "tt", suffix="_gain_pin_0")
+    with pytest.raises(errors.InputError):
+        post_tone_sweep.record(tmp_path, ["tt"], "high")
 
 
 @pytest.mark.parametrize("status, message", [(None, "no exit status"), ("1", "exited with '1'"), ("", "exited with ''")])

@@ -266,6 +266,41 @@ def test_known_table(tmp_path, peaks):
     assert path.read_text() == text
 
 
+def gain_record(tmp_path, gain):
+    """The short record again, labelled as a sweep of the given gain."""
+    path = tmp_path / f"tone_sweep_{gain}.txt"
+    path.write_text(TONE_RECORD.read_text().replace("# high gain: en at 1.2 V, gain at 1.2 V", f"# {gain} gain: en at 1.2 V"))
+    return path
+
+
+def ratings_of(tmp_path):
+    write_runs(tmp_path / "runs", PEAKS, BUDGETS)
+    record = tmp_path / "ratings.txt"
+    record.write_text(ratings_record.record(tmp_path / "runs", CORNERS, SUPPLIES))
+    return record
+
+
+def test_table_with_the_low_gain_row(tmp_path):
+    path = datasheet(tmp_path)
+    ratings_table.main([str(ratings_of(tmp_path)), str(TONE_RECORD), str(path), "--low-gain", str(gain_record(tmp_path, "low"))])
+    rows = [line.split(" | ") for line in path.read_text().splitlines() if line.startswith("| ")][1:]
+    assert [row[0].lstrip("| ") for row in rows] == [
+        "Supply vdd", "RF input power at rfin, 5.2 GHz, high gain", "RF input power at rfin, 5.2 GHz, low gain",
+        "Reference current into iref", "Junction temperature"]
+    assert rows[2][1] == "-28 dBm"
+    assert rows[2][3] == "Q2 Vce 1.300 V (fast_cold); Q2 Vce 1.450 V at -24 dBm (fast_cold)"
+    assert rows[2][4] == "`make tone-sweep`, low gain (tt, fast_cold) |"
+
+
+@pytest.mark.parametrize("high, low", [("low", "low"), ("high", "high"), ("low", "high")])
+def test_record_of_the_wrong_gain_fails(tmp_path, high, low):
+    record = ratings_of(tmp_path)
+    (tmp_path / "high").mkdir()
+    (tmp_path / "low").mkdir()
+    with pytest.raises(errors.InputError, match="gain, given as the"):
+        ratings_table.table(record, gain_record(tmp_path / "high", high), gain_record(tmp_path / "low", low))
+
+
 def test_table_of_the_schematic_fails(tmp_path):
     write_runs(tmp_path / "runs", PEAKS, BUDGETS, cells="* The cells of bench ramp\n* lna_core\n")
     record = tmp_path / "ratings.txt"
@@ -292,5 +327,6 @@ def test_datasheet_without_one_place_for_the_table_fails(tmp_path, text):
 
 
 def test_committed_table_follows_the_records():
-    block = ratings_table.table(ROOT / "runs" / "ratings.txt", ROOT / "runs" / "tone_sweep.txt")
+    block = ratings_table.table(ROOT / "runs" / "ratings.txt", ROOT / "runs" / "tone_sweep.txt",
+                                ROOT / "runs" / "tone_sweep_low.txt")
     assert block in (ROOT / "doc" / "datasheet.md").read_text()
