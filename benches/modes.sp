@@ -21,9 +21,11 @@ rload rfout 0 50
 
 * LOGIC PINS
 ven logic_en 0 pwl(0 1.2 1 1.2)
-ren logic_en en 1k
+ren logic_en enr 1k
+vmen enr en dc 0                            ; en pin current meter
 vgain logic_gain 0 pwl(0 1.2 1 1.2)
-rgain logic_gain gain 1k
+rgain logic_gain gainr 1k
+vmgain gainr gain dc 0                      ; gain pin current meter
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
@@ -32,7 +34,7 @@ xcoils rfin rfcore emit coll vtank 0 lna_coils
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) v(en) v(gain) vpin#branch vref#branch v(vddcore) v(emit) v(coll) v(vtank) v(irefn)
+save v(src) v(rfout) v(en) v(gain) vpin#branch vref#branch vmen#branch vmgain#branch v(vddcore) v(emit) v(coll) v(vtank) v(irefn)
 + v(xdut.base) v(xdut.cbase) v(xdut.xcascode.mid) v(xdut.xcascode.gq2) v(xdut.xcascode.gdump)
 + v(xdut.xmirror.bref) v(xdut.xmirror.eref) v(xdut.en_b) v(xdut.en_v) v(xdut.hg) v(xdut.lg) v(xdut.xmode.hg_b) v(xdut.xmode.lg_b)
 + v(xdut.xmode.hgn) v(xdut.xmode.lgn) v(xdut.xmode.pull1) v(xdut.xmode.pull2)
@@ -93,7 +95,9 @@ foreach change 1 2 3 4
   let hold1 = v(xdut.xcascode.hold1)
   let hold2 = v(xdut.xcascode.hold2)
   let bleed = v(xdut.xcascode.bleed)
-  wrdata modes_{$change}.txt source output core reference en gain vdd emit coll vtank iref base cbase mid gq2 gdump bref eref en_b en_v hg lg hg_b lg_b hgn lgn pull1 pull2 hold1 hold2 bleed
+  let en_pin = i(vmen)
+  let gain_pin = i(vmgain)
+  wrdata modes_{$change}.txt source output core reference en gain vdd emit coll vtank iref base cbase mid gq2 gdump bref eref en_b en_v hg lg hg_b lg_b hgn lgn pull1 pull2 hold1 hold2 bleed en_pin gain_pin
   let end_ns = time[length(time) - 1] * 1e9
   echo "end_{$change}_ns = $&end_ns"
   destroy all

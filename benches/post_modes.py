@@ -26,7 +26,7 @@ CHANGES = {
 MOS_NODES = ["vdd", "en", "gain", "iref", "cbase", "mid", "gq2", "gdump", "en_b", "en_v", "hg", "lg", "hg_b", "lg_b",
              "hgn", "lgn", "pull1", "pull2", "hold1", "hold2", "bleed"]
 VECTORS = ["time", "source", "output", "core", "reference", "en", "gain", "vdd", "emit", "coll", "vtank", "iref",
-           "base", "cbase", "mid", "gq2", "gdump", "bref", "eref"] + MOS_NODES[8:]
+           "base", "cbase", "mid", "gq2", "gdump", "bref", "eref"] + MOS_NODES[8:] + ["en_pin", "gain_pin"]
 
 
 def load(folder, change):
@@ -63,6 +63,12 @@ def steady(run):
     return EMF_TO_AVAILABLE_DB + measure.gain_before(run["time"], run["source"], run["output"], FREQUENCY, CYCLES, EDGE, STEADY_WINDOW)
 
 
+def pin_ua(run, pin):
+    """Current between the pin and its driver over the steady window before the edge."""
+    _, means = measure.window_means(run["time"], run[pin], STEADY_WINDOW, EDGE - STEADY_WINDOW, EDGE)
+    return abs(means[-1]) * 1e6
+
+
 def check_final(change, final, mode, steady_db):
     if abs(final - steady_db) > STEADY_DB:
         raise errors.InputError("run %s ends at %.3f dB, %s gain holds %.3f dB: the run is too short to settle"
@@ -87,6 +93,11 @@ def figures(folder):
     off_us = measure.settled_after(ends, means * 1e6 < OFF_UA, EDGE)
     off_ua = measure.window_mean(off["time"], off["core"], FINAL_WINDOW) * 1e6
 
+    # PIN CURRENTS
+    # en's pull-down with en high, in high gain before gain falls; gain's pull-up with gain
+    # low, in low gain before gain rises
+    en_ua, gain_ua = pin_ua(runs["down"], "en_pin"), pin_ua(runs["up"], "gain_pin")
+
     # STRESS IN EVERY MODE AND CHANGE
     peaks = np.array([stress(run) for run in runs.values()])
     return [
@@ -98,6 +109,9 @@ def figures(folder):
         ("off_ua", off_ua),
         ("high_gain_db", high_db),
         ("low_gain_db", low_db),
+        ("en_pin_ua", en_ua),
+        ("gain_pin_ua", gain_ua),
+        ("pin_max_ua", max(en_ua, gain_ua)),
         ("vce_max_v", peaks[:, 0].max()),
         ("vbe_reverse_max_v", peaks[:, 1].max()),
         ("mos_spread_max_v", peaks[:, 2].max()),

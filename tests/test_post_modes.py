@@ -207,7 +207,7 @@ def settle_time(start, final, tau):
     return tau * math.log(abs(start - final) / abs(final * ratio - final))
 
 
-def modes_run(folder, number, start, final, tau, peaks=(1.0, 0.1, 1.8), core=(5e-3, 5e-3), off_tau=None):
+def modes_run(folder, number, start, final, tau, peaks=(1.0, 0.1, 1.8), core=(5e-3, 5e-3), off_tau=None, pins_ua=None):
     t = np.linspace(0, 300e-9, int(300e-9 * FREQ * 16) + 1)
     phase = 2 * np.pi * FREQ * t
     after = np.clip(t - EDGE, 0, None)
@@ -232,6 +232,11 @@ def modes_run(folder, number, start, final, tau, peaks=(1.0, 0.1, 1.8), core=(5e
         "base": np.full_like(t, 0.85), "cbase": np.full_like(t, 1.45), "gq2": np.full_like(t, 1.45),
         "gdump": np.full_like(t, 1.45), "en_b": 1.5 + (peaks[2] - 1.5) * bump,
     })
+    # every run draws its own pin currents before the edge (uA, en's positive, gain's negative), and ten
+    # times as much after it
+    en_ua, gain_ua = pins_ua or (0.1 * number, 0.07 * number)
+    columns["en_pin"] = np.where(t < EDGE + 1e-9, en_ua, 10 * en_ua) * 1e-6
+    columns["gain_pin"] = np.where(t < EDGE + 1e-9, -gain_ua, -10 * gain_ua) * 1e-6
     write_table(Path(folder) / f"modes_{number}.txt", post_modes.VECTORS, [columns[n] for n in post_modes.VECTORS])
 
 
@@ -256,6 +261,22 @@ def test_modes_known_times_and_gains(tmp_path):
     assert figures["turn_off_us"] * 1e-6 == pytest.approx(20e-9 * math.log(5e-3 / 10e-6), abs=window)
     assert figures["high_gain_db"] == pytest.approx(20 * math.log10(2 * HIGH / 0.02), abs=1e-3)
     assert figures["low_gain_db"] == pytest.approx(20 * math.log10(2 * LOW / 0.02), abs=1e-3)
+
+
+def test_modes_pin_currents_are_read_before_their_edges(tmp_path):
+    # en from the gain-down run (2) and gain from the gain-up run (3)
+    write_modes(tmp_path)
+    figures = dict(post_modes.figures(str(tmp_path)))
+    assert figures["en_pin_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["gain_pin_ua"] == pytest.approx(0.21, rel=1e-6)
+    assert figures["pin_max_ua"] == figures["gain_pin_ua"]
+
+
+def test_modes_pin_maximum_takes_the_larger_pin(tmp_path):
+    write_modes(tmp_path)
+    modes_run(tmp_path, 3, LOW, HIGH, TAU[3], pins_ua=(0.1, 0.05))
+    figures = dict(post_modes.figures(str(tmp_path)))
+    assert figures["pin_max_ua"] == figures["en_pin_ua"] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_modes_gain_change_is_the_slower_direction(tmp_path):

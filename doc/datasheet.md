@@ -28,6 +28,8 @@ The IP is the drawn core lna_core. The three coils connect to its pins outside t
 | vdd | supply | 1.35 to 1.65 V |
 | iref | reference current input | 250 uA from vdd |
 | gnd | ground and substrate | ground |
+| en | enable, 1.2 V logic (1 = on), pulled low inside | from the radio's 1.2 V domain |
+| gain | gain select, 1.2 V logic (1 = high gain, 0 = low gain), pulled high inside while en is high | from the radio's 1.2 V domain |
 
 | Coil | Value | Between | Loss at 5.2 GHz |
 |---|---|---|---|
