@@ -21,6 +21,8 @@ SOURCE_OHM = 50.0
 SWEEP_MV = 12.0  # half-width of Q1's intrinsic fit window
 TAIL_MV = 2 * SWEEP_MV  # below this, Q1's cubic gives way to an exponential
 COLLECTOR_SWEEP = 0.4  # V either side of Q2's collector bias
+MID = "xcascode.mid"  # as read_devices names it
+RESISTORS = ("rhigh", "rppd")
 
 # The model sees every net that it holds by name; the rest of the extracted core's nets
 # (the mirror's inner nodes) are AC ground for its wiring capacitance.
@@ -210,7 +212,7 @@ def passive_values(folder, devices):
     """Resistance (DC) and capacitance (at 5.2 GHz) of every passive of the core at this corner."""
     lines, names = [], []
     for index, (path, (model, _, sizes)) in enumerate(sorted(devices.items())):
-        if model not in ("rhigh", "rppd", "cap_cmim"):
+        if model not in RESISTORS + ("cap_cmim",):
             continue
         size = f"w={sizes['w']:g}u l={sizes['l']:g}u"
         bulk = " 0" if model != "cap_cmim" else ""
@@ -275,6 +277,47 @@ def model_columns(log, names):
         for index, model in enumerate(rows["model"]):
             result[model.split(":")[0]] = {name: float(rows[name][index]) for name in names}
     return result
+
+
+def emitter_ballast(devices, values, path):
+    """Resistance from a unit's emitter to mid, zero for a unit with its emitter on mid."""
+    emitter = devices[path][1][2]
+    if emitter == MID:
+        return 0.0
+    found = [name for name, (model, nets, _) in devices.items()
+             if model in RESISTORS and set(nets[:2]) == {emitter, MID}]
+    others = [name for name, (_, nets, _) in devices.items() if emitter in nets and name not in found + [path]]
+    if len(found) != 1 or others:
+        raise errors.InputError(f"{path}'s emitter meets {found + others or 'nothing'},"
+                                f" where it must reach mid through one resistor alone")
+    return values[found[0]]
+
+
+def ballast(devices, values, paths):
+    """The emitter ballasts of a group of units in parallel, zero if one unit sits on mid."""
+    resistances = [emitter_ballast(devices, values, path) for path in paths]
+    if not resistances:
+        raise errors.InputError("no units to take the ballast of")
+    if min(resistances) == 0:
+        return 0.0
+    return 1 / sum(1 / resistance for resistance in resistances)
+
+
+def units_on(devices):
+    """Q2's and the dump group's units that carry current in high gain and in low gain."""
+    q2 = sorted(path for path in devices if path.startswith("xcascode.xq2"))
+    dump = sorted(path for path in devices if path.startswith("xcascode.xq3"))
+    kept = [path for path in q2 if devices[path][1][1] == "cbase"]
+    return {"high": q2, "low": kept + dump}
+
+
+def emitters(devices, paths):
+    """Emitter count of a group of npn13G2 units."""
+    if not paths:
+        raise errors.InputError("no units to count the emitters of")
+    for path in paths:
+        unit(devices, path)
+    return sum(devices[path][2].get("nx", 1) for path in paths)
 
 
 def q2_groups(devices):
@@ -553,9 +596,16 @@ def parameters(folder):
     ibr = (op["v_iref"] - op["v_bref"]) / rcomp
     icr = op["i_iref"] - ib1 - ibr
 
-    alpha2 = op["i_coll"] / (ic1 + ibl)
+    # Q2's collectors also draw Rq's current, which stays inside the core
+    rq = value["xload.xrq"]
+    ic2 = op["i_coll"] + (op["v_vtank"] - op["v_coll"]) / rq
+    ic2_low = op["i_coll_low"] + (op["v_vtank_low"] - op["v_coll_low"]) / rq
+
+    alpha2 = ic2 / (ic1 + ibl)
     groups = q2_groups(devices)
-    blocks = block_devices(folder, devices, op, ic1 + ibl, op["i_coll_low"] / alpha2 / groups["on"])
+    on = units_on(devices)
+    re2 = ballast(devices, value, on["high"])
+    blocks = block_devices(folder, devices, op, ic1 + ibl, ic2_low / alpha2 / groups["on"])
     q = blocks["values"]
     n1, nr = blocks["q1_count"], blocks["qref_count"]
     re_q1 = blocks["q1"]["re"] / n1
@@ -591,16 +641,18 @@ def parameters(folder):
         "nvtr": q["qr_ic"] / q["qr_gm"] + icr * blocks["qr"]["re"] / nr,
         "betar": icr / ibr, "cpir": nr * (q["qr_cbe"] + q["qr_cbex"]),
         "cm": value["xmirror.xcma"] + value["xmirror.xcmb"], "rcm": value["xmirror.xrcm"],
-        "ie20": ic1 + ibl, "vbe20": op["v_cbase"] - op["v_mid"],
+        "ie20": ic1 + ibl, "vbe20": op["v_cbase"] - op["v_mid"] - (ic1 + ibl) * re2,
         "nvt2": (ic1 + ibl) * q["ze_lf"] / blocks["q2_count"], "alpha2": alpha2,
-        "cpi2": ye2.imag / OMEGA, "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
+        "cpi2": ye2.imag / OMEGA, "re2": re2, "re2lg": ballast(devices, value, on["low"]),
+        "area2lg": emitters(devices, on["low"]) / emitters(devices, on["high"]),
+        "cmid": n1 * q["q1_cbcp"], "rbl": rbl,
         "rcb": value["xcbias.xrcb"], "ccb": value["xcbias.xccb"],
         "cout": n2 * q["q2_cout"] - depletion_capacitance(cjc2, vbc2, pc2, q2["mc"], q2["fc"])
                 - depletion_capacitance(cjs2, -op["v_coll"], ps2, q2["ms"], q2["fc"]),
         "cjc2": cjc2, "pc2": pc2, "mc2": q2["mc"], "fc2": q2["fc"], "cjs2": cjs2, "ps2": ps2, "ms2": q2["ms"],
         "gout": blocks["q2_count"] * q["q2_gout"],
         "vcoll0": op["v_coll"],
-        "c1": value["xload.xc1"], "c2": value["xload.xc2"], "rq": value["xload.xrq"],
+        "c1": value["xload.xc1"], "c2": value["xload.xc2"], "rq": rq,
         "rf": value["xfilter.xrf"], "cf": sum(c for path, c in value.items() if path.startswith("xfilter.xcf")),
         "rn": rn, "gu": gu, "gcor": ycor.real, "ccor": ycor.imag / OMEGA,
         "vtail": vtail, "sharelg": cascode_share(folder, op),

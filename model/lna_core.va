@@ -4,7 +4,7 @@
 module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
     inout rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain;
     electrical rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain;
-    electrical rfx, b, bi, ei, mid, cb, bref, eref, cmz, nn, lag1;
+    electrical rfx, b, bi, ei, mid, e2, cb, bref, eref, cmz, nn, lag1;
 
     // INPUT NETWORK
     parameter real cdc = 4e-12;
@@ -42,6 +42,9 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
     parameter real nvt2 = 27e-3;
     parameter real alpha2 = 0.997;
     parameter real cpi2 = 150e-15;
+    parameter real re2 = 5.0;           // ballasts of the units on in high gain, in parallel
+    parameter real re2lg = 5.0;         // and of those on in low gain
+    parameter real area2lg = 1.0;       // emitters on in low gain over those on in high gain
     parameter real cmid = 30e-15;
     parameter real rbl = 20e3;
     parameter real rcb = 1e3;
@@ -100,7 +103,7 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
     parameter real gcor = 1e-3;
     parameter real ccor = 0.0;
 
-    real v, icr, ie2, enabled, high;
+    real v, icr, ie2, enabled, high, area2, ballast2, vcrit2, vcritr;
 
     // Junction depletion charge, linear in capacitance beyond fc of the built-in voltage, as in SPICE
     analog function real depletion;
@@ -172,13 +175,22 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
         ic = collector(v, ic0, gm, g2, g3, vtail);
         I(bi, ei) <+ ic / beta;
 
-        // Q2, a junction at its own bias, passes alpha2 of its emitter current to the
-        // collectors, and the rest leaves through its base. In low gain the dump group
-        // takes all but sharelg of it into vtank.
-        ie2 = ie20 * limexp((V(cb, mid) - vbe20) / nvt2);
-        I(coll, mid) <+ alpha2 * share * ie2;
-        I(vtank, mid) <+ alpha2 * (1 - share) * ie2;
-        I(cb, mid) <+ (1 - alpha2) * ie2 + cpi2 * ddt(V(cb, mid));
+        // Q2: in either mode the units that are on act as one junction of their emitter
+        // count, with the parallel of their ballasts from e2 to mid. It passes alpha2 of
+        // its emitter current to the collectors, and the rest leaves through its base. In
+        // low gain the dump group takes all but sharelg of it into vtank.
+        area2 = high + (1 - high) * area2lg;
+        ballast2 = high * re2 + (1 - high) * re2lg;
+
+        // Q2's and Qref's junctions are limited as SPICE limits a diode, with vcrit of the
+        // same saturation current. Without the limit the first Newton steps leave the
+        // matrix singular at bref, and the operating point rests on gmin stepping.
+        vcrit2 = vbe20 + nvt2 * ln(nvt2 / (sqrt(2) * area2 * ie20));
+        ie2 = area2 * ie20 * limexp(($limit(V(cb, e2), "pnjlim", nvt2, vcrit2) - vbe20) / nvt2);
+        I(coll, e2) <+ alpha2 * share * ie2;
+        I(vtank, e2) <+ alpha2 * (1 - share) * ie2;
+        I(cb, e2) <+ (1 - alpha2) * ie2 + cpi2 * ddt(V(cb, e2));
+        V(e2, mid) <+ ballast2 * I(e2, mid);
         I(bi, mid) <+ cmu * ddt(V(bi, mid));
         I(mid, ei) <+ ic;
 
@@ -205,7 +217,8 @@ module lna_core_model(rfin, emit, coll, vtank, rfout, vdd, iref, gnd, en, gain);
         // BASE FEED AND MIRROR
         I(iref, b) <+ V(iref, b) / rfeed;
         I(iref, bref) <+ V(iref, bref) / rcomp;
-        icr = icr0 * limexp((V(bref, eref) - vbr0) / nvtr);
+        vcritr = vbr0 + nvtr * ln(nvtr / (sqrt(2) * icr0));
+        icr = icr0 * limexp(($limit(V(bref, eref), "pnjlim", nvtr, vcritr) - vbr0) / nvtr);
         I(iref, eref) <+ icr;
         I(iref, gnd) <+ (1 - enabled) * V(iref, gnd) / roff;
         I(bref, eref) <+ icr / betar + cpir * ddt(V(bref, eref));

@@ -15,7 +15,7 @@
 + gcor={va_gcor} ccor={va_ccor} vtail={va_vtail} vthen={va_vthen} spanen={va_spanen}
 + vthgain={va_vthgain} spangain={va_spangain} rpullen={va_rpullen} rpullgain={va_rpullgain} roff={va_roff}
 + rhold={va_rhold} sharelg={va_sharelg} cmidhg={va_cmidhg} cmidlg={va_cmidlg} coutlg={va_coutlg}
-+ goutlg={va_goutlg} vcolllg={va_vcolllg}
++ goutlg={va_goutlg} vcolllg={va_vcolllg} re2={va_re2} re2lg={va_re2lg} area2lg={va_area2lg}
 .subckt lna_core_va rfin emit coll vtank rfout vdd iref gnd en gain
 n1 rfin emit coll vtank rfout vdd iref gnd en gain lna_core_model
 .ends lna_core_va
