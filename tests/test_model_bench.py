@@ -135,6 +135,82 @@ def test_q2_groups_refuse_a_cascode_without_a_switched_unit():
         model.q2_groups(devices)
 
 
+# EMITTER BALLASTS
+
+def ballast_values(devices, ohm=20.0):
+    return {path: ohm for path, (kind, _, _) in devices.items() if kind in model.RESISTORS}
+
+
+@pytest.fixture
+def devices():
+    return schematic.read_devices(ROOT / "circuits")
+
+
+def test_units_on_in_either_gain(devices):
+    on = model.units_on(devices)
+    assert on["high"] == ["xcascode.xq2a", "xcascode.xq2b", "xcascode.xq2c", "xcascode.xq2d"]
+    assert on["low"] == ["xcascode.xq2a", "xcascode.xq3a", "xcascode.xq3b", "xcascode.xq3c"]
+
+
+def test_four_20_ohm_ballasts_give_5_ohm(devices):
+    on = model.units_on(devices)
+    values = ballast_values(devices)
+    assert model.emitter_ballast(devices, values, "xcascode.xq3b") == 20.0
+    assert model.ballast(devices, values, on["high"]) == pytest.approx(5.0, rel=1e-12)
+    assert model.ballast(devices, values, on["low"]) == pytest.approx(5.0, rel=1e-12)
+
+
+def test_unequal_ballasts_add_as_conductances(devices):
+    values = dict(ballast_values(devices), **{"xcascode.xre2a": 10.0})
+    assert model.ballast(devices, values, model.units_on(devices)["high"]) == pytest.approx(4.0, rel=1e-12)
+    assert model.ballast(devices, values, ["xcascode.xq2a", "xcascode.xq2b"]) == pytest.approx(20 / 3, rel=1e-12)
+
+
+def test_a_unit_on_mid_has_no_ballast(devices):
+    kind, nets, sizes = devices["xcascode.xq2b"]
+    devices["xcascode.xq2b"] = (kind, nets[:2] + [model.MID] + nets[3:], sizes)
+    del devices["xcascode.xre2b"]
+    values = ballast_values(devices)
+    assert model.emitter_ballast(devices, values, "xcascode.xq2b") == 0.0
+    assert model.ballast(devices, values, model.units_on(devices)["high"]) == 0.0
+
+
+def test_an_emitter_that_meets_a_second_device_fails(devices):
+    devices["xcascode.xcextra"] = ("cap_cmim", ["xcascode.e2c", "gnd"], {"w": 10.0, "l": 10.0})
+    with pytest.raises(InputError, match="xcascode.xcextra"):
+        model.ballast(devices, ballast_values(devices), model.units_on(devices)["high"])
+
+
+def test_an_emitter_with_two_ballasts_fails(devices):
+    devices["xcascode.xre2e"] = devices["xcascode.xre2c"]
+    with pytest.raises(InputError, match="xcascode.xre2c.*xcascode.xre2e"):
+        model.emitter_ballast(devices, ballast_values(devices), "xcascode.xq2c")
+
+
+def test_an_emitter_that_reaches_nothing_fails(devices):
+    del devices["xcascode.xre3a"]
+    with pytest.raises(InputError, match="meets nothing"):
+        model.emitter_ballast(devices, ballast_values(devices), "xcascode.xq3a")
+
+
+def test_an_empty_group_fails(devices):
+    with pytest.raises(InputError, match="no units"):
+        model.ballast(devices, ballast_values(devices), [])
+
+
+def test_emitters_of_either_group(devices):
+    on = model.units_on(devices)
+    assert model.emitters(devices, on["high"]) == 40
+    assert model.emitters(devices, on["low"]) == 37
+
+
+def test_emitters_refuse_an_empty_group_or_a_resistor(devices):
+    with pytest.raises(InputError, match="no units"):
+        model.emitters(devices, [])
+    with pytest.raises(InputError, match="not an npn13G2"):
+        model.emitters(devices, ["xcascode.xq2a", "xcascode.xre2a"])
+
+
 STANDBY_OP = {"i_iref_standby": 250e-6, "v_iref_standby": 0.08, "i_vdd_standby": 0.4e-6, "v_mid_standby": 0.92,
               "i_vdd": 5.2e-3}
 
@@ -353,6 +429,30 @@ def test_model_low_gain_share(tmp_path, osdi):
     values = model_op(tmp_path, osdi, "low", "ven en 0 dc 1.2\nvgain gain 0 dc 0\n")
     assert values["share"] == pytest.approx(case_parameters()["sharelg"], rel=1e-5)
     assert values["ic"] == pytest.approx(case_parameters()["ic0"], rel=0.03)
+
+
+CASCODE_OP = """op
+let ballast = v(n.xdut.xcore.n1#e2) - v(n.xdut.xcore.n1#mid)
+let junction = v(n.xdut.xcore.n1#cb) - v(n.xdut.xcore.n1#e2)
+let current = "n.xdut.xcore.n1#flow(e2,mid)"
+echo "ballast = $&ballast"
+echo "junction = $&junction"
+echo "current = $&current"
+"""
+
+
+def test_model_q2_group_in_either_gain(tmp_path, osdi):
+    p = case_parameters()
+    high = model.run(tmp_path, "q2_high", model_deck(osdi, LOADS + "ven en 0 dc 1.2\nvgain gain 0 dc 1.2\n", CASCODE_OP))
+    low = model.run(tmp_path, "q2_low", model_deck(osdi, LOADS + "ven en 0 dc 1.2\nvgain gain 0 dc 0\n", CASCODE_OP))
+    assert high["current"] == pytest.approx(p["ie20"], rel=0.03)
+    assert high["ballast"] == pytest.approx(p["re2"] * high["current"], rel=1e-5)
+    assert low["ballast"] == pytest.approx(p["re2lg"] * low["current"], rel=1e-5)
+    # The low-gain group has fewer emitters, so it needs more Vbe at the same current
+    assert high["junction"] == pytest.approx(p["vbe20"] + p["nvt2"] * math.log(high["current"] / p["ie20"]), abs=1e-5)
+    shift = p["nvt2"] * (math.log(low["current"] / high["current"]) - math.log(p["area2lg"]))
+    assert low["junction"] - high["junction"] == pytest.approx(shift, abs=1e-5)
+    assert shift > 2e-3
 
 
 def test_model_gain_decoding_about_its_threshold(tmp_path, osdi):
