@@ -13,9 +13,12 @@ EDGE_TOLERANCE = 1e-9  # relative to the beat period, for window edges
 TONE_BALANCE_DB = 0.01  # largest difference of the two source tones
 
 # Mixing products in the fit, as (m, n) for m f1 + n f2. Only the tones and the two
-# third-order products are read, and the others are fitted so that they do not leak
-# into them.
-PRODUCTS = {
+# third-order products are read. Every other product up to ORDER is fitted so that it
+# neither leaks into them nor stays in the residual that each read product must stand
+# above, because a nearly cancelled IM3 product can lie under the fourth- and fifth-order
+# products.
+ORDER = 5
+NAMED = {
     "tone_lower": (1, 0),
     "tone_upper": (0, 1),
     "im3_lower": (2, -1),
@@ -31,6 +34,20 @@ PRODUCTS = {
     "im5_lower": (3, -2),
     "im5_upper": (-2, 3),
 }
+
+
+def every_product(order):
+    """(m, n) of every product up to order |m| + |n|, once each, at a positive frequency for close tones."""
+    found = []
+    for m in range(-order, order + 1):
+        for n in range(-order, order + 1):
+            if abs(m) + abs(n) <= order and (m + n > 0 or (m + n == 0 and n > 0)):
+                found.append((m, n))
+    return found
+
+
+PRODUCTS = dict(NAMED)
+PRODUCTS.update({f"{m:+d}f1{n:+d}f2": (m, n) for m, n in every_product(ORDER) if (m, n) not in NAMED.values()})
 
 
 @dataclass(frozen=True)

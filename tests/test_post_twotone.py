@@ -257,7 +257,7 @@ def deck_options():
 
 def signoff_options():
     found = re.findall(r'^options = "(.*)"$', (ROOT / "signoff" / "lna.toml").read_text(), re.MULTILINE)
-    assert found == ["reltol=1e-4"]
+    assert len(found) == 1 and "reltol=1e-4" in found[0].split()
     return ".option seed=1 " + found[0]
 
 

@@ -58,6 +58,83 @@ def time():
     return uneven_time(25e-9, 12000)
 
 
+# FITTED PRODUCTS
+
+# Every product up to the fifth order, by order, one of each pair of opposite frequencies
+UP_TO_FIFTH = [
+    (1, 0), (0, 1),
+    (2, 0), (1, 1), (0, 2), (-1, 1),
+    (3, 0), (2, 1), (1, 2), (0, 3), (2, -1), (-1, 2),
+    (4, 0), (3, 1), (2, 2), (1, 3), (0, 4), (3, -1), (-1, 3), (-2, 2),
+    (5, 0), (4, 1), (3, 2), (2, 3), (1, 4), (0, 5), (4, -1), (3, -2), (-2, 3), (-1, 4),
+]
+
+
+def test_every_product_up_to_the_fifth_order():
+    assert twotone.ORDER == 5
+    assert sorted(twotone.PRODUCTS.values()) == sorted(UP_TO_FIFTH)
+    assert len(twotone.PRODUCTS) == 30
+
+
+def test_product_frequencies():
+    found = twotone.frequencies(F1, F2)
+    assert found["im3_lower"] == pytest.approx(2 * F1 - F2, rel=1e-15)
+    assert found["im3_upper"] == pytest.approx(2 * F2 - F1, rel=1e-15)
+    assert found["beat"] == pytest.approx(F2 - F1, rel=1e-12)
+    assert found["+3f1-1f2"] == pytest.approx(3 * F1 - F2, rel=1e-15)
+    assert found["-2f1+2f2"] == pytest.approx(2 * (F2 - F1), rel=1e-12)
+    assert found["+4f1+1f2"] == pytest.approx(4 * F1 + F2, rel=1e-15)
+    assert min(np.diff(sorted(found.values()))) >= F2 - F1 - 1.0
+
+
+def test_every_product_comes_back(time):
+    # Each product at its own amplitude, from 0.1 V down to 2 uV, so that a product read
+    # at another's frequency, or a scale off by 2, shows
+    rng = np.random.default_rng(7)
+    amplitudes = {pair: 0.1 * 10 ** (-index / 6) for index, pair in enumerate(UP_TO_FIFTH)}
+    output = np.full_like(time, 0.3)
+    for (m, n), amplitude in amplitudes.items():
+        output += amplitude * np.cos(2 * np.pi * (m * F1 + n * F2) * time + rng.uniform(0, 2 * np.pi))
+    reading = twotone.fit(time, output, F1, F2, time[-1] - BEAT)
+    for name, pair in twotone.PRODUCTS.items():
+        assert reading.amplitudes[name] == pytest.approx(amplitudes[pair], rel=1e-6), name
+    assert reading.offset == pytest.approx(0.3, rel=1e-9)
+    assert reading.residual_rms < 1e-12
+
+
+def test_im3_under_fourth_and_fifth_order_products(time):
+    # IM3 at -80 dBc lies 25 dB and more under each of the higher products, which
+    # would fill the residual if they were left out of the fit
+    amplitudes = products(-80.0, -86.0)
+    rng = np.random.default_rng(9)
+    source, output = record(time, amplitudes)
+    for m, n in UP_TO_FIFTH[12:]:
+        output += 3e-4 * np.cos(2 * np.pi * (m * F1 + n * F2) * time + rng.uniform(0, 2 * np.pi))
+    result = twotone.intercept(time, output, F1, F2, time[-1] - BEAT, source=source)
+    assert result.im3_lower_dbc == pytest.approx(-80.0, abs=1e-4)
+    assert result.im3_upper_dbc == pytest.approx(-86.0, abs=1e-4)
+    assert result.iip3_dbm == pytest.approx(10.0, abs=1e-3)
+    assert result.worse == "lower"
+
+
+def test_fifth_order_polynomial(time):
+    # a1 x + a3 x^3 + a5 x^5 of tones of peak A: the tones carry a1 A + 9/4 a3 A^3
+    # + 25/4 a5 A^5, the IM3 products 3/4 a3 A^3 + 25/8 a5 A^5 and the IM5 products 5/8 a5 A^5
+    a1, a3, a5, emf = 8.0, -300.0, 2e5, 0.02
+    source = emf * (np.sin(2 * np.pi * F1 * time) + np.sin(2 * np.pi * F2 * time))
+    output = a1 * source + a3 * source**3 + a5 * source**5
+    reading = twotone.fit(time, output, F1, F2, time[-1] - BEAT).amplitudes
+    tone = a1 * emf + 9 / 4 * a3 * emf**3 + 25 / 4 * a5 * emf**5
+    im3 = 3 / 4 * a3 * emf**3 + 25 / 8 * a5 * emf**5
+    assert abs(25 / 8 * a5 * emf**5) > 0.1 * abs(3 / 4 * a3 * emf**3)
+    for side in ("lower", "upper"):
+        assert reading[f"tone_{side}"] == pytest.approx(abs(tone), rel=1e-9)
+        assert reading[f"im3_{side}"] == pytest.approx(abs(im3), rel=1e-6)
+        assert reading[f"im5_{side}"] == pytest.approx(5 / 8 * a5 * emf**5, rel=1e-6)
+    result = twotone.intercept(time, output, F1, F2, time[-1] - BEAT, source=source)
+    assert result.im3_lower_dbc == pytest.approx(20 * math.log10(abs(im3 / tone)), abs=1e-5)
+
+
 # AVAILABLE POWER
 
 def test_available_power_is_emf_squared_over_8r():
@@ -154,13 +231,13 @@ def test_each_product_against_its_own_tone(time):
 # TIME STEPS
 
 def test_ngspice_steps():
-    # Fourth-order products are left out of the fit. Over clustered steps they shift
+    # Sixth-order products are left out of the fit. Over clustered steps they shift
     # the reading unless each point is weighted by its share of the window.
     time = ngspice_time(25e-9)
     assert np.ptp(np.diff(time)) > 1.5e-12
     source, output = record(time, products())
     rng = np.random.default_rng(4)
-    for frequency in (3 * F1 - F2, 4 * F1, 3 * F2 - F1):
+    for frequency in (4 * F1 - 2 * F2, 6 * F1, 3 * F1 + 3 * F2):
         output += 4e-4 * np.cos(2 * np.pi * frequency * time + rng.uniform(0, 2 * np.pi))
     result = twotone.intercept(time, output, F1, F2, 12e-9, 24e-9, source=source)
     assert result.iip3_dbm == pytest.approx(-10.0, abs=0.01)
@@ -224,6 +301,18 @@ def test_products_above_noise(time):
     noisy = output + np.random.default_rng(2).normal(0, 1e-5, time.size)
     result = twotone.intercept(time, noisy, F1, F2, time[-1] - BEAT, source=source)
     assert result.iip3_dbm == pytest.approx(-10.0, abs=0.05)
+
+
+def test_garbled_samples(time):
+    source, output = record(time, products())
+    garbled = output.copy()
+    garbled[500] = np.nan
+    with pytest.raises(InputError, match="NaN"):
+        twotone.intercept(time, garbled, F1, F2, time[-1] - BEAT, source=source)
+    shuffled = time.copy()
+    shuffled[[600, 601]] = shuffled[[601, 600]]
+    with pytest.raises(InputError, match="must increase"):
+        twotone.intercept(shuffled, output, F1, F2, time[-1] - BEAT, source=source)
 
 
 def test_unequal_source_tones(time):
