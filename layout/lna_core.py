@@ -11,7 +11,7 @@ from ovafront.errors import InputError
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
 CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
-PORTS = ["rfin", "emit", "coll", "vtank", "rfout", "vdd", "iref", "gnd"]
+PORTS = ["rfin", "emit", "coll", "vtank", "rfout", "vdd", "iref", "gnd", "en", "gain"]
 
 
 class LayoutError(Exception):
@@ -81,7 +81,44 @@ PLACES = {
     "xload.xc2": (78.4, 58.4, 0, "ne"),
     "xload.xrq": (76.0, 8.0, 90),
     "xfilter.xrf": (10.0, 123.6, 0),
+    # gain step: dump units in Q2's empty slots, base capacitors below Cdc, switches and ties
+    # above the column under Cmb
+    "xcascode.xq3a": (Q2_X, 2 * SLOT, 0),
+    "xcascode.xq3b": (Q2_X, 5 * SLOT, 0),
+    "xcascode.xq3c": (Q2_X, 7 * SLOT, 0),
+    "xcascode.xcq2": (13.0, -27.0, 0, "ne"),
+    "xcascode.xcdump": (-25.4, -27.0, 0, "ne"),
+    "xcascode.xpdump": (24.0, 69.5, 0),
+    "xcascode.xpq2": (37.0, 69.5, 0),
+    "xcascode.xrdump": (57.2, 61.2, 90),
+    "xcascode.xrq2": (57.2, 62.6, 90),
+    # standby: bleed switch beside Rbl, holder stack left of the ties
+    "xcascode.xnbl": (44.0, -2.0, 0),
+    "xcascode.xnh3": (2.0, 62.5, 0),
+    "xcascode.xnh2": (2.0, 64.5, 0),
+    "xcascode.xnh1": (2.0, 66.5, 0),
+    "xmirror.xnoff": (-8.08, 72.0, 0),
 }
+
+# MODE DECODER
+# One row under Cma, PMOS on the left in one well and NMOS on the right, with gates up to a
+# channel of Metal3 tracks above it. The pin pulls sit above the channel. Origins in um.
+ROW_Y = 72.0
+DECODER_ROW = [
+    ("xmode.xpi2", -58.0), ("xmode.xpl1", -55.42), ("xmode.xpl2", -52.84),
+    ("xmode.xpi1", -50.26), ("xmode.xph1", -46.08), ("xmode.xph2", -41.9),
+    ("xmode.xni1", -35.0), ("xmode.xni2", -32.37), ("xmode.xnh2", -29.74), ("xmode.xnh1", -28.01),
+    ("xmode.xnl2", -25.38), ("xmode.xnl1", -23.65),
+]
+for path, x in DECODER_ROW:
+    PLACES[path] = (x, ROW_Y, 0)
+PLACES.update({
+    "xmode.xnpd1": (-56.0, 93.0, 0),
+    "xmode.xnpd2": (-56.0, 95.0, 0),
+    "xmode.xnpd3": (-56.0, 97.0, 0),
+    "xmode.xppu": (-42.0, 93.5, 0),
+})
+
 CF_UNITS = ["xfilter.xcf%02d" % (n + 1) for n in range(15)]
 for n, path in enumerate(CF_UNITS):
     PLACES[path] = (CF_X + CF_PITCH * (n % CF_COLUMNS), CF_Y + CF_PITCH * (n // CF_COLUMNS), 0)
@@ -91,13 +128,22 @@ for n, path in enumerate(CF_UNITS):
 # left and on its right. Ties are wires to LVS, so they are not schematic devices.
 TIE_LEFT, TIE_MIDDLE, TIE_RIGHT = -5.52, 21.17, 47.87
 TIE_BOTTOM, TIE_TOP = -5.5, 58.15
+DECODER_PTAP = (-35.6, 69.0, 30.0, 1.0)
+PULLDOWN_PTAP = (-56.5, 98.8, 12.0, 1.0)
 TIES = [
     (TIE_LEFT, TIE_BOTTOM, TIE_RIGHT + 1.0 - TIE_LEFT, 1.0),
     (TIE_LEFT, TIE_TOP, TIE_RIGHT + 1.0 - TIE_LEFT, 1.0),
     (TIE_LEFT, -4.0, 1.0, 61.65),
     (TIE_MIDDLE, -4.0, 1.0, 61.65),
     (TIE_RIGHT, -4.0, 1.0, 61.65),
+    DECODER_PTAP,
+    PULLDOWN_PTAP,
 ]
+# Well ties to vdd, 1 um wide for NBL.a: the decoder's PMOS, the gain pull-up, the switches
+DECODER_NTAP = (-58.3, 69.0, 20.0, 1.0)
+PULLUP_NTAP = (-42.0, 95.5, 10.7, 1.0)
+SWITCH_NTAP = (23.0, 66.5, 25.0, 1.0)
+NTAPS = [DECODER_NTAP, PULLUP_NTAP, SWITCH_NTAP]
 
 
 # LAYERS, VIAS AND THEIR RESISTANCE
@@ -106,6 +152,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "MIM": (36, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
@@ -290,11 +337,16 @@ def kit_library():
         tempfile.tempdir = shared
 
 
+PCELLS = {"cap_cmim": "cmim", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
 def pcell_params(model, sizes):
     if model == "npn13G2":
         return {"Nx": sizes.get("nx", 1)}
     if model in ("cap_cmim", "rhigh", "rppd"):
         return {"w": "%gu" % sizes["w"], "l": "%gu" % sizes["l"]}
+    if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        return {"w": "%gu" % sizes["w"], "l": "%gu" % sizes["l"], "ng": "%d" % sizes.get("ng", 1)}
     raise LayoutError("no PCell for model %s" % model)
 
 
@@ -312,7 +364,7 @@ class Part:
     """A placed device, with its terminals in the top cell's um."""
 
     def __init__(self, layout, top, model, sizes, place):
-        name = "cmim" if model == "cap_cmim" else model
+        name = PCELLS.get(model, model)
         cell = layout.create_cell(name, "SG13_dev", pcell_params(model, sizes))
         if cell is None:
             raise LayoutError("the kit has no PCell %s" % name)
@@ -361,16 +413,28 @@ class Part:
             raise LayoutError("resistor with %d terminals" % len(ends))
         return sorted(ends, key=lambda box: (box.left, box.bottom)) if ends[0].top > ends[1].bottom else ends
 
+    # MOS, never turned: source and drain stripes on Metal1 and gate fingers, left to right
+    def stripes(self):
+        return sorted(self.boxes(8, 0), key=lambda box: box.left)
+
+    def gates(self):
+        return sorted(self.boxes(5, 0), key=lambda box: box.left)
+
+    def active(self):
+        return self.boxes(1, 0)[0]
+
 
 def place(layout, top, devices):
     kit_library()
     parts = {}
     for path in sorted(devices):
-        model, _, sizes = devices[path]
+        model, nets, sizes = devices[path]
         parts[path] = Part(layout, top, model, sizes, PLACES[path])
-    for x, y, width, height in TIES:
-        cell = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % width, "l": "%gu" % height})
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        parts[path].nets = nets
+    for name, ties in (("ptap1", TIES), ("ntap1", NTAPS)):
+        for x, y, width, height in ties:
+            cell = layout.create_cell(name, "SG13_dev", {"w": "%gu" % width, "l": "%gu" % height})
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
     return parts
 
 
@@ -400,6 +464,39 @@ Q1_UNITS = ["xcascode.xq1a", "xcascode.xq1b", "xcascode.xq1c", "xcascode.xq1d"]
 Q2_UNITS = ["xcascode.xq2a", "xcascode.xq2b", "xcascode.xq2c", "xcascode.xq2d"]
 QREF_UNITS = ["xmirror.xqra", "xmirror.xqrb"]
 DUMMIES = ["xcascode.xqda", "xcascode.xqdb"]
+Q3_UNITS = ["xcascode.xq3a", "xcascode.xq3b", "xcascode.xq3c"]
+
+# GAIN STEP
+# Three TopMetal1 lanes over the Q2 column, as (left, right) in um. The base lanes gq2 and gdump
+# run down past the foot of the column and west to their capacitors below Cdc, and up to
+# Metal4 above the column for the switches and ties. The vtank lane runs east to the filter.
+GDUMP_LANE = (22.0, 30.5)
+GQ2_LANE = (32.14, 41.0)
+VTANK_LANE = (42.64, 47.5)
+DROP_REACH = (-3.6, -0.5)     # Metal5 under a base lane at a unit, from the unit's origin
+LANE_STEP = (57.0, 59.6)      # y where the base lanes step down to Metal4
+GQ2_RUN = (-6.6, -3.0)        # y of each base lane's run along the foot of the column
+GDUMP_RUN = (-1.36, 3.5)
+GQ2_DESCENT = (4.14, 13.0)    # x of each lane's descent to its capacitor
+GDUMP_DESCENT = (-3.5, 2.5)
+GDUMP_WEST = (-25.3, -17.5)   # y of gdump's run over Cq2 to Cdump
+VTANK_EXIT = (0.5, 6.5)       # y of the vtank lane's run east to the filter
+GDUMP_RISER = (24.0, 30.5)    # Metal4 from the step to each switch
+GQ2_RISER = (34.0, 41.0)
+SWITCH_LOW = (70.0, 73.0)     # y of each switch's strap on its base node
+SWITCH_CBASE = (75.5, 78.5)   # y of the switches' common cbase strap, where the cbase bus ends
+MID_TOP = 67.0                # the mid bar rises to the ties and the holder
+EN_V_X = (48.0, 48.4)         # Metal4 from the channel down to the bleed switch
+VDD_DROP = (50.0, 51.0)       # Metal4 from the channel down to the switches' well tie
+
+# MODE DECODER CHANNEL
+# Metal3 tracks, one a net, bottom up. Metal2 stubs reach them from the devices below and above.
+TRACKS = ["en_v", "lg_b", "hg_b", "en_b", "gnd", "vdd", "gain", "en"]
+CHANNEL_Y = 81.0
+TRACK_PITCH, TRACK_WIDTH, STUB_WIDTH = 1.0, 0.5, 0.3
+PIN_X = {"en": (-60.4, -59.4), "gain": (-58.9, -57.9)}   # Metal4 up to the top edge
+SUPPLY_DROP = (-21.5, -20.5)  # Metal4 from the vdd line along the top edge to the channel
+SUPPLY_LINE = (121.0, 122.0)  # y of that line, on Metal3 from Rf's vdd strip
 
 
 def widen(c, bar, low, high):
@@ -414,6 +511,94 @@ def middle(pair):
 
 def unit_rows(parts, paths):
     return [(path[-1], parts[path], parts[path].y) for path in paths]
+
+
+def lane_drop(c, bar, low, high, lane, y):
+    """Cuts a unit's Metal3 strap up to a TopMetal1 lane, with Metal4 and Metal5 over the whole
+    strap and Metal5 reaching out under the lane; the cuts of Via3, Via4 and TopVia1."""
+    c.box("Metal4", bar.left, low, bar.right, high)
+    via3 = c.vias("Via3", bar.left, low, bar.right, high)
+    c.box("Metal5", bar.left, low, bar.right, high)
+    via4 = c.vias("Via4", bar.left, low, bar.right, high)
+    c.box("Metal5", lane[0], y + DROP_REACH[0], lane[1], y + DROP_REACH[1])
+    return via3, via4, c.vias("TopVia1", lane[0], y + DROP_REACH[0], lane[1], y + DROP_REACH[1])
+
+
+def cut(c, via, x, y):
+    c.box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def climb(c, x, y, low, high):
+    """A single cut on every via level from low to high at (x, y), with 0.5 um pads between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        c.box(METALS[level], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    for level in range(first, last):
+        cut(c, VIAS[level][0], x, y)
+
+
+def gate_contact(c, part, side):
+    """Joins a MOS's gate fingers by a poly bar beyond its active area, above or below, with a
+    contact on each finger; returns the Metal1 over the contacts. A long single gate gets a pad
+    at its middle only."""
+    active, gates = part.active(), part.gates()
+    if len(gates) == 1 and gates[0].width() > 1.0:
+        left, right = gates[0].center().x - 0.25, gates[0].center().x + 0.25
+    else:
+        left, right = gates[0].left, gates[-1].right
+    sign, edge = (1, active.top) if side == "top" else (-1, active.bottom)
+    c.box("GatPoly", left, edge + sign * 0.18, right, edge + sign * 0.6)
+    for gate in gates:
+        x = gate.center().x
+        c.box("Cont", x - 0.08, edge + sign * 0.32, x + 0.08, edge + sign * 0.48)
+    return c.box("Metal1", left, edge + sign * 0.27, right, edge + sign * 0.8)
+
+
+def jog(c, stripe, side, y):
+    """Metal1 from a source or drain stripe sideways to a Via1 beside it; returns the cut's centre."""
+    if side == "right":
+        c.box("Metal1", stripe.left, y, stripe.right + 0.6, y + 0.3)
+        x = stripe.right + 0.36
+    else:
+        c.box("Metal1", stripe.left - 0.6, y, stripe.right, y + 0.3)
+        x = stripe.left - 0.36
+    cut(c, "Via1", x, y + 0.15)
+    return x, y + 0.15
+
+
+class Channel:
+    """Metal3 tracks of the mode decoder and the Metal2 stubs that reach them."""
+
+    def __init__(self, canvas):
+        self.c = canvas
+        self.stubs = []  # (net, x, y of the stub's Via1)
+        self.reach = {}  # net: x values that its track must reach
+
+    def track(self, net):
+        return CHANNEL_Y + TRACK_PITCH * TRACKS.index(net) + TRACK_WIDTH / 2
+
+    def stub(self, net, x, y):
+        self.stubs.append((net, x, y))
+        self.extend(net, x)
+
+    def extend(self, net, x):
+        self.reach.setdefault(net, []).append(x)
+
+    def draw(self):
+        spans = []
+        for net, x, y in self.stubs:
+            low, high = sorted((y, self.track(net)))
+            spans.append((net, x, low - 0.145, high + 0.145))
+        for n, (net, x, low, high) in enumerate(spans):
+            for other, x2, low2, high2 in spans[n + 1:]:
+                if other != net and abs(x - x2) < STUB_WIDTH + 0.21 and low < high2 + 0.21 and low2 < high + 0.21:
+                    raise LayoutError("decoder stubs of %s and %s collide at x %.2f" % (net, other, x))
+        for net, x, low, high in spans:
+            self.c.box("Metal2", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+            cut(self.c, "Via2", x, self.track(net))
+        for net, xs in self.reach.items():
+            y = self.track(net)
+            self.c.box("Metal3", min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
 
 
 def wire(canvas, parts):
@@ -480,23 +665,35 @@ def wire(canvas, parts):
 
     # MID BAR
     # Metal2 only, since Metal3 beside the cbase and coll straps loads the middle node
-    c.box("Metal2", MID_BAR[0], -0.6, MID_BAR[1], 48.8)
+    c.box("Metal2", MID_BAR[0], -0.6, MID_BAR[1], MID_TOP)
 
-    # Q2: BASES, EMITTERS, COLLECTORS
+    # Q2 AND THE DUMP GROUP: BASES, EMITTERS, COLLECTORS
+    # Q2a's base keeps its Metal3 strap to the cbase bus. The other bases are cut up to a
+    # TopMetal1 lane over the column, gq2 for Q2b to Q2d and gdump for the dump units, and the
+    # dump collectors to a third lane, vtank, on the east side.
     coll_bus = c.box("Metal2", COLL_BUS[0], 8.0, COLL_BUS[1], 48.8)
-    cbase_bus = c.box("Metal3", CBASE_BUS[0], -4.0, CBASE_BUS[1], 44.5)
+    cbase_bus = c.box("Metal3", CBASE_BUS[0], -4.0, CBASE_BUS[1], SWITCH_CBASE[1])
     for letter, q2, y in unit_rows(parts, Q2_UNITS):
         base, emitter, collector = q2.base(), q2.emitter(), q2.collector()
         low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
         via1 = widen(c, base, low, high)
         c.box("Metal2", base.left, low, base.right, high)
         via2 = c.vias("Via2", base.left, low, base.right, high)
-        c.box("Metal3", base.left, low, CBASE_BUS[1], high)
-        route("cbase_q2" + letter, "cbase", BASE_MA, True, ("npn13g2:*,[cbase],xcascode_mid,gnd", 1)) \
-            .vias("Via1", via1).vias("Via2", via2) \
-            .run(("Metal2", "Metal3"), base.width() / 3, high - low) \
-            .run("Metal3", middle(CBASE_BUS) - base.right, high - low) \
-            .run("Metal3", (low + high) / 2 - (-2.75), cbase_bus.width())
+        if letter == "a":
+            c.box("Metal3", base.left, low, CBASE_BUS[1], high)
+            route("cbase_q2a", "cbase", BASE_MA, True, ("npn13g2:*,[cbase],xcascode_mid,gnd", 1)) \
+                .vias("Via1", via1).vias("Via2", via2) \
+                .run(("Metal2", "Metal3"), base.width() / 3, high - low) \
+                .run("Metal3", middle(CBASE_BUS) - base.right, high - low) \
+                .run("Metal3", (low + high) / 2 - (-2.75), cbase_bus.width())
+        else:
+            c.box("Metal3", base.left, low, base.right, high)
+            via3, via4, top = lane_drop(c, base, low, high, GQ2_LANE, y)
+            route("gq2_q2" + letter, "xcascode.gq2", BASE_MA, True, ("npn13g2:*,[xcascode_gq2],xcascode_mid,gnd", 1)) \
+                .vias("Via1", via1).vias("Via2", via2).vias("Via3", via3).vias("Via4", via4) \
+                .run(("Metal2", "Metal3", "Metal4", "Metal5"), base.width() / 3, high - low) \
+                .vias("TopVia1", top) \
+                .run("TopMetal1", (low + high) / 2 - middle(GQ2_RUN), GQ2_LANE[1] - GQ2_LANE[0])
 
         c.box("Metal2", MID_BAR[0], emitter.bottom, emitter.left + 0.1, emitter.top)
         routes["mid_q1" + letter] \
@@ -510,11 +707,49 @@ def wire(canvas, parts):
         c.box("Metal3", collector.left, low, COLL_BUS[1], high)
         via2 = c.vias("Via2", collector.left, low, collector.right, high)
         c.vias("Via2", COLL_BUS[0], low, COLL_BUS[1], high)
-        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],*,xcascode_mid,gnd", 1)) \
+        base_lead = "lead_cbase_q2a" if letter == "a" else "lead_gq2_q2" + letter
+        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],%s,xcascode_mid,gnd" % base_lead, 1)) \
             .vias("Via1", via1).vias("Via2", via2) \
             .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
             .run("Metal2", middle(COLL_BUS) - collector.right, high - low) \
             .run("Metal2", abs((low + high) / 2 - COLL_PORT[1]), coll_bus.width(), current=CORE_MA)
+
+    q1_straps = [y + middle(STRAP_HIGH) for _, _, y in unit_rows(parts, Q1_UNITS)]
+    for letter, q3, y in unit_rows(parts, Q3_UNITS):
+        base, emitter, collector = q3.base(), q3.emitter(), q3.collector()
+        low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
+        via1 = widen(c, base, low, high)
+        c.box("Metal2", base.left, low, base.right, high)
+        via2 = c.vias("Via2", base.left, low, base.right, high)
+        c.box("Metal3", base.left, low, base.right, high)
+        via3, via4, top = lane_drop(c, base, low, high, GDUMP_LANE, y)
+        route("gdump_q3" + letter, "xcascode.gdump", BASE_MA, True, ("npn13g2:*,[xcascode_gdump],xcascode_mid,gnd", 1)) \
+            .vias("Via1", via1).vias("Via2", via2).vias("Via3", via3).vias("Via4", via4) \
+            .run(("Metal2", "Metal3", "Metal4", "Metal5"), base.width() / 3, high - low) \
+            .vias("TopVia1", top) \
+            .run("TopMetal1", (low + high) / 2 - middle(GDUMP_RUN), GDUMP_LANE[1] - GDUMP_LANE[0])
+
+        # The dump current comes down the mid bar from the nearest Q1 strap
+        c.box("Metal2", MID_BAR[0], emitter.bottom, emitter.left + 0.1, emitter.top)
+        route("mid_q3" + letter, "xcascode.mid", UNIT_MA) \
+            .run("Metal2", min(abs(strap - emitter.center().y) for strap in q1_straps), MID_BAR[1] - MID_BAR[0]) \
+            .run("Metal2", emitter.left - MID_BAR[1], emitter.height()) \
+            .run("Metal2", emitter.width() / 3, emitter.height())
+
+        low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
+        via1 = widen(c, collector, low, high)
+        c.box("Metal2", collector.left, low, VTANK_LANE[1], high)
+        c.box("Metal3", collector.left, low, VTANK_LANE[1], high)
+        via2 = c.vias("Via2", collector.left, low, collector.right, high)
+        via3, via4, top = c.stack(VTANK_LANE[0], low, VTANK_LANE[1], high, "Metal3", "TopMetal1")
+        route("vtank_q3" + letter, "vtank", UNIT_MA, False, ("npn13g2:[vtank],lead_gdump_q3%s,xcascode_mid,gnd" % letter, 1)) \
+            .vias("Via1", via1).vias("Via2", via2) \
+            .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
+            .run(("Metal2", "Metal3"), middle(VTANK_LANE) - collector.right, high - low) \
+            .vias("Via3", via3).vias("Via4", via4).vias("TopVia1", top) \
+            .run("TopMetal1", (low + high) / 2 - middle(VTANK_EXIT), VTANK_LANE[1] - VTANK_LANE[0], current=CORE_MA)
+
+    wire_lanes(c, parts, route)
 
     # COLLECTOR TO C1
     # The stack sits in Qref's slot, where no cbase strap crosses the coll bus
@@ -541,9 +776,8 @@ def wire(canvas, parts):
     ccb = parts["xcbias.xccb"]
     cuts = c.stack(CBASE_BUS[0], -4.0, CBASE_BUS[1], -1.5, "Metal3", "TopMetal1")
     drop = c.box("TopMetal1", CBASE_BUS[0], ccb.top_plate().top - 0.5, CBASE_BUS[1], -1.5)
-    for letter in "abcd":
-        routes["cbase_q2" + letter].vias("Via3", cuts[0]).vias("Via4", cuts[1]).vias("TopVia1", cuts[2]) \
-            .run("TopMetal1", drop.height(), drop.width())
+    routes["cbase_q2a"].vias("Via3", cuts[0]).vias("Via4", cuts[1]).vias("TopVia1", cuts[2]) \
+        .run("TopMetal1", drop.height(), drop.width())
 
     # CASCODE BASE FEED
     cbase_end, vtank_end = parts["xcbias.xrcb"].ends()
@@ -589,16 +823,167 @@ def wire(canvas, parts):
         c.vias("Via1", TIE_LEFT + 1.2, emitter.bottom, base.left + 0.075, emitter.top)
 
     # BLEED
-    mid_end, gnd_end = parts["xcascode.xrbl"].ends()
+    mid_end, bleed_end = parts["xcascode.xrbl"].ends()
     c.box("Metal1", mid_end.right - 1.15, -0.5, mid_end.right, 0.5)
     bleed = c.vias("Via1", mid_end.right - 1.15, -0.5, mid_end.right, 0.5)
     strap = c.box("Metal2", MID_BAR[0], -0.5, mid_end.right, 0.5)
-    ground = c.box("Metal1", gnd_end.left, gnd_end.bottom, TIE_RIGHT + 0.5, gnd_end.top)
-    route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", ground, "x")
+    link = c.box("Metal1", bleed_end.left, bleed_end.bottom, parts["xcascode.xnbl"].stripes()[0].right, bleed_end.top)
+    route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", link, "x")
 
+    # BLEED SWITCH
+    # Source to the right tie, gate up to Metal4 and east to the en_v line
+    switch = parts["xcascode.xnbl"]
+    source = switch.stripes()[-1]
+    ground = c.box("Metal1", source.left, -0.48, TIE_RIGHT + 0.5, 0.48)
+    route("bleed_switch", "gnd", BASE_MA).wire("Metal1", source, "y", spread=True).wire("Metal1", ground, "x")
+    gate = gate_contact(c, switch, "top")
+    x, y = gate.center().x, gate.center().y
+    climb(c, x, y, "Metal1", "Metal4")
+    c.box("Metal4", x - 0.25, y - 0.25, EN_V_X[1], y + 0.25)
+    c.box("Metal4", EN_V_X[0], y - 0.25, EN_V_X[1], CHANNEL_Y + TRACK_PITCH * TRACKS.index("en_v") + TRACK_WIDTH)
+    c.box("ThickGateOx", switch.active().left - 0.4, switch.active().bottom - 0.6, switch.active().right + 0.4, gate.top + 0.3)
+
+    channel = Channel(c)
+    wire_switches(c, parts, channel)
+    wire_holder(c, parts, channel)
     wire_mirror(c, parts, route)
+    wire_decoder(c, parts, channel)
     wire_filter(c, parts, route)
+    channel.draw()
     return routes
+
+
+def wire_lanes(c, parts, route):
+    cq2, cdump, ccb = parts["xcascode.xcq2"], parts["xcascode.xcdump"], parts["xcbias.xccb"]
+
+    # BASE LANES OVER THE COLUMN, STEPPING DOWN ABOVE IT
+    for lane, run, riser in ((GDUMP_LANE, GDUMP_RUN, GDUMP_RISER), (GQ2_LANE, GQ2_RUN, GQ2_RISER)):
+        c.box("TopMetal1", lane[0], run[0], lane[1], LANE_STEP[1])
+        c.stack(lane[0], LANE_STEP[0], lane[1], LANE_STEP[1], "Metal4", "TopMetal1")
+        c.box("Metal4", riser[0], LANE_STEP[0], riser[1], SWITCH_LOW[1])
+
+    # GQ2 TO CQ2
+    plate = cq2.top_plate()
+    run = c.box("TopMetal1", GQ2_DESCENT[0], GQ2_RUN[0], GQ2_LANE[1], GQ2_RUN[1])
+    descent = c.box("TopMetal1", GQ2_DESCENT[0], plate.top - 0.5, GQ2_DESCENT[1], GQ2_RUN[1])
+    route("gq2_trunk", "xcascode.gq2", BASE_MA, True, ("cap_cmim:[xcascode_gq2],gnd", 1)) \
+        .wire("TopMetal1", plate, "y", spread=True) \
+        .run("TopMetal1", middle(GQ2_RUN) - plate.top, descent.width()) \
+        .run("TopMetal1", middle(GQ2_LANE) - middle(GQ2_DESCENT), run.height())
+
+    # GDUMP TO CDUMP
+    # Down the west side of gq2's descent, then west over Cq2's plate
+    plate = cdump.top_plate()
+    run = c.box("TopMetal1", GDUMP_DESCENT[0], GDUMP_RUN[0], GDUMP_LANE[1], GDUMP_RUN[1])
+    descent = c.box("TopMetal1", GDUMP_DESCENT[0], GDUMP_WEST[0], GDUMP_DESCENT[1], GDUMP_RUN[1])
+    west = c.box("TopMetal1", plate.right - 5.6, GDUMP_WEST[0], GDUMP_DESCENT[1], GDUMP_WEST[1])
+    landing = c.box("TopMetal1", plate.right - 5.6, plate.top - 0.5, plate.right, GDUMP_WEST[0])
+    route("gdump_trunk", "xcascode.gdump", BASE_MA, True, ("cap_cmim:[xcascode_gdump],gnd", 1)) \
+        .wire("TopMetal1", plate, "y", spread=True) \
+        .run("TopMetal1", middle(GDUMP_WEST) - plate.top, landing.width()) \
+        .run("TopMetal1", middle(GDUMP_DESCENT) - landing.center().x, west.height()) \
+        .run("TopMetal1", middle(GDUMP_RUN) - middle(GDUMP_WEST), descent.width()) \
+        .run("TopMetal1", middle(GDUMP_LANE) - middle(GDUMP_DESCENT), run.height())
+
+    # GROUND RETURNS OF CQ2 AND CDUMP
+    # Their bottom plates join Ccb's into one Metal5 sheet
+    left, middle_plate, right = cdump.bottom_plate(), cq2.bottom_plate(), ccb.bottom_plate()
+    c.box("Metal5", left.right, middle_plate.bottom, middle_plate.left, middle_plate.top)
+    c.box("Metal5", middle_plate.right, middle_plate.bottom, right.left, middle_plate.top)
+    route("cq2_gnd", "gnd", 0.0, True) \
+        .wire("Metal5", middle_plate, "x", spread=True) \
+        .run("Metal5", right.width(), middle_plate.height()) \
+        .run("Metal5", GND_PORT[1] - right.center().y, CF_PITCH)
+    route("cdump_gnd", "gnd", 0.0, True) \
+        .wire("Metal5", left, "x", spread=True) \
+        .run("Metal5", middle_plate.width() + right.width(), middle_plate.height()) \
+        .run("Metal5", GND_PORT[1] - right.center().y, CF_PITCH)
+
+    # VTANK LANE TO THE FILTER
+    # The dump current comes from Rf through the reservoir's top plates
+    top = parts[Q3_UNITS[-1]].y + STRAP_HIGH[1]
+    c.box("TopMetal1", VTANK_LANE[0], VTANK_EXIT[0], VTANK_LANE[1], top)
+    exit = c.box("TopMetal1", VTANK_LANE[0], VTANK_EXIT[0], CF_X + 1.0, VTANK_EXIT[1])
+    upper, lower = parts[CF_UNITS[2 * CF_COLUMNS]].top_plate(), parts[CF_UNITS[CF_COLUMNS]].top_plate()
+    route("vtank_dump", "vtank", CORE_MA) \
+        .run("TopMetal1", upper.height(), upper.width()) \
+        .run("TopMetal1", upper.bottom - lower.top, 20.0) \
+        .run("TopMetal1", lower.height(), lower.width()) \
+        .run("TopMetal1", CF_X + 1.0 - middle(VTANK_LANE), exit.height())
+
+
+def wire_switches(c, parts, channel):
+    # GAIN STEP SWITCHES
+    # Odd stripes take the switched base node on a lower Metal2 strap, which the base lane's
+    # Metal4 riser meets, and even stripes cbase on an upper strap common to both switches
+    # that runs east to the cbase bus. Gates are joined above the stripes.
+    for path, riser, gate_net in (("xcascode.xpdump", GDUMP_RISER, "lg_b"), ("xcascode.xpq2", GQ2_RISER, "hg_b")):
+        switch = parts[path]
+        active = switch.active()
+        for k, stripe in enumerate(switch.stripes()):
+            low, high = SWITCH_LOW if k % 2 else SWITCH_CBASE
+            x = stripe.center().x
+            c.box("Metal1", x - 0.155, low, x + 0.155, high)
+            c.vias("Via1", x - 0.155, low, x + 0.155, high, inset=0.05)
+        c.box("Metal2", active.left, SWITCH_LOW[0], active.right, SWITCH_LOW[1])
+        left, right = max(riser[0], active.left), min(riser[1], active.right)
+        c.box("Metal3", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
+        c.vias("Via2", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
+        c.vias("Via3", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
+        gate = gate_contact(c, switch, "top")
+        cut(c, "Via1", gate.center().x, gate.center().y)
+        channel.stub(gate_net, gate.center().x, gate.center().y)
+    first = parts["xcascode.xpdump"].active()
+    c.box("Metal2", first.left, SWITCH_CBASE[0], CBASE_BUS[1], SWITCH_CBASE[1])
+    c.vias("Via2", CBASE_BUS[0], SWITCH_CBASE[0], CBASE_BUS[1], SWITCH_CBASE[1])
+
+    # WELL, THICK OXIDE AND WELL TIE TO VDD
+    tie = NTAPS[-1]
+    last = parts["xcascode.xpq2"].active()
+    c.box("NWell", tie[0] - 0.7, tie[1] - 0.7, tie[0] + tie[2] + 0.7, SWITCH_CBASE[1] + 2.4)
+    c.box("ThickGateOx", tie[0] - 1.0, tie[1] - 1.0, tie[0] + tie[2] + 1.0, SWITCH_CBASE[1] + 2.7)
+    y = tie[1] + tie[3] / 2
+    c.box("Metal1", tie[0] + tie[2] - 0.5, y - 0.34, VDD_DROP[1], y + 0.34)
+    c.stack(VDD_DROP[0], y - 0.5, VDD_DROP[1], y + 0.5, "Metal1", "Metal4")
+    c.box("Metal4", VDD_DROP[0], y - 0.5, VDD_DROP[1], channel.track("vdd") + TRACK_WIDTH / 2)
+    c.vias("Via3", VDD_DROP[0], channel.track("vdd") - TRACK_WIDTH / 2, VDD_DROP[1], channel.track("vdd") + TRACK_WIDTH / 2)
+    channel.extend("vdd", VDD_DROP[1])
+
+    # TIES FROM THE SWITCHED BASES TO MID
+    # Each tie's west end drops onto the mid bar, and its east end returns on Metal2 to its
+    # base node's riser
+    for path, riser in (("xcascode.xrdump", GDUMP_RISER), ("xcascode.xrq2", GQ2_RISER)):
+        mid_end, base_end = parts[path].ends()
+        y = mid_end.center().y
+        c.box("Metal1", mid_end.right - 0.55, mid_end.bottom, mid_end.right, mid_end.top)
+        cut(c, "Via1", mid_end.right - 0.275, y)
+        c.box("Metal1", base_end.left, base_end.bottom, base_end.left + 0.55, base_end.top)
+        cut(c, "Via1", base_end.left + 0.275, y)
+        c.box("Metal2", riser[0], y - 0.35, base_end.left + 0.55, y + 0.35)
+        c.box("Metal3", riser[0], y - 0.35, riser[1], y + 0.35)
+        c.vias("Via2", riser[0], y - 0.35, riser[1], y + 0.35)
+        c.vias("Via3", riser[0], y - 0.35, riser[1], y + 0.35)
+
+
+def wire_holder(c, parts, channel):
+    # STANDBY HOLDER
+    # Three long devices in series, mid at the top and gnd at the bottom, gates on one Metal2 bar
+    upper, middle_unit, lower = parts["xcascode.xnh1"], parts["xcascode.xnh2"], parts["xcascode.xnh3"]
+    west = [unit.stripes()[0] for unit in (upper, middle_unit, lower)]
+    east = [unit.stripes()[-1] for unit in (upper, middle_unit, lower)]
+    c.box("Metal1", east[2].left, east[2].bottom, east[2].right, east[1].top)
+    c.box("Metal1", west[1].left, west[1].bottom, west[1].right, west[0].top)
+    c.box("Metal1", west[2].left, TIE_TOP + 0.4, west[2].right, west[2].top)
+    x, y = jog(c, east[0], "right", east[0].bottom)
+    c.box("Metal2", x - 0.2, y - 0.25, MID_BAR[0] + 0.5, y + 0.25)
+    lowest = None
+    for unit in (upper, middle_unit, lower):
+        gate = gate_contact(c, unit, "top")
+        cut(c, "Via1", gate.center().x, gate.center().y)
+        lowest = gate.center()
+    channel.stub("en_b", lowest.x, lowest.y)
+    outline = lower.active()
+    c.box("ThickGateOx", outline.left - 0.4, outline.bottom - 0.6, outline.right + 0.4, upper.active().top + 1.1)
 
 
 def wire_mirror(c, parts, route):
@@ -668,6 +1053,115 @@ def wire_mirror(c, parts, route):
     c.box("Metal5", gnd_end.left, gnd_end.bottom, CF_X - 0.5, gnd_end.top)
 
 
+def wire_decoder(c, parts, channel):
+    # MODE DECODER ROW
+    # Sources on vdd or gnd drop to the row's well or substrate tie. A drain leaves sideways to a
+    # Via1, or on Metal1 to the next device where the two are in series, and gates are contacted
+    # above the row. Both go up to the channel on Metal2 stubs.
+    tie_y = DECODER_PTAP[1] + DECODER_PTAP[3] / 2
+    row = [parts[path] for path, _ in DECODER_ROW]
+    for n, unit in enumerate(row):
+        drain, gate_net, source = unit.nets[:3]
+        west, east = unit.stripes()[0], unit.stripes()[-1]
+        if source in ("vdd", "gnd"):
+            c.box("Metal1", west.left, tie_y, west.right, west.bottom)
+        if drain.startswith("xmode."):
+            if row[n + 1].nets[2] != drain:
+                raise LayoutError("decoder row: %s is not shared by neighbours" % drain)
+            after = row[n + 1].stripes()[0]
+            c.box("Metal1", east.left, east.bottom, after.right, east.bottom + 0.3)
+        else:
+            channel.stub(drain, *jog(c, east, "right", east.bottom))
+        gate = gate_contact(c, unit, "top")
+        cut(c, "Via1", gate.center().x, gate.center().y)
+        channel.stub(gate_net, gate.center().x, gate.center().y)
+    c.box("Metal1", DECODER_PTAP[0] + DECODER_PTAP[2] - 0.3, TIE_TOP + 0.2, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.9, tie_y + 0.34)
+    left = DECODER_NTAP[0]
+    c.box("Metal1", left - 0.6, tie_y - 0.34, left + 0.5, tie_y + 0.34)
+    cut(c, "Via1", left - 0.3, tie_y)
+    channel.stub("vdd", left - 0.3, tie_y)
+    x = DECODER_PTAP[0] + 15.6
+    cut(c, "Via1", x, tie_y)
+    channel.stub("gnd", x, tie_y)
+    c.box("NWell", left - 0.7, DECODER_NTAP[1] - 0.7, row[5].active().right + 1.7, ROW_Y + 3.4)
+    c.box("ThickGateOx", left - 1.0, DECODER_NTAP[1] - 1.0, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.4, ROW_Y + 6.4)
+
+    # STANDBY PULL-DOWN
+    # The middle stripe takes iref down on Metal2 to the stack at the top of the iref bus
+    pulldown = parts["xmirror.xnoff"]
+    outer, inner = pulldown.stripes()[::2], pulldown.stripes()[1]
+    for stripe in outer:
+        c.box("Metal1", stripe.left, tie_y, stripe.right, stripe.bottom)
+    x = inner.center().x
+    c.box("Metal1", inner.left, ROW_Y - 1.6, inner.right, inner.bottom)
+    c.box("Metal1", x - 0.15, ROW_Y - 1.6, x + 0.15, ROW_Y - 0.9)
+    cut(c, "Via1", x, ROW_Y - 1.25)
+    c.box("Metal2", x - 0.15, 57.0, x + 0.15, ROW_Y - 1.1)
+    gate = gate_contact(c, pulldown, "top")
+    cut(c, "Via1", gate.center().x, gate.center().y)
+    channel.stub("en_b", gate.center().x, gate.center().y)
+
+    # PIN PULLS
+    # The pull-down stack on en above the channel, with its own substrate tie, and the pull-up
+    # on gain in a well of its own
+    stack = [parts["xmode.xnpd1"], parts["xmode.xnpd2"], parts["xmode.xnpd3"]]
+    west = [unit.stripes()[0] for unit in stack]
+    east = [unit.stripes()[-1] for unit in stack]
+    channel.stub("en", *jog(c, west[0], "left", west[0].bottom))
+    c.box("Metal1", east[0].left, east[0].bottom, east[0].right, east[1].top)
+    c.box("Metal1", west[1].left, west[1].bottom, west[1].right, west[2].top)
+    tie_y = PULLDOWN_PTAP[1] + PULLDOWN_PTAP[3] / 2
+    c.box("Metal1", east[2].left, east[2].bottom, east[2].right, tie_y)
+    pads = []
+    for unit in stack:
+        gate = gate_contact(c, unit, "top")
+        cut(c, "Via1", gate.center().x, gate.center().y)
+        pads.append(gate.center())
+    c.box("Metal2", pads[0].x - STUB_WIDTH / 2, pads[0].y - 0.145, pads[0].x + STUB_WIDTH / 2, pads[-1].y + 0.145)
+    channel.stub("vdd", pads[0].x, pads[0].y)
+    x = PULLDOWN_PTAP[0] + 6.5
+    cut(c, "Via1", x, tie_y)
+    channel.stub("gnd", x, tie_y)
+
+    pullup = parts["xmode.xppu"]
+    west, east = pullup.stripes()
+    tie_y = PULLUP_NTAP[1] + PULLUP_NTAP[3] / 2
+    c.box("Metal1", west.left, west.bottom, west.right, tie_y)
+    channel.stub("gain", *jog(c, east, "right", east.bottom))
+    gate = gate_contact(c, pullup, "bottom")
+    cut(c, "Via1", gate.center().x, gate.center().y)
+    channel.stub("en_b", gate.center().x, gate.center().y)
+    left = PULLUP_NTAP[0]
+    c.box("Metal1", left - 0.8, tie_y - 0.34, left + 0.5, tie_y + 0.34)
+    cut(c, "Via1", left - 0.5, tie_y)
+    channel.stub("vdd", left - 0.5, tie_y)
+    c.box("NWell", left - 0.7, pullup.active().bottom - 0.7, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 0.8, tie_y + 1.2)
+    c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 1.1, tie_y + 1.4)
+    c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLDOWN_PTAP[0] + PULLDOWN_PTAP[2] + 0.5, PULLDOWN_PTAP[1] + PULLDOWN_PTAP[3] + 0.5)
+
+    # PINS AND EXPORTS
+    # en and gain rise on Metal4 to the top edge. en_v and vdd leave the channel on Metal4 to
+    # the bleed switch and the switches' well tie, and vdd reaches the channel from Rf's strip.
+    edge = parts[CF_UNITS[-1]].bottom_plate().top
+    for net in ("en", "gain"):
+        left, right = PIN_X[net]
+        y = channel.track(net)
+        c.box("Metal4", left, y - TRACK_WIDTH / 2, right, edge)
+        c.vias("Via3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        channel.extend(net, left)
+    y = channel.track("en_v")
+    cut(c, "Via3", middle(EN_V_X), y)
+    channel.extend("en_v", middle(EN_V_X))
+    vdd_end = parts["xfilter.xrf"].ends()[0]
+    c.box("Metal3", SUPPLY_DROP[0], SUPPLY_LINE[0], vdd_end.left + 2.0, SUPPLY_LINE[1])
+    c.vias("Via2", vdd_end.left, SUPPLY_LINE[0], vdd_end.left + 2.0, SUPPLY_LINE[1])
+    y = channel.track("vdd")
+    c.box("Metal4", SUPPLY_DROP[0], y - TRACK_WIDTH / 2, SUPPLY_DROP[1], SUPPLY_LINE[1])
+    c.vias("Via3", SUPPLY_DROP[0], SUPPLY_LINE[0], SUPPLY_DROP[1], SUPPLY_LINE[1])
+    c.vias("Via3", SUPPLY_DROP[0], y - TRACK_WIDTH / 2, SUPPLY_DROP[1], y + TRACK_WIDTH / 2)
+    channel.extend("vdd", SUPPLY_DROP[0])
+
+
 def wire_filter(c, parts, route):
     # SUPPLY PATH
     # Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and
@@ -692,7 +1186,7 @@ def wire_filter(c, parts, route):
     left = strip.right - 6.0
     cuts = c.stack(left, strip.bottom + 0.1, strip.right, strip.top, "Metal2", "TopMetal1")
     feed = c.box("TopMetal1", left, strip.bottom + 0.1, CF_X + 1.0, strip.top)
-    route("filter_feed", "vtank", 0.0, True) \
+    route("filter_feed", "vtank", CORE_MA, True) \
         .vias("Via2", cuts[0]).vias("Via3", cuts[1]).vias("Via4", cuts[2]).vias("TopVia1", cuts[3]) \
         .wire("TopMetal1", feed, "x")
     rows = len(CF_UNITS) // CF_COLUMNS
@@ -715,6 +1209,9 @@ def label_ports(c, parts):
     c.label("TopMetal1", "rfout", parts["xload.xc2"].top_plate().center().x, parts["xload.xc2"].top_plate().center().y)
     c.label("TopMetal1", "iref", parts["xmirror.xcma"].top_plate().center().x, parts["xmirror.xcma"].top_plate().center().y)
     c.label("Metal5", "gnd", *GND_PORT)
+    edge = parts[CF_UNITS[-1]].bottom_plate().top
+    for net in ("en", "gain"):
+        c.label("Metal4", net, middle(PIN_X[net]), edge - 0.5)
 
 
 # PATH TABLE
@@ -728,6 +1225,10 @@ def budgets():
         rows.append(("emit_leg_q1" + letter, ["emit_q1" + letter], 0.3, None))
     for letter in "abcd":
         rows.append(("collector_q2" + letter, ["coll_q2" + letter], 1.0, None))
+    for letter in "bcd":
+        rows.append(("gq2_base_q2" + letter, ["gq2_trunk", "gq2_q2" + letter], 1.0, None))
+    for letter in "abc":
+        rows.append(("gdump_base_q3" + letter, ["gdump_trunk", "gdump_q3" + letter], 1.0, None))
     rows.append(("supply", ["vdd_feed", "vtank_feed"], 1.0, 2.5))
     rows.append(("ccb_ground", ["ccb_gnd"], 0.5, None))
     rows.append(("c2_ground", ["c2_gnd"], 0.5, None))

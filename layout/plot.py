@@ -26,12 +26,14 @@ PIXELS_PER_UM = (2.2, 9.0)  # whole core, column
 SIZE_IN = (7.5, 7.2)
 DPI = 120
 FONTS = {"font.size": 9, "axes.titlesize": 10, "legend.fontsize": 8.5}
-UNITS = (("xcascode.xq1", "Q1"), ("xmirror.xqr", "Qref"), ("xcascode.xq2", "Q2"), ("xcascode.xqd", "dummy"))
+UNITS = (("xcascode.xq1", "Q1"), ("xmirror.xqr", "Qref"), ("xcascode.xq2", "Q2"), ("xcascode.xq3", "Q3"),
+         ("xcascode.xqd", "dummy"))
 PORT_COLORS = {"rfin": "tab:red", "rfout": "tab:green", "emit": "tab:purple", "coll": "tab:orange",
-               "vdd": "navy", "vtank": "tab:olive", "iref": "tab:brown", "gnd": "black"}
+               "vdd": "navy", "vtank": "tab:olive", "iref": "tab:brown", "gnd": "black",
+               "en": "tab:pink", "gain": "tab:cyan"}
 PORT_MARKERS = {"vdd": "v", "vtank": "^"}
 # Points from the marker to its name; vdd and vtank lie 3.6 um apart, rfout and gnd 11 um
-PORT_OFFSETS = {"vdd": (6, -11, "left"), "rfout": (0, 7, "center")}
+PORT_OFFSETS = {"vdd": (6, -11, "left"), "rfout": (0, 7, "center"), "en": (2, -14, "left"), "gain": (8, 2, "left")}
 LAYERS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
 
 

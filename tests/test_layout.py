@@ -26,6 +26,15 @@ def test_devices_of_the_core():
     assert devices["xfilter.xrf"] == ("rppd", ["vdd", "vtank", "gnd"], {"w": 46.0, "l": 0.5})
     assert devices["xmirror.xcma"][2] == {"w": 57.7, "l": 57.7}
     assert sum(1 for path in devices if path.startswith("xfilter.xcf")) == 15
+    assert devices["xcascode.xpq2"] == ("sg13_hv_pmos", ["cbase", "hg_b", "xcascode.gq2", "vdd"], {"w": 120.0, "l": 0.4, "ng": 12})
+    assert devices["xcascode.xq3a"] == ("npn13G2", ["vtank", "xcascode.gdump", "xcascode.mid", "gnd"], {"nx": 10})
+    assert devices["xmode.xnh1"][1] == ["hg_b", "en", "xmode.hgn", "gnd"]
+    assert sum(1 for path in devices if path.startswith("xmode.")) == 16
+
+
+def test_mos_pcells_take_strings_and_their_finger_count():
+    assert lna_core.pcell_params("sg13_hv_pmos", {"w": 120.0, "l": 0.4, "ng": 12}) == {"w": "120u", "l": "0.4u", "ng": "12"}
+    assert lna_core.pcell_params("sg13_hv_nmos", {"w": 0.3, "l": 10.0}) == {"w": "0.3u", "l": "10u", "ng": "1"}
 
 
 def test_sizes_in_metres_read_as_um(tmp_path):
@@ -221,7 +230,8 @@ def test_path_table_beside_the_gds(tmp_path):
     assert lna_core.main(["lna_core.py", str(gds)]) == 0
     lines = (tmp_path / "lna_core.paths.txt").read_text().splitlines()
     budgets = [line.split() for line in lines if line.startswith("budget ")]
-    assert {row[1] for row in budgets} >= {"base_feed_q1a", "emit_leg_q1d", "collector_q2c", "supply", "ccb_ground", "c2_ground"}
+    assert {row[1] for row in budgets} >= {"base_feed_q1a", "emit_leg_q1d", "collector_q2c", "supply", "ccb_ground", "c2_ground",
+                                           "gq2_base_q2b", "gq2_base_q2d", "gdump_base_q3a", "gdump_base_q3c"}
     assert all(row[-1] == "met" for row in budgets)
     leads = [line.split() for line in lines if line.startswith("lead ")]
     assert ["vdd_feed", "rppd:[vdd],vtank,gnd", "1"] in [row[1:4] for row in leads]
@@ -243,6 +253,28 @@ def test_mirror_at_the_centroid_of_q1(drawn):
     q1_centroid = sum(q1_column) / len(q1_column)
     assert len(emitters[1]) == 2
     assert emitters[1] == [pytest.approx(q1_centroid, abs=0.005)] * 2
+
+
+def test_dump_units_take_the_empty_slots_of_the_q2_column():
+    q2_slots = {lna_core.PLACES[path][1] for path in lna_core.Q2_UNITS}
+    for path in lna_core.Q3_UNITS:
+        x, y, _ = lna_core.PLACES[path]
+        assert x == lna_core.Q2_X and y not in q2_slots
+    assert len({lna_core.PLACES[path][1] for path in lna_core.Q3_UNITS}) == 3
+
+
+def test_mode_pins_reach_the_top_edge_on_metal4(drawn):
+    layout, top, _ = drawn
+    edge = top.dbbox().top
+    metal4 = db.Region(top.begin_shapes_rec(layout.find_layer(50, 0)))
+    texts = top.shapes(layout.find_layer(50, 25))
+    found = {shape.text_string: shape.text_dpos for shape in texts.each() if shape.is_text()}
+    for net in ("en", "gain"):
+        at = found[net]
+        assert edge - at.y < 1.0
+        under = [polygon.bbox().to_dtype(layout.dbu) for polygon in metal4.merged().each()
+                 if polygon.bbox().to_dtype(layout.dbu).contains(at)]
+        assert under and under[0].top == pytest.approx(edge)
 
 
 def test_bounding_box_within_a_tenth_of_a_square_millimetre(drawn):
@@ -267,7 +299,7 @@ def test_every_transistor_unit_has_ties_on_two_sides(drawn):
             units.append(box)
         elif instance.cell.name.startswith("ptap1"):
             ties.append(box)
-    assert len(units) == 12 and ties
+    assert len(units) == 15 and ties
 
     def sides(unit):
         found = set()

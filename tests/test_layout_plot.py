@@ -12,9 +12,10 @@ spec = importlib.util.spec_from_file_location("layout_plot", ROOT / "layout" / "
 layout_plot = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout_plot)
 
-# Metal2 text carries most ports, with rfin on TopMetal1 and gnd on Metal5
+# Metal2 text carries most ports, with rfin on TopMetal1, gnd on Metal5 and the mode pins on Metal4
 LABELS = {"rfin": (126, -35.0, 26.6), "emit": (50, 8.325, 26.6), "coll": (10, 51.75, 26.6), "vtank": (10, 33.0, 125.8),
-          "rfout": (126, 68.25, 48.25), "vdd": (10, 33.0, 122.2), "iref": (126, -31.95, 89.95), "gnd": (67, 79.25, 48.0)}
+          "rfout": (126, 68.25, 48.25), "vdd": (10, 33.0, 122.2), "iref": (126, -31.95, 89.95), "gnd": (67, 79.25, 48.0),
+          "en": (50, -59.9, 127.7), "gain": (50, -58.4, 127.7)}
 
 
 def write_gds(path, labels=LABELS):
@@ -36,6 +37,7 @@ def test_ports_at_their_labels(tmp_path):
     assert found["rfin"] == pytest.approx((-35.0, 26.6, "TopMetal1"))
     assert found["gnd"] == pytest.approx((79.25, 48.0, "Metal5"))
     assert found["vdd"][2] == "Metal2" and found["vtank"][1] == pytest.approx(125.8)
+    assert found["en"] == pytest.approx((-59.9, 127.7, "Metal4"))
 
 
 def test_missing_port_label_fails(tmp_path):
@@ -48,9 +50,9 @@ def test_missing_port_label_fails(tmp_path):
 
 def test_units_of_the_column():
     names = [name for name, _, _ in layout_plot.units()]
-    assert sorted(names) == sorted(["Q1"] * 4 + ["Q2"] * 4 + ["Qref"] * 2 + ["dummy"] * 2)
-    q2 = [x for name, x, _ in layout_plot.units() if name == "Q2"]
-    assert q2 == [layout_plot.lna_core.Q2_X] * 4
+    assert sorted(names) == sorted(["Q1"] * 4 + ["Q2"] * 4 + ["Q3"] * 3 + ["Qref"] * 2 + ["dummy"] * 2)
+    q2 = [x for name, x, _ in layout_plot.units() if name in ("Q2", "Q3")]
+    assert q2 == [layout_plot.lna_core.Q2_X] * 7
 
 
 def test_picture_is_written(tmp_path):
