@@ -472,7 +472,7 @@ Q3_UNITS = ["xcascode.xq3a", "xcascode.xq3b", "xcascode.xq3c"]
 # Metal4 above the column for the switches and ties. The vtank lane runs east to the filter.
 GDUMP_LANE = (22.0, 30.5)
 GQ2_LANE = (32.14, 41.0)
-VTANK_LANE = (42.64, 47.5)
+VTANK_LANE = (42.64, 46.7)
 DROP_REACH = (-3.6, -0.5)     # Metal5 under a base lane at a unit, from the unit's origin
 LANE_STEP = (57.0, 59.6)      # y where the base lanes step down to Metal4
 GQ2_RUN = (-6.6, -3.0)        # y of each base lane's run along the foot of the column
@@ -486,7 +486,7 @@ GQ2_RISER = (34.0, 41.0)
 SWITCH_LOW = (70.0, 73.0)     # y of each switch's strap on its base node
 SWITCH_CBASE = (75.5, 78.5)   # y of the switches' common cbase strap, where the cbase bus ends
 MID_TOP = 67.0                # the mid bar rises to the ties and the holder
-EN_V_X = (48.0, 48.4)         # Metal4 from the channel down to the bleed switch
+EN_V_X = (21.8, 22.2)         # Metal4 from the channel down to the bleed switch, over mid and away from coll
 VDD_DROP = (50.0, 51.0)       # Metal4 from the channel down to the switches' well tie
 
 # MODE DECODER CHANNEL
@@ -831,7 +831,7 @@ def wire(canvas, parts):
     route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", link, "x")
 
     # BLEED SWITCH
-    # Source to the right tie, gate up to Metal4 and east to the en_v line
+    # Source to the right tie, gate up to Metal4 and west to the en_v line
     switch = parts["xcascode.xnbl"]
     source = switch.stripes()[-1]
     ground = c.box("Metal1", source.left, -0.48, TIE_RIGHT + 0.5, 0.48)
@@ -839,7 +839,7 @@ def wire(canvas, parts):
     gate = gate_contact(c, switch, "top")
     x, y = gate.center().x, gate.center().y
     climb(c, x, y, "Metal1", "Metal4")
-    c.box("Metal4", x - 0.25, y - 0.25, EN_V_X[1], y + 0.25)
+    c.box("Metal4", EN_V_X[0], y - 0.25, x + 0.25, y + 0.25)
     c.box("Metal4", EN_V_X[0], y - 0.25, EN_V_X[1], CHANNEL_Y + TRACK_PITCH * TRACKS.index("en_v") + TRACK_WIDTH)
     c.box("ThickGateOx", switch.active().left - 0.4, switch.active().bottom - 0.6, switch.active().right + 0.4, gate.top + 0.3)
 
@@ -859,8 +859,9 @@ def wire_lanes(c, parts, route):
     # BASE LANES OVER THE COLUMN, STEPPING DOWN ABOVE IT
     for lane, run, riser in ((GDUMP_LANE, GDUMP_RUN, GDUMP_RISER), (GQ2_LANE, GQ2_RUN, GQ2_RISER)):
         c.box("TopMetal1", lane[0], run[0], lane[1], LANE_STEP[1])
-        c.stack(lane[0], LANE_STEP[0], lane[1], LANE_STEP[1], "Metal4", "TopMetal1")
+        c.stack(lane[0], LANE_STEP[0], lane[1], LANE_STEP[1], "Metal5", "TopMetal1")
         c.box("Metal4", riser[0], LANE_STEP[0], riser[1], SWITCH_LOW[1])
+        c.vias("Via4", riser[0], LANE_STEP[0], riser[1], LANE_STEP[1])
 
     # GQ2 TO CQ2
     plate = cq2.top_plate()
