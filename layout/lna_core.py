@@ -1076,12 +1076,13 @@ def wire_decoder(c, parts, channel):
         gate = gate_contact(c, unit, "top")
         cut(c, "Via1", gate.center().x, gate.center().y)
         channel.stub(gate_net, gate.center().x, gate.center().y)
+    # Ties: the substrate tie to the column's ring on Metal1, both ties to their tracks
     c.box("Metal1", DECODER_PTAP[0] + DECODER_PTAP[2] - 0.3, TIE_TOP + 0.2, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.9, tie_y + 0.34)
     left = DECODER_NTAP[0]
     c.box("Metal1", left - 0.6, tie_y - 0.34, left + 0.5, tie_y + 0.34)
     cut(c, "Via1", left - 0.3, tie_y)
     channel.stub("vdd", left - 0.3, tie_y)
-    x = DECODER_PTAP[0] + 15.6
+    x = DECODER_PTAP[0] + 15.6  # clear of the row's stubs
     cut(c, "Via1", x, tie_y)
     channel.stub("gnd", x, tie_y)
     c.box("NWell", left - 0.7, DECODER_NTAP[1] - 0.7, row[5].active().right + 1.7, ROW_Y + 3.4)
@@ -1120,7 +1121,7 @@ def wire_decoder(c, parts, channel):
         pads.append(gate.center())
     c.box("Metal2", pads[0].x - STUB_WIDTH / 2, pads[0].y - 0.145, pads[0].x + STUB_WIDTH / 2, pads[-1].y + 0.145)
     channel.stub("vdd", pads[0].x, pads[0].y)
-    x = PULLDOWN_PTAP[0] + 6.5
+    x = PULLDOWN_PTAP[0] + 6.5  # clear of the row's stubs below
     cut(c, "Via1", x, tie_y)
     channel.stub("gnd", x, tie_y)
 
@@ -1137,8 +1138,7 @@ def wire_decoder(c, parts, channel):
     cut(c, "Via1", left - 0.5, tie_y)
     channel.stub("vdd", left - 0.5, tie_y)
     c.box("NWell", left - 0.7, pullup.active().bottom - 0.7, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 0.8, tie_y + 1.2)
-    c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 1.1, tie_y + 1.4)
-    c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLDOWN_PTAP[0] + PULLDOWN_PTAP[2] + 0.5, PULLDOWN_PTAP[1] + PULLDOWN_PTAP[3] + 0.5)
+    c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 1.1, PULLDOWN_PTAP[1] + PULLDOWN_PTAP[3] + 0.5)
 
     # PINS AND EXPORTS
     # en and gain rise on Metal4 to the top edge. en_v and vdd leave the channel on Metal4 to
