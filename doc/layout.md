@@ -1,6 +1,6 @@
 # Drawn core
 
-lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (library SG13_dev). Every device's model, w, l and Nx is read from circuits/*.spice, so a size or a planted fault in a schematic reaches the GDS. The script fails when a device is in one view and not the other. `make gds` writes build/gds/lna_core.gds, which is never committed. doc/plots/lna_core_layout.png is rendered from it by layout/plot.py (`make layout-plot`).
+lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (library SG13_dev). Every device's model, w, l, Nx and ng is read from circuits/*.spice, so a size or a planted fault in a schematic reaches the GDS. The script fails when a device is in one view and not the other. `make gds` writes build/gds/lna_core.gds, which is never committed. doc/plots/lna_core_layout.png is rendered from it by layout/plot.py (`make layout-plot`).
 
 ![lna_core](plots/lna_core_layout.png)
 
@@ -9,20 +9,25 @@ lna_core is drawn as one flat cell by layout/lna_core.py from the kit's PCells (
 The core is 478 by 200 um (95,636 um2, core_area of `signoff run signoff/lna_core.toml`). The fifteen 6.35 pF units of the supply filter fill a 5 by 3 rectangle on the right, and everything else packs into a strip 143 um wide on its left.
 
 - Q1's four units and Qref's two sit in one column of 7.6 um slots in the order dummy, Q1, Qref, Q1, Q1, Qref, Q1, dummy. Qref's emitter lies at the x of the centroid of Q1's forty emitters, so the mirror shares Q1's centroid in both directions and tracks its temperature. Both dummies are ten-emitter units with every terminal on gnd, and they are in cascode.spice so that the two views hold the same devices.
-- Each Q2 unit sits beside its Q1 unit in a second column. Rbl lies in Q2's empty slot at the bottom.
+- Each Q2 unit sits beside its Q1 unit in a second column, and the three dump units (Q3) of the gain step fill that column's other slots, beside Qref and the top dummy. The middle node stays short, and every unit of the cascode shares one temperature. Rbl and its switch lie in the slot at the bottom.
 - Cdc lies left of the column, and the edge of its bottom plate is the base bus. Cex lies over the upper half of Q1's column. C1, C2 and Rcb sit between the column and the filter, with Ccb below and the two halves of Cm above the column. The tank shunt Rq lies under C1, from the foot of the coll bus on Metal2 to the vtank strip of Rcb on TopMetal1. Rf lies along the top edge, next to the filter.
 - The mirror's resistors (Rfeed, the ballast, Rcomp) sit below Cdc and left of Ccb. Rcomp stands at the bottom left, and its iref end joins Rfeed's on Metal2, so that its bref end, inside the mirror loop, stays short.
-- gnd is one net. The bottom plates of the filter, Ccb and C2 make one Metal5 sheet, and the substrate ties join it at the bottom right of the column.
+- Cq2 and Cdump, the 2 pF base capacitors of the gain step, lie side by side below Cdc and left of Ccb, Cq2 on the right.
+- Above the column, under Cmb, the two gain-step switches share one well, with the ties from gq2 and gdump to mid below them and the standby holder to their left.
+- The mode decoder is one row of thick-oxide MOS under Cma, PMOS on the left in one well and NMOS on the right over a substrate tie, with a channel of Metal3 tracks above the row and the pin pulls above the channel. The standby pull-down on iref ends the row, above the top of the iref bus. en and gain rise on Metal4 to the top edge at its left end.
+- gnd is one net. The bottom plates of the filter, Ccb, C2, Cq2 and Cdump make one Metal5 sheet, and the substrate ties join it at the bottom right of the column. The decoder's and the holder's ties reach the column's ring on Metal1.
 
 ## Wiring
 
 The wiring is drawn to a resistance budget as well as to the kit's current densities, because the extraction holds capacitance only. layout/lna_core.py adds up the series resistance of every path from the shapes that it draws and writes the path table beside the GDS (build/gds/lna_core.paths.txt, from `make gds`). A wire fed along its whole length counts a third of its squares. Typical values are the process specification's (Metal1 110, Metal2 to Metal5 88, TopMetal1 18 mohm a square; Via1 to Via4 9 ohm and TopVia1 2.2 ohm a cut), and highest values are the kit's technology LEF (103 mohm a square on Metal2 to Metal5, 20 ohm a Via1 to Via4 cut, 4.0 ohm a TopVia1 cut).
 
-- Every base and collector bar of Q1 and Q2 is widened over its PCell and cut to Metal2 by a Via1 array along its whole length (156 to 200 cuts a bar).
+- Every base and collector bar of Q1, Q2 and the dump units is widened over its PCell and cut to Metal2 by a Via1 array along its whole length (156 to 200 cuts a bar).
 - Q1's base straps run left on Metal2 and Metal3, joined by a Via2 array along the unit, to a Metal3 to Metal5 pad on the base bus. The bus is the Metal5 edge of Cdc's bottom plate, so each unit takes its current from the plate beside it.
 - Q1's emitter strips are cut up through Metal3 to one Metal4 sheet over the column (Via2 and Via3, 156 cuts each), and the emit port is labelled at the sheet's centroid. The two outer units lie 19 um from it and the two inner ones 3.8 um.
-- Q1's collectors run right on Metal2 to the mid bar between the columns, and Q2's emitters take the mid bar on Metal2. Q2's bases run right on Metal3 to the cbase bus, and Q2's collectors on Metal2 and Metal3 to the coll bus, a Metal2 bar 4.5 um wide with the coll port at its middle.
-- The supply path crosses one via level on each side of Rf. Both of Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and vtank ports sit on those Metal2 strips. The filter's top plates take vtank through a stack at the end of the vtank strip, which carries no DC.
+- Q1's collectors run right on Metal2 to the mid bar between the columns, and the emitters of Q2 and the dump units take the mid bar on Metal2. Q2a's base runs right on Metal3 to the cbase bus, and Q2's collectors on Metal2 and Metal3 to the coll bus, a Metal2 bar 4.5 um wide with the coll port at its middle.
+- The other bases are cut up through Metal4 and Metal5 to two TopMetal1 lanes over the column, gq2 for Q2b to Q2d and gdump for the dump units (Via1 to Via4 along the whole bar, 27 to 30 TopVia1 cuts under the lane). Both lanes run down past the foot of the column and west to their capacitors, and step down to Metal4 above the column for the switches and ties. The dump collectors are cut up the same way to a third lane, vtank, which runs east to the filter's top plates. In low gain the dump current comes from Rf through the reservoir's plates.
+- The cbase bus rises past the coll bus to the switches' common strap. en_v runs on Metal4 over the mid bar down to the bleed switch, away from the coll bus, and vdd reaches the decoder on Metal3 along the top edge from Rf's vdd strip.
+- The supply path crosses one via level on each side of Rf. Both of Rf's terminals are widened and cut to Metal2 over their whole 46 um, and the vdd and vtank ports sit on those Metal2 strips. The filter's top plates take vtank through a stack at the end of the vtank strip, which carries the dump group's current in low gain.
 
 The budgets, read from the path table of `make gds`, are all met.
 
@@ -31,13 +36,15 @@ The budgets, read from the path table of `make gds`, are all met.
 | Base feed, Cdc's plate to each of Q1's bases | 2 ohm | 0.81 ohm | 1.33 ohm |
 | Emitter leg, each Q1 unit to the emit port | 0.3 ohm, within 0.1 ohm of each other | 0.133 to 0.191 ohm | 0.280 to 0.348 ohm |
 | Collector, the coll port to each Q2 unit | 1 ohm | 0.57 to 0.95 ohm | 0.77 to 1.21 ohm |
+| Base RF ground, Cq2's plate to each of Q2b to Q2d | 1 ohm | 0.62 to 0.67 ohm | 1.02 to 1.07 ohm |
+| Base RF ground, Cdump's plate to each dump unit | 1 ohm | 0.67 to 0.75 ohm | 1.08 to 1.17 ohm |
 | Supply path in series with Rf | 1 ohm typical, 2.5 ohm highest | 0.275 ohm | 0.361 ohm |
 | Ccb's bottom plate to the gnd port | 0.5 ohm | 0.145 ohm | 0.169 ohm |
 | C2's bottom plate to the gnd port | 0.5 ohm | 0.029 ohm | 0.034 ohm |
 
-Every wire and via array that carries DC is sized for 6.7 mA into the core, the current of a 3 sigma mismatch sample, with each unit's stubs at 2 mA and the mirror's paths at 0.5 mA, twice the reference. The highest ratio to the kit's limit (process specification, section 2.15) in the path table is 0.83, in the mirror's 0.6 um Metal1 buses at their bound, and 0.74 in the coll bus at 6.7 mA. tests/test_layout.py fails on any budget or density over its limit and checks the arithmetic on a drawn wire and via stack of known squares and cuts.
+Every wire and via array that carries DC is sized for 6.7 mA into the core, the current of a 3 sigma mismatch sample, with each unit's stubs at 2 mA and the mirror's paths at 0.5 mA, twice the reference. In low gain the dump units carry three quarters of the core current into vtank, so each dump unit's stubs are sized for 2 mA and the vtank lane, its run to the filter and the filter's stack for the whole 6.7 mA (1.65 mA/um on the 4.06 um lane, 0.37 mA a TopVia1 cut in the stack). The highest ratio to the kit's limit (process specification, section 2.15) in the path table is 0.83, in the mirror's 0.6 um Metal1 buses at their bound, and 0.74 in the coll bus at 6.7 mA. tests/test_layout.py fails on any budget or density over its limit and checks the arithmetic on a drawn wire and via stack of known squares and cuts.
 
-`make leads` puts each path's resistance in series at its node of the extraction, at typical and at highest via resistance, and runs sp, noise and ramp at the five corners (runs/leads.txt). Every binding row holds there. The worst NF moves from 2.44 dB to 2.51 dB at slow_hot at typical via resistance and to 2.56 dB at the highest, and the filter drop is 24.8 mV at most (slow_cold, highest).
+`make leads` puts each path's resistance in series at its node of the extraction, at typical and at highest via resistance, and runs sp, noise and ramp at the five corners (runs/leads.txt). Its record is from the core before the gain step and has not been run again on this core, whose path table adds the leads of the gq2, gdump and dump collector paths. On that core every binding row held. The worst NF moves from 2.44 dB to 2.51 dB at slow_hot at typical via resistance and to 2.56 dB at the highest, and the filter drop is 24.8 mV at most (slow_cold, highest).
 
 ## Substrate ties
 
@@ -48,7 +55,10 @@ Contacted ptap1 ties form a ring round the transistor column with a third strip 
 | Q1 | left strip, 1.17 um | middle strip, 1.17 um | |
 | dummies | left strip, 1.17 um | middle strip, 1.17 um | bottom or top strip, 1.17 um |
 | Q2 | middle strip, 1.18 um | right strip, 1.17 um | bottom or top strip for the outer units, within 10 um |
+| dump units (Q3) | middle strip, 1.18 um | right strip, 1.17 um | top strip for the upper unit, 1.17 um |
 | Qref | left strip, 9.5 um | middle strip, 9.5 um | |
+
+The decoder's NMOS and the pin pull-down stand beside ptap1 strips of their own, and the holder and the bleed switch beside the column's ring. The decoder's PMOS, the gain pull-up and the gain-step switches sit in wells with ntap1 strips 1 um wide (NBL.a), tied to vdd on metal.
 
 ## Ports
 
@@ -64,10 +74,12 @@ Every port is labelled on metal in the top cell, in the schematic's order.
 | vdd | Metal2 | Rf's vdd strip |
 | iref | TopMetal1 | Cm's top plate |
 | gnd | Metal5 | where C2's bottom plate meets the filter |
+| en | Metal4 | top edge, x -59.9 um |
+| gain | Metal4 | top edge, x -58.4 um |
 
 ## Checks
 
-`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 15.57 dB at slow_hot being the least. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
+`signoff run signoff/lna_core.toml` gives zero DRC errors in the kit's deck, an LVS match and the extraction. The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, 15.38 dB at slow_hot being the least. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
 
 The deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so it misses two wide lines too close to each other. On a small GDS, two 1 um Metal1 lines 0.20 um apart, two 12 um Metal1 lines 0.40 um apart and two 1 um Metal2 lines 0.22 um apart gave no error, while a 1 um line 0.20 um from a 0.2 um line gave M1.e. For LU.b the deck flags only an N+ area with no part within 20 um of a tie.
 
@@ -75,16 +87,19 @@ layout/rules.py measures both rules on the built GDS. It takes the space beside 
 
 | Rule | Least space or distance | Margin |
 |---|---|---|
-| LU.b, nact_fet to a substrate tie | 2.10 um | 17.90 um |
+| LU.b, nact_fet to a substrate tie | 7.65 um | 12.35 um |
 | M1.e, beside Metal1 wider than 0.3 um | 0.300 um | 0.080 um |
 | M2.e, beside Metal2 wider than 0.39 um | 0.315 um | 0.075 um |
 | M3.e, beside Metal3 wider than 0.39 um | 0.300 um | 0.060 um |
 | M4.e, beside Metal4 wider than 0.39 um | 0.500 um | 0.260 um |
-| M5.e, beside Metal5 wider than 0.39 um | 1.500 um | 1.260 um |
+| M4.f, beside Metal4 wider than 10 um | 2.300 um | 1.700 um |
+| M5.e, beside Metal5 wider than 0.39 um | 0.900 um | 0.660 um |
 | M5.f, beside Metal5 wider than 10 um | 2.300 um | 1.700 um |
 
-No Metal1 to Metal3 shape is wider than 10 um, the Metal4 sheet has no neighbour within 6 um over a run of 10 um, and the core has no TopMetal2. The nact_fet strip that LU.b measures is the npn13G2 PCell's own, and its nearest tie is the strip between the columns.
+No Metal1 to Metal3 shape is wider than 10 um, the Metal4 sheet's nearest neighbour is the en_v line, and the core has no TopMetal2. The farthest nact_fet point that LU.b measures lies in the holder's upper device, whose nearest tie is the column's top strip.
 
 ## Cost of the layout
 
-The extraction at tt (cells.spice of `signoff sim signoff/lna.toml sp --corner tt --samples 0 -j 1`) puts 101 fF of wiring on base, 89 fF on emit, 62 fF on coll and 89 fF on the middle node. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. The 29 fF from coll to gnd and 17 fF to the middle node tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them, so that S21 peaks at 5.09 GHz at tt (doc/notes/s22-stretch.md). On the core as built the worst NF is 2.44 dB and the least S21 15.57 dB, both at slow_hot (`signoff run signoff/lna.toml`). Against the core of commit f250fde (2.35 dB) the NF at slow_hot rose by 0.09 dB, about 0.02 dB of it from the tank shunt and the rest from the lower Rfeed (doc/notes/base-feed.md).
+The extraction (`signoff extract signoff/lna_core.toml lna_core`, the netlist that the benches simulate) puts 102 fF of wiring on base, 91 fF on emit, 66 fF on coll and 133 fF on the middle node. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. The 25 fF from coll to gnd and 17 fF to the middle node tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them.
+
+The gain step adds to coll 6.3 fF to gdump and 5.9 fF to gq2, from the base straps and lanes beside Q2's collector straps, and 4.2 fF to vtank, against 11.6 fF to cbase and 1.2 fF to vtank before, when Q2's base straps crossed the coll bus. With it S21 peaks at 5.05 GHz at tt, against 5.09 GHz before (doc/notes/s22-stretch.md). The dump units' straps beside their emitters give most of the 44 fF added to the middle node. en_v was moved from beside the coll bus to over the mid bar, which took coll from 67.7 to 65.5 fF and S22 at slow_hot from -10.20 to -10.44 dB. On this core the worst NF is 2.47 dB and the least S21 15.38 dB, both at slow_hot, and S22 reads -10.44 dB at slow_hot against its stretch limit of -10 dB, where the core before the gain step read -11.12 dB (`signoff sim signoff/lna.toml sp` and `noise` at each corner; the full `signoff run signoff/lna.toml` has not been repeated on this core). Before the gain step the NF at slow_hot was 2.44 dB, 0.09 dB over the core of commit f250fde (2.35 dB), about 0.02 dB of it from the tank shunt and the rest from the lower Rfeed (doc/notes/base-feed.md).
