@@ -50,8 +50,8 @@ def compare(devices, placed):
 
 SLOT = 7.6
 QREF_X = 8.325
-Q2_X = 26.7
-CF_X, CF_Y, CF_PITCH, CF_COLUMNS = 80.1, -71.4, 67.0, 5
+Q2_X = 30.9
+CF_X, CF_Y, CF_PITCH, CF_COLUMNS = 84.3, -71.4, 67.0, 5
 
 PLACES = {
     "xcascode.xqda": (0.0, 0 * SLOT, 0),
@@ -68,37 +68,51 @@ PLACES = {
     "xcascode.xqdb": (0.0, 7 * SLOT, 0),
     "xcascode.xcdc": (-9.2, 52.4, 0, "ne"),
     "xcascode.xcex": (-0.825, 34.5, 0),
-    "xcascode.xrbl": (42.0, -0.5, 90),
+    "xcascode.xrbl": (46.2, -0.5, 90),
     "xmirror.xrbal": (-4.0, -12.5, 0),
     "xmirror.xrfeed": (-20.0, -20.5, 0),
     "xmirror.xrcomp": (-63.8, -71.2, 0),
     "xmirror.xcma": (-60.8, 61.1, 0),
     "xmirror.xcmb": (-0.4, 61.1, 0),
     "xmirror.xrcm": (69.0, 95.0, 90),
-    "xcbias.xrcb": (62.0, -3.0, 0),
-    "xcbias.xccb": (78.4, -8.2, 0, "ne"),
-    "xload.xc1": (58.6, 12.6, 0),
-    "xload.xc2": (78.4, 58.4, 0, "ne"),
-    "xload.xrq": (76.0, 8.0, 90),
+    "xcbias.xrcb": (66.2, -3.0, 0),
+    "xcbias.xccb": (82.6, -8.2, 0, "ne"),
+    "xload.xc1": (62.8, 12.6, 0),
+    "xload.xc2": (82.6, 58.4, 0, "ne"),
+    "xload.xrq": (80.2, 8.0, 90),
     "xfilter.xrf": (10.0, 123.6, 0),
-    # gain step: dump units in Q2's empty slots, base capacitors below Cdc, switches and ties
-    # above the column under Cmb
+    # gain step: dump units in Q2's empty slots, base capacitors below Cdc, switches above the
+    # column under Cmb with their ties to mid below them
     "xcascode.xq3a": (Q2_X, 2 * SLOT, 0),
     "xcascode.xq3b": (Q2_X, 5 * SLOT, 0),
     "xcascode.xq3c": (Q2_X, 7 * SLOT, 0),
     "xcascode.xcq2": (13.0, -27.0, 0, "ne"),
     "xcascode.xcdump": (-25.4, -27.0, 0, "ne"),
-    "xcascode.xpdump": (24.0, 69.5, 0),
-    "xcascode.xpq2": (37.0, 69.5, 0),
-    "xcascode.xrdump": (57.2, 61.2, 90),
-    "xcascode.xrq2": (57.2, 62.6, 90),
+    "xcascode.xpdump": (28.2, 69.5, 0),
+    "xcascode.xpq2": (41.2, 69.5, 0),
+    "xcascode.xndump": (35.0, 60.3, 0),
+    "xcascode.xnq2": (45.5, 60.3, 0),
     # standby: bleed switch beside Rbl, holder stack left of the ties
-    "xcascode.xnbl": (44.0, -2.0, 0),
+    "xcascode.xnbl": (48.2, -2.0, 0),
     "xcascode.xnh3": (2.0, 62.5, 0),
     "xcascode.xnh2": (2.0, 64.5, 0),
     "xcascode.xnh1": (2.0, 66.5, 0),
     "xmirror.xnoff": (-8.08, 72.0, 0),
 }
+
+# SPLIT BALLAST
+# Each unit's ballast stands turned between the mid bar and its unit, centred on the unit's
+# emitter. They are 10 um long against slots of 7.6 um, so odd slots take the west column and
+# even slots the east one. The top one is lowered to clear the ring.
+BALLAST_X = (23.65, 26.35)
+BALLAST_UNITS = {
+    "xcascode.xre2a": "xcascode.xq2a", "xcascode.xre3a": "xcascode.xq3a", "xcascode.xre2b": "xcascode.xq2b",
+    "xcascode.xre2c": "xcascode.xq2c", "xcascode.xre3b": "xcascode.xq3b", "xcascode.xre2d": "xcascode.xq2d",
+    "xcascode.xre3c": "xcascode.xq3c",
+}
+for path, unit in BALLAST_UNITS.items():
+    slot = round(PLACES[unit][1] / SLOT)
+    PLACES[path] = (BALLAST_X[1 - slot % 2], min(slot * SLOT - 5.0, 47.6), 90)
 
 # MODE DECODER
 # One row under Cma, PMOS on the left in one well and NMOS on the right, with gates up to a
@@ -107,8 +121,9 @@ ROW_Y = 72.0
 DECODER_ROW = [
     ("xmode.xpi2", -58.0), ("xmode.xpl1", -55.42), ("xmode.xpl2", -52.84),
     ("xmode.xpi1", -50.26), ("xmode.xph1", -46.08), ("xmode.xph2", -41.9),
-    ("xmode.xni1", -35.0), ("xmode.xni2", -32.37), ("xmode.xnh2", -29.74), ("xmode.xnh1", -28.01),
-    ("xmode.xnl2", -25.38), ("xmode.xnl1", -23.65),
+    ("xmode.xphd", -37.6), ("xmode.xpld", -35.02),
+    ("xmode.xni1", -29.76), ("xmode.xni2", -27.13), ("xmode.xnh2", -24.5), ("xmode.xnh1", -22.77),
+    ("xmode.xnl2", -20.14), ("xmode.xnl1", -18.41), ("xmode.xnhd", -15.78), ("xmode.xnld", -13.15),
 ]
 for path, x in DECODER_ROW:
     PLACES[path] = (x, ROW_Y, 0)
@@ -126,9 +141,9 @@ for n, path in enumerate(CF_UNITS):
 # Substrate ties as (x, y, width, height): a ring round the transistor column and a strip
 # between the Q1 and Q2 columns, so that every unit has a contacted tie 1.2 um away on its
 # left and on its right. Ties are wires to LVS, so they are not schematic devices.
-TIE_LEFT, TIE_MIDDLE, TIE_RIGHT = -5.52, 21.17, 47.87
+TIE_LEFT, TIE_MIDDLE, TIE_RIGHT = -5.52, 21.17, 52.07
 TIE_BOTTOM, TIE_TOP = -5.5, 58.15
-DECODER_PTAP = (-35.6, 69.0, 30.0, 1.0)
+DECODER_PTAP = (-30.36, 69.0, 24.76, 1.0)
 PULLDOWN_PTAP = (-56.5, 98.8, 12.0, 1.0)
 TIES = [
     (TIE_LEFT, TIE_BOTTOM, TIE_RIGHT + 1.0 - TIE_LEFT, 1.0),
@@ -140,9 +155,9 @@ TIES = [
     PULLDOWN_PTAP,
 ]
 # Well ties to vdd, 1 um wide for NBL.a: the decoder's PMOS, the gain pull-up, the switches
-DECODER_NTAP = (-58.3, 69.0, 20.0, 1.0)
+DECODER_NTAP = (-58.3, 69.0, 25.0, 1.0)
 PULLUP_NTAP = (-42.0, 95.5, 10.7, 1.0)
-SWITCH_NTAP = (23.0, 66.5, 25.0, 1.0)
+SWITCH_NTAP = (27.2, 66.5, 25.0, 1.0)
 NTAPS = [DECODER_NTAP, PULLUP_NTAP, SWITCH_NTAP]
 
 
@@ -184,8 +199,8 @@ THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Me
 
 # Currents that the wiring is sized for: a 3 sigma mismatch sample draws 6.7 mA, and one
 # unit of Q1 or Q2 at most 2 mA of it. Base and mirror currents are bounds, not estimates.
-CORE_MA = 6.7
-UNIT_MA = 2.0
+CORE_MA = 9.0
+UNIT_MA = 2.5
 BASE_MA = 0.1
 MIRROR_MA = 0.5
 
@@ -254,12 +269,13 @@ class Canvas:
 # cuts. A wire fed along its whole length and left at one end counts a third of its squares.
 
 class Route:
-    def __init__(self, name, net, current, rf=False, lead=None):
+    def __init__(self, name, net, current, rf=False, lead=None, unit=None):
         self.name = name
         self.net = net
         self.current = current
         self.rf = rf
         self.lead = lead
+        self.unit = unit  # the transistor unit whose current alone it carries
         self.wires = []  # (layers, length, width, current)
         self.cuts = []  # (via, count, current)
 
@@ -452,13 +468,13 @@ IREF_BUS = (-7.4, -6.8)       # Metal1
 EREF_BUS = (-6.5, -5.9)       # Metal1
 EMIT_SHEET = (-3.5, 19.5)     # Metal4 over the Q1 column
 MID_BAR = (20.3, 23.0)        # Metal2 and Metal3 over the middle tie
-COLL_BUS = (49.5, 54.0)       # Metal2
-CBASE_BUS = (55.0, 59.0)      # Metal3
+COLL_BUS = (53.7, 58.7)       # Metal2
+CBASE_BUS = (59.7, 63.7)      # Metal3
 STRAP_LOW = (-2.9, -1.1)      # base straps, from a unit's origin
 STRAP_HIGH = (1.1, 3.2)       # collector straps
 EMIT_PORT = (QREF_X, 26.6)    # centroid of Q1's units
-COLL_PORT = (51.75, 26.6)     # middle of the coll bus
-GND_PORT = (79.25, 48.0)      # Metal5 where C2 meets the filter
+COLL_PORT = (56.2, 26.6)       # middle of the coll bus
+GND_PORT = (83.45, 48.0)      # Metal5 where C2 meets the filter
 
 Q1_UNITS = ["xcascode.xq1a", "xcascode.xq1b", "xcascode.xq1c", "xcascode.xq1d"]
 Q2_UNITS = ["xcascode.xq2a", "xcascode.xq2b", "xcascode.xq2c", "xcascode.xq2d"]
@@ -470,9 +486,9 @@ Q3_UNITS = ["xcascode.xq3a", "xcascode.xq3b", "xcascode.xq3c"]
 # Three TopMetal1 lanes over the Q2 column, as (left, right) in um. The base lanes gq2 and gdump
 # run down past the foot of the column and west to their capacitors below Cdc, and up to
 # Metal4 above the column for the switches and ties. The vtank lane runs east to the filter.
-GDUMP_LANE = (22.0, 30.5)
-GQ2_LANE = (32.14, 41.0)
-VTANK_LANE = (42.64, 46.7)
+GDUMP_LANE = (26.2, 34.7)
+GQ2_LANE = (36.34, 45.2)
+VTANK_LANE = (46.84, 50.9)
 DROP_REACH = (-3.6, -0.5)     # Metal5 under a base lane at a unit, from the unit's origin
 LANE_STEP = (57.0, 59.6)      # y where the base lanes step down to Metal4
 GQ2_RUN = (-6.6, -3.0)        # y of each base lane's run along the foot of the column
@@ -481,17 +497,17 @@ GQ2_DESCENT = (4.14, 13.0)    # x of each lane's descent to its capacitor
 GDUMP_DESCENT = (-3.5, 2.5)
 GDUMP_WEST = (-25.3, -17.5)   # y of gdump's run over Cq2 to Cdump
 VTANK_EXIT = (0.5, 6.5)       # y of the vtank lane's run east to the filter
-GDUMP_RISER = (24.0, 30.5)    # Metal4 from the step to each switch
-GQ2_RISER = (34.0, 41.0)
+GDUMP_RISER = (28.2, 34.7)    # Metal4 from the step to each switch
+GQ2_RISER = (38.2, 45.2)
 SWITCH_LOW = (70.0, 73.0)     # y of each switch's strap on its base node
 SWITCH_CBASE = (75.5, 78.5)   # y of the switches' common cbase strap, where the cbase bus ends
 MID_TOP = 67.0                # the mid bar rises to the ties and the holder
 EN_V_X = (21.8, 22.2)         # Metal4 from the channel down to the bleed switch, over mid and away from coll
-VDD_DROP = (50.0, 51.0)       # Metal4 from the channel down to the switches' well tie
+VDD_DROP = (54.2, 55.2)       # Metal4 from the channel down to the switches' well tie
 
 # MODE DECODER CHANNEL
 # Metal3 tracks, one a net, bottom up. Metal2 stubs reach them from the devices below and above.
-TRACKS = ["en_v", "lg_b", "hg_b", "en_b", "gnd", "vdd", "gain", "en"]
+TRACKS = ["hg", "lg", "en_v", "xmode.lg_b", "xmode.hg_b", "en_b", "gnd", "vdd", "gain", "en"]
 CHANNEL_Y = 81.0
 TRACK_PITCH, TRACK_WIDTH, STUB_WIDTH = 1.0, 0.5, 0.3
 PIN_X = {"en": (-60.4, -59.4), "gain": (-58.9, -57.9)}   # Metal4 up to the top edge
@@ -573,13 +589,16 @@ class Channel:
         self.c = canvas
         self.stubs = []  # (net, x, y of the stub's Via1)
         self.reach = {}  # net: x values that its track must reach
+        self.ends = {}  # device: (net, x, y, layer) where a driven net leaves the channel for it
 
     def track(self, net):
         return CHANNEL_Y + TRACK_PITCH * TRACKS.index(net) + TRACK_WIDTH / 2
 
-    def stub(self, net, x, y):
+    def stub(self, net, x, y, path=None):
         self.stubs.append((net, x, y))
         self.extend(net, x)
+        if path:
+            self.ends[path] = (net, x, y, "Metal2")
 
     def extend(self, net, x):
         self.reach.setdefault(net, []).append(x)
@@ -605,8 +624,8 @@ def wire(canvas, parts):
     c = canvas
     routes = {}
 
-    def route(name, net, current, rf=False, lead=None):
-        routes[name] = Route(name, net, current, rf, lead)
+    def route(name, net, current, rf=False, lead=None, unit=None):
+        routes[name] = Route(name, net, current, rf, lead, unit)
         return routes[name]
 
     # INPUT CAPACITOR AND BASE BUS
@@ -650,14 +669,14 @@ def wire(canvas, parts):
         c.box("Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
         via2 = c.vias("Via2", emitter.left, emitter.bottom, emitter.right, emitter.top)
         via3 = c.vias("Via3", emitter.left, emitter.bottom, emitter.right, emitter.top)
-        route("emit_q1" + letter, "emit", UNIT_MA, True, ("npn13g2:*,lead_base_q1%s,[emit],gnd" % letter, 1)) \
+        route("emit_q1" + letter, "emit", UNIT_MA, True, ("npn13g2:*,lead_base_q1%s,[emit],gnd" % letter, 1), "xcascode.xq1" + letter) \
             .vias("Via2", via2).vias("Via3", via3) \
             .run("Metal4", abs(emitter.center().y - EMIT_PORT[1]), sheet.width())
 
         low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
         via1 = widen(c, collector, low, high)
         c.box("Metal2", collector.left, low, MID_BAR[1], high)
-        route("mid_q1" + letter, "xcascode.mid", UNIT_MA, False, ("npn13g2:[xcascode_mid],lead_base_q1%s,*,gnd" % letter, 1)) \
+        route("mid_q1" + letter, "xcascode.mid", UNIT_MA, False, ("npn13g2:[xcascode_mid],lead_base_q1%s,*,gnd" % letter, 1), "xcascode.xq1" + letter) \
             .vias("Via1", via1) \
             .run("Metal2", collector.width() / 3, high - low) \
             .run("Metal2", MID_BAR[0] - collector.right, high - low)
@@ -675,13 +694,14 @@ def wire(canvas, parts):
     cbase_bus = c.box("Metal3", CBASE_BUS[0], -4.0, CBASE_BUS[1], SWITCH_CBASE[1])
     for letter, q2, y in unit_rows(parts, Q2_UNITS):
         base, emitter, collector = q2.base(), q2.emitter(), q2.collector()
+        emitter_net = spice_net(q2.nets[2])
         low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
         via1 = widen(c, base, low, high)
         c.box("Metal2", base.left, low, base.right, high)
         via2 = c.vias("Via2", base.left, low, base.right, high)
         if letter == "a":
             c.box("Metal3", base.left, low, CBASE_BUS[1], high)
-            route("cbase_q2a", "cbase", BASE_MA, True, ("npn13g2:*,[cbase],xcascode_mid,gnd", 1)) \
+            route("cbase_q2a", "cbase", BASE_MA, True, ("npn13g2:*,[cbase],%s,gnd" % emitter_net, 1)) \
                 .vias("Via1", via1).vias("Via2", via2) \
                 .run(("Metal2", "Metal3"), base.width() / 3, high - low) \
                 .run("Metal3", middle(CBASE_BUS) - base.right, high - low) \
@@ -689,17 +709,11 @@ def wire(canvas, parts):
         else:
             c.box("Metal3", base.left, low, base.right, high)
             via3, via4, top = lane_drop(c, base, low, high, GQ2_LANE, y)
-            route("gq2_q2" + letter, "xcascode.gq2", BASE_MA, True, ("npn13g2:*,[xcascode_gq2],xcascode_mid,gnd", 1)) \
+            route("gq2_q2" + letter, "xcascode.gq2", BASE_MA, True, ("npn13g2:*,[xcascode_gq2],%s,gnd" % emitter_net, 1)) \
                 .vias("Via1", via1).vias("Via2", via2).vias("Via3", via3).vias("Via4", via4) \
                 .run(("Metal2", "Metal3", "Metal4", "Metal5"), base.width() / 3, high - low) \
                 .vias("TopVia1", top) \
                 .run("TopMetal1", (low + high) / 2 - middle(GQ2_RUN), GQ2_LANE[1] - GQ2_LANE[0])
-
-        c.box("Metal2", MID_BAR[0], emitter.bottom, emitter.left + 0.1, emitter.top)
-        routes["mid_q1" + letter] \
-            .run("Metal2", y + middle(STRAP_HIGH) - emitter.center().y, MID_BAR[1] - MID_BAR[0]) \
-            .run("Metal2", emitter.left - MID_BAR[1], emitter.height()) \
-            .run("Metal2", emitter.width() / 3, emitter.height())
 
         low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
         via1 = widen(c, collector, low, high)
@@ -708,33 +722,26 @@ def wire(canvas, parts):
         via2 = c.vias("Via2", collector.left, low, collector.right, high)
         c.vias("Via2", COLL_BUS[0], low, COLL_BUS[1], high)
         base_lead = "lead_cbase_q2a" if letter == "a" else "lead_gq2_q2" + letter
-        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],%s,xcascode_mid,gnd" % base_lead, 1)) \
+        route("coll_q2" + letter, "coll", UNIT_MA, True, ("npn13g2:[coll],%s,%s,gnd" % (base_lead, emitter_net), 1), "xcascode.xq2" + letter) \
             .vias("Via1", via1).vias("Via2", via2) \
             .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
             .run("Metal2", middle(COLL_BUS) - collector.right, high - low) \
             .run("Metal2", abs((low + high) / 2 - COLL_PORT[1]), coll_bus.width(), current=CORE_MA)
 
-    q1_straps = [y + middle(STRAP_HIGH) for _, _, y in unit_rows(parts, Q1_UNITS)]
     for letter, q3, y in unit_rows(parts, Q3_UNITS):
         base, emitter, collector = q3.base(), q3.emitter(), q3.collector()
+        emitter_net = spice_net(q3.nets[2])
         low, high = y + STRAP_LOW[0], y + STRAP_LOW[1]
         via1 = widen(c, base, low, high)
         c.box("Metal2", base.left, low, base.right, high)
         via2 = c.vias("Via2", base.left, low, base.right, high)
         c.box("Metal3", base.left, low, base.right, high)
         via3, via4, top = lane_drop(c, base, low, high, GDUMP_LANE, y)
-        route("gdump_q3" + letter, "xcascode.gdump", BASE_MA, True, ("npn13g2:*,[xcascode_gdump],xcascode_mid,gnd", 1)) \
+        route("gdump_q3" + letter, "xcascode.gdump", BASE_MA, True, ("npn13g2:*,[xcascode_gdump],%s,gnd" % emitter_net, 1)) \
             .vias("Via1", via1).vias("Via2", via2).vias("Via3", via3).vias("Via4", via4) \
             .run(("Metal2", "Metal3", "Metal4", "Metal5"), base.width() / 3, high - low) \
             .vias("TopVia1", top) \
             .run("TopMetal1", (low + high) / 2 - middle(GDUMP_RUN), GDUMP_LANE[1] - GDUMP_LANE[0])
-
-        # The dump current comes down the mid bar from the nearest Q1 strap
-        c.box("Metal2", MID_BAR[0], emitter.bottom, emitter.left + 0.1, emitter.top)
-        route("mid_q3" + letter, "xcascode.mid", UNIT_MA) \
-            .run("Metal2", min(abs(strap - emitter.center().y) for strap in q1_straps), MID_BAR[1] - MID_BAR[0]) \
-            .run("Metal2", emitter.left - MID_BAR[1], emitter.height()) \
-            .run("Metal2", emitter.width() / 3, emitter.height())
 
         low, high = y + STRAP_HIGH[0], y + STRAP_HIGH[1]
         via1 = widen(c, collector, low, high)
@@ -742,13 +749,14 @@ def wire(canvas, parts):
         c.box("Metal3", collector.left, low, VTANK_LANE[1], high)
         via2 = c.vias("Via2", collector.left, low, collector.right, high)
         via3, via4, top = c.stack(VTANK_LANE[0], low, VTANK_LANE[1], high, "Metal3", "TopMetal1")
-        route("vtank_q3" + letter, "vtank", UNIT_MA, False, ("npn13g2:[vtank],lead_gdump_q3%s,xcascode_mid,gnd" % letter, 1)) \
+        route("vtank_q3" + letter, "vtank", UNIT_MA, False, ("npn13g2:[vtank],lead_gdump_q3%s,%s,gnd" % (letter, emitter_net), 1), "xcascode.xq3" + letter) \
             .vias("Via1", via1).vias("Via2", via2) \
             .run(("Metal2", "Metal3"), collector.width() / 3, high - low) \
             .run(("Metal2", "Metal3"), middle(VTANK_LANE) - collector.right, high - low) \
             .vias("Via3", via3).vias("Via4", via4).vias("TopVia1", top) \
             .run("TopMetal1", (low + high) / 2 - middle(VTANK_EXIT), VTANK_LANE[1] - VTANK_LANE[0], current=CORE_MA)
 
+    wire_ballasts(c, parts, route)
     wire_lanes(c, parts, route)
 
     # COLLECTOR TO C1
@@ -763,9 +771,9 @@ def wire(canvas, parts):
 
     # TAP
     plate = c1.bottom_plate()
-    tab = c.box("Metal5", 60.0, plate.top - 0.7, 66.0, 36.0)
-    cuts = c.vias("TopVia1", 60.0, 32.8, 66.0, 36.0)
-    bridge = c.box("TopMetal1", 59.6, 32.8, 66.4, c2.top_plate().bottom + 1.0)
+    tab = c.box("Metal5", 64.2, plate.top - 0.7, 70.2, 36.0)
+    cuts = c.vias("TopVia1", 64.2, 32.8, 70.2, 36.0)
+    bridge = c.box("TopMetal1", 63.8, 32.8, 70.6, c2.top_plate().bottom + 1.0)
     route("rfout_tap", "rfout", 0.0, True, ("cap_cmim:*,[rfout]", 1)) \
         .wire("Metal5", plate, "y", spread=True) \
         .run("Metal5", tab.top - plate.top, tab.width()) \
@@ -778,6 +786,9 @@ def wire(canvas, parts):
     drop = c.box("TopMetal1", CBASE_BUS[0], ccb.top_plate().top - 0.5, CBASE_BUS[1], -1.5)
     routes["cbase_q2a"].vias("Via3", cuts[0]).vias("Via4", cuts[1]).vias("TopVia1", cuts[2]) \
         .run("TopMetal1", drop.height(), drop.width())
+    route("cbase_switches", "cbase", BASE_MA) \
+        .run("TopMetal1", drop.height(), drop.width()).vias("TopVia1", cuts[2]).vias("Via4", cuts[1]).vias("Via3", cuts[0]) \
+        .run("Metal3", middle(SWITCH_CBASE) - middle((-4.0, -1.5)), cbase_bus.width())
 
     # CASCODE BASE FEED
     cbase_end, vtank_end = parts["xcbias.xrcb"].ends()
@@ -809,9 +820,9 @@ def wire(canvas, parts):
     for x in (TIE_LEFT, TIE_MIDDLE, TIE_RIGHT):
         c.box("Metal1", x + 0.1, TIE_BOTTOM + 0.9, x + 0.9, -3.7)
         c.box("Metal1", x + 0.1, 57.4, x + 0.9, TIE_TOP + 0.15)
-    c.box("Metal1", 47.9, -7.0, 50.5, -4.6)
-    cuts = c.stack(47.9, -7.0, 50.5, -4.6, "Metal1", "Metal5")
-    c.box("Metal5", 47.9, -7.7, 50.5, -4.6)
+    c.box("Metal1", 52.1, -7.0, 54.7, -4.6)
+    cuts = c.stack(52.1, -7.0, 54.7, -4.6, "Metal1", "Metal5")
+    c.box("Metal5", 52.1, -7.7, 54.7, -4.6)
     route("tie_gnd", "gnd", 0.0).vias("Via1", cuts[0]).vias("Via2", cuts[1]).vias("Via3", cuts[2]).vias("Via4", cuts[3])
 
     # DUMMIES, EVERY TERMINAL TO THE LEFT TIE
@@ -844,24 +855,76 @@ def wire(canvas, parts):
     c.box("ThickGateOx", switch.active().left - 0.4, switch.active().bottom - 0.6, switch.active().right + 0.4, gate.top + 0.3)
 
     channel = Channel(c)
-    wire_switches(c, parts, channel)
+    wire_switches(c, parts, channel, route)
     wire_holder(c, parts, channel)
     wire_mirror(c, parts, route)
     wire_decoder(c, parts, channel)
     wire_filter(c, parts, route)
     channel.draw()
+    wire_drivers(channel, route)
     return routes
+
+
+def spice_net(net):
+    """A net's name in the flat extracted netlist."""
+    return net.replace(".", "_")
+
+
+def bar_arm(bar, y):
+    """Squares and share of current of a Metal2 bar over a resistor end, fed at y and drained
+    evenly along its length: the bar's equivalent length, and the larger arm's share."""
+    below, above = y - bar.bottom, bar.top - y
+    return (below ** 3 + above ** 3) / (3 * bar.height() ** 2), max(below, above) / bar.height()
+
+
+def wire_ballasts(c, parts, route):
+    # SPLIT BALLAST
+    # Both ends of every ballast are cut to Metal2 along their whole length. The unit's emitter
+    # strip runs west on Metal2 to the east end, and the west end takes the mid bar, directly in
+    # the west column and on a Metal2 strap at the unit's emitter row in the east one. Each
+    # unit's current comes down the mid bar from the nearest Q1 strap.
+    q1_straps = [y + middle(STRAP_HIGH) for _, _, y in unit_rows(parts, Q1_UNITS)]
+    for path, unit_path in BALLAST_UNITS.items():
+        name = unit_path.split(".x")[-1]
+        emitter = parts[unit_path].emitter()
+        row = emitter.center().y
+        unit_net = parts[unit_path].nets[2]
+        net = spice_net(unit_net)
+        mid_end, emitter_end = parts[path].ends()
+        mid_cuts = c.vias("Via1", mid_end.left, mid_end.bottom, mid_end.right, mid_end.top, inset=0.055)
+        emitter_cuts = c.vias("Via1", emitter_end.left, emitter_end.bottom, emitter_end.right, emitter_end.top, inset=0.055)
+        mid_bar = c.box("Metal2", mid_end.left - 0.5, mid_end.bottom, mid_end.right + 0.15, mid_end.top)
+        emitter_bar = c.box("Metal2", emitter_end.left, emitter_end.bottom, emitter_end.right + 0.5, emitter_end.top)
+        c.box("Metal2", emitter_end.left, emitter.bottom, emitter.left + 0.1, emitter.top)
+
+        leg = route("mid_" + name, "xcascode.mid", UNIT_MA, False, ("rppd:[xcascode_mid],%s,gnd" % net, 1), unit_path) \
+            .run("Metal2", min(abs(strap - row) for strap in q1_straps), MID_BAR[1] - MID_BAR[0])
+        if mid_bar.left > MID_BAR[1]:
+            c.box("Metal2", MID_BAR[1] - 0.1, emitter.bottom, mid_bar.right, emitter.top)
+            leg.run("Metal2", mid_end.center().x - MID_BAR[1], emitter.height())
+        length, share = bar_arm(mid_bar, row)
+        leg.run("Metal2", length, mid_bar.width(), current=UNIT_MA * share).vias("Via1", mid_cuts)
+
+        length, share = bar_arm(emitter_bar, row)
+        route("e_" + name, unit_net, UNIT_MA, False, ("npn13g2:*,*,[%s],gnd" % net, 1), unit_path) \
+            .vias("Via1", emitter_cuts) \
+            .run("Metal2", length, emitter_bar.width(), current=UNIT_MA * share) \
+            .run("Metal2", emitter.left - emitter_end.center().x, emitter.height()) \
+            .run("Metal2", emitter.width() / 3, emitter.height())
 
 
 def wire_lanes(c, parts, route):
     cq2, cdump, ccb = parts["xcascode.xcq2"], parts["xcascode.xcdump"], parts["xcbias.xccb"]
 
     # BASE LANES OVER THE COLUMN, STEPPING DOWN ABOVE IT
-    for lane, run, riser in ((GDUMP_LANE, GDUMP_RUN, GDUMP_RISER), (GQ2_LANE, GQ2_RUN, GQ2_RISER)):
+    for net, lane, run, riser in (("gdump", GDUMP_LANE, GDUMP_RUN, GDUMP_RISER), ("gq2", GQ2_LANE, GQ2_RUN, GQ2_RISER)):
         c.box("TopMetal1", lane[0], run[0], lane[1], LANE_STEP[1])
-        c.stack(lane[0], LANE_STEP[0], lane[1], LANE_STEP[1], "Metal5", "TopMetal1")
+        top = c.stack(lane[0], LANE_STEP[0], lane[1], LANE_STEP[1], "Metal5", "TopMetal1")
         c.box("Metal4", riser[0], LANE_STEP[0], riser[1], SWITCH_LOW[1])
-        c.vias("Via4", riser[0], LANE_STEP[0], riser[1], LANE_STEP[1])
+        via4 = c.vias("Via4", riser[0], LANE_STEP[0], riser[1], LANE_STEP[1])
+        route(net + "_riser", "xcascode." + net, BASE_MA) \
+            .run("Metal4", middle(SWITCH_LOW) - middle(LANE_STEP), riser[1] - riser[0]) \
+            .vias("Via4", via4).vias("TopVia1", top[0])
 
     # GQ2 TO CQ2
     plate = cq2.top_plate()
@@ -913,30 +976,42 @@ def wire_lanes(c, parts, route):
         .run("TopMetal1", CF_X + 1.0 - middle(VTANK_LANE), exit.height())
 
 
-def wire_switches(c, parts, channel):
+def wire_switches(c, parts, channel, route):
     # GAIN STEP SWITCHES
     # Odd stripes take the switched base node on a lower Metal2 strap, which the base lane's
     # Metal4 riser meets, and even stripes cbase on an upper strap common to both switches
     # that runs east to the cbase bus. Gates are joined above the stripes.
-    for path, riser, gate_net in (("xcascode.xpdump", GDUMP_RISER, "lg_b"), ("xcascode.xpq2", GQ2_RISER, "hg_b")):
+    junction = c.vias("Via2", CBASE_BUS[0], SWITCH_CBASE[0], CBASE_BUS[1], SWITCH_CBASE[1])
+    for path, riser in (("xcascode.xpdump", GDUMP_RISER), ("xcascode.xpq2", GQ2_RISER)):
         switch = parts[path]
         active = switch.active()
+        cuts = [0, 0]
         for k, stripe in enumerate(switch.stripes()):
             low, high = SWITCH_LOW if k % 2 else SWITCH_CBASE
             x = stripe.center().x
             c.box("Metal1", x - 0.155, low, x + 0.155, high)
-            c.vias("Via1", x - 0.155, low, x + 0.155, high, inset=0.05)
+            cuts[k % 2] += c.vias("Via1", x - 0.155, low, x + 0.155, high, inset=0.05)
         c.box("Metal2", active.left, SWITCH_LOW[0], active.right, SWITCH_LOW[1])
         left, right = max(riser[0], active.left), min(riser[1], active.right)
         c.box("Metal3", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
-        c.vias("Via2", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
-        c.vias("Via3", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
+        via2 = c.vias("Via2", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
+        via3 = c.vias("Via3", left, SWITCH_LOW[0], right, SWITCH_LOW[1])
         gate = gate_contact(c, switch, "top")
         cut(c, "Via1", gate.center().x, gate.center().y)
-        channel.stub(gate_net, gate.center().x, gate.center().y)
+        channel.stub(switch.nets[1], gate.center().x, gate.center().y, path)
+
+        name, net = short_name(path), switch.nets[2].split(".")[-1]
+        route("cbase_" + name, "cbase", BASE_MA) \
+            .vias("Via2", junction) \
+            .run("Metal2", CBASE_BUS[0] - active.right, SWITCH_CBASE[1] - SWITCH_CBASE[0]) \
+            .run("Metal2", active.width() / 3, SWITCH_CBASE[1] - SWITCH_CBASE[0]) \
+            .vias("Via1", cuts[0])
+        route(net + "_" + name, switch.nets[2], BASE_MA) \
+            .vias("Via1", cuts[1]) \
+            .run("Metal2", active.width() / 3, SWITCH_LOW[1] - SWITCH_LOW[0]) \
+            .vias("Via2", via2).vias("Via3", via3)
     first = parts["xcascode.xpdump"].active()
     c.box("Metal2", first.left, SWITCH_CBASE[0], CBASE_BUS[1], SWITCH_CBASE[1])
-    c.vias("Via2", CBASE_BUS[0], SWITCH_CBASE[0], CBASE_BUS[1], SWITCH_CBASE[1])
 
     # WELL, THICK OXIDE AND WELL TIE TO VDD
     tie = NTAPS[-1]
@@ -951,19 +1026,55 @@ def wire_switches(c, parts, channel):
     channel.extend("vdd", VDD_DROP[1])
 
     # TIES FROM THE SWITCHED BASES TO MID
-    # Each tie's west end drops onto the mid bar, and its east end returns on Metal2 to its
-    # base node's riser
-    for path, riser in (("xcascode.xrdump", GDUMP_RISER), ("xcascode.xrq2", GQ2_RISER)):
-        mid_end, base_end = parts[path].ends()
-        y = mid_end.center().y
-        c.box("Metal1", mid_end.right - 0.55, mid_end.bottom, mid_end.right, mid_end.top)
-        cut(c, "Via1", mid_end.right - 0.275, y)
-        c.box("Metal1", base_end.left, base_end.bottom, base_end.left + 0.55, base_end.top)
-        cut(c, "Via1", base_end.left + 0.275, y)
-        c.box("Metal2", riser[0], y - 0.35, base_end.left + 0.55, y + 0.35)
-        c.box("Metal3", riser[0], y - 0.35, riser[1], y + 0.35)
-        c.vias("Via2", riser[0], y - 0.35, riser[1], y + 0.35)
-        c.vias("Via3", riser[0], y - 0.35, riser[1], y + 0.35)
+    # Below the switches, each drain climbs into its base node's riser and each source takes a
+    # Metal2 line along the bottom of both ties west to the mid bar. Gates climb to Metal4 and
+    # rise past the switches to their tracks, beside the risers.
+    for path, riser in (("xcascode.xndump", GDUMP_RISER), ("xcascode.xnq2", GQ2_RISER)):
+        tie = parts[path]
+        active = tie.active()
+        drain, source = tie.stripes()
+        top = active.top - 1.0
+        jumper = c.box("Metal1", riser[1] - 0.5, top - 0.5, drain.right, top)
+        climb(c, riser[1] - 0.25, top - 0.25, "Metal1", "Metal4")
+        x, y = jog(c, source, "right", active.bottom)
+        line = c.box("Metal2", MID_BAR[1] - 0.5, y - 0.3, x + 0.25, y + 0.3)
+        name, net = short_name(path), tie.nets[0].split(".")[-1]
+        route(net + "_" + name, tie.nets[0], 0.0) \
+            .run("Metal4", middle(SWITCH_LOW) - top, 0.5) \
+            .vias("Via3", 1).vias("Via2", 1).vias("Via1", 1).wire("Metal1", jumper, "x")
+        route("mid_" + name, "xcascode.mid", 0.0).vias("Via1", 1).run("Metal2", x - MID_BAR[1], line.height())
+        gate = gate_contact(c, tie, "top")
+        x, y = gate.center().x, gate.center().y
+        climb(c, x, y, "Metal1", "Metal4")
+        c.box("Metal4", x - 0.25, y - 0.25, x + 0.25, channel.track(tie.nets[1]) + TRACK_WIDTH / 2)
+        cut(c, "Via3", x, channel.track(tie.nets[1]))
+        channel.extend(tie.nets[1], x)
+        channel.ends[path] = (tie.nets[1], x, y, "Metal4")
+        c.box("ThickGateOx", active.left - 0.4, active.bottom - 0.6, active.right + 0.4, SWITCH_NTAP[1] - 0.9)
+
+
+def short_name(path):
+    return path.split(".x")[-1]
+
+
+def wire_drivers(channel, route):
+    # SWITCH DRIVER OUTPUTS
+    # From each driver's drain up its stub, along the track and down to each gate that it
+    # drives, a switch's on a Metal2 stub and a tie's on Metal4 with single cuts
+    for net in ("hg", "lg"):
+        ends = [(path, end) for path, end in channel.ends.items() if end[0] == net]
+        drivers = [(path, end) for path, end in ends if path.startswith("xmode.")]
+        loads = [(path, end) for path, end in ends if not path.startswith("xmode.")]
+        track = channel.track(net)
+        for driver, (_, x, y, _) in drivers:
+            for load, (_, x2, y2, layer) in loads:
+                leg = route("%s_%s_%s" % (net, short_name(driver), short_name(load)), net, 0.0) \
+                    .vias("Via1", 1).run("Metal2", abs(track - y), STUB_WIDTH).vias("Via2", 1) \
+                    .run("Metal3", abs(x2 - x), TRACK_WIDTH)
+                if layer == "Metal2":
+                    leg.vias("Via2", 1).run("Metal2", abs(track - y2), STUB_WIDTH).vias("Via1", 1)
+                else:
+                    leg.vias("Via3", 1).run("Metal4", abs(track - y2), 0.5).vias("Via3", 1).vias("Via2", 1).vias("Via1", 1)
 
 
 def wire_holder(c, parts, channel):
@@ -982,7 +1093,7 @@ def wire_holder(c, parts, channel):
         gate = gate_contact(c, unit, "top")
         cut(c, "Via1", gate.center().x, gate.center().y)
         lowest = gate.center()
-    channel.stub("en_b", lowest.x, lowest.y)
+    channel.stub(lower.nets[1], lowest.x, lowest.y)
     outline = lower.active()
     c.box("ThickGateOx", outline.left - 0.4, outline.bottom - 0.6, outline.right + 0.4, upper.active().top + 1.1)
 
@@ -1066,26 +1177,27 @@ def wire_decoder(c, parts, channel):
         west, east = unit.stripes()[0], unit.stripes()[-1]
         if source in ("vdd", "gnd"):
             c.box("Metal1", west.left, tie_y, west.right, west.bottom)
-        if drain.startswith("xmode."):
-            if row[n + 1].nets[2] != drain:
+        if drain not in TRACKS:
+            if n + 1 == len(row) or row[n + 1].nets[2] != drain:
                 raise LayoutError("decoder row: %s is not shared by neighbours" % drain)
             after = row[n + 1].stripes()[0]
             c.box("Metal1", east.left, east.bottom, after.right, east.bottom + 0.3)
         else:
-            channel.stub(drain, *jog(c, east, "right", east.bottom))
+            channel.stub(drain, *jog(c, east, "right", east.bottom), path=DECODER_ROW[n][0])
         gate = gate_contact(c, unit, "top")
         cut(c, "Via1", gate.center().x, gate.center().y)
         channel.stub(gate_net, gate.center().x, gate.center().y)
     # Ties: the substrate tie to the column's ring on Metal1, both ties to their tracks
-    c.box("Metal1", DECODER_PTAP[0] + DECODER_PTAP[2] - 0.3, TIE_TOP + 0.2, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.9, tie_y + 0.34)
+    c.box("Metal1", DECODER_PTAP[0] + DECODER_PTAP[2] - 0.3, TIE_TOP + 0.15, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.9, tie_y + 0.34)
     left = DECODER_NTAP[0]
     c.box("Metal1", left - 0.6, tie_y - 0.34, left + 0.5, tie_y + 0.34)
     cut(c, "Via1", left - 0.3, tie_y)
     channel.stub("vdd", left - 0.3, tie_y)
-    x = DECODER_PTAP[0] + 15.6  # clear of the row's stubs
+    x = DECODER_PTAP[0] + 20.36  # clear of the row's stubs
     cut(c, "Via1", x, tie_y)
     channel.stub("gnd", x, tie_y)
-    c.box("NWell", left - 0.7, DECODER_NTAP[1] - 0.7, row[5].active().right + 1.7, ROW_Y + 3.4)
+    pmos = [unit.active() for unit in row if unit.model == "sg13_hv_pmos"]
+    c.box("NWell", left - 0.7, DECODER_NTAP[1] - 0.7, max(box.right for box in pmos) + 1.7, max(box.top for box in pmos) + 1.4)
     c.box("ThickGateOx", left - 1.0, DECODER_NTAP[1] - 1.0, DECODER_PTAP[0] + DECODER_PTAP[2] + 0.4, ROW_Y + 6.4)
 
     # STANDBY PULL-DOWN
@@ -1230,6 +1342,17 @@ def budgets():
         rows.append(("gq2_base_q2" + letter, ["gq2_trunk", "gq2_q2" + letter], 1.0, None))
     for letter in "abc":
         rows.append(("gdump_base_q3" + letter, ["gdump_trunk", "gdump_q3" + letter], 1.0, None))
+    for unit in BALLAST_UNITS.values():
+        name = short_name(unit)
+        rows.append(("ballast_" + name, ["mid_" + name, "e_" + name], 2.5, None))
+    for net, switch, tie in (("gq2", "pq2", "nq2"), ("gdump", "pdump", "ndump")):
+        rows.append((net + "_switch", ["cbase_switches", "cbase_" + switch, net + "_" + switch, net + "_riser"], 10.0, None))
+        rows.append((net + "_tie", [net + "_" + tie, "mid_" + tie], 100.0, None))
+    for net, drivers, loads in (("hg", ("phd", "nhd"), ("pdump", "ndump")), ("lg", ("pld", "nld"), ("pq2", "nq2"))):
+        for driver in drivers:
+            for load in loads:
+                name = "%s_%s_%s" % (net, driver, load)
+                rows.append(("drive_" + name, [name], 100.0, None))
     rows.append(("supply", ["vdd_feed", "vtank_feed"], 1.0, 2.5))
     rows.append(("ccb_ground", ["ccb_gnd"], 0.5, None))
     rows.append(("c2_ground", ["c2_gnd"], 0.5, None))
@@ -1237,6 +1360,38 @@ def budgets():
 
 
 LEG_SPREAD = 0.1  # ohm, the four emitter legs at typical
+BALLAST_SPREAD = 0.25  # ohm, the seven ballast legs at typical, about 1 % of a ballast
+
+# Units that carry the core current in each mode. Q1 carries it in both, and four cascode
+# units share it: Q2 in high gain, xq2a and the dump group in low gain.
+MODES = {
+    "high_gain": Q1_UNITS + Q2_UNITS,
+    "low_gain": Q1_UNITS + ["xcascode.xq2a"] + Q3_UNITS,
+}
+
+
+def ballast_legs():
+    return [["mid_" + short_name(unit), "e_" + short_name(unit)] for unit in BALLAST_UNITS.values()]
+
+
+def ballast_spread(routes):
+    values = [sum(routes[name].resistance() for name in leg) for leg in ballast_legs()]
+    return max(values) - min(values)
+
+
+def modes(routes):
+    """(mode, units, share, density, limit, element) for each mode: the core current's share of
+    each cascode unit that is on, and the worst density in the stubs of every unit on, at UNIT_MA."""
+    rows = []
+    for mode, units in MODES.items():
+        cascode = [unit for unit in units if unit not in Q1_UNITS]
+        worst = (-1.0, 0.0, 1.0, "-")
+        for route in routes.values():
+            if route.unit in units:
+                for element, value, limit in route.densities():
+                    worst = max(worst, (value / limit, value, limit, "%s:%s" % (route.name, element.replace(" ", ":"))))
+        rows.append((mode, [short_name(unit) for unit in units], CORE_MA / len(cascode)) + worst[1:])
+    return rows
 
 
 def misses(routes):
@@ -1250,6 +1405,13 @@ def misses(routes):
     legs = [routes["emit_q1" + letter].resistance() for letter in "abcd"]
     if max(legs) - min(legs) > LEG_SPREAD:
         found.append("emitter legs: %.3f to %.3f ohm, more than %.2f apart" % (min(legs), max(legs), LEG_SPREAD))
+    if ballast_spread(routes) > BALLAST_SPREAD:
+        found.append("ballast legs: %.3f ohm apart, more than %.2f" % (ballast_spread(routes), BALLAST_SPREAD))
+    for mode, _, share, value, limit, element in modes(routes):
+        if share > UNIT_MA:
+            found.append("%s: %.2f mA a unit, over the %.1f mA that the stubs are sized for" % (mode, share, UNIT_MA))
+        if value > limit:
+            found.append("%s, %s: %.3f over %.3f" % (mode, element, value, limit))
     for route in routes.values():
         for element, value, limit in route.densities():
             if value > limit:
@@ -1262,7 +1424,7 @@ def path_table(routes, name):
         "# Path table of %s, generated by layout/lna_core.py from the wires and cuts that it drew" % name,
         "# typical: Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 ohm a square; Via1 to Via4 9, TopVia1 2.2 ohm a cut",
         "# highest: Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021 ohm a square; Via1 to Via4 20, TopVia1 4.0 ohm a cut",
-        "# densities at %.1f mA into the core and %.1f mA in a unit's stubs, base %.1f mA, mirror %.1f mA" % (CORE_MA, UNIT_MA, BASE_MA, MIRROR_MA),
+        "# densities at %.1f mA into the core and %.1f mA in a unit's stubs and ballast, base %.1f mA, mirror %.1f mA" % (CORE_MA, UNIT_MA, BASE_MA, MIRROR_MA),
         "# a wire fed along its length counts a third of its squares; inductance is each wire's partial self-inductance",
         "#",
         "# path NAME NET R_TYP_OHM R_HIGH_OHM L_PH",
@@ -1279,11 +1441,18 @@ def path_table(routes, name):
     legs = [routes["emit_q1" + letter].resistance() for letter in "abcd"]
     lines.append("budget %-14s %-22s %7.3f %5.2f %7s %5s %s" % (
         "emit_leg_spread", "emit_q1a..d", max(legs) - min(legs), LEG_SPREAD, "-", "-", "met" if max(legs) - min(legs) <= LEG_SPREAD else "missed"))
+    value = ballast_spread(routes)
+    lines.append("budget %-14s %-22s %7.3f %5.2f %7s %5s %s" % (
+        "ballast_spread", "mid_x+e_x", value, BALLAST_SPREAD, "-", "-", "met" if value <= BALLAST_SPREAD else "missed"))
     lines += ["#", "# density ROUTE ELEMENT VALUE LIMIT (mA/um of width, or mA a cut)"]
     for route in routes.values():
         for element, value, limit in route.densities():
             if route.current > 0:
                 lines.append("density %-14s %-18s %6.3f %6.3f" % (route.name, element.replace(" ", ":"), value, limit))
+    lines += ["#", "# worst element on the paths of the units on in each mode, each unit at %.1f mA and the buses at %.1f mA" % (UNIT_MA, CORE_MA)]
+    for mode, units, share, value, limit, element in modes(routes):
+        lines.append("# %s: %s, %.2f mA a cascode unit" % (mode, " ".join(units), share))
+        lines.append("density %-14s %-18s %6.3f %6.3f" % (mode, element, value, limit))
     lines += ["#", "# lead PATH SELECTOR COUNT R_TYP_OHM R_HIGH_OHM (make leads)"]
     for route in routes.values():
         if route.lead:

@@ -21,7 +21,7 @@ from ovafront.errors import InputError  # noqa: E402
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 TEXT_DATATYPE = 25
 DEVICE_TEXT = 63  # the PCells' device names, which hide the wiring at this scale
-COLUMN = (-12.0, -10.0, 56.0, 62.0)  # um: left, bottom, right, top of the transistor column
+COLUMN = (-12.0, -10.0, 65.0, 62.0)  # um: left, bottom, right, top of the transistor column
 PIXELS_PER_UM = (2.2, 9.0)  # whole core, column
 SIZE_IN = (7.5, 7.2)
 DPI = 120

@@ -26,10 +26,13 @@ def test_devices_of_the_core():
     assert devices["xfilter.xrf"] == ("rppd", ["vdd", "vtank", "gnd"], {"w": 46.0, "l": 0.5})
     assert devices["xmirror.xcma"][2] == {"w": 57.7, "l": 57.7}
     assert sum(1 for path in devices if path.startswith("xfilter.xcf")) == 15
-    assert devices["xcascode.xpq2"] == ("sg13_hv_pmos", ["cbase", "hg_b", "xcascode.gq2", "vdd"], {"w": 120.0, "l": 0.4, "ng": 12})
-    assert devices["xcascode.xq3a"] == ("npn13G2", ["vtank", "xcascode.gdump", "xcascode.mid", "gnd"], {"nx": 10})
-    assert devices["xmode.xnh1"][1] == ["hg_b", "en", "xmode.hgn", "gnd"]
-    assert sum(1 for path in devices if path.startswith("xmode.")) == 16
+    assert devices["xcascode.xpq2"] == ("sg13_hv_pmos", ["cbase", "lg", "xcascode.gq2", "vdd"], {"w": 120.0, "l": 0.4, "ng": 12})
+    assert devices["xcascode.xnq2"] == ("sg13_hv_nmos", ["xcascode.gq2", "lg", "xcascode.mid", "gnd"], {"w": 4.0, "l": 0.45})
+    assert devices["xcascode.xq3a"] == ("npn13G2", ["vtank", "xcascode.gdump", "xcascode.e3a", "gnd"], {"nx": 9})
+    assert devices["xcascode.xre3a"] == ("rppd", ["xcascode.e3a", "xcascode.mid", "gnd"], {"w": 10.0, "l": 0.5})
+    assert devices["xmode.xnh1"][1] == ["xmode.hg_b", "en", "xmode.hgn", "gnd"]
+    assert devices["xmode.xphd"][1] == ["hg", "xmode.hg_b", "vdd", "vdd"]
+    assert sum(1 for path in devices if path.startswith("xmode.")) == 20
 
 
 def test_mos_pcells_take_strings_and_their_finger_count():
@@ -225,16 +228,60 @@ def test_unequal_emitter_legs_are_named(drawn):
     assert any(line.startswith("emitter legs") for line in found)
 
 
+def test_ballast_leg_over_its_budget_is_named(drawn):
+    routes = dict(drawn[2])
+    routes["e_q3b"] = lna_core.Route("e_q3b", "xcascode.e3b", 2.5).vias("Via1", 3)
+    found = lna_core.misses(routes)
+    assert any(line.startswith("ballast_q3b:") for line in found)
+    assert any(line.startswith("ballast legs:") for line in found)
+    assert not any(line.startswith("ballast_q2a:") for line in found)
+
+
+def test_switch_tie_and_driver_paths_over_their_budgets_are_named(drawn):
+    routes = dict(drawn[2])
+    routes["gq2_riser"] = lna_core.Route("gq2_riser", "xcascode.gq2", 0.1).vias("Via4", 1)
+    routes["mid_ndump"] = lna_core.Route("mid_ndump", "xcascode.mid", 0.0).run("Metal2", 100.0, 0.05)
+    routes["lg_pld_nq2"] = lna_core.Route("lg_pld_nq2", "lg", 0.0).vias("Via2", 1).run("Metal3", 1000.0, 0.5)
+    found = [line.split(":")[0] for line in lna_core.misses(routes)]
+    assert {"gq2_switch", "gdump_tie", "drive_lg_pld_nq2"} <= set(found)
+    assert "gdump_switch" not in found and "drive_lg_nld_nq2" not in found
+
+
+def test_each_mode_puts_four_cascode_units_on_the_core_current():
+    rows = {mode: units for mode, units in lna_core.MODES.items()}
+    assert [unit for unit in rows["high_gain"] if unit not in lna_core.Q1_UNITS] == lna_core.Q2_UNITS
+    assert [unit for unit in rows["low_gain"] if unit not in lna_core.Q1_UNITS] == ["xcascode.xq2a"] + lna_core.Q3_UNITS
+    assert lna_core.CORE_MA / 4 <= lna_core.UNIT_MA
+
+
+def test_unit_stub_over_its_limit_is_named_in_the_modes_that_use_it(drawn):
+    routes = dict(drawn[2])
+    routes["e_q3a"] = lna_core.Route("e_q3a", "xcascode.e3a", 2.5, unit="xcascode.xq3a").run("Metal2", 1.0, 1.0)
+    found = lna_core.misses(routes)
+    assert any(line.startswith("low_gain, e_q3a:Metal2") for line in found)
+    assert not any(line.startswith("high_gain") for line in found)
+
+
 def test_path_table_beside_the_gds(tmp_path):
     gds = tmp_path / "lna_core.gds"
     assert lna_core.main(["lna_core.py", str(gds)]) == 0
     lines = (tmp_path / "lna_core.paths.txt").read_text().splitlines()
+    assert "at 9.0 mA into the core and 2.5 mA in a unit's stubs and ballast" in lines[3]
     budgets = [line.split() for line in lines if line.startswith("budget ")]
     assert {row[1] for row in budgets} >= {"base_feed_q1a", "emit_leg_q1d", "collector_q2c", "supply", "ccb_ground", "c2_ground",
-                                           "gq2_base_q2b", "gq2_base_q2d", "gdump_base_q3a", "gdump_base_q3c"}
+                                           "gq2_base_q2b", "gq2_base_q2d", "gdump_base_q3a", "gdump_base_q3c",
+                                           "ballast_q2a", "ballast_q3c", "ballast_spread", "gq2_switch", "gq2_tie",
+                                           "gdump_switch", "gdump_tie", "drive_hg_phd_pdump", "drive_hg_nhd_ndump",
+                                           "drive_lg_pld_nq2", "drive_lg_nld_pq2"}
+    assert sum(1 for row in budgets if row[1].startswith("ballast_q")) == 7
     assert all(row[-1] == "met" for row in budgets)
+    modes = {line.split()[1]: line.split() for line in lines if line.startswith("density ") and line.split()[1].endswith("_gain")}
+    assert set(modes) == {"high_gain", "low_gain"}
+    assert all(float(row[3]) <= float(row[4]) for row in modes.values())
     leads = [line.split() for line in lines if line.startswith("lead ")]
     assert ["vdd_feed", "rppd:[vdd],vtank,gnd", "1"] in [row[1:4] for row in leads]
+    assert ["mid_q2c", "rppd:[xcascode_mid],xcascode_e2c,gnd", "1"] in [row[1:4] for row in leads]
+    assert ["e_q3a", "npn13g2:*,*,[xcascode_e3a],gnd", "1"] in [row[1:4] for row in leads]
     assert all(float(row[5]) > float(row[4]) > 0 for row in leads)
 
 
@@ -253,6 +300,23 @@ def test_mirror_at_the_centroid_of_q1(drawn):
     q1_centroid = sum(q1_column) / len(q1_column)
     assert len(emitters[1]) == 2
     assert emitters[1] == [pytest.approx(q1_centroid, abs=0.005)] * 2
+
+
+def test_every_ballast_stands_between_the_mid_bar_and_its_unit_at_its_emitter(drawn):
+    layout, top, _ = drawn
+    devices = lna_core.read_devices()
+    places = {}
+    for instance in top.each_inst():
+        places.setdefault(instance.cell.name.split("$")[0], []).append(instance.dbbox())
+    between = [box for box in places["rppd"] if box.left > lna_core.MID_BAR[0] and box.right < lna_core.Q2_X - 3.35]
+    assert len(between) == len(lna_core.BALLAST_UNITS)
+    assert all(box.bottom > lna_core.TIE_BOTTOM + 1.0 and box.top < lna_core.TIE_TOP for box in between)
+    for path, unit in lna_core.BALLAST_UNITS.items():
+        assert devices[path][1][0] == devices[unit][1][2]
+        x, y, angle = lna_core.PLACES[path]
+        row = lna_core.PLACES[unit][1]
+        assert angle == 90 and lna_core.MID_BAR[1] < x < lna_core.Q2_X - 3.35
+        assert y + 2.0 < row < y + 8.0
 
 
 def test_dump_units_take_the_empty_slots_of_the_q2_column():
