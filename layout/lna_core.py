@@ -197,8 +197,10 @@ DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5":
 CUT_CURRENT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49, "TopMetal1": 2.0}
 
-# Currents that the wiring is sized for: a 3 sigma mismatch sample draws 6.7 mA, and one
-# unit of Q1 or Q2 at most 2 mA of it. Base and mirror currents are bounds, not estimates.
+# Currents that the wiring is sized for. A -13 dBm tone in low gain rectifies the core up to
+# 7.9 mA at fast_cold, about 2 mA in each unit that is on, above the 6.7 mA of a 3 sigma
+# mismatch sample, so the core's paths take 9.0 mA and each unit's stubs and ballast 2.5 mA.
+# Base and mirror currents are bounds, not estimates.
 CORE_MA = 9.0
 UNIT_MA = 2.5
 BASE_MA = 0.1
