@@ -844,7 +844,9 @@ def wire(canvas, parts):
     route("bleed", "xcascode.mid", BASE_MA).wire("Metal2", strap, "x").vias("Via1", bleed).wire("Metal1", link, "x")
 
     # BLEED SWITCH
-    # Source to the right tie, gate up to Metal4 and west to the en_v line
+    # Source to the right tie, gate up to Metal4 and west to a line over the mid bar that rises
+    # to the gate net's track
+    channel = Channel(c)
     switch = parts["xcascode.xnbl"]
     source = switch.stripes()[-1]
     ground = c.box("Metal1", source.left, -0.48, TIE_RIGHT + 0.5, 0.48)
@@ -853,10 +855,12 @@ def wire(canvas, parts):
     x, y = gate.center().x, gate.center().y
     climb(c, x, y, "Metal1", "Metal4")
     c.box("Metal4", EN_V_X[0], y - 0.25, x + 0.25, y + 0.25)
-    c.box("Metal4", EN_V_X[0], y - 0.25, EN_V_X[1], CHANNEL_Y + TRACK_PITCH * TRACKS.index("en_v") + TRACK_WIDTH)
+    track = channel.track(switch.nets[1])
+    c.box("Metal4", EN_V_X[0], y - 0.25, EN_V_X[1], track + TRACK_WIDTH / 2)
+    cut(c, "Via3", middle(EN_V_X), track)
+    channel.extend(switch.nets[1], middle(EN_V_X))
     c.box("ThickGateOx", switch.active().left - 0.4, switch.active().bottom - 0.6, switch.active().right + 0.4, gate.top + 0.3)
 
-    channel = Channel(c)
     wire_switches(c, parts, channel, route)
     wire_holder(c, parts, channel)
     wire_mirror(c, parts, route)
@@ -1255,8 +1259,8 @@ def wire_decoder(c, parts, channel):
     c.box("ThickGateOx", PULLDOWN_PTAP[0] - 0.5, pullup.active().bottom - 1.3, PULLUP_NTAP[0] + PULLUP_NTAP[2] + 1.1, PULLDOWN_PTAP[1] + PULLDOWN_PTAP[3] + 0.5)
 
     # PINS AND EXPORTS
-    # en and gain rise on Metal4 to the top edge. en_v and vdd leave the channel on Metal4 to
-    # the bleed switch and the switches' well tie, and vdd reaches the channel from Rf's strip.
+    # en and gain rise on Metal4 to the top edge. vdd leaves the channel on Metal4 to the
+    # switches' well tie and reaches it from Rf's strip.
     edge = parts[CF_UNITS[-1]].bottom_plate().top
     for net in ("en", "gain"):
         left, right = PIN_X[net]
@@ -1264,9 +1268,6 @@ def wire_decoder(c, parts, channel):
         c.box("Metal4", left, y - TRACK_WIDTH / 2, right, edge)
         c.vias("Via3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         channel.extend(net, left)
-    y = channel.track("en_v")
-    cut(c, "Via3", middle(EN_V_X), y)
-    channel.extend("en_v", middle(EN_V_X))
     vdd_end = parts["xfilter.xrf"].ends()[0]
     c.box("Metal3", SUPPLY_DROP[0], SUPPLY_LINE[0], vdd_end.left + 2.0, SUPPLY_LINE[1])
     c.vias("Via2", vdd_end.left, SUPPLY_LINE[0], vdd_end.left + 2.0, SUPPLY_LINE[1])
