@@ -888,7 +888,9 @@ def wire_ballasts(c, parts, route):
     # Both ends of every ballast are cut to Metal2 along their whole length. The unit's emitter
     # strip runs west on Metal2 to the east end, and the west end takes the mid bar, directly in
     # the west column and on a Metal2 strap at the unit's emitter row in the east one. Each
-    # unit's current comes down the mid bar from the nearest Q1 strap.
+    # unit's current comes down the mid bar from the nearest Q1 strap. The units of a group are
+    # alike to LVS, so each emitter net is labelled on its stub, which names it and its unit in
+    # the extraction for the benches that probe a unit.
     q1_straps = [y + middle(STRAP_HIGH) for _, _, y in unit_rows(parts, Q1_UNITS)]
     for path, unit_path in BALLAST_UNITS.items():
         name = unit_path.split(".x")[-1]
@@ -902,6 +904,7 @@ def wire_ballasts(c, parts, route):
         mid_bar = c.box("Metal2", mid_end.left - 0.5, mid_end.bottom, mid_end.right + 0.15, mid_end.top)
         emitter_bar = c.box("Metal2", emitter_end.left, emitter_end.bottom, emitter_end.right + 0.5, emitter_end.top)
         c.box("Metal2", emitter_end.left, emitter.bottom, emitter.left + 0.1, emitter.top)
+        c.label("Metal2", net, emitter_end.right + 1.0, row)
 
         leg = route("mid_" + name, "xcascode.mid", UNIT_MA, False, ("rppd:[xcascode_mid],%s,gnd" % net, 1), unit_path) \
             .run("Metal2", min(abs(strap - row) for strap in q1_straps), MID_BAR[1] - MID_BAR[0])

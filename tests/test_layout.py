@@ -113,14 +113,15 @@ def test_drawn_sizes_follow_the_schematic(tmp_path):
     assert 17.0 in sides and 18.5 not in sides
 
 
-def test_ports_are_labelled():
+def test_ports_and_unit_emitters_are_labelled():
     layout, top, _ = lna_core.build()
     labels = set()
     for layer in layout.layer_indexes():
         info = layout.get_info(layer)
         if info.datatype == 25:
             labels.update(shape.text_string for shape in top.shapes(layer).each() if shape.is_text())
-    assert labels == set(lna_core.PORTS)
+    emitters = {"xcascode_e2" + letter for letter in "abcd"} | {"xcascode_e3" + letter for letter in "abc"}
+    assert labels == set(lna_core.PORTS) | emitters
 
 
 # WIRING ARITHMETIC
