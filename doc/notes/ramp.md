@@ -55,4 +55,5 @@ benches/selfheat_check.py runs the ramp bench at tt on two scratch copies of the
 - Without the bleed, Q1's Vce before a late reference is held down only by the current that the fixture's 200 kohm across the reference source feeds the mirror. The schematic runs of the fault tests/faults/no_bleed.patch are not recorded.
 - On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. On the first drawn core the fault was caught by 3.7 mV, at 1.3037 V at fast_hot. The core redrawn to its wiring budget read 1.2969 V there (commit f250fde), and the core as built reads 1.2940 V, 6.0 mV under the 1.3 V limit, so it is no longer caught and signoff/pending lists it as lna:faults:no_bleed. The design is not weakened to win the margin back.
 - With the gain step, Rbl ends at its bleed switch, and the fault leaves that switch's drain on a node of its own. On the extracted core the fault then reads 1.596 V at fast_cold and 1.533 V at fast_hot, against 1.050 V at most with the bleed (fast_hot), and `signoff run signoff/lna.toml --only faults` catches it again, so signoff/pending no longer lists it.
+- On the core that carries a 20 ohm ballast at every Q2 and dump unit, NMOS ties on the switched bases and the holder's gates at vdd, the fault is no longer caught. It reads 1.194 V at fast_hot and 0.978 V at fast_cold, against 1.054 V and 0.893 V with the bleed, and at most 1.194 V over the five corners (`signoff sim signoff/lna.toml ramp` at each corner on a copy with the patch applied), so signoff/pending lists lna:faults:no_bleed again. A ramp run with the reference network open is the case that would catch it, and the design is not changed to win the margin.
 - The filter drop is 20.3 to 23.2 mV on both netlists. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives an estimate of 21.8 mV. The extraction holds no wiring resistance, and `make leads` adds that of the supply path (above).

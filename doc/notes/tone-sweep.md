@@ -51,7 +51,7 @@ On the other half of the cycle Q2's highest Vce passes 1.4 V, the kit's least BV
 
 Q2's mean base current stays within 5% of its value at -40 dBm up to -22 dBm, following the core current. At fast_cold it rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7% and Q2's peak Vce goes from 1.353 to 1.491 V. It never falls, so the record shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction at the bottom of the swing dominates the mean, which rises to 227 to 637 uA at 0 dBm and would hide any avalanche at the top. The mean never turns negative, so Rcb never carries a net reverse current, but the mean cannot show whether Q2 survives peaks above BVCEO. The datasheet therefore holds Q2 to BVCEO.
 
-The core current rises with the drive, as Q1 rectifies the tone. It passes the 6.7 mA to which the wiring is sized from -14 dBm at fast_cold (6.84 mA), -12 dBm at fast_hot (6.90 mA) and -10 dBm at tt (7.15 mA), and reaches 12.2 mA at fast_cold at -2 dBm. At the slow corners it stays at or under 6.58 mA.
+The core current rises with the drive, as Q1 rectifies the tone. It passes the 6.7 mA to which the wiring is sized from -14 dBm at fast_cold (6.84 mA), -12 dBm at fast_hot (6.90 mA) and -10 dBm at tt (7.15 mA), and reaches 12.2 mA at fast_cold at -2 dBm. At the slow corners it stays at or under 6.58 mA. The drawn wiring has since been sized for 9.0 mA into the core and 2.5 mA a unit (doc/layout.md).
 
 The sweep was not run at the crossings.
 

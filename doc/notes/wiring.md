@@ -16,4 +16,4 @@ The first drawn core was wired for connectivity only. Its base feed ran through 
 
 ## Margin that the redraw cost
 
-The planted fault no_bleed read 1.3037 V at fast_hot on the first drawn core, 3.7 mV over the 1.3 V row. On the redrawn core it read 1.2969 V (commit f250fde), and on the core as built, with the tank shunt and the 3.05 kohm feed, it reads 1.2940 V, so it is no longer caught (`signoff run signoff/lna.toml`, faults). The fault stays as it is, listed in signoff/pending as lna:faults:no_bleed, and the design is not changed to catch it. On the core with the gain step it reads 1.596 V at fast_cold and is caught again, and the pending row is gone (doc/notes/ramp.md).
+The planted fault no_bleed read 1.3037 V at fast_hot on the first drawn core, 3.7 mV over the 1.3 V row. On the redrawn core it read 1.2969 V (commit f250fde), and on the core as built, with the tank shunt and the 3.05 kohm feed, it reads 1.2940 V, so it is no longer caught (`signoff run signoff/lna.toml`, faults). The fault stays as it is, listed in signoff/pending as lna:faults:no_bleed, and the design is not changed to catch it. On the core with the gain step it read 1.596 V at fast_cold and was caught again. On the core with a ballast at every cascode unit it reads 1.194 V at fast_hot at most, so the pending row is back (doc/notes/ramp.md).
