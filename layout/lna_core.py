@@ -475,7 +475,7 @@ CBASE_BUS = (59.7, 63.7)      # Metal3
 STRAP_LOW = (-2.9, -1.1)      # base straps, from a unit's origin
 STRAP_HIGH = (1.1, 3.2)       # collector straps
 EMIT_PORT = (QREF_X, 26.6)    # centroid of Q1's units
-COLL_PORT = (56.2, 26.6)       # middle of the coll bus
+COLL_PORT = (56.2, 26.6)      # middle of the coll bus
 GND_PORT = (83.45, 48.0)      # Metal5 where C2 meets the filter
 
 Q1_UNITS = ["xcascode.xq1a", "xcascode.xq1b", "xcascode.xq1c", "xcascode.xq1d"]
