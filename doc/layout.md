@@ -20,13 +20,15 @@ The core is 482 by 200 um (96,476 um2, core_area of `signoff run signoff/lna_cor
 
 ## Modes as drawn
 
-The drivers turn en and gain into hg and lg, which drive the two inverters between cbase and mid. Each unit's current runs through its own ballast in every mode.
+The decoder and its drivers turn en and gain into hg and lg, which drive the two inverters between cbase and mid. Each unit's current runs through its own ballast in every mode.
 
 | Mode | en, gain | hg, lg | Cascode units on | Gain-step devices |
 |---|---|---|---|---|
 | high gain | 1, 1 | 1, 0 | Q2a to Q2d, into the coll bus | xpq2 on, xpdump off, xndump ties gdump to mid |
 | low gain | 1, 0 | 0, 1 | Q2a into the coll bus, Q3a to Q3c into the vtank lane | xpq2 off, xnq2 ties gq2 to mid, xpdump on |
-| standby | 0, either | 0, 0 | none | both switches on and both ties off, the bleed switch off, iref pulled down by xnoff, the holder on with its gates at vdd |
+| standby | 0, either | 0, 0 | none | both switches on and both ties off, the bleed switch off, iref pulled down by xnoff |
+
+The holder's gates sit at vdd, so it sinks its fraction of a microampere from mid in every mode.
 
 ## Wiring
 
