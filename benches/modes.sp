@@ -30,6 +30,11 @@ vmgain gainr gain dc 0                      ; gain pin current meter
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
 xcoils rfin rfcore emit coll vtank 0 lna_coils
 
+* Ten times ngspice's default gmin, because the extracted core found no operating point
+* in standby at tt and 1.65 V with the default, and gmin stepping from the first iteration
+* then failed at 1.5 V. It adds 10 pA a volt across each junction.
+.option gmin=1e-11
+
 .control
 set num_threads=1
 set wr_singlescale
