@@ -28,3 +28,10 @@ With the ballasts, sample 16 of the low-gain S-parameter run found no operating 
 ## A 10 ns step stopped the floating-en case
 
 The bad-input bench at fast_cold, with en floating, stopped at 5.75 us in the supply ramp with a time step of 1e-20 s in Qref. Qref carries almost nothing there at -40 C, where the HBT self-heating network is known to stall. A 5 ns step bound lets every case reach 30 us at every corner.
+
+## No operating point in standby on the extracted core
+
+The first `signoff run signoff/lna.toml` on the drawn modes lost the modes bench at tt and 1.65 V: the turn-on run, which starts from the operating point in standby, stopped with "Transient op failed, timestep too small" after gmin and source stepping failed, with the HBT self-heating's temperature limiter again receiving NaN. The same run at the other corners and the schematic at the same corner converged.
+
+- First try: `.option noopiter`, gmin stepping from the first iteration. It converged at tt and 1.65 V, but then failed at tt and 1.5 V, which had converged before.
+- Fix: `.option gmin=1e-11`, ten times ngspice's default, in benches/modes.sp. Operating-point runs of the turn-on case at the five corners and at tt with 1.35 and 1.65 V all converged, and mid moved by under 10 uV against the runs that had converged with the default. The added conductance is 10 pA a volt across each junction, far under the 0.2 to 0.7 uA that standby draws.
