@@ -85,7 +85,9 @@ def need(values, names, where):
 def header(title, with_core):
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}"]
     if with_core:
-        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+        # A hundred times ngspice's default gmin, because the extracted core's low-gain
+        # operating point at fast_cold failed with the default and with ten times it
+        lines += [f".include {os.environ['SIGNOFF_NETLIST']}", ".option gmin=1e-10"]
     lines.append(f".include {ROOT / 'circuits' / 'coils.spice'}")
     return "\n".join(lines) + "\n"
 

@@ -174,8 +174,8 @@ def main():
 
 # RECORD
 
-# Low gain runs with --at gain_pin=0, which signoff sim names in the run's folder
-GAINS = {"high": ("", ""), "low": (" --at gain_pin=0", "_gain_pin_0")}
+# Low gain runs with --at gain_pin=0, which signoff sim names gain_pin_0.0 in the run's folder
+GAINS = {"high": ("", ""), "low": (" --at gain_pin=0", "_gain_pin_0.0")}
 
 
 def run_folder(out, corner, gain="high"):

@@ -307,7 +307,7 @@ def test_record_stress_takes_the_worst_in_either_order(tmp_path, early, late):
 
 
 def test_low_gain_record_reads_its_own_runs(tmp_path):
-    write_corner(tmp_path, "tt", {-30: {"swing": 0.3}}, suffix="_gain_pin_0")
+    write_corner(tmp_path, "tt", {-30: {"swing": 0.3}}, suffix="_gain_pin_0.0")
     text = post_tone_sweep.record(tmp_path, ["tt"], "low")
     assert "--at gain_pin=0)" in text.splitlines()[0]
     assert "# low gain: en at 1.2 V, gain at 0 V" in text.splitlines()
@@ -316,7 +316,7 @@ def test_low_gain_record_reads_its_own_runs(tmp_path):
 
 
 def test_record_of_the_other_gain_fails(tmp_path):
-    write_corner(tmp_path, "tt", suffix="_gain_pin_0")
+    write_corner(tmp_path, "tt", suffix=post_tone_sweep.GAINS["low"][1])
     with pytest.raises(errors.InputError):
         post_tone_sweep.record(tmp_path, ["tt"], "high")
 

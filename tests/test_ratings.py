@@ -95,10 +95,10 @@ def test_known_bench(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = result.figures
     assert figures["core_nominal_ma"] == pytest.approx(5.1, abs=1e-4)
-    # (6.7 - 0.1) mA over a gain of 20
-    assert figures["iref_budget_ua"] == pytest.approx(330.0, abs=0.01)
+    # (9.0 - 0.1) mA over a gain of 20
+    assert figures["iref_budget_ua"] == pytest.approx(445.0, abs=0.01)
     assert figures["q1_vce_to_budget_v"] == pytest.approx(0.87, abs=1e-4)
-    assert figures["q2_vce_to_budget_v"] == pytest.approx(0.78 + 50 * 330e-6, abs=1e-3)
+    assert figures["q2_vce_to_budget_v"] == pytest.approx(0.78 + 50 * 445e-6, abs=1e-3)
     assert figures["core_max_t105_ma"] == pytest.approx(5.0 + 1.9 * 145 / 190, abs=1e-3)
     assert figures["core_max_t125_ma"] == pytest.approx(5.0 + 1.9 * 165 / 190, abs=1e-3)
     assert figures["q1_vce_max_t105_v"] == pytest.approx(0.76 + 0.145, abs=1e-4)
@@ -106,7 +106,7 @@ def test_known_bench(tmp_path):
 
 
 def test_sized_currents_come_from_the_layout(tmp_path):
-    assert post_ratings.sized_current_ma("CORE_MA") == 6.7
+    assert post_ratings.sized_current_ma("CORE_MA") == 9.0
     assert post_ratings.sized_current_ma("MIRROR_MA") == 0.5
     script = tmp_path / "lna_core.py"
     script.write_text("CORE_MA = 6.7\nCORE_MA = 7.0\n")
@@ -117,7 +117,7 @@ def test_sized_currents_come_from_the_layout(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    ("budget", "stays under 6.7 mA"),
+    ("budget", "stays under 9 mA"),
     ("missing", "no such wrdata file"),
     ("garbled", "not a number"),
     ("short", "misses 105 C"),
@@ -258,7 +258,7 @@ def test_known_table(tmp_path, peaks):
     assert rows["RF input power at rfin, 5.2 GHz"][3] == "Q2 Vce 1.300 V (fast_cold); Q2 Vce 1.450 V at -24 dBm (fast_cold)"
     # 334.5 uA rounded down to 10 uA
     assert rows["Reference current into iref"][1] == "330 uA"
-    assert rows["Reference current into iref"][3] == "6.7 mA at 334.5 uA (fast_hot)"
+    assert rows["Reference current into iref"][3] == "9 mA at 334.5 uA (fast_hot)"
     assert rows["Junction temperature"][1] == "105 C"
 
     # a second run leaves the same text
@@ -313,7 +313,7 @@ def test_hot_core_current_fails(tmp_path):
     write_runs(tmp_path / "runs", PEAKS, BUDGETS)
     record = tmp_path / "ratings.txt"
     record.write_text(ratings_record.record(tmp_path / "runs", CORNERS, SUPPLIES).replace(
-        "5.1000", "6.9000", 1))
+        "5.1000", "9.2000", 1))
     with pytest.raises(errors.InputError, match="cannot be given"):
         ratings_table.table(record, TONE_RECORD)
 
