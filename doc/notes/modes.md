@@ -35,3 +35,5 @@ The first `signoff run signoff/lna.toml` on the drawn modes lost the modes bench
 
 - First try: `.option noopiter`, gmin stepping from the first iteration. It converged at tt and 1.65 V, but then failed at tt and 1.5 V, which had converged before.
 - Fix: `.option gmin=1e-11`, ten times ngspice's default, in benches/modes.sp. Operating-point runs of the turn-on case at the five corners and at tt with 1.35 and 1.65 V all converged, and mid moved by under 10 uV against the runs that had converged with the default. The added conductance is 10 pA a volt across each junction, far under the 0.2 to 0.7 uA that standby draws.
+
+The model bench's decks of the extracted core hit the same wall at fast_cold: the low-gain operating point converged only by ngspice's transient fallback, which the bench refuses, in its operating-point deck and then failed outright in its S-parameter deck. A gmin of 1e-11 cured the first and not the second. Those decks now run at 1e-10, a hundred times the default, which converged in both (0.1 nA a volt across each junction, beside Q1's 5 mA).
