@@ -12,11 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 FAULT = "tests/faults/cdc_decimal_slip.patch"
 SCRATCH = ROOT / "build" / "model_fault"
-FIGURES = ["s21_transistors_db", "s21_model_db", "s21_error_db", "s21_error_low_db", "iip3_dbm", "im3_lower_dbc",
+FIGURES = ["s21_transistors_db", "s21_model_db", "s21_error_db", "s21_low_transistors_db", "s21_low_model_db",
+           "s21_error_low_db", "iip3_dbm", "im3_lower_dbc",
            "im3_upper_dbc", "nf_transistors_db", "nf_model_db", "fmin_core_db", "model_ic_ma"]
 PARAMETERS = ["gm", "g2", "g3", "beta", "ic0", "vbe0", "rb", "re", "cpi", "cmu", "tau1", "cdc", "cex",
               "ie20", "nvt2", "alpha2", "cpi2", "cmid", "cout", "cjc2", "pc2", "cjs2", "ps2", "gout", "c1", "c2",
-              "rn", "gu", "gcor", "ccor", "sharelg", "coutlg", "goutlg"]
+              "rn", "gu", "gcor", "ccor", "sharelg", "coutlg", "goutlg", "re2", "re2lg", "area2lg", "vthen", "vthgain",
+              "rpullen", "rpullgain"]
 
 
 def simulate(root, corner):
