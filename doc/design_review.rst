@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan against the specification, shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are estimates worked on the plan, not simulations. In the fix column, sizes are the circuits' own values, an estimate says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were first worked on the schematic with estimated wire loads. Since the core is drawn, every bench of signoff/lna.toml simulates its extraction, so a figure from a named bench is the extracted core's, and a schematic figure comes from a record that says so, such as runs/schematic_rows.txt (``make schematic-record``). A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``. The core was drawn once for connectivity and then redrawn to a wiring budget (R15). Every figure without a qualifier is from the redrawn core, and a figure of the first drawn core is kept only as history and says so, with the record it came from.
+Each row is a fault of the plan against the specification, shown with a failing case. The table keeps each case, what it risks, the fix that the plan took, and the test or run that now covers it. The figures of a failing case are estimates worked on the plan, not simulations. In the fix column, sizes are the circuits' own values, an estimate says so, and a simulated figure names the bench or record that gives it and says whether it is from the schematic or the extracted core. R1 to R8 were first worked on the schematic with estimated wire loads. Since the core is drawn, every bench of signoff/lna.toml simulates its extraction, so a figure from a named bench is the extracted core's, and a schematic figure comes from a record that says so, such as runs/schematic_rows.txt (``make schematic-record``). A bench named as ``BENCH at CORNER`` is ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0``. The core was drawn once for connectivity and then redrawn to a wiring budget (R15). Every figure without a qualifier is from the redrawn core, and a figure of the first drawn core is kept only as history and says so, with the record it came from. R1 to R23, R26 and R28 were written before the core gained its modes and its emitter ballasts, and keep the figures of the core of that time. R24, R25, R27 and R29 to R33 give the figures of the core with its modes, from ``signoff run signoff/lna.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -132,13 +132,53 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - area (reported)
      - Fifteen 6.35 pF units (95 pF) fill a 5 by 3 rectangle, and the rest packs into a strip beside it. The core is 478 by 200 um, 95,636 um2.
      - core_area of ``signoff run signoff/lna_core.toml``; tests/test_layout.py (bounding box at most 0.1 mm2, filter units in a full rectangle).
+   * - R24
+     - Low gain read as one of Q2's four units to coll and three to vtank leaves one unit carrying Q1's whole 5.3 mA in high gain, past its stub's current density, and an off unit's base tied to gnd sees mid's 0.885 V at fast_hot in reverse, against BVEBO of 1.0 V at least.
+     - current density, high-gain rows, junction rating
+     - Q2's four units stay on coll, and xq2b to xq2d switch off in low gain. A dump group of three nine-emitter units (xq3a to xq3c) switches on into vtank, so no unit carries more than its high-gain share. An off group's bases are tied to mid by an NMOS (xnq2, xndump), never to gnd. Under the -13 dBm low-gain tone the highest reverse Vbe of any unit is 0.092 V (fast_hot) and the busiest unit carries 1.90 mA (fast_cold).
+     - low_tone_vbe_reverse, low_tone_unit_current and mode_vbe_reverse of ``signoff run signoff/lna.toml``; the path table in both modes (tests/test_layout.py).
+   * - R25
+     - The fixture keeps 200 kohm from vdd to iref in every bench, so a standby row of 1 uA with the reference network in place reads at least 7.5 uA at tt, and a turn-off row with the reference still flowing can never pass.
+     - standby rows impossible or meaningless
+     - The standby bench takes the current into the vdd pin with the reference network disconnected (0.39 uA at tt, 0.73 uA at fast_cold), and in a second run with the reference flowing it prints Q1's and Q2's currents (at most 0.00012 and 0.44 uA) and the 250 uA that the pull-down sinks from iref. The turn-off run stops the reference source as en falls.
+     - standby and modes benches at the five corners.
    * - R26
      - Cuts sized for current alone make 0.64 ohm a level at typical and 1.43 ohm at the highest via resistance. Over nine level changes that is a filter drop near 100 mV at wcs, while the capacitance-only filter_drop row reads about 20 mV.
      - filter_drop fails unseen
      - The DC path of the supply crosses one via level on each side of Rf, over its whole 46 um width (about 500 Via1 cuts each side), and the filter's stack to TopMetal1 carries no DC.
      - the supply budget in tests/test_layout.py (0.275 ohm typical, 0.361 ohm highest); the filter drop in runs/leads.txt, 24.9 mV at most.
+   * - R27
+     - A 12 dB step makes the collector swing at -10 dBm that high gain makes at about -24 dBm, a peak near 1.35 V at fast_cold. A larger step raises the low-gain NF through partition noise. A change row with no stated tone is met only under a weak one.
+     - low-gain rows unmeetable as first written
+     - The low-gain Vce row is read under a -13 dBm tone (1.179 V at fast_cold), the step is held within 10 to 13 dB (11.44 to 11.67 dB over the corners), the low-gain NF to 9 dB (7.30 dB at slow_hot), and every change runs under a -30 dBm tone.
+     - sp_modes, noise_low, tone_low and modes benches at the five corners.
    * - R28
      - Current densities sized at 5.3 mA pass at nominal current, but a 3 sigma mismatch sample draws about 6.4 mA.
      - electromigration on tail parts
-     - Every path is sized for 6.7 mA into the core, each unit's stubs for 2 mA and the mirror's paths for 0.5 mA.
+     - Every path is sized for 6.7 mA into the core, each unit's stubs for 2 mA and the mirror's paths for 0.5 mA. The low-gain tone later raised the first two to 9.0 and 2.5 mA (R32).
      - the density check of tests/test_layout.py at those currents.
+   * - R29
+     - A MOS switch in series with each switched base puts its resistance where Ccb makes an RF ground: an estimated low-gain NF of 9.18 dB at slow_hot, and high-gain K and S11 degraded by the switches.
+     - low-gain NF fails, locked K and S11 at risk
+     - Each switched group of bases has its own 2 pF cmim to gnd behind its switch (xcq2, xcdump), and the switch is the 120 um PMOS of an inverter between cbase and mid. High-gain K is 6.57 at least (fast_cold), S11 -12.96 dB at worst (slow_hot), and the low-gain NF 7.30 dB (slow_hot). The same rows without the switches were not run on this core.
+     - rollett_k, s11 and low_nf at the five corners.
+   * - R30
+     - A 1.2 V pin cannot switch a PMOS that passes cbase (1.62 V at fast_hot), and a tie from a base to mid gets 0.31 V of Vgs, so the dump units conduct in high gain.
+     - locked S21 margin at the fast corners
+     - Every switch gate is driven by a vdd-powered thick-oxide inverter (xnhd, xphd, xnld, xpld) from a decoder whose input stages are ratioed to switch from 1.08 V at slow_cold. The pins see thick-oxide gates only. The current that each pin draws against its pull is printed (0.73 uA at most, fast_cold), and high-gain S21 is 14.83 dB at worst (slow_hot).
+     - pin_current and s21; the bad_inputs case with both pins at 1.32 V.
+   * - R31
+     - The kit spreads each unit's emitter area by 10 % at one sigma, so one unit against three spreads the step by about 0.64 dB one sigma, and with the step near 12.4 dB at the fast corners roughly a fifth of parts miss 13 dB.
+     - untrimmed yield loss
+     - A 20 ohm rppd ballast at every Q2 and dump unit halves the spread (doc/notes/modes.md), and nine-emitter dump units centre the step. Over 16 mismatch samples at tt the step reads 11.03 to 11.87 dB.
+     - low_step_mismatch_min and low_step_mismatch_max, 16 samples at tt.
+   * - R32
+     - A -13 dBm tone in low gain raises the core current by rectification to about 7.9 mA at fast_cold and 2 mA in each unit that is on, past the 6.7 and 2 mA that the wiring was sized for.
+     - wiring past its current density under the low-gain tone
+     - The wiring is sized for 9.0 mA into the core and 2.5 mA a unit, and the low-gain tone rows hold the core current (7.39 mA at fast_cold) and the busiest unit's (1.90 mA) to them. The ratings table takes 9.0 mA as its core-current criterion.
+     - low_tone_core_current and low_tone_unit_current at the five corners; the path table at 9.0 and 2.5 mA (tests/test_layout.py).
+   * - R33
+     - A 1.9 kohm mirror pull-down leaves Q1 at 2.49 uA at fast_hot, and with Rcb opened cbase follows Ccb's charge for milliseconds while Q1's Vce climbs toward 1.3 V, by an amount set by the holder.
+     - standby rows fail or pass by the holder's luck
+     - Rcb stays connected in standby. The pull-down xnoff is sized at 180 to 530 ohm over the corners, and the holder's gates sit at vdd so that it sinks 0.2 to 0.7 uA in every mode. Q1 carries at most 0.00012 uA in standby (slow_hot). A power-up with en floating is one of the bad-input cases, whose highest Vce is 1.239 V (fast_hot).
+     - standby_q1 and the bad_input rows at the five corners.

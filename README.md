@@ -2,18 +2,21 @@
 
 ovafront-lna is a 5.2 GHz low-noise amplifier for the receiver of a wireless microcontroller, on IHP SG13G2. It is the inductively degenerated cascode LNA of 0.18 um RF CMOS designs carried to npn13G2 heterojunction bipolar transistors. Q1, four npn13G2 units of ten emitters at about 5 mA, works as a common-emitter stage with the emitter coil Le and the base coil Lg. Q2 stacks on it as a common-base stage and drives a coil load with a capacitive tap to 50 ohm, and a 1.5 kohm resistor across the coil lowers its Q. A mirror sets the collector current from a 250 uA reference, and an RC filter isolates the amplifier from the digital supply. The supply is 1.5 V (1.35 to 1.65 V), because npn13G2 breaks down near 1.6 V, and the collector-emitter voltage is split across the two transistors.
 
+Two 1.2 V logic pins switch the core between three modes. With en high and gain high the amplifier is as the specification describes it. With gain low, three of Q2's four units switch off and a dump group of three units takes their share of Q1's current into vtank, so the gain steps down by about 12 dB while Q1, the input match and the noise stay as they are. With en low the mirror node is pulled to ground and the core draws under 1 uA. A floating en gives standby and a floating gain high gain. The decoding is a few thick-oxide transistors drawn in the core (circuits/mode_control.spice).
+
 The emitter length, the current density and 0.5 pF across Q1's base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at 5.2 GHz (a simultaneous noise and power match). The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, and about 50 fF of the drawn straps between base and emitter (doc/layout.md). doc/match.md gives the derivation. The three coils are lumped models with a Q of 8 at 5.2 GHz, kept outside the drawn core, and their loss counts in every figure.
 
 ```
- vdd ──[supply_filter: Rf rppd, Cf cmim]── vtank ──┬──────────────────┐
-                                                   │                  │
-                                     [cascode_bias: Rcb, Ccb]     Ld coil (off core)
-                                                   │ cbase            │
-                                                   Q2 ───────────── coll ──[lc_load: C1, Rq to vtank]── rfout
-                                                   │ mid, rhigh bleed to gnd                    C2 to gnd
+ vdd ──[supply_filter: Rf rppd, Cf cmim]── vtank ──┬──────────────────┬──────────────────┐
+                                                   │                  │                  │
+                                     [cascode_bias: Rcb, Ccb]     Ld coil (off core)   dump units Q3 (low gain)
+                                                   │ cbase            │                  │ gdump
+                                 gq2 switch (lg) ─ Q2 ───────────── coll ──[lc_load: C1, Rq to vtank]── rfout
+                                                   │ ballasts, mid, bleed (en_v), holder        C2 to gnd
  rfin ── Lg coil (off core) ── Cdc ── base ─────── Q1, Cex from base to emitter
- iref ──[mirror_bias: Qref, ballast, Cm]── Rfeed ── base
+ iref ──[mirror_bias: Qref, ballast, Cm, pull-down (en_b)]── Rfeed ── base
                                                    Q1 emitter ── emit ── Le coil (off core) ── gnd
+ en, gain (1.2 V) ──[mode_control: pulls, level-shifting decoder]── en_b, en_v, hg, lg
 ```
 
 ## Results
@@ -22,26 +25,48 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz | at least 11 dB | 17.54 dB | 15.57 dB (slow_hot) | 15.95 dB (slow_hot) |
-| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.38 dB | -14.09 dB (slow_hot) | -14.71 dB (fast_cold) |
-| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -17.69 dB | -11.12 dB (slow_hot) | -10.10 dB (fast_cold) |
-| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.68 dB | 2.44 dB (slow_hot) | 2.28 dB (slow_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 1.68 dB | 1.68 dB | 1.57 dB |
-| Rollett K, 0.1 to 15 GHz | above 1 | 7.69 | 7.04 (slow_cold) | 11.9 (fast_cold) |
-| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.966 | 0.970 (slow_cold) | 0.970 (slow_cold) |
-| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 44.0 dB | 42.4 dB (slow_hot) | 42.8 dB (slow_hot) |
+| S21, 5.1 to 5.3 GHz | at least 11 dB | 16.91 dB | 14.83 dB (slow_hot) | 15.31 dB (slow_hot) |
+| S11, 5.1 to 5.3 GHz | at most -8 dB | -19.79 dB | -12.96 dB (slow_hot) | -13.83 dB (slow_hot) |
+| S22, 5.1 to 5.3 GHz (stretch) | at most -10 dB | -16.46 dB | -10.43 dB (slow_hot) | -10.57 dB (fast_cold) |
+| Noise figure, 5.1 to 5.3 GHz | at most 4.0 dB | 1.74 dB | 2.54 dB (slow_hot) | 2.34 dB (slow_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 1.74 dB | 1.74 dB | 1.61 dB |
+| Rollett K, 0.1 to 15 GHz | above 1 | 7.42 | 6.57 (fast_cold) | 8.98 (fast_cold) |
+| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.967 | 0.971 (slow_cold) | 0.971 (slow_cold) |
+| Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 43.3 dB | 41.6 dB (slow_hot) | 42.1 dB (slow_hot) |
 | Supply power at tt | at most 12 mW | 7.79 mW | 7.79 mW | 7.79 mW |
-| Supply filter drop | at most 60 mV | 21.6 mV | 23.2 mV (slow_cold) | 23.2 mV (slow_cold) |
-| Highest Vce during the supply ramp | at most 1.3 V | 0.833 V | 1.053 V (fast_hot) | 1.053 V (fast_hot) |
-| Bias settling after the ramp | at most 10 us | 0.0010 us | 0.0011 us (fast_cold) | 0.0011 us (fast_cold) |
-| Gain of a -30 dBm tone at tt | at least 11 dB | 17.62 dB | 17.62 dB | 17.86 dB |
-| Gain of a -30 dBm tone | at least 11 dB | 17.62 dB | 15.77 dB (slow_hot) | 16.11 dB (slow_hot) |
-| S21 over 16 mismatch samples at tt | at least 11 dB | | 17.20 dB (sample 5) | 17.40 dB (sample 14) |
-| Power over 16 mismatch samples at tt | at most 12 mW | | 8.18 mW (sample 9) | 8.12 mW (sample 11) |
-| IIP3 of the model, worst corner | at least -14 dBm | -2.24 dBm (model) | -3.36 dBm, model (slow_hot) | |
-| Model S21 against the transistors | within 0.5 dB | 0.09 dB | 0.31 dB, model against extracted (slow_hot) | |
+| Supply filter drop | at most 60 mV | 21.5 mV | 23.2 mV (slow_cold) | 23.2 mV (slow_cold) |
+| Highest Vce during the supply ramp | at most 1.3 V | 0.834 V | 1.054 V (fast_hot) | 1.054 V (fast_hot) |
+| Bias settling after the ramp | at most 10 us | 0.0006 us | 0.0011 us (fast_cold) | 0.0010 us (slow_hot) |
+| Gain of a -30 dBm tone at tt | at least 11 dB | 17.02 dB | 17.02 dB | 17.30 dB |
+| Gain of a -30 dBm tone | at least 11 dB | 17.02 dB | 15.06 dB (slow_hot) | 15.48 dB (slow_hot) |
+| S21 over 16 mismatch samples at tt | at least 11 dB | | 16.52 dB (sample 12) | 16.76 dB (sample 4) |
+| Power over 16 mismatch samples at tt | at most 12 mW | | 8.37 mW (sample 2) | 8.16 mW (sample 6) |
+| IIP3 of the model, worst corner | at least -14 dBm | -2.16 dBm (model) | -3.17 dBm, model (slow_hot) | |
+| Model S21 against the transistors | within 0.5 dB | 0.08 dB | 0.32 dB, model against extracted (fast_cold) | |
 
-The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. It has zero DRC errors in the kit's deck and an LVS match, and its planted fault (a dropped via under Rfeed's base end) is caught by LVS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 15.57 dB at slow_hot, the least of the five corners. Its bounding box is 478 by 200 um, 95,636 um2, and the supply filter's fifteen 6.35 pF units fill a 5 by 3 rectangle on its right. doc/layout.md describes the floorplan.
+The rows of the modes are the project's own, beyond the specification, and are not locked. They are judged in the same run on the extracted core, and doc/datasheet.md (Modes) describes the benches.
+
+| Row | Limit | Extracted, tt | Extracted, worst |
+|---|---|---|---|
+| Gain step, high-gain less low-gain S21, 5.1 to 5.3 GHz | 10 to 13 dB | 11.55 to 11.57 dB | 11.44 dB (slow_hot) to 11.67 dB (fast_cold) |
+| Gain step over 16 mismatch samples at tt | 10 to 13 dB | | 11.03 dB (sample 6) to 11.87 dB (sample 12) |
+| Low-gain S11, 5.1 to 5.3 GHz | at most -8 dB | -21.73 dB | -13.54 dB (slow_hot) |
+| Low-gain Rollett K and \|Delta\|, 0.1 to 15 GHz | above 1, below 1 | 38.6, 0.967 | 35.4, 0.971 (slow_cold) |
+| Low-gain noise figure, 5.1 to 5.3 GHz | at most 9 dB | 5.84 dB | 7.30 dB (slow_hot) |
+| Q2's highest Vce in low gain, -13 dBm tone | at most 1.3 V | 1.035 V | 1.179 V (fast_cold) |
+| Core and busiest unit's current in low gain, -13 dBm tone | at most 9.0 and 2.5 mA | 6.24, 1.62 mA | 7.39, 1.90 mA (fast_cold) |
+| Current into vdd in standby, reference network disconnected | at most 1 uA at tt, 10 uA | 0.39 uA | 0.73 uA (fast_cold) |
+| Q1's and Q2's currents in standby, reference flowing | at most 1 uA each | 0.00003, 0.23 uA | 0.00012 uA (slow_hot), 0.44 uA (fast_cold) |
+| Turn-on, turn-off and gain change | at most 1 us each | 0.107, 0.058, 0.045 us | 0.128, 0.080, 0.077 us (slow_hot) |
+| Pin current against the pulls | at most 1 uA | 0.39 uA | 0.73 uA (fast_cold) |
+| Highest Vce, reverse Vbe and MOS spread over every mode and change, -30 dBm tone | 1.3 V, 0.8 V, 3.3 V | 0.986, 0.098, 1.66 V | 1.244 V (fast_hot), 0.127 V (slow_hot), 1.82 V (fast_cold) |
+| Bad inputs ending in another mode than the defined one | none | 0 | 0 |
+| Highest Vce over the bad-input cases | at most 1.3 V | 1.034 V | 1.239 V (fast_hot) |
+| Model S21 against the transistors in low gain | within 0.5 dB | 0.02 dB | 0.16 dB (fast_cold) |
+
+The planted mode fault bleed_switch_polarity (the bleed switch's gate on en_b instead of en_v) is caught by the standby_current row in the faults check of the same run, which reads 20.8 to 77.7 uA against 10 uA at the five corners.
+
+The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. It has zero DRC errors in the kit's deck and an LVS match, and its planted fault (a dropped via under Rfeed's base end) is caught by LVS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 14.83 dB at slow_hot, the least of the five corners. Its bounding box is 482 by 200 um, 96,476 um2, and the supply filter's fifteen 6.35 pF units fill a 5 by 3 rectangle on its right. doc/layout.md describes the floorplan.
 
 The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 6.7 mA into the core. The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.57 to 0.95 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.51 dB at typical and 2.56 dB at highest via resistance (slow_hot), and the filter drop is 24.8 mV at most (slow_cold, highest).
 

@@ -48,6 +48,8 @@ Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circu
 | Reference current into iref | 250 uA, constant over temperature | 250 uA |
 | Source and load | 50 ohm | 50 ohm |
 | Band | 5.1 to 5.3 GHz | 5.2 GHz |
+| Logic pins en and gain, high | 1.08 to 1.32 V | 1.2 V |
+| Logic pins en and gain, low | 0 V | 0 V |
 
 In every testbench the supply is driven from its EMF through 1 ohm in series with 1 nH, and the reference source has 200 kohm and 0.2 pF across it. The noise figure is referred to a source at 290 K whatever the corner's temperature.
 
@@ -72,36 +74,36 @@ The table is written into this page by doc/ratings_table.py, which `make ratings
 - RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
 - Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1, the lower bound. The sweep's mean base current is the only evidence, and it settles nothing. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7%, as its peak Vce goes from 1.353 to 1.491 V. It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 476 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
 - A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.83 V (slow_hot) to 2.57 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
-- Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 6.7 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
+- Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 9.0 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
 - Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
 
 No ESD, latch-up or storage rating is given, since no run and no figure of the kit covers them here.
 
 ## Results
 
-Every figure in this table but the last row is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The last row is the transistors' two-tone on the same extraction from `make twotone` (runs/twotone.txt). The worst corner is the corner that comes closest to the limit. The limits are the specification's, and the last row's aim is the design's own.
+Every figure in this table but the last row is from `signoff run signoff/lna.toml`, in which every testbench simulates Magic's capacitance extraction of the drawn core (build/gds/lna_core.gds from `make gds`) with the three coils. The last row is the transistors' two-tone from `make twotone` (runs/twotone.txt), on the extraction of the core before it gained its modes and emitter ballasts, since that record has not been run again. The worst corner is the corner that comes closest to the limit. The limits are the specification's, and the last row's aim is the design's own.
 
 | Row | Limit | tt | Worst | Worst corner | Netlist |
 |---|---|---|---|---|---|
-| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 17.54 dB | 15.57 dB | slow_hot | extracted |
-| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -21.38 dB | -14.09 dB | slow_hot | extracted |
-| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -17.69 dB | -11.12 dB | slow_hot | extracted |
-| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.68 dB | 2.44 dB | slow_hot | extracted |
-| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.68 dB | | tt only | extracted |
-| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 7.69 | 7.04 | slow_cold | extracted |
-| \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.966 | 0.970 | slow_cold | extracted |
-| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 44.0 dB | 42.4 dB | slow_hot | extracted |
+| S21, 5.1 to 5.3 GHz (s21) | at least 11 dB | 16.91 dB | 14.83 dB | slow_hot | extracted |
+| S11, 5.1 to 5.3 GHz (s11) | at most -8 dB | -19.79 dB | -12.96 dB | slow_hot | extracted |
+| S22, 5.1 to 5.3 GHz (s22, stretch) | at most -10 dB | -16.46 dB | -10.43 dB | slow_hot | extracted |
+| Noise figure, 5.1 to 5.3 GHz (nf) | at most 4.0 dB | 1.74 dB | 2.54 dB | slow_hot | extracted |
+| Noise figure at tt (nf_typical, stretch) | at most 3.0 dB | 1.74 dB | | tt only | extracted |
+| Rollett K, 0.1 to 15 GHz (rollett_k) | above 1 | 7.42 | 6.57 | fast_cold | extracted |
+| \|Delta\|, 0.1 to 15 GHz (delta) | below 1 | 0.967 | 0.971 | slow_cold | extracted |
+| Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 43.3 dB | 41.6 dB | slow_hot | extracted |
 | Supply power at tt (power) | at most 12 mW | 7.79 mW | | tt only | extracted |
-| Supply filter drop (filter_drop) | at most 60 mV | 21.6 mV | 23.2 mV | slow_cold | extracted |
-| Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.833 V | 1.053 V | fast_hot | extracted |
-| Bias settling after the ramp (settle) | at most 10 us | 0.0010 us | 0.0011 us | fast_cold | extracted |
-| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 17.62 dB | | tt only | extracted |
-| Gain of a -30 dBm tone (function) | at least 11 dB | 17.62 dB | 15.77 dB | slow_hot | extracted |
-| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 17.20 dB | tt, sample 5 | extracted |
-| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.18 mW | tt, sample 9 | extracted |
-| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -2.24 dBm | -3.36 dBm | slow_hot | model |
-| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.09 dB | 0.31 dB | slow_hot | model against extracted |
-| IIP3 of the transistors, worst corner and spacing (no row, aim in signoff/pending) | at least -4 dBm (aim) | -2.74 dBm (10 MHz) | -4.07 dBm, aim missed | slow_cold, 1 MHz | extracted |
+| Supply filter drop (filter_drop) | at most 60 mV | 21.5 mV | 23.2 mV | slow_cold | extracted |
+| Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.834 V | 1.054 V | fast_hot | extracted |
+| Bias settling after the ramp (settle) | at most 10 us | 0.0006 us | 0.0011 us | fast_cold | extracted |
+| Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 17.02 dB | | tt only | extracted |
+| Gain of a -30 dBm tone (function) | at least 11 dB | 17.02 dB | 15.06 dB | slow_hot | extracted |
+| S21 over 16 mismatch samples (s21_mismatch) | at least 11 dB | | 16.52 dB | tt, sample 12 | extracted |
+| Supply power over 16 mismatch samples (power_mismatch) | at most 12 mW | | 8.37 mW | tt, sample 2 | extracted |
+| IIP3 of the model, worst corner (iip3) | at least -14 dBm | -2.16 dBm | -3.17 dBm | slow_hot | model |
+| Model S21 against the transistors at 5.2 GHz (model_s21) | within 0.5 dB | 0.08 dB | 0.32 dB | fast_cold | model against extracted |
+| IIP3 of the transistors, worst corner and spacing (no row, aim in signoff/pending) | at least -4 dBm (aim) | -2.74 dBm (10 MHz) | -4.07 dBm, aim missed | slow_cold, 1 MHz | extracted, core before the modes |
 
 The two model rows come from the model testbench of the same run, which simulates the Verilog-A model (lna_va) beside the extracted core at each corner. The run's verdict is SIGNOFF OPEN. Every row is met, the stretch rows included, and the one open item is the planted fault no_bleed, which the run no longer catches (Open items below). The transistors' intercept is read with tones 1, 10 and 100 MHz apart at -30 dBm per tone, and its level check against -40 dBm holds at the worst case. Its aim of -4 dBm gates nothing and is listed in signoff/pending as iip3_narrow_spacing.
 
@@ -142,6 +144,62 @@ The drawn core has zero DRC errors in the kit's deck and an LVS match in `signof
 
 The layout picture is rendered by `make layout-plot` (layout/plot.py) from build/gds/lna_core.gds, the drawn layout itself. The dashed box round the transistor column is drawn again at about four times the scale below it, with each unit named from the placement of layout/lna_core.py (Q1's four units and Qref's two in the left column between two dummies, Q2's four in the right). Every port is marked where it is labelled, and the legend gives the label's layer.
 
+## Modes
+
+Two pins from the radio's 1.2 V logic switch the core between three modes. In low gain three of Q2's four units switch off and a dump group of three nine-emitter units takes their share of Q1's current into vtank, so the collector current that reaches the load falls by about 12 dB while Q1, its input match and its noise stay as they are. Each switched group of bases is the output of an inverter between cbase and mid with its own 2 pF to gnd, and an off group's bases are tied to mid, never to gnd. Every Q2 and dump unit has a 20 ohm emitter ballast, so the split follows the ballasts more than the units' area spread. In standby the mirror node is pulled to gnd, the bleed opens, Rcb stays connected and a holder of under 1 uA keeps the middle node under cbase, so neither transistor sees more than 1.3 V. The decoder and every switch are thick-oxide MOS devices powered from vdd (circuits/mode_control.spice, circuits/cascode.spice, circuits/mirror_bias.spice).
+
+| Mode | en | gain | S21, least over 5.1 to 5.3 GHz | NF, greatest over 5.1 to 5.3 GHz | Supply |
+|---|---|---|---|---|---|
+| high gain | 1 | 1 | 16.91 dB at tt, 14.83 dB at slow_hot | 1.74 dB at tt, 2.54 dB at slow_hot | 7.79 mW at tt |
+| low gain | 1 | 0 | 5.36 dB at tt, 3.39 dB at slow_hot | 5.84 dB at tt, 7.30 dB at slow_hot | Q1's bias as in high gain, not measured on its own |
+| standby | 0 | any | | | 0.39 uA at tt, 0.73 uA at fast_cold |
+
+Every figure of this section is from `signoff run signoff/lna.toml` on the extracted core, in the benches sp_modes, noise_low, tone_low, standby, modes and bad_inputs. Their rows are the project's own and are not locked. Each bench drives en and gain through 1 kohm from 1.2 V and 0 V sources.
+
+| Pin | Threshold | Floating | Pull | Current against the pull |
+|---|---|---|---|---|
+| en | 0.50 to 0.59 V over the corners (vthen in runs/model.txt) | standby | to gnd, three long NMOS in series | 0.21 to 0.73 uA with en at 1.2 V (fast_cold highest) |
+| gain | 0.48 to 0.59 V (vthgain in runs/model.txt), gated by en | high gain | to vdd, a long PMOS that is off in standby | 0.19 to 0.67 uA with gain at 0 V and en high (fast_cold highest) |
+
+The pins see thick-oxide gates only, so a pin driven to 1.32 V or left floating draws no more than its pull. The thresholds are where the decoding crosses half the supply in the model bench's sweep of mode_control alone at each corner (`make model-record`). The input stages are ratioed so that 1.08 V switches them at slow_cold, and the bad-input bench drives both pins to 1.32 V.
+
+### Low gain
+
+| Row | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|
+| Gain step, high-gain less low-gain S21, 5.1 to 5.3 GHz | 10 to 13 dB | 11.55 to 11.57 dB | 11.44 to 11.67 dB | slow_hot, fast_cold |
+| Gain step over 16 mismatch samples at tt | 10 to 13 dB | | 11.03 to 11.87 dB | samples 6 and 12 |
+| S11, 5.1 to 5.3 GHz | at most -8 dB | -21.73 dB | -13.54 dB | slow_hot |
+| Rollett K, 0.1 to 15 GHz | above 1 | 38.6 | 35.4 | slow_cold |
+| \|Delta\|, 0.1 to 15 GHz | below 1 | 0.967 | 0.971 | slow_cold |
+| NF, 5.1 to 5.3 GHz | at most 9 dB | 5.84 dB | 7.30 dB | slow_hot |
+| Q2's highest Vce under a -13 dBm tone | at most 1.3 V | 1.035 V | 1.179 V | fast_cold |
+| Core current under a -13 dBm tone | at most 9.0 mA | 6.24 mA | 7.39 mA | fast_cold |
+| Busiest unit's current under a -13 dBm tone | at most 2.5 mA | 1.62 mA | 1.90 mA | fast_cold |
+| Highest reverse Vbe under a -13 dBm tone | at most 0.8 V | 0.090 V | 0.092 V | fast_hot |
+
+The low-gain NF rises by the partition noise of the steered current. The -13 dBm tone raises the core current by rectification, and the wiring is sized for 9.0 mA into the core and 2.5 mA in each unit (doc/layout.md).
+
+### Standby and mode changes
+
+| Row | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|
+| Current into vdd in standby, reference network disconnected | at most 1 uA at tt, 10 uA at every corner | 0.39 uA | 0.73 uA | fast_cold |
+| Q1's collector current in standby, reference flowing | at most 1 uA | 0.00003 uA | 0.00012 uA | slow_hot |
+| Q2's collector current in standby, reference flowing | at most 1 uA | 0.23 uA | 0.44 uA | fast_cold |
+| Turn-on, en rising with the reference flowing, to the gain of a -30 dBm tone within 1 dB | at most 1 us | 0.107 us | 0.128 us | slow_hot |
+| Turn-off, en falling with the reference stopping, to a vdd-pin current under 10 uA | at most 1 us | 0.058 us | 0.080 us | slow_hot |
+| Gain change either way, to the gain of a -30 dBm tone within 1 dB | at most 1 us | 0.045 us | 0.077 us | slow_hot |
+| Highest Vce of any HBT over every mode and change, -30 dBm tone | at most 1.3 V | 0.986 V | 1.244 V | fast_hot |
+| Highest reverse Vbe over every mode and change | at most 0.8 V | 0.098 V | 0.127 V | slow_hot |
+| Widest spread of any MOS node to gnd over every mode and change | at most 3.3 V | 1.66 V | 1.82 V | fast_cold |
+
+With the reference still flowing in standby, its 250 uA is sunk to gnd by the mirror's pull-down. The stress rows hold at tt with 1.35 and 1.65 V as well (Vce at most 1.128 V, at 1.65 V). 3.3 V is the supply for which the kit offers its thick-oxide devices (the README of the IHP SG13G2 open-source PDK, section SG13G2 Process Node).
+
+### Bad inputs
+
+The bad-input bench ramps the supply over 5 to 6 us with en floating, with gain floating, with en toggling every 200 ns through the ramp, with the reference arriving 20 us after the supply, and with both pins at 1.32 V. Each case ends in its defined mode (standby for a floating en, high gain for the rest) at every corner. Over the cases the highest Vce is 1.239 V (fast_hot), the highest reverse Vbe 0.205 V (slow_hot) and the widest MOS spread 1.81 V (fast_cold).
+
 ## Coil tolerance
 
 Lg, Le and Ld are the user's parts. `make coil-tolerance` runs the sp and noise testbenches on the extracted core at tt and at slow_hot, the worst corner for S21, S11 and NF, with the coils moved from the values above (runs/coil_tolerance.txt). Each variant runs in its own copy of the project with its own circuits/coils.spice. These were run:
@@ -174,7 +232,7 @@ model/lna_core.va is a Verilog-A model of the core, compiled with OpenVAF (`make
 
 - the input network: Cdc, Cex, Q1's base resistance rb, its emitter resistance re and Cpi;
 - Q1's collector current ic = ic0 + gm v + g2 v^2 + g3 v^3, with v the intrinsic base-emitter voltage less its operating point, delayed by Q1's excess phase (tau1), and a base current of ic over beta;
-- Q2 as a junction at its own bias with Cpi2 and the mid node, the cascode base bias (Rcb, Ccb), Q2's base-collector and collector-substrate depletion charges, fitted at the corner's temperature, the rest of its output capacitance and its output conductance, the tap C1, C2 and the tank shunt rq from coll to vtank, at Rq's value at the corner;
+- Q2 as a junction at its own bias with Cpi2 and the mid node, behind the parallel of the 20 ohm emitter ballasts of the units that are on (re2 in high gain, re2lg in low gain), the cascode base bias (Rcb, Ccb), Q2's base-collector and collector-substrate depletion charges, fitted at the corner's temperature, the rest of its output capacitance and its output conductance, the tap C1, C2 and the tank shunt rq from coll to vtank, at Rq's value at the corner;
 - the base feed Rfeed and a DC-correct mirror, with Qref as a junction behind Rcomp and the ballast, and Cm with its series resistor;
 - the supply filter, and the wiring capacitance of the extraction lumped onto these nets;
 - a series noise voltage and a correlated shunt noise current at rfin, from Fmin, Zopt and Rn fitted at the core's own input with Le and Ld noiseless and without Lg, so that no coil's noise is counted twice.
@@ -183,34 +241,34 @@ The model has the core's pins en and gain, last in the port lists of lna_core_va
 
 - en is pulled to gnd and gain to vdd (with en high) through resistances that draw mode_control's own pin currents, under 1 uA.
 - Each pin is decoded by a logistic step about the threshold of mode_control at the corner, with the same 10 to 90 % width.
-- In low gain Q2 passes the share sharelg of its emitter current to coll and the rest to vtank. The collector admittance of the one Q2 unit left on and the three switched off, and the off units' capacitance at mid, replace those of high gain.
+- In low gain Q2 passes the share sharelg of its emitter current to coll and the rest to vtank, and its junction takes the area of the units that are on (area2lg, 37 of 40 emitters). The collector admittance of the one Q2 unit left on and the three switched off, and the off units' capacitance at mid, replace those of high gain.
 - In standby iref is pulled to gnd, the bleed opens and a holder sinks mid, so Q1 and Q2 carry no current and the supply current is the core's own. Q1's cubic is continued as an exponential more than 24 mV under its operating point, so that its current falls to zero there.
 
 At each corner the model testbench (benches/model.py, bench model of signoff/lna.toml) runs the extracted core's operating point, the core's passives at their drawn sizes, Q1, Q2 and Qref units at that operating point, an isothermal sweep of a Q1 unit for gm, g2 and g3 at its intrinsic junction, and the noise-parameter tool at the core's input. For the modes it also runs the core's operating point in low gain and in standby, a sweep of mode_control alone, Q2's units at their low-gain bias, and the cascode block with its base bias in either gain. sharelg is the ratio of that block's collector current at 5.2 GHz in low gain to high gain, with Q1 driven at its base, because the switched bases' own RF swing moves the share by about 0.2 dB against the DC one at tt. It writes the parameters into its run folder (model_params.spice and model_params.json), so that the model reproduces the core's own operating point exactly, and then simulates the model against the extracted core in the same run, in high gain and in low gain (s21_error_low_db).
 
-| Corner | gm (S) | g2 (A/V2) | g3 (A/V3) | beta | ic0 (mA) | rb (ohm) | re (ohm) | Cpi (fF) | Cmu (fF) | Rn (ohm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.177 | 3.09 | 32.6 | 798 | 4.93 | 2.62 | 0.71 | 165 | 76 | 7.8 |
-| slow_cold | 0.230 | 5.25 | 72.0 | 849 | 4.92 | 2.90 | 0.91 | 200 | 86 | 6.3 |
-| slow_hot | 0.142 | 2.05 | 18.0 | 318 | 4.75 | 2.95 | 0.91 | 187 | 88 | 11.2 |
-| fast_cold | 0.234 | 5.32 | 72.8 | 2775 | 5.00 | 2.28 | 0.52 | 144 | 67 | 4.8 |
-| fast_hot | 0.149 | 2.14 | 18.7 | 1050 | 4.99 | 2.32 | 0.52 | 135 | 68 | 9.3 |
+| Corner | gm (S) | g2 (A/V2) | g3 (A/V3) | beta | ic0 (mA) | rb (ohm) | re (ohm) | Cpi (fF) | Cmu (fF) | Rn (ohm) | re2 (ohm) | sharelg | vthen (V) | vthgain (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.177 | 3.08 | 32.6 | 799 | 4.92 | 2.62 | 0.71 | 165 | 77 | 7.9 | 5.00 | 0.262 | 0.560 | 0.549 |
+| slow_cold | 0.230 | 5.25 | 72.1 | 850 | 4.92 | 2.90 | 0.91 | 201 | 87 | 6.4 | 5.40 | 0.260 | 0.590 | 0.586 |
+| slow_hot | 0.142 | 2.05 | 18.0 | 318 | 4.75 | 2.95 | 0.91 | 187 | 89 | 11.5 | 5.26 | 0.265 | 0.538 | 0.522 |
+| fast_cold | 0.234 | 5.31 | 72.3 | 2775 | 5.00 | 2.28 | 0.52 | 144 | 68 | 4.9 | 4.75 | 0.259 | 0.565 | 0.562 |
+| fast_hot | 0.149 | 2.14 | 18.7 | 1050 | 4.98 | 2.32 | 0.52 | 135 | 68 | 9.5 | 4.61 | 0.262 | 0.495 | 0.476 |
 
-The parameters are from `make model-record` (runs/model.txt), which lists every fitted parameter. The passives that the model takes at their drawn values, rq among them, are in each run's model_params.spice and model_params.json, not in the record. The same record gives the model against the transistors at 5.2 GHz, and the last column is the transistors' intercept at the same spacing from `make twotone` (runs/twotone.txt):
+The parameters are from `make model-record` (runs/model.txt), which lists every fitted parameter. re2 is the parallel of the four high-gain ballasts, and the low-gain units' parallel (re2lg) is the same at every corner. The passives that the model takes at their drawn values, rq among them, are in each run's model_params.spice and model_params.json, not in the record. The same record gives the model against the transistors at 5.2 GHz in both gains:
 
-| Corner | S21, extracted | S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model | IIP3, transistors |
-|---|---|---|---|---|---|---|---|
-| tt | 17.63 dB | 17.54 dB | 0.09 dB | 1.645 dB | 1.660 dB | -2.24 dBm | -2.74 dBm |
-| slow_cold | 17.96 dB | 17.81 dB | 0.15 dB | 1.448 dB | 1.462 dB | -3.27 dBm | -3.55 dBm |
-| slow_hot | 15.79 dB | 15.48 dB | 0.31 dB | 2.383 dB | 2.405 dB | -3.36 dBm | -4.06 dBm |
-| fast_cold | 19.15 dB | 19.34 dB | 0.19 dB | 1.061 dB | 1.070 dB | -0.19 dBm | -0.35 dBm |
-| fast_hot | 17.34 dB | 17.41 dB | 0.07 dB | 1.797 dB | 1.813 dB | -1.96 dBm | -2.62 dBm |
+| Corner | S21, extracted | S21, model | Error | Low-gain S21, extracted | Low-gain S21, model | Error | NF at 50 ohm, extracted | NF, model | IIP3, model |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.03 dB | 17.12 dB | 0.08 dB | 5.48 dB | 5.46 dB | 0.02 dB | 1.702 dB | 1.717 dB | -2.16 dBm |
+| slow_cold | 17.16 dB | 17.22 dB | 0.07 dB | 5.62 dB | 5.59 dB | 0.03 dB | 1.503 dB | 1.516 dB | -2.92 dBm |
+| slow_hot | 15.08 dB | 14.98 dB | 0.10 dB | 3.63 dB | 3.49 dB | 0.15 dB | 2.477 dB | 2.498 dB | -3.17 dBm |
+| fast_cold | 18.65 dB | 18.97 dB | 0.32 dB | 7.01 dB | 7.17 dB | 0.16 dB | 1.096 dB | 1.105 dB | -0.41 dBm |
+| fast_hot | 16.91 dB | 17.11 dB | 0.19 dB | 5.33 dB | 5.40 dB | 0.07 dB | 1.853 dB | 1.868 dB | -2.28 dBm |
 
 The IIP3 is read from the worse of the two IM3 products of a two-tone at 5.195 and 5.205 GHz, each tone at -30 dBm of available power, and is given in available input power per tone.
 
 ![IIP3 against tone spacing, extracted core and model](plots/twotone.png)
 
-The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart at -30 and -40 dBm per tone. The model reads above the transistors in every case. At 10 MHz it lies within 0.70 dB of them (slow_hot), and with tones 100 MHz apart it reads 1.47 dB above them at slow_cold, a spacing that no row holds. The lowest transistor intercept is -4.07 dBm at slow_cold with tones 1 MHz apart, where the model reads -3.92 dBm. The level check against -40 dBm holds there and at 8 other transistor cases. It misses at fast_hot at every spacing and at 100 MHz at tt, slow_hot and fast_cold, where the -30 dBm reading lies under the -40 dBm one and so errs low. The intercept falls by 0.5 to 4.3 dB from 100 MHz to the worse of 1 and 10 MHz, because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/base-feed.md, doc/notes/twotone.md).
+runs/twotone.txt was recorded on the core before it gained its modes and emitter ballasts, and has not been run again since, so the figures of this paragraph and the picture are of that core. The picture is drawn by `make plots` from runs/twotone.txt, which `make twotone` writes from the transistor two-tone on the extracted core and the model's two-tone at each corner, with tones 1, 10 and 100 MHz apart at -30 and -40 dBm per tone. The model reads above the transistors in every case. At 10 MHz it lies within 0.70 dB of them (slow_hot), and with tones 100 MHz apart it reads 1.47 dB above them at slow_cold, a spacing that no row holds. The lowest transistor intercept is -4.07 dBm at slow_cold with tones 1 MHz apart, where the model reads -3.92 dBm. The level check against -40 dBm holds there and at 8 other transistor cases. It misses at fast_hot at every spacing and at 100 MHz at tt, slow_hot and fast_cold, where the -30 dBm reading lies under the -40 dBm one and so errs low. The intercept falls by 0.5 to 4.3 dB from 100 MHz to the worse of 1 and 10 MHz, because the beat between the tones reaches the base through Rfeed and the mirror (doc/notes/base-feed.md, doc/notes/twotone.md).
 
 ## Curves
 
@@ -258,5 +316,5 @@ signoff/pending lists every open row, tool limit, fault and aim under its key, w
 
 - kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so two wide lines too close on Metal1 or Metal2 give no error. `make rules` (layout/rules.py, run by `make test`) stands in, printing the least margin of each rule on the drawn core and failing on a negative one.
 - wire_resistance: Magic extracts no resistance in the wires to an npn13G2, even with parasitics = "rc" (doc/notes/rc-extraction.md), so the resistance of the base feed, the emitter legs and the collector path is in no signed-off figure. The path table that layout/lna_core.py writes beside the GDS, with its budgets and current densities gated by tests/test_layout.py, and `make leads` (runs/leads.txt) stand in.
-- lna:faults:no_bleed: the planted fault no_bleed is not caught on the drawn core. Without the bleed, vce_peak reads 1.2940 V at fast_hot, 6.0 mV under the 1.3 V limit (`signoff run signoff/lna.toml`, faults), where the first drawn core read 1.3037 V. The design is not weakened to catch it.
+- lna:faults:no_bleed: the planted fault no_bleed is not caught on the drawn core. Without the bleed, vce_peak reads 1.194 V at fast_hot, the highest of the five corners, against the 1.3 V limit, and 1.054 V with it (`signoff sim signoff/lna.toml ramp` at each corner on a copy with the patch applied). The ramp bench has no run with the reference network open, which is the case that the bleed exists for, and the design is not weakened to catch it.
 - iip3_narrow_spacing: the transistors' worst IIP3 over the five corners and the three spacings is -4.07 dBm (slow_cold, tones 1 MHz apart, level check held; `make twotone`, runs/twotone.txt), against an aim of -4 dBm with the NF at slow_hot moving by at most 0.1 dB. Rfeed went from 10 to 3.05 kohm over four attempts, which moved the NF at slow_hot from 2.35 to 2.44 dB (doc/notes/base-feed.md). A lower Rfeed would pass the NF allowance. The aim gates nothing.
