@@ -68,9 +68,9 @@ The planted mode fault bleed_switch_polarity (the bleed switch's gate on en_b in
 
 The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose verdict is SIGNOFF PASS. It has zero DRC errors in the kit's deck and an LVS match, and its planted fault (a dropped via under Rfeed's base end) is caught by LVS. Antenna rules were not run, and density rules run only on cells with density = true, which no cell here sets. Its S21 with the three coils (core_s21, at least 11 dB) is 14.83 dB at slow_hot, the least of the five corners. Its bounding box is 482 by 200 um, 96,476 um2, and the supply filter's fifteen 6.35 pF units fill a 5 by 3 rectangle on its right. doc/layout.md describes the floorplan.
 
-The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 6.7 mA into the core. The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.57 to 0.95 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.51 dB at typical and 2.56 dB at highest via resistance (slow_hot), and the filter drop is 24.8 mV at most (slow_cold, highest).
+The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 9.0 mA into the core and 2.5 mA in each cascode unit, in either gain. The ballast legs, the gain-step switches and ties, and the switch drivers have budgets of their own (doc/layout.md). The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.58 to 0.92 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.61 dB at typical and 2.66 dB at highest via resistance (slow_hot), and the filter drop is 24.8 mV at most (slow_cold, highest).
 
-The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.20 mA at tt and 5.01 to 5.29 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
+The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.19 mA at tt and 5.00 to 5.28 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
 
 Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every row that they run is met there, the stretch row S22 included (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -14.77 dBm at tt and between -14.03 and -15.11 dBm over the five corners (slow_cold the lowest) on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -4.07 dBm at worst on the extraction (slow_cold, tones 1 MHz apart, -30 dBm per tone, level check against -40 dBm held), with the lower IM3 product 2.5 to 4.9 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md). That misses the design's aim of -4 dBm by 0.07 dB, and doc/notes/base-feed.md gives the attempts on Rfeed that led there.
 

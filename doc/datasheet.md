@@ -111,11 +111,11 @@ The supply current at each corner is the power row's figure (ramp.power_mw, afte
 
 | Corner | Supply | Temperature | Power | Supply current |
 |---|---|---|---|---|
-| tt | 1.5 V | 27 C | 7.79 mW | 5.20 mA |
-| slow_cold | 1.35 V | -40 C | 6.98 mW | 5.17 mA |
-| slow_hot | 1.35 V | 85 C | 6.76 mW | 5.01 mA |
-| fast_cold | 1.65 V | -40 C | 8.71 mW | 5.28 mA |
-| fast_hot | 1.65 V | 85 C | 8.73 mW | 5.29 mA |
+| tt | 1.5 V | 27 C | 7.79 mW | 5.19 mA |
+| slow_cold | 1.35 V | -40 C | 6.97 mW | 5.17 mA |
+| slow_hot | 1.35 V | 85 C | 6.76 mW | 5.00 mA |
+| fast_cold | 1.65 V | -40 C | 8.70 mW | 5.27 mA |
+| fast_hot | 1.65 V | 85 C | 8.71 mW | 5.28 mA |
 
 The power is taken at the vdd pin, which sits 1 ohm times the current below the testbench's EMF, so the EMF's own current, which the record also gives, is about 0.02 mA higher at every corner.
 
@@ -130,10 +130,10 @@ The following figures are not rows of the specification. Each is from the extrac
 | NF with a conjugate-matched source at 5.2 GHz | 1.64 dB | 2.28 dB at slow_hot | the same circles runs |
 | Input 1 dB compression point | -14.77 dBm | -15.11 dBm at slow_cold, -14.24 dBm at slow_hot, -15.01 dBm at fast_cold, -14.03 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
 | Output 1 dB compression point | 1.86 dBm | 1.85 dBm at slow_cold, 0.54 dBm at slow_hot, 3.13 dBm at fast_cold, 2.31 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.74 dB | 2.51 dB at slow_hot | `make leads` (runs/leads.txt) |
-| NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.77 dB | 2.56 dB at slow_hot | `make leads` (runs/leads.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.80 dB | 2.61 dB at slow_hot | `make leads` (runs/leads.txt) |
+| NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.84 dB | 2.66 dB at slow_hot | `make leads` (runs/leads.txt) |
 | Supply filter drop with the wiring resistance at highest via resistance | 23.2 mV | 24.8 mV at slow_cold | `make leads` (runs/leads.txt) |
-| Core area, bounding box | 95,636 um2 (478 by 200 um) | | `signoff run signoff/lna_core.toml` |
+| Core area, bounding box | 96,476 um2 (482 by 200 um) | | `signoff run signoff/lna_core.toml` |
 | Coil tolerance with every binding row met, tt and slow_hot | each coil within 30 % in any combination at Q 8, or at Q 6 or 10 at its value | | `make coil-tolerance` (runs/coil_tolerance.txt) |
 
 The extraction holds capacitance only. The wiring resistance in the `make leads` rows is the path table that layout/lna_core.py writes beside the GDS, put in series at each path's node of the extraction (doc/layout.md, Wiring). Every binding row holds there at the five corners.
