@@ -70,9 +70,9 @@ The drawn core alone is judged by `signoff run signoff/lna_core.toml`, whose ver
 
 The extraction holds capacitance only, so the resistance of the drawn wiring is in no signed-off figure. layout/lna_core.py adds up the resistance and current density of every path from the shapes that it draws and writes them into a path table beside the GDS (build/gds/lna_core.paths.txt). tests/test_layout.py holds each path to its budget (2 ohm for the base feed, 0.3 ohm for each emitter leg, 1 ohm for the collector, 1 ohm in series with Rf) and every wire and via to the kit's current density at 9.0 mA into the core and 2.5 mA in each cascode unit, in either gain. The ballast legs, the gain-step switches and ties, and the switch drivers have budgets of their own (doc/layout.md). The table gives 0.81 ohm for the base feed, 0.133 to 0.191 ohm for the emitter legs, 0.58 to 0.92 ohm for the collector and 0.275 ohm for the supply path at typical via resistance. `make leads` puts these resistances in series at their nodes of the extraction, at typical and at highest via resistance, and runs the sp, noise and ramp benches at the five corners (runs/leads.txt). Every binding row holds there. The worst NF is 2.61 dB at typical and 2.66 dB at highest via resistance (slow_hot), and the filter drop is 24.8 mV at most (slow_cold, highest).
 
-The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.19 mA at tt and 5.00 to 5.28 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
+The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld by up to 40 % in every sign combination, and by 10 % and to a Q of 6 and 10 one at a time, on the extraction at tt and slow_hot (runs/coil_tolerance.txt, recorded on the core before the modes and not run again since). Every binding row holds with each coil within 30 % of its value in any combination at a Q of 8, and with any one coil or all three at a Q of 6 or 10 at the nominal values. At 40 % S21 and S11 miss (doc/datasheet.md, Coil tolerance). The supply current is 5.19 mA at tt and 5.00 to 5.28 mA over the five corners, the power row's figure over the supply (`make supply-current`, runs/supply_current.txt).
 
-Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every row that they run is met there, the stretch row S22 included (runs/crossings.txt, doc/notes/crossings.md). `make tone-sweep` puts the input 1 dB compression point at -14.77 dBm at tt and between -14.03 and -15.11 dBm over the five corners (slow_cold the lowest) on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md). `make twotone` puts the transistors' IIP3 at -4.07 dBm at worst on the extraction (slow_cold, tones 1 MHz apart, -30 dBm per tone, level check against -40 dBm held), with the lower IM3 product 2.5 to 4.9 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md). That misses the design's aim of -4 dBm by 0.07 dB, and doc/notes/base-feed.md gives the attempts on Rfeed that led there.
+Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every row that they run is met there, the stretch row S22 included (runs/crossings.txt, doc/notes/crossings.md, recorded on the core before the modes and not run again since). `make tone-sweep` puts the input 1 dB compression point in high gain at -14.38 dBm at tt and between -13.74 and -14.81 dBm over the five corners (fast_cold the lowest) on the extraction, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md), and in low gain between -12.00 and -4.64 dBm (runs/tone_sweep_low.txt). `make twotone` puts the transistors' IIP3 at -4.07 dBm at worst on the extraction of the core before the modes (slow_cold, tones 1 MHz apart, -30 dBm per tone, level check against -40 dBm held), with the lower IM3 product 2.5 to 4.9 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md). That misses the design's aim of -4 dBm by 0.07 dB, and doc/notes/base-feed.md gives the attempts on Rfeed that led there.
 
 The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap, fault and aim with its reason: the kit's wide-metal space rules, the wire resistance that the extraction leaves out, the fault no_bleed, and the transistors' IIP3 aim at narrow tone spacing, which gates nothing.
 
@@ -85,7 +85,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, the rule margins, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep from -40 to 0 dBm at the five corners (runs/tone_sweep.txt), `make ratings` runs the ramp bench at supplies up to 2.05 V and the reference-current and temperature sweeps at the five corners (runs/ratings.txt), and both rewrite the datasheet's absolute maximum ratings. `make twotone` records the transistor and model two-tone at every corner and spacing at -30 and -40 dBm per tone (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. `make tone-sweep`, `make ratings`, `make twotone`, `make leads` and `make coil-tolerance` run JOBS simulations at a time, each on one ngspice thread, two unless the command line sets it (`make twotone JOBS=1`). While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
+`make gds` draws the core into build/gds/lna_core.gds, `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on the GDS and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep from -40 to 0 dBm at the five corners in each gain (runs/tone_sweep.txt and runs/tone_sweep_low.txt), `make ratings` runs the ramp bench at supplies up to 2.05 V and the reference-current and temperature sweeps at the five corners (runs/ratings.txt), and both rewrite the datasheet's absolute maximum ratings. `make twotone` records the transistor and model two-tone at every corner and spacing at -30 and -40 dBm per tone (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. `make tone-sweep`, `make ratings`, `make twotone`, `make leads` and `make coil-tolerance` run JOBS simulations at a time, each on one ngspice thread, two unless the command line sets it (`make twotone JOBS=1`). While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
 
 ## Touchstone files
 

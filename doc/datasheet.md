@@ -2,7 +2,7 @@
 
 ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) couples to 50 ohm, with a 1.5 kohm resistor (Rq) across the tank. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
 
-The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core Zopt is 42.6 - j5.3 ohm at 5.2 GHz and the NF at 50 ohm lies 0.022 dB above Fmin (`signoff sim signoff/lna.toml noiseparams --corner tt --samples 0 -j 1`, the run of `make circles`, not kept in runs/).
+The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core in high gain Zopt is 42.9 - j5.9 ohm at 5.2 GHz and the NF at 50 ohm lies 0.023 dB above Fmin (`signoff sim signoff/lna.toml noiseparams --corner tt --samples 0 -j 1`, the run of `make circles`, not kept in runs/).
 
 ## Changes from the CMOS design
 
@@ -59,22 +59,23 @@ The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, cap
 
 Beyond these limits the core may break down or its wiring may wear out early. Each rating holds with the other conditions in their operating ranges, and the figures of Results hold only within the operating conditions above.
 
-<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and runs/tone_sweep.txt -->
+<!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and the tone-sweep records -->
 | Parameter | Maximum | Criterion | Worst figure at the maximum; first miss above it | Run |
 |---|---|---|---|---|
 | Supply vdd | 1.95 V | Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it, at most BVCEO, 1.4 V | highest Vce 1.345 V (fast_hot); highest Vce 1.443 V at 2.05 V (fast_hot) | `make ratings` (ramp bench at 1.65 to 2.05 V, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
-| RF input power at rfin, 5.2 GHz | -22 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 6.7 mA | Q2 Vce 1.353 V (fast_cold); Q2 Vce 1.491 V at -20 dBm (fast_cold) | `make tone-sweep` (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
-| Reference current into iref | 330 uA | Core current at most 6.7 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 6.7 mA at 335.1 uA (fast_hot) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
-| Junction temperature | 105 C | The kit's current densities of the wiring, which hold for 11 years at 105 C | core current 5.056 mA (fast_cold), highest Vce 0.904 V (fast_cold) up to 105 C | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| RF input power at rfin, 5.2 GHz, high gain | -22 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 9 mA | Q2 Vce 1.328 V (fast_cold); Q2 Vce 1.453 V at -20 dBm (fast_cold) | `make tone-sweep` (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| RF input power at rfin, 5.2 GHz, low gain | -12 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 9 mA | core current 7.932 mA (fast_cold); core current 9.335 mA at -10 dBm (fast_cold) | `make tone-sweep`, low gain (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Reference current into iref | 450 uA | Core current at most 9 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 9 mA at 455.7 uA (fast_hot) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Junction temperature | 105 C | The kit's current densities of the wiring, which hold for 11 years at 105 C | core current 5.047 mA (fast_cold), highest Vce 0.881 V (fast_cold) up to 105 C | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 <!-- end of the written table -->
 
 The table is written into this page by doc/ratings_table.py, which `make ratings` and `make tone-sweep` run after their records, so a re-run refreshes it. Every figure in it is from the extracted core. The criteria are the least values that the kit rates for npn13G2 in its process specification (section 3.1, measured on a single emitter): BVCEO 1.4 V (1.6 V typical), BVCBO 3.8 V, BVEBO 1.0 V and at most 3.5 mA per emitter. The wiring's criterion is the kit's current density for metal and vias (section 2.15), which holds for 11 years at 105 C. The kit extracts its temperature coefficients from -40 to 125 C (section 1.2) and gives no other temperature rating.
 
 - Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current arrives after the supply and only the bleed holds the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only.
 - RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
-- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1, the lower bound. The sweep's mean base current is the only evidence, and it settles nothing. At fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.6% between -22 and -20 dBm while the core current rises by 3.7%, as its peak Vce goes from 1.353 to 1.491 V. It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, dominates the mean (up to 476 uA at 0 dBm) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.8 to 2.6 V peaks of a -10 dBm tone. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
-- A -10 dBm blocker cannot be rated in high gain. At -10 dBm Q2's peak Vce is 1.83 V (slow_hot) to 2.57 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). A low-gain mode, in which the cascode no longer builds the full collector swing, is what would carry such a blocker. This core has none.
-- Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 9.0 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. At the rating every emitter of Q1 and Qref carries about 0.17 mA, far under the kit's 3.5 mA.
+- Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1, the lower bound. The sweep's mean base current is the only evidence, and it settles nothing. In high gain at fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.2% between -22 and -20 dBm while the core current rises by 3.3%, as its peak Vce goes from 1.328 to 1.453 V (runs/tone_sweep.txt). It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, grows into the mean (up to 525 uA at 0 dBm, fast_hot) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.7 to 2.5 V peaks of a -10 dBm tone in high gain. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
+- Low gain and a strong blocker. In high gain at -10 dBm Q2's peak Vce is 1.73 V (slow_hot) to 2.48 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). In low gain three of Q2's four units are off and the dump units carry their share of the current into vtank, so the collector swings about 11 dB less. At -12 dBm, the low-gain rating, Q2's peak Vce is at most 1.220 V and the core current at most 7.932 mA (fast_cold). At -10 dBm Q2's peak Vce is at most 1.320 V at every corner, within BVCEO, and Q1's at most 0.931 V, but the core current at fast_cold is 9.335 mA, 4% above the 9.0 mA to which the wiring is sized, so -10 dBm is not rated in low gain either (runs/tone_sweep_low.txt). At 0 dBm the core current reaches 20.4 mA and Q2's Vce 1.797 V at fast_cold.
+- Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 9.0 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. The core current reaches 9.0 mA at 455.7 uA (fast_hot, the least of the five corners; 476.6 uA at slow_hot), so the rating is 450 uA. At the rating every emitter of Q1 and Qref carries about 0.22 mA, far under the kit's 3.5 mA.
 - Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
 
 No ESD, latch-up or storage rating is given, since no run and no figure of the kit covers them here.
@@ -123,18 +124,20 @@ The following figures are not rows of the specification. Each is from the extrac
 
 | Figure | tt | Other corners | Run |
 |---|---|---|---|
-| Fmin at 5.2 GHz | 1.62 dB | 2.27 dB at slow_hot | `signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`, as `make plots` runs it |
-| Zopt at 5.2 GHz | 42.6 - j5.3 ohm | 36.0 - j9.1 ohm at slow_hot | `signoff sim signoff/lna.toml noiseparams --corner CORNER --samples 0 -j 1` |
-| Rn at 5.2 GHz | 8.2 ohm | 10.6 ohm at slow_hot | the same noiseparams runs |
-| Maximum available gain at 5.2 GHz | 17.70 dB | 16.15 dB at slow_hot | `python -m ovafront circles` on the sp and noiseparams runs of the corner, as `make circles` runs it at tt |
-| NF with a conjugate-matched source at 5.2 GHz | 1.64 dB | 2.28 dB at slow_hot | the same circles runs |
-| Input 1 dB compression point | -14.77 dBm | -15.11 dBm at slow_cold, -14.24 dBm at slow_hot, -15.01 dBm at fast_cold, -14.03 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
-| Output 1 dB compression point | 1.86 dBm | 1.85 dBm at slow_cold, 0.54 dBm at slow_hot, 3.13 dBm at fast_cold, 2.31 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Fmin at 5.2 GHz | 1.68 dB | 2.37 dB at slow_hot | `signoff sim signoff/lna.toml noiseparams --corner CORNER --samples 0 -j 1` |
+| Zopt at 5.2 GHz | 42.9 - j5.9 ohm | 36.3 - j9.6 ohm at slow_hot | the same noiseparams runs |
+| Rn at 5.2 GHz | 8.5 ohm | 11.2 ohm at slow_hot | the same noiseparams runs |
+| Maximum available gain at 5.2 GHz | 17.11 dB | 15.54 dB at slow_hot | `python -m ovafront circles` on the sp and noiseparams runs of the corner, as `make circles` runs it at tt |
+| NF with a conjugate-matched source at 5.2 GHz | 1.68 dB | 2.37 dB at slow_hot | the same circles runs |
+| Input 1 dB compression point, high gain | -14.38 dBm | -14.44 dBm at slow_cold, -13.74 dBm at slow_hot, -14.81 dBm at fast_cold, -14.01 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Output 1 dB compression point, high gain | 1.65 dBm | 1.71 dBm at slow_cold, 0.34 dBm at slow_hot, 2.84 dBm at fast_cold, 1.90 dBm at fast_hot | `make tone-sweep` (runs/tone_sweep.txt) |
+| Input 1 dB compression point, low gain | -8.43 dBm | -12.00 dBm at slow_cold, -11.45 dBm at slow_hot, -5.23 dBm at fast_cold, -4.64 dBm at fast_hot | `make tone-sweep`, low gain (runs/tone_sweep_low.txt) |
+| Output 1 dB compression point, low gain | -3.96 dBm | -7.38 dBm at slow_cold, -8.82 dBm at slow_hot, 0.77 dBm at fast_cold, -0.32 dBm at fast_hot | `make tone-sweep`, low gain (runs/tone_sweep_low.txt) |
 | NF, 5.1 to 5.3 GHz, with the wiring resistance at typical via resistance | 1.80 dB | 2.61 dB at slow_hot | `make leads` (runs/leads.txt) |
 | NF, 5.1 to 5.3 GHz, with the wiring resistance at highest via resistance | 1.84 dB | 2.66 dB at slow_hot | `make leads` (runs/leads.txt) |
 | Supply filter drop with the wiring resistance at highest via resistance | 23.2 mV | 24.8 mV at slow_cold | `make leads` (runs/leads.txt) |
 | Core area, bounding box | 96,476 um2 (482 by 200 um) | | `signoff run signoff/lna_core.toml` |
-| Coil tolerance with every binding row met, tt and slow_hot | each coil within 30 % in any combination at Q 8, or at Q 6 or 10 at its value | | `make coil-tolerance` (runs/coil_tolerance.txt) |
+| Coil tolerance with every binding row met, tt and slow_hot | each coil within 30 % in any combination at Q 8, or at Q 6 or 10 at its value | | `make coil-tolerance` (runs/coil_tolerance.txt), core before the modes |
 
 The extraction holds capacitance only. The wiring resistance in the `make leads` rows is the path table that layout/lna_core.py writes beside the GDS, put in series at each path's node of the extraction (doc/layout.md, Wiring). Every binding row holds there at the five corners.
 
@@ -202,7 +205,7 @@ The bad-input bench ramps the supply over 5 to 6 us with en floating, with gain 
 
 ## Coil tolerance
 
-Lg, Le and Ld are the user's parts. `make coil-tolerance` runs the sp and noise testbenches on the extracted core at tt and at slow_hot, the worst corner for S21, S11 and NF, with the coils moved from the values above (runs/coil_tolerance.txt). Each variant runs in its own copy of the project with its own circuits/coils.spice. These were run:
+Lg, Le and Ld are the user's parts. `make coil-tolerance` runs the sp and noise testbenches on the extracted core at tt and at slow_hot, the worst corner for S21, S11 and NF, with the coils moved from the values above (runs/coil_tolerance.txt, recorded on the core before the modes and not run again since). Each variant runs in its own copy of the project with its own circuits/coils.spice. These were run:
 
 - each coil alone at plus and minus 10 %;
 - each coil alone, and all three together, at a Q of 6 and of 10, which a copy of coil_q8 takes as a parameter of its series resistor;
@@ -280,23 +283,23 @@ Every curve below is from the extracted core with its three coils, at the corner
 
 ![S-parameters from 4 to 6.5 GHz](plots/s_parameters_band.png)
 
-Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the corner with the most gain). The rows hold over 5.1 to 5.3 GHz only, which is shaded, and their limits are drawn over that band alone. S22 meets its stretch limit at every corner, -11.12 dB at worst (slow_hot). The drawn straps on coll and the cap corners move the tank's centre from about 4.9 to 5.3 GHz, and Rq lowers the tank's Q so that the output stays matched over that spread (doc/notes/s22-stretch.md).
+Both pictures are drawn from the sp.s2p of the sp testbench (`signoff sim benches/plots.toml sp --corner CORNER --samples 0 -j 1`) at tt, slow_hot (the worst corner for S21, S11 and S22) and fast_cold (the corner with the most gain), in high gain. The rows hold over 5.1 to 5.3 GHz only, which is shaded, and their limits are drawn over that band alone. S22 meets its stretch limit at every corner, -10.43 dB at worst (slow_hot). The drawn straps on coll and the cap corners move the tank's centre from about 4.9 to 5.3 GHz, and Rq lowers the tank's Q so that the output stays matched over that spread (doc/notes/s22-stretch.md).
 
 ### Stability
 
 ![Reverse isolation, Rollett K and |Delta| from 0.1 to 15 GHz](plots/stability.png)
 
-S12, Rollett K and |Delta| are drawn from the same sp.s2p files, over the sp testbench's own sweep of 1490 points from 0.1 to 15 GHz, the span over which the rows rollett_k and delta hold. Their limit, 1 for both, is drawn over that span. K is least at 15 GHz at each corner drawn (7.69 at tt, 7.68 at slow_hot and 7.28 at fast_cold), and |Delta| is greatest at 0.1 GHz (0.966, 0.956 and 0.970), where the gain is small and both ports reflect almost fully. Over the five corners both are worst at slow_cold (7.04 and 0.970), which is not drawn. S12 peaks with the tank, at -50.0 dB at tt (5.57 GHz), and the reverse isolation is at least 49.6 dB over the whole span (fast_cold at 5.87 GHz). doc/plots.py prints these figures from the sp runs, and they are not kept in runs/.
+S12, Rollett K and |Delta| are drawn from the same sp.s2p files, over the sp testbench's own sweep of 1490 points from 0.1 to 15 GHz, the span over which the rows rollett_k and delta hold. Their limit, 1 for both, is drawn over that span. K is least at 15 GHz at each corner drawn (7.42 at tt, 8.08 at slow_hot and 6.57 at fast_cold, the least of the five corners), and |Delta| is greatest at 0.1 GHz (0.967, 0.957 and 0.971), where the gain is small and both ports reflect almost fully. Over the five corners |Delta| is greatest at slow_cold (0.971 in Results), which is not drawn. S12 peaks with the tank, at -47.2 dB at tt (5.48 GHz), and the reverse isolation is at least 46.9 dB over the whole span (fast_cold at 5.79 GHz). doc/plots.py prints these figures from the sp runs, and they are not kept in runs/.
 
 ### Noise
 
 ![Noise figure and Fmin](plots/noise.png)
 
-The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.677 dB at tt and 2.437 dB at slow_hot, the same as the noise testbench (`signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`, not kept in runs/).
+The NF at 50 ohm is read from the noise.txt of the noise testbench at tt and slow_hot, at 21 points over 5.1 to 5.3 GHz, by the function of benches/post_noise.py that the noise row uses. The testbench covers this band only, so the curve is not drawn wider. Fmin is fitted by `ovafront noiseparams` at 5.1, 5.15, 5.2, 5.25 and 5.3 GHz (the noiseparams_band testbench, benches/noiseparams_band.sh). At 5.3 GHz the tool's own run at 50 ohm gives 1.737 dB at tt and 2.536 dB at slow_hot, the same as the noise testbench (`signoff sim benches/plots.toml noiseparams_band --corner CORNER --samples 0 -j 1`, not kept in runs/).
 
 ![Noise and available-gain circles at tt](plots/circles_tt.png)
 
-The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.098 at -141 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.079 at 165 degrees) both lie within 0.10 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
+The circles are drawn by `make circles` from the sp and noiseparams testbenches at tt in high gain (`signoff sim signoff/lna.toml sp --corner tt --samples 0` and the same for noiseparams) at 5.2 GHz. The noise circles lie 0.25, 0.5 and 1 dB above Fmin, and the available-gain circles 0.5, 1 and 2 dB under the maximum available gain. Gamma_opt (0.099 at -137 degrees) and the source reflection for a simultaneous conjugate match (Gamma_MS, 0.101 at -165 degrees) both lie within 0.11 of the centre of the chart, that is near 50 ohm (printed by `make circles`, not kept in runs/).
 
 ### Compression
 
@@ -304,7 +307,9 @@ The circles are drawn by `make circles` from the sp and noiseparams testbenches 
 
 ![Vce of Q1 and Q2 and Q2's base current against input power](plots/tone_sweep_vce.png)
 
-Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners on the extracted core. The 5.2 GHz tone steps from -40 to 0 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.2 dB of its small-signal value up to -20 dBm, and Q2 starts to saturate at the bottom of the collector swing from -18 dBm (doc/notes/tone-sweep.md). Q2's highest Vce passes BVCEO (1.4 V) from -20 dBm at fast_cold, -18 dBm at tt and slow_cold, -16 dBm at fast_hot and -14 dBm at slow_hot, and stays under BVCBO (3.8 V) up to 0 dBm. Q2's mean base current, from a copy of Rcb in the bench whose ends follow vtank and cbase, stays within 5% of its value at -40 dBm up to -22 dBm and then rises to 227 to 637 uA at 0 dBm, as Q2's base-collector junction conducts at the bottom of the swing.
+Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote from `signoff sim benches/tone_sweep.toml tone_sweep --corner CORNER --samples 0 -j 1` at the five corners on the extracted core in high gain, with en and gain at 1.2 V. The 5.2 GHz tone steps from -40 to 0 dBm in available input power. The open diamonds are the 1 dB compression points of the record. The gain stays within 0.2 dB of its small-signal value up to -20 dBm, and Q2 starts to saturate at the bottom of the collector swing from -18 dBm (doc/notes/tone-sweep.md). Q2's highest Vce passes BVCEO (1.4 V) from -20 dBm at fast_cold, -18 dBm at slow_cold, -16 dBm at tt and fast_hot and -14 dBm at slow_hot, and stays under BVCBO (3.8 V) up to 0 dBm (2.89 V at fast_cold). Q2's mean base current, from a copy of Rcb in the bench whose ends follow vtank and cbase, stays within 5% of its value at -40 dBm up to -22 dBm and then rises to 164 to 525 uA at 0 dBm, as Q2's base-collector junction conducts at the bottom of the swing.
+
+The same sweep in low gain (`make tone-sweep` with `--at gain_pin=0`, runs/tone_sweep_low.txt, not drawn) starts from 3.6 to 7.0 dB of gain. Q2's highest Vce stays under BVCEO up to -10 dBm at every corner (1.320 V at fast_cold) and reaches 1.26 to 1.80 V at 0 dBm, while the rectified core current climbs to 9.1 to 20.4 mA there; the core current, not Vce, sets the low-gain rating of -12 dBm (Absolute maximum ratings).
 
 ## Files for a simulator
 
