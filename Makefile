@@ -24,7 +24,17 @@ GDS := build/gds/lna_core.gds
 $(GDS): layout/lna_core.py $(wildcard circuits/*.spice) | setup
 	$(PYTHON) layout/lna_core.py $@
 
-gds: $(GDS)
+# The abstract of a drawn cell takes its ports and their order from the cell's schematic
+build/lef/%.lef: build/gds/%.gds circuits/%.spice layout/lef.py | setup
+	$(PYTHON) layout/lef.py $< $* $@ --schematic circuits/$*.spice
+
+ESD_GDS := build/gds/rf_esd.gds
+
+# The ESD cell's script also writes its own extracted netlist beside the GDS
+$(ESD_GDS): layout/rf_esd.py layout/lna_core.py circuits/rf_esd.spice | setup
+	$(PYTHON) layout/rf_esd.py $@
+
+gds: $(GDS) build/lef/lna_core.lef $(ESD_GDS) build/lef/rf_esd.lef
 
 layout-plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/plots/lna_core_layout.png
@@ -39,7 +49,7 @@ $(OSDI): model/lna_core.va
 model: $(OSDI)
 
 # The model against the transistors at every corner, with and without the Cdc fault
-model-record: setup $(GDS) $(OSDI)
+model-record: setup $(GDS) $(ESD_GDS) $(OSDI)
 	$(PYTHON) benches/model_record.py > build/model_record.txt
 	mv build/model_record.txt runs/model.txt
 	cat runs/model.txt
@@ -75,7 +85,7 @@ schematic-record: setup
 
 # NOISE AND GAIN CIRCLES AT TT
 SIM := build/signoff/lna.sim
-circles: $(GDS)
+circles: $(GDS) $(ESD_GDS)
 	signoff sim signoff/lna.toml sp --corner tt --samples 0
 	signoff sim signoff/lna.toml noiseparams --corner tt --samples 0
 	$(PYTHON) -m ovafront circles --s2p $(SIM).sp/spec/sp/tt/sp.s2p \
@@ -96,8 +106,9 @@ plots: circles layout-plot
 	$(PYTHON) doc/plots.py $(PLOTS) doc/plots
 
 # RULE MARGINS ON THE DRAWN CORE
-rules: $(GDS)
+rules: $(GDS) $(ESD_GDS)
 	$(PYTHON) layout/rules.py $(GDS)
+	$(PYTHON) layout/rules.py $(ESD_GDS)
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 # signoff sim exits 1 on a missed row as it does on a failed run, so its status is
@@ -117,7 +128,7 @@ crossings: setup
 # Both gains at every corner, JOBS runs at a time, each on one thread, and each keeps its
 # log and exit status, which the record refuses unless it is 0.
 TONE_SWEEP := build/tone_sweep
-tone-sweep: $(GDS)
+tone-sweep: $(GDS) $(ESD_GDS)
 	rm -rf $(TONE_SWEEP)
 	mkdir -p $(TONE_SWEEP)/high $(TONE_SWEEP)/low
 	for corner in $(CORNERS); do echo "high $$corner"; echo "low $$corner --at gain_pin=0"; done | \
@@ -136,7 +147,7 @@ tone-sweep: $(GDS)
 RATINGS := build/ratings
 RATING_SUPPLIES := 1.65,1.75,1.85,1.95,2.05
 RATING_TABLE := $(PYTHON) doc/ratings_table.py runs/ratings.txt runs/tone_sweep.txt doc/datasheet.md --low-gain runs/tone_sweep_low.txt
-ratings: $(GDS)
+ratings: $(GDS) $(ESD_GDS)
 	rm -rf $(RATINGS)
 	mkdir -p $(RATINGS)
 	printf '%s\n' $(CORNERS) | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
@@ -154,7 +165,7 @@ ratings: $(GDS)
 # stops nothing and the collector lists it with its reason. The record is printed
 # whatever the collector's status, which is 1 when a run could not be read.
 TWOTONE := build/twotone
-twotone: $(GDS) $(OSDI)
+twotone: $(GDS) $(ESD_GDS) $(OSDI)
 	rm -rf $(TWOTONE)
 	mkdir -p $(TWOTONE)
 	$(PYTHON) benches/twotone.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
@@ -176,13 +187,13 @@ twotone: $(GDS) $(OSDI)
 # start a thread for every core.
 LEADS := build/leads
 PATHS := build/gds/lna_core.paths.txt
-leads: $(GDS)
+leads: $(GDS) $(ESD_GDS)
 	rm -rf $(LEADS)
 	signoff extract signoff/lna_core.toml lna_core --out $(LEADS)/extract --to $(LEADS)/extracted
 	for variant in typ high; do \
 	    mkdir -p $(LEADS)/$$variant/build/gds $(LEADS)/$$variant/runs && \
 	    cp -r circuits benches signoff ovafront $(LEADS)/$$variant/ && \
-	    cp $(GDS) $(LEADS)/$$variant/build/gds/ && \
+	    cp $(GDS) $(ESD_GDS) $(ESD_GDS:.gds=.extracted.spice) $(LEADS)/$$variant/build/gds/ && \
 	    $(PYTHON) benches/leads.py netlist $(PATHS) $(LEADS)/extracted/lna_core.spice $$variant $(LEADS)/$$variant/lna_core.spice && \
 	    sed -i 's|^\[library\]$$|&\nextracted = "lna_core.spice"|' $(LEADS)/$$variant/signoff/lna.toml && \
 	    grep -q '^extracted = "lna_core.spice"$$' $(LEADS)/$$variant/signoff/lna.toml || exit 1; \
@@ -199,12 +210,12 @@ leads: $(GDS)
 # own copy of the project whose circuits/coils.spice holds its coils. Two runs go at a time,
 # each on one thread, and each keeps its log and exit status for the collector.
 COIL_TOLERANCE := build/coil_tolerance
-coil-tolerance: $(GDS)
+coil-tolerance: $(GDS) $(ESD_GDS)
 	rm -rf $(COIL_TOLERANCE)
 	for variant in $$($(PYTHON) benches/coil_tolerance.py variants); do \
 	    mkdir -p $(COIL_TOLERANCE)/$$variant/build/gds $(COIL_TOLERANCE)/$$variant/runs && \
 	    cp -r circuits benches signoff ovafront $(COIL_TOLERANCE)/$$variant/ && \
-	    cp $(GDS) $(COIL_TOLERANCE)/$$variant/build/gds/ && \
+	    cp $(GDS) $(ESD_GDS) $(ESD_GDS:.gds=.extracted.spice) $(COIL_TOLERANCE)/$$variant/build/gds/ && \
 	    $(PYTHON) benches/coil_tolerance.py edit $$variant $(COIL_TOLERANCE)/$$variant/circuits || exit 1; \
 	done
 	$(PYTHON) benches/coil_tolerance.py plan | OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
@@ -218,7 +229,7 @@ coil-tolerance: $(GDS)
 # noiseparams_band's fits at five frequencies in the band, for a user's own simulator.
 # The files are rebuilt on every run and never committed.
 TOUCHSTONE := build/touchstone
-touchstone: $(GDS)
+touchstone: $(GDS) $(ESD_GDS)
 	rm -rf $(TOUCHSTONE)
 	mkdir -p $(TOUCHSTONE)
 	for corner in $(CORNERS); do \
@@ -233,7 +244,7 @@ touchstone: $(GDS)
 # The ramp bench's power after the ramp over the corner's supply. Each run keeps its log
 # and exit status, so the collector lists a failed run.
 SUPPLY_CURRENT := build/supply_current
-supply-current: $(GDS)
+supply-current: $(GDS) $(ESD_GDS)
 	rm -rf $(SUPPLY_CURRENT)
 	mkdir -p $(SUPPLY_CURRENT)
 	for corner in $(CORNERS); do \

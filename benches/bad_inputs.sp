@@ -1,5 +1,6 @@
 * ovafront-lna pins left floating, toggled or overdriven around the supply ramp
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 * The supply ramps over 5 to 6 us and the reference with it, unless a run sets it later
@@ -23,7 +24,8 @@ vgain logic_gain 0 pwl(0 1.2 1 1.2)
 rgain logic_gain gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit collm vtank 0 lna_coils
+xcoils rfin pad emit collm vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 vcoll collm coll dc 0                       ; load coil current meter
 
 * Gear with a 5 ns step, because the HBT self-heating network stalls near zero current

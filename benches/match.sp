@@ -1,5 +1,6 @@
 * ovafront-lna input match quantities at the bias point
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -18,7 +19,8 @@ ren logic en 1k
 rgain logic gain 1k
 
 xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vdd 0 lna_pad
 
 * Q1 REPLICAS FOR H21
 * Four units as in the cascode, biased at Q1's own Vbe and Vce, with and without Cex

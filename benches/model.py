@@ -45,7 +45,8 @@ rgain gainlogic gain 1k
 """
 CORE = """\
 xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vdd 0 lna_pad
 """
 MODEL = "xdut rfin rfout vdd irefn 0 en gain lna_va\n"
 
@@ -89,6 +90,7 @@ def header(title, with_core):
         # operating point at fast_cold failed with the default and with ten times it
         lines += [f".include {os.environ['SIGNOFF_NETLIST']}", ".option gmin=1e-10"]
     lines.append(f".include {ROOT / 'circuits' / 'coils.spice'}")
+    lines.append(f".include {ROOT / 'circuits' / 'lna.spice'}")
     return "\n".join(lines) + "\n"
 
 
@@ -100,6 +102,9 @@ def model_header(title, folder):
             f".include {Path(folder) / 'model_params.spice'}\n"
             f".include {ROOT / 'model' / 'lna_core_va.spice'}\n"
             f".include {ROOT / 'circuits' / 'coils.spice'}\n"
+            # The ESD cell as the transistor decks simulate it, from the same netlist
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include {ROOT / 'circuits' / 'lna.spice'}\n"
             f".include {ROOT / 'model' / 'lna_va.spice'}\n")
 
 

@@ -1,5 +1,6 @@
 * ovafront-lna mode changes under a -30 dBm tone at 5.2 GHz
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 * Each run starts from the operating point of its first mode, and en, gain and the
@@ -28,7 +29,8 @@ rgain logic_gain gainr 1k
 vmgain gainr gain dc 0                      ; gain pin current meter
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 * Ten times ngspice's default gmin, because the extracted core found no operating point
 * in standby at tt and 1.65 V with the default, and gmin stepping from the first iteration

@@ -11,6 +11,7 @@ cat > "$netlist" <<EOF_NETLIST
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PWD/circuits/coils.spice
+.include $PWD/circuits/lna.spice
 
 vemf emf 0 dc {vdd}
 rsup emf supply 1
@@ -23,7 +24,8 @@ ren logic en 1k
 rgain logic gain 1k
 
 xdut ncore emit coll vtank nout vdd irefn 0 en gain lna_core
-xcoils nin ncore emit coll vtank 0 lna_coils
+xcoils nin npad emit coll vtank 0 lna_coils
+xpad npad ncore vdd 0 lna_pad
 rload nout 0 50 noisy=0
 EOF_NETLIST
 

@@ -4,12 +4,13 @@ import numpy as np
 
 from ovafront import errors, measure, post, worst, wrdata
 
-ORDERS = ("with", "before", "after")
+ORDERS = ("with", "before", "after", "open")
 VECTORS = ["time", "supply_emf", "reference", "vce_q1", "vce_q2", "core", "supply", "pin", "vtank"]
 RUN_LENGTH = 50e-6
 FINAL_WINDOW = 5e-6
 FINAL_BAND = 1e-6  # relative, for the end of a source's ramp
 STEP_BOUND = 10e-9  # the bench's largest time step
+OPEN_BOUND = 1e-9  # reference current of the disconnected network, in A
 
 
 def ramp_end(t, wave, name="supply EMF"):
@@ -40,6 +41,11 @@ def arrivals(run, order):
     """Ends of the supply ramp and of the reference's ramp, checked against the run's order."""
     t = run["time"]
     supply = ramp_end(t, run["supply_emf"])
+    if order == "open":
+        flowing = np.max(np.abs(run["reference"]))
+        if not flowing <= OPEN_BOUND:
+            raise errors.InputError("run open: the reference network carries %.4g A" % flowing)
+        return supply, None
     reference = ramp_end(t, run["reference"], "reference current")
     if order == "before":
         held = reference < supply - STEP_BOUND

@@ -1,5 +1,6 @@
-* ovafront-lna supply ramp with the reference current before, with and after it
+* ovafront-lna supply ramp with the reference current before, with and after it, and without it
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 * The supply ramps over 5 to 6 us. The reference PWL is set per run in .control.
@@ -23,7 +24,8 @@ ren logic en 1k
 rgain logic gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 * Gear with a bounded step, so that the cold ramps do not stall in the HBT self-heating network
 .option method=gear
@@ -78,5 +80,23 @@ let reference = i(vref)
 wrdata ramp_after.dat supply_emf reference vce_q1 vce_q2 core supply pin vtank
 let end_after_us = time[length(time) - 1] * 1e6
 echo "end_after_us = $&end_after_us"
+
+* REFERENCE NETWORK DISCONNECTED
+* The bleed alone holds Q1 here, the case of a supply that is up while the reference is absent.
+* rref would feed the mirror about 4 uA from vdd, so it is opened with the source.
+alter @iref[pwl] = [ 0 0 50u 0 ]
+alter rref 1e12
+tran 10n 50u 0 10n
+let vce_q1 = v(xdut.xcascode.mid) - v(emit)
+let vce_q2 = v(coll) - v(xdut.xcascode.mid)
+let core = i(vpin)
+let supply = -i(vemf)
+let pin = v(vdd)
+let vtank = v(vtank)
+let supply_emf = v(emf)
+let reference = i(vref)
+wrdata ramp_open.dat supply_emf reference vce_q1 vce_q2 core supply pin vtank
+let end_open_us = time[length(time) - 1] * 1e6
+echo "end_open_us = $&end_open_us"
 .endc
 .end

@@ -1,5 +1,6 @@
 * ovafront-lna bias against the reference current and the temperature
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -18,7 +19,8 @@ ren logic en 1k
 rgain logic gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * ovafront-lna standby, powered up with en low
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 * The supply ramps over 5 to 6 us. The reference network is set per run in .control.
@@ -20,7 +21,8 @@ vlogic logic 0 dc 1.2
 rgain logic gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 * UNIT TWINS
 * The extraction renumbers its devices, so a unit's current is read from a twin whose

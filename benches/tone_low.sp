@@ -1,5 +1,6 @@
 * ovafront-lna low gain under a -13 dBm tone at 5.2 GHz
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -22,7 +23,8 @@ ren logic en 1k
 rgain 0 gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 * UNIT TWINS
 * The extraction renumbers its devices, so a unit's current is read from a twin whose

@@ -1,5 +1,6 @@
 * ovafront-lna single-tone sweep, -40 to 0 dBm at 5.2 GHz
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -25,7 +26,8 @@ vgain logic_gain 0 dc {gain_pin}
 rgain logic_gain gain 1k
 
 xdut rfcore emit coll vtank rfout vddcore irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vddcore 0 lna_pad
 
 * TWIN OF RCB
 * Device currents cannot be probed in the extraction, whose devices are renumbered. This

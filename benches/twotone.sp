@@ -1,5 +1,6 @@
 * ovafront-lna two-tone, tones centred on 5.2 GHz
 .include circuits/coils.spice
+.include circuits/lna.spice
 
 * FIXTURE
 vemf emf 0 dc {vdd}
@@ -23,7 +24,8 @@ ren logic en 1k
 rgain logic gain 1k
 
 xdut rfcore emit coll vtank rfout vdd irefn 0 en gain lna_core
-xcoils rfin rfcore emit coll vtank 0 lna_coils
+xcoils rfin pad emit coll vtank 0 lna_coils
+xpad pad rfcore vdd 0 lna_pad
 
 * TOLERANCES
 * The IM3 products are a few microvolts at rfout, close to the default vntol (1 uV)

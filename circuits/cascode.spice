@@ -58,7 +58,7 @@ xqdb gnd gnd gnd gnd npn13G2 Nx=10
 
 * INPUT NETWORK
 xcdc rfin base cap_cmim w=51.6u l=51.6u     ; 4 pF, 7.7 ohm at 5.2 GHz
-xcex base emit cap_cmim w=17.6u l=17.6u     ; 0.46 pF, 0.5 pF with the drawn base and emitter straps, for IIP3 at fast_cold
+xcex base emit cap_cmim w=15.6u l=15.6u     ; 0.36 pF, 0.41 pF with the drawn straps; raises Ropt to meet the ESD cell's 85 fF at rfin
 
 * BLEED
 * Holds Q1 under 1.3 V when the reference current is absent or late, and opens in standby

@@ -25,7 +25,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R3
      - The IIP3 budget used EMF squared over 2R rather than the available power, EMF squared over 8R, so it was 6 dB optimistic. The worst corner is fast_cold, and with 0.3 pF of Cex the margin is about 0 dB.
      - risks iip3
-     - Cex and the drawn straps make 0.5 pF at 5 mA. The model's IIP3, in available input power per tone, is -3.36 dBm at slow_hot, its worst corner, and -0.19 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml``). The transistors' is -4.07 dBm at worst (slow_cold, tones 1 MHz apart) and highest at fast_cold (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 10 dB.
+     - Cex and the drawn straps made 0.5 pF at 5 mA, and make about 0.41 pF since the ESD cell joined the input (R38). The model's IIP3, in available input power per tone, is -3.51 dBm at slow_hot, its worst corner, and -1.73 dBm at fast_cold (model bench at every corner, ``signoff run signoff/lna.toml`` with the ESD cell). The transistors' was -4.07 dBm at worst (slow_cold, tones 1 MHz apart) and highest at fast_cold on the core before the modes (runs/twotone.txt), so fast_cold is not the worst corner and the margin to -14 dBm is about 10 dB.
      - model bench iip3_dbm at every corner; ``make twotone`` on the extracted core. tests/test_twotone.py reads a known intercept in available power within 0.01 dB, and an EMF twice as large reads 6 dB higher there.
    * - R4
      - Q1's square-law term mixes down to the 10 MHz tone spacing, where the base sees about 3 kohm at -50 degrees instead of 5 kohm at DC. A cubic term fitted from one tone misses IIP3 by 1 to 3 dB.
@@ -36,7 +36,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - With the supply up and the reference absent or late, Q2 pulls the middle node up and Q1 sits at 1.4 to 1.58 V at fast_hot.
      - risks vce_peak
      - A 20 kohm rhigh bleed from the middle node to gnd gives Q1 a floor current of its own. Without it, vce_peak was 1.3037 V at fast_hot on the first drawn core and is 1.2940 V on the core as built (``signoff run signoff/lna.toml --only faults``, which applies tests/faults/no_bleed.patch and rebuilds the GDS, and signoff/pending), less than the case feared, because the 200 kohm across the reference source still feeds the mirror. With it, 1.053 V at fast_hot on the extracted core (``signoff run signoff/lna.toml``) and on the schematic (runs/schematic_rows.txt).
-     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after; vce_peak_v is the worst of the three. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the first drawn core it failed at fast_hot by 3.7 mV at 1.3037 V. On the redrawn core it reads 1.2969 V, 3.1 mV under the limit, and is not caught, so the faults check of ``signoff run signoff/lna.toml`` is open and signoff/pending lists lna:faults:no_bleed. The design is not weakened to catch it.
+     - ramp bench with the reference arriving with the supply, 5 us before and 20 us after, and with the reference network open (R34); vce_peak_v is the worst of the four. The planted fault tests/faults/no_bleed.patch must fail vce_peak. On the first drawn core it failed at fast_hot by 3.7 mV at 1.3037 V. On the redrawn core it reads 1.2969 V, 3.1 mV under the limit, and is not caught, so the faults check of ``signoff run signoff/lna.toml`` is open and signoff/pending lists lna:faults:no_bleed. The design is not weakened to catch it.
    * - R6
      - The cold ramps start from zero current at -40 C, where the kit's HBT self-heating network can stall ngspice, which voids the ramp rows at two corners.
      - risks the ramp rows
@@ -160,7 +160,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R29
      - A MOS switch in series with each switched base puts its resistance where Ccb makes an RF ground: an estimated low-gain NF of 9.18 dB at slow_hot, and high-gain K and S11 degraded by the switches.
      - low-gain NF fails, locked K and S11 at risk
-     - Each switched group of bases has its own 2 pF cmim to gnd behind its switch (xcq2, xcdump), and the switch is the 120 um PMOS of an inverter between cbase and mid. High-gain K is 6.57 at least (fast_cold), S11 -12.96 dB at worst (slow_hot), and the low-gain NF 7.30 dB (slow_hot). The same rows without the switches were not run on this core.
+     - Each switched group of bases has its own 2 pF cmim to gnd behind its switch (xcq2, xcdump), and the switch is the 120 um PMOS of an inverter between cbase and mid. On the extracted core with the ESD cell, high-gain K is 6.43 at least (fast_cold), S11 -12.67 dB at worst (fast_cold), and the low-gain NF 7.32 dB (slow_hot) (``signoff run signoff/lna.toml``). On the schematic without wire loads, the sp bench at the five corners puts K at 8.07 at least and S11 at -11.04 dB at worst (both fast_cold), and in a scratch copy with xpq2 replaced by a 1 mohm short and xnq2 and xpdump left out, at 15.21 at least (slow_cold) and -10.77 dB (fast_cold). The switches halve K and leave S11 within 0.3 dB.
      - rollett_k, s11 and low_nf at the five corners.
    * - R30
      - A 1.2 V pin cannot switch a PMOS that passes cbase (1.62 V at fast_hot), and a tie from a base to mid gets 0.31 V of Vgs, so the dump units conduct in high gain.
@@ -182,3 +182,33 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - standby rows fail or pass by the holder's luck
      - Rcb stays connected in standby. The pull-down xnoff is sized at 180 to 530 ohm over the corners, and the holder's gates sit at vdd so that it sinks 0.2 to 0.7 uA in every mode. Q1 carries at most 0.00012 uA in standby (slow_hot). A power-up with en floating is one of the bad-input cases, whose highest Vce is 1.239 V (fast_hot).
      - standby_q1 and the bad_input rows at the five corners.
+   * - R34
+     - The planted fault no_bleed no longer bit: the ramp's late reference keeps the fixture's 200 kohm, which feeds the mirror about 4 uA, so the bleed's own case, a supply up with no reference at all, was never simulated.
+     - a planted fault uncaught
+     - The ramp bench has a fourth run with the reference network open (source at zero, the fixture's 200 kohm at 1 Tohm) and en high for the whole 50 us, in vce_peak. With the bleed Q1 reads 1.054 V there at fast_hot. Without it Q1 reads 1.2115 V at fast_hot and at most that over the five corners, because the standby holder at mid, whose gates sit at vdd in every mode (R33), sinks 0.2 to 0.7 uA and holds Q1 a Vbe under cbase. The fault is not caught, the design is not changed to catch it, and signoff/pending lists lna:faults:no_bleed with these figures (doc/notes/ramp.md).
+     - ramp bench at the five corners (vce_q1_open_v); the faults check of ``signoff run signoff/lna.toml``; tests/test_post_ramp.py refuses an open run that carries a reference current.
+   * - R35
+     - The coil tolerance was stated for each coil within 30 % "in any combination", but the runs moved every coil by the same step in every sign combination, and 10 % one coil at a time. Several documents kept figures of earlier records.
+     - claims beyond the runs
+     - The datasheet states what ``make coil-tolerance`` runs, every sign combination of equal steps of 10 to 40 % and each coil alone at 10 %, and gives the tolerance in those terms. Records run again on the core with the ESD cell are named, and those that were not say so.
+     - runs/coil_tolerance.txt.
+   * - R36
+     - Diodes drawn inside lna_core would stop every bench, since Magic cannot extract the kit's ESD devices.
+     - sign-off cannot run
+     - The diodes form the leaf cell rf_esd (layout/rf_esd.py, circuits/rf_esd.spice), which signs off on the netlist that its layout script writes: the two diodes as drawn and the wiring capacitance of its metal from the kit's Magic extraction values. It holds 71.4 fF of wiring against Magic's 54.6 fF, matches its schematic in the kit's LVS deck, passes DRC, and has its own configuration, signoff/rf_esd.toml, with the row esd_cap. lna_core stays Magic's extraction, and circuits/lna.spice joins the two by lna_pad, which every bench of signoff/lna.toml instantiates.
+     - ``signoff run signoff/rf_esd.toml`` (drc, lvs, pex, lef, esd_cap at the five corners, 80.2 to 86.5 fF against 92 fF); every bench of ``signoff run signoff/lna.toml`` with rf_esd listed; tests/test_rf_esd.py.
+   * - R37
+     - diodevdd's cathode on vtank would send a 2 kV HBM zap through Rf and the supply path onto Q1 and Q2.
+     - ESD destroys the cascode
+     - diodevdd's cathode is rf_esd's vdd pin, which joins lna_core's vdd, never vtank, with the reason beside it in circuits/rf_esd.spice. The psrr row with the diodes in is 41.43 dB at worst (slow_hot).
+     - psrr at the five corners in ``signoff run signoff/lna.toml``; lvs of rf_esd.
+   * - R38
+     - With the diodes, S11 at slow_hot moved from -14.09 to -11.79 dB, and at Lg +30 %, Le -30 % and Ld -30 % to -7.34 dB, so the published coil tolerance became false.
+     - a published tolerance false; S11 margin
+     - The cell, with the esd PCell's own metal, adds 80 to 87 fF and the route 10 fF, more than the review counted. Lg and Le alone could not meet an NF of 1.75 dB at tt and S11 of -12 dB at every corner together, so Cex went from 0.46 to 0.36 pF, Lg from 1.4 to 1.2 nH and Le from 0.25 to 0.3 nH (doc/notes/esd.md). S11 is -12.67 dB at worst (fast_cold) and -14.80 dB at tt, the NF 1.66 dB at tt and 2.38 dB at slow_hot, and every binding row holds at the five corners and over mismatch.
+     - sp and noise at the five corners and s21_mismatch in ``signoff run signoff/lna.toml``; ``make leads`` (runs/leads.txt); ``make coil-tolerance`` (runs/coil_tolerance.txt).
+   * - R39
+     - The plan gave each diode 200 to 290 ohm of series resistance, but ngspice divides rs by the area.
+     - untrue figures in the plan
+     - Each diode is 20.7 fF behind 8.3 ohm (diodevdd, 1.5 V reverse) and 33.0 fF behind 5.7 ohm (diodevss, 0 V) at tt, and the cell's cost is detuning. At the design taken, the cell moves the NF from 1.51 to 1.66 dB at tt and from 2.17 to 2.38 dB at slow_hot (doc/notes/esd.md).
+     - doc/notes/esd.md, from the sp and noise benches with and without the cell.

@@ -385,6 +385,10 @@ pre_osdi {osdi}
 .include {ROOT / 'circuits' / 'coil_q8.spice'}
 .include {ROOT / 'circuits' / 'coils.spice'}
 .include {ROOT / 'model' / 'lna_va.spice'}
+* ESD cell and route as a wire
+.subckt lna_pad pad rfcore vdd gnd
+vwire pad rfcore dc 0
+.ends lna_pad
 vsupply vdd 0 dc 1.5
 vref refsupply 0 dc 1.5
 iref refsupply irefn dc 250u

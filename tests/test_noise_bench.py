@@ -9,7 +9,7 @@ from bench_post import ROOT, run_post
 T0 = 290.0
 LOSS = 2.0  # 3.01 dB pad
 
-# matched T pad of loss LOSS in 50 ohm, in place of the core, and coils that are plain wires
+# matched T pad of loss LOSS in 50 ohm, in place of the core, and coils and ESD cell that are plain wires
 K = math.sqrt(LOSS)
 PAD = f"""
 .subckt lna_core rfin emit coll vtank rfout vdd iref gnd en gain
@@ -25,6 +25,9 @@ rgain gain gnd 1k noisy=0
 .subckt lna_coils rfin rfcore emit coll vtank gnd
 vwire rfin rfcore dc 0
 .ends lna_coils
+.subckt lna_pad pad rfcore vdd gnd
+vwire pad rfcore dc 0
+.ends lna_pad
 """
 
 

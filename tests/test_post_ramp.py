@@ -21,9 +21,9 @@ RAMP_START = 5e-6
 RAMP_END = 6e-6
 VDD = 1.5
 REFERENCE = 250e-6
-REFERENCE_RAMPS = {"with": (5e-6, 6e-6), "before": (0.0, 1e-6), "after": (25e-6, 26e-6)}
+REFERENCE_RAMPS = {"with": (5e-6, 6e-6), "before": (0.0, 1e-6), "after": (25e-6, 26e-6), "open": None}
 CORE_FINAL = 5e-3
-SETTLE_TAU = {"with": 1e-6, "before": 0.4e-6, "after": 0.7e-6}
+SETTLE_TAU = {"with": 1e-6, "before": 0.4e-6, "after": 0.7e-6, "open": 2e-6}
 SUPPLY_FINAL = 5.2e-3
 DROP = 21.5e-3
 
@@ -44,9 +44,12 @@ def record(order, q1_peak=0.8, q2_peak=0.7, peak_time=10e-6, end=50e-6, referenc
     """
     t = np.linspace(0, end, int(round(end / 10e-9)) + 1)
     emf = ramp(t, RAMP_START, RAMP_END, VDD)
-    reference_start, reference_end = reference_ramp or REFERENCE_RAMPS[order]
-    reference = ramp(t, reference_start, reference_end, REFERENCE)
-    start = max(RAMP_END, REFERENCE_RAMPS[order][1])
+    reference_ramp = reference_ramp or REFERENCE_RAMPS[order]
+    if reference_ramp is None:
+        reference = np.zeros_like(t)
+    else:
+        reference = ramp(t, *reference_ramp, REFERENCE)
+    start = max(RAMP_END, REFERENCE_RAMPS[order][1]) if REFERENCE_RAMPS[order] else RAMP_END
     after = np.clip(t - start, 0, None)
     core = np.where(t < start, 0.02 * CORE_FINAL, CORE_FINAL * (1 + 0.1 * np.exp(-after / SETTLE_TAU[order])))
     supply = np.where(t < 40e-6, 2 * SUPPLY_FINAL, SUPPLY_FINAL)
@@ -136,13 +139,15 @@ def test_settling_counts_from_the_later_edge(tmp_path, order, figure, wrong_star
     assert figures[figure] == pytest.approx(settle(order), rel=1e-3)
 
 
-# WORST OF THE THREE ORDERS
+# WORST OF THE FOUR RUNS
 
 @pytest.mark.parametrize("peaks", [
     {"with": (0.9, 0.7), "before": (0.8, 0.7), "after": (1.2, 0.7)},
     {"with": (1.2, 0.7), "before": (0.8, 0.7), "after": (0.9, 0.7)},
     {"with": (0.7, 0.9), "before": (0.7, 1.2), "after": (0.7, 0.8)},
     {"with": (0.7, 0.8), "before": (0.7, 0.9), "after": (1.2, 0.7)},
+    {"with": (0.9, 0.7), "before": (0.8, 0.7), "after": (0.9, 0.7), "open": (1.2, 0.7)},
+    {"with": (0.7, 0.8), "before": (0.7, 0.9), "after": (0.7, 0.8), "open": (0.7, 1.2)},
 ])
 def test_vce_peak_is_the_highest_of_either_device_in_any_order(tmp_path, peaks):
     write_all(tmp_path, peaks)
@@ -167,6 +172,21 @@ def test_run_in_the_wrong_order_fails(tmp_path, order, reference_ramp):
         post_ramp.figures(str(tmp_path))
 
 
+@pytest.mark.parametrize("reference_ramp", [REFERENCE_RAMPS["with"], REFERENCE_RAMPS["after"], (40e-6, 41e-6)])
+def test_open_run_with_a_reference_fails(tmp_path, reference_ramp):
+    write_all(tmp_path)
+    write(tmp_path, "open", record("open", reference_ramp=reference_ramp))
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
+def test_open_run_with_its_reference_swapped_for_another_fails(tmp_path):
+    write_all(tmp_path)
+    write(tmp_path, "with", record("open"))
+    with pytest.raises(InputError):
+        post_ramp.figures(str(tmp_path))
+
+
 def test_early_and_late_runs_swapped_fail(tmp_path):
     write_all(tmp_path)
     write(tmp_path, "before", record("after"))
@@ -177,9 +197,10 @@ def test_early_and_late_runs_swapped_fail(tmp_path):
 
 # BAD INPUT
 
-def test_missing_run(tmp_path):
+@pytest.mark.parametrize("order", ["before", "open"])
+def test_missing_run(tmp_path, order):
     write_all(tmp_path)
-    (tmp_path / "ramp_before.dat").unlink()
+    (tmp_path / ("ramp_%s.dat" % order)).unlink()
     with pytest.raises(InputError):
         post_ramp.figures(str(tmp_path))
 

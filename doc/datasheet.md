@@ -1,8 +1,8 @@
 # ovafront-lna datasheet
 
-ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) couples to 50 ohm, with a 1.5 kohm resistor (Rq) across the tank. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic.
+ovafront-lna is a 5.2 GHz low-noise amplifier on IHP SG13G2 for the receiver of a wireless microcontroller. It is a cascode of npn13G2 heterojunction bipolar transistors with inductive degeneration. Q1 (four units of ten emitters at about 5 mA) is the common-emitter stage, with the emitter coil Le and the base coil Lg. Q2 (four units) is the common-base stage on top of it and drives the load coil Ld, which a capacitive tap (C1, C2) couples to 50 ohm, with a 1.5 kohm resistor (Rq) across the tank. A mirror sets Q1's current at 20 times a 250 uA reference, Q2's base is biased from the filtered supply through an RC network, and an RC filter isolates the amplifier from the supply that it shares with digital logic. The kit's ESD diodes protect the RF input in a cell of their own, rf_esd, which sits at the pad.
 
-The input is designed for a simultaneous noise and power match at 5.2 GHz. The emitter length of Q1, its current density and 0.5 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm. The 0.5 pF is the capacitor Cex, drawn at 0.46 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation. At tt on the extracted core in high gain Zopt is 42.9 - j5.9 ohm at 5.2 GHz and the NF at 50 ohm lies 0.023 dB above Fmin (`signoff sim signoff/lna.toml noiseparams --corner tt --samples 0 -j 1`, the run of `make circles`, not kept in runs/).
+The input is designed for a simultaneous noise and power match at 5.2 GHz, seen through Lg and the ESD cell's 85 fF at the pad. The emitter length of Q1, its current density and about 0.41 pF across its base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at the source. The 0.41 pF is the capacitor Cex, drawn at 0.36 pF, with about 50 fF from the drawn straps between base and emitter (doc/layout.md). Le then sets the real part of the input impedance, which is about omega_T Le plus the base and coil resistance, and Lg cancels the reactance. doc/match.md gives the derivation, and doc/notes/esd.md the re-centring for the ESD cell. At tt on the extracted core in high gain Zopt is 40.9 + j0.9 ohm at 5.2 GHz and the NF at 50 ohm lies 0.023 dB above Fmin (`signoff sim signoff/lna.toml noiseparams --corner tt --samples 0 -j 1`, the run of `make circles`, not kept in runs/).
 
 ## Changes from the CMOS design
 
@@ -10,17 +10,17 @@ The design starts from the inductively degenerated cascode LNA of Design example
 
 - The MOS pair is replaced by npn13G2 transistors, because these HBTs reach 5.2 GHz with lower noise than the MOS devices of the SG13G2 PDK.
 - The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles.
-- The CMOS design tunes its pad capacitors to reach its match (Section 3), and its authors note that these cannot be held to such precision on silicon. They are gone. Lg and Le alone set the input match, and Cex sets the linearity and, with Q1's size, the noise optimum.
+- The CMOS design tunes its pad capacitors to reach its match (Section 3), and its authors note that these cannot be held to such precision on silicon. They are gone. Lg and Le set the input match around the fixed capacitance of the ESD cell, and Cex sets the linearity and, with Q1's size, the noise optimum.
 - Lg, Le and Ld are lumped models with a Q of 8 at 5.2 GHz, placed outside the drawn core. Their loss counts in every figure of this datasheet.
 - An RC supply filter (Rf of 4.35 ohm rppd, Cf of fifteen 6.35 pF cap_cmim units, 95 pF in all) is added, because the amplifier sits beside digital logic. Its drop is held under 60 mV, since the headroom at 1.35 V and -40 C is tight.
 
 ## Pins
 
-The IP is the drawn core lna_core. The three coils connect to its pins outside the core.
+The IP is two drawn cells, the core lna_core and the ESD cell rf_esd, which is placed at the RF input pad. The three coils connect to the core's pins outside it, and Lg reaches the pad. circuits/lna.spice joins the two cells as every testbench simulates them.
 
 | Pin | Function | Connection |
 |---|---|---|
-| rfin | RF input, Cdc's top plate | from the 50 ohm source through Lg |
+| rfin | RF input, Cdc's top plate | from the pad and rf_esd's rfin, by the route below |
 | emit | Q1's emitters | to ground through Le |
 | coll | cascode collector, to C1 | to vtank through Ld |
 | vtank | filtered supply | feeds Ld and Rq |
@@ -33,9 +33,17 @@ The IP is the drawn core lna_core. The three coils connect to its pins outside t
 
 | Coil | Value | Between | Loss at 5.2 GHz |
 |---|---|---|---|
-| Lg | 1.4 nH | source and rfin | 5.7 ohm in series |
-| Le | 0.25 nH | emit and gnd | 1.02 ohm in series |
+| Lg | 1.2 nH | source and the pad | 4.9 ohm in series |
+| Le | 0.3 nH | emit and gnd | 1.23 ohm in series |
 | Ld | 2 nH | vtank and coll | 8.2 ohm in series (about 520 ohm in parallel) |
+
+| rf_esd pin | Function | Connection |
+|---|---|---|
+| rfin | the pad's node, on Metal3 | the pad, Lg, and lna_core's rfin by the route |
+| vdd | cathode of diodevdd_2kv and guard ring of diodevss_2kv | lna_core's vdd, never vtank |
+| gnd | anode of diodevss_2kv and guard ring of diodevdd_2kv | gnd |
+
+The route from rf_esd's rfin to lna_core's rfin is at most 100 um of TopMetal2 at least 10 um wide, about 0.2 ohm with its vias and 10 fF, and the testbenches hold it as those two values (lna_pad in circuits/lna.spice). The chip's supply clamp between vdd and gnd completes the ESD path, since neither cell has one. The cell adds 80.2 to 86.5 fF at the pad over the five corners (esd_cap row of `signoff run signoff/rf_esd.toml`), which the input match is centred around.
 
 Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circuits/coil_q8.spice), and the same resistance sets its DC drop. The Q of 8 thus holds at 5.2 GHz only and rises in proportion to frequency. The coils that every binding row tolerates are given under Coil tolerance below.
 
@@ -311,9 +319,11 @@ Both pictures are drawn from runs/tone_sweep.txt, which `make tone-sweep` wrote 
 
 The same sweep in low gain (`make tone-sweep` with `--at gain_pin=0`, runs/tone_sweep_low.txt, not drawn) starts from 3.6 to 7.0 dB of gain. Q2's highest Vce stays under BVCEO up to -10 dBm at every corner (1.320 V at fast_cold) and reaches 1.26 to 1.80 V at 0 dBm, while the rectified core current climbs to 9.1 to 20.4 mA there; the core current, not Vce, sets the low-gain rating of -12 dBm (Absolute maximum ratings).
 
-## Files for a simulator
+## Files for an integrator
 
-`make touchstone` writes one Touchstone file for each corner into build/touchstone (lna_CORNER.s2p). Each holds the S-parameters of the sp testbench from 0.1 to 15 GHz and a noise block with the noise parameters of the noiseparams_band testbench at five frequencies from 5.1 to 5.3 GHz, both on the extracted core with its three coils, port 1 being the source side of Lg. The files are generated on every run and not kept. README.md says how to use them.
+`make gds` draws build/gds/lna_core.gds and build/gds/rf_esd.gds, writes rf_esd's extracted netlist beside its GDS, and writes a LEF abstract of each cell into build/lef (layout/lef.py). Each abstract is a CLASS BLOCK whose size is the cell's bounding box, with each port as a PIN on the metal of its label (en and gain included) and every other metal shape as an OBS. The lef check of `signoff run` passes on both cells (lna_core 481.9 by 200.2 um with 10 pins, rf_esd 22.52 by 37.05 um with 3 pins).
+
+`make touchstone` writes one Touchstone file for each corner into build/touchstone (lna_CORNER.s2p). Each holds the S-parameters of the sp testbench from 0.1 to 15 GHz and a noise block with the noise parameters of the noiseparams_band testbench at five frequencies from 5.1 to 5.3 GHz, both on the extracted core with its three coils, the ESD cell and its route, port 1 being the source side of Lg. The files are generated on every run and not kept. README.md says how to use them.
 
 ## Open items
 

@@ -124,6 +124,24 @@ layout/rules.py measures both rules on the built GDS. It takes the space beside 
 
 No Metal1 to Metal3 shape is wider than 10 um, the Metal4 sheet's nearest neighbour is the en_v line, and the core has no TopMetal2. The farthest nact_fet point that LU.b measures lies in the holder's upper device, whose nearest tie is the column's top strip.
 
+## ESD cell
+
+rf_esd is drawn by layout/rf_esd.py beside the core, as a leaf cell of its own that the integrator places at the RF pad. It is 22.52 by 37.05 um (834 um2). From left to right it holds the gnd strap, diodevss_2kv (mirrored), the rfin strap, diodevdd_2kv and the vdd strap, each diode drawn by the kit's esd PCell. With 0.6 um between the two diodes their pad strips land on each other and form the rfin strap. diodevss's n-type guard ring joins vdd and diodevdd's p-type ring joins gnd, each through a Metal2 bar 1.35 um wide with Via1 over the ring's Metal1. The ports are labelled on Metal3 at the centre of each strap, so the pad's stack comes down onto rfin from above.
+
+Each ESD path is sized for a 2 kV HBM pulse, about 1.33 A at its peak. Every strap runs on Metal2 and Metal3 together, as wide as the diode terminal that it lies on and over its whole length.
+
+| Path | Metal2 and Metal3 strap | Via2 cuts | Terminal |
+|---|---|---|---|
+| rfin | 3.60 um wide | 364 | each diode's pad terminal, 3.60 by 21.56 um |
+| vdd | 3.60 um wide | 567 | diodevdd's vdd terminal, 3.60 by 29.60 um |
+| gnd | 3.60 um wide | 567 | diodevss's vss terminal, 3.60 by 29.60 um |
+
+Magic cannot extract the kit's ESD devices, so the script also writes build/gds/rf_esd.extracted.spice, the netlist on which the cell signs off. It holds the two diodes as drawn, checked against circuits/rf_esd.spice, and the capacitance of the drawn metal of each net to the substrate (on gnd) and between nets, from the nominal area, edge and sidewall values of the kit's Magic extraction rules. That is 19.7 fF from rfin to gnd, 10.3 fF from rfin to vdd and 41.5 fF from vdd to gnd, 71.4 fF in all against the 54.6 fF that Magic finds, and almost all of it is the PCell's own combs and rings. `signoff run signoff/rf_esd.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match of 2 devices and 3 ports in the kit's deck, and its esd_cap row met at the five corners. `make rules` also runs layout/rules.py on its GDS.
+
+## Abstracts
+
+layout/lef.py writes a LEF abstract of each drawn cell from its GDS, build/lef/lna_core.lef and build/lef/rf_esd.lef, and `make gds` runs it. It takes the ports and their order from the cell's subcircuit, so the emitter nets that are labelled inside lna_core for LVS do not become pins. Metal is taken as the kit's LVS deck takes it (drawn with fill, less slits). The merged piece of metal under each port's label becomes its PIN, and every other piece becomes an OBS, so every shape lies under exactly one of them. The coordinates stay in the GDS's frame, with an ORIGIN that puts the bounding box at zero. The lef check of `signoff run` passes on both cells, and tests/test_lef.py checks the writer on small drawn cases and on bad inputs.
+
 ## Cost of the layout
 
 The extraction (`signoff extract signoff/lna_core.toml lna_core`, the netlist that the benches simulate) puts 102 fF of wiring on base, 91 fF on emit, 66 fF on coll and 84 fF on the middle node, with 13 to 14 fF on each unit's emitter net between its ballast and the unit. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. The 26 fF from coll to gnd and 17 fF from coll to Q2's four emitter nets tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them.
