@@ -52,6 +52,8 @@ def faulted_copy():
         subprocess.run(["patch", "-p1", "--quiet"], cwd=SCRATCH, stdin=patch, check=True)
     subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "layout/lna_core.py", "build/gds/lna_core.gds"],
                    cwd=SCRATCH, check=True, capture_output=True)
+    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "layout/rf_esd.py", "build/gds/rf_esd.gds"],
+                   cwd=SCRATCH, check=True, capture_output=True)
     return SCRATCH
 
 

@@ -180,12 +180,12 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R33
      - A 1.9 kohm mirror pull-down leaves Q1 at 2.49 uA at fast_hot, and with Rcb opened cbase follows Ccb's charge for milliseconds while Q1's Vce climbs toward 1.3 V, by an amount set by the holder.
      - standby rows fail or pass by the holder's luck
-     - Rcb stays connected in standby. The pull-down xnoff is sized at 180 to 530 ohm over the corners, and the holder's gates sit at vdd so that it sinks 0.2 to 0.7 uA in every mode. Q1 carries at most 0.00012 uA in standby (slow_hot). A power-up with en floating is one of the bad-input cases, whose highest Vce is 1.239 V (fast_hot).
-     - standby_q1 and the bad_input rows at the five corners.
+     - Rcb stays connected in standby. The pull-down xnoff is sized at 180 to 530 ohm over the corners, and the holder's gates sit at vdd so that it sinks 0.2 to 0.7 uA in every mode. Q1 carries at most 0.00012 uA in standby (slow_hot). The standby bench powers the core up with en low at each corner's supply, and its highest Vce is 1.228 V (fast_hot, 1.65 V), held to 1.3 V by the row standby_vce. A power-up with en floating is one of the bad-input cases, whose highest Vce is 1.239 V (fast_hot).
+     - standby_q1, standby_vce (the highest Vce over a power-up in standby, at 1.65 V at the fast corners) and the bad_input rows at the five corners.
    * - R34
      - The planted fault no_bleed no longer bit: the ramp's late reference keeps the fixture's 200 kohm, which feeds the mirror about 4 uA, so the bleed's own case, a supply up with no reference at all, was never simulated.
      - a planted fault uncaught
-     - The ramp bench has a fourth run with the reference network open (source at zero, the fixture's 200 kohm at 1 Tohm) and en high for the whole 50 us, in vce_peak. With the bleed Q1 reads 1.054 V there at fast_hot. Without it Q1 reads 1.2115 V at fast_hot and at most that over the five corners, because the standby holder at mid, whose gates sit at vdd in every mode (R33), sinks 0.2 to 0.7 uA and holds Q1 a Vbe under cbase. The fault is not caught, the design is not changed to catch it, and signoff/pending lists lna:faults:no_bleed with these figures (doc/notes/ramp.md).
+     - The ramp bench has a fourth run with the reference network open (source at zero, the fixture's 200 kohm at 1 Tohm) and en high for the whole 50 us, in vce_peak. With the bleed Q1 reads 1.054 V there at fast_hot. Without it Q1 reads 1.2116 V at fast_hot and at most that over the five corners, because the standby holder at mid, whose gates sit at vdd in every mode (R33), sinks 0.2 to 0.7 uA and holds Q1 a Vbe under cbase. The fault is not caught, the design is not changed to catch it, and signoff/pending lists lna:faults:no_bleed with these figures (doc/notes/ramp.md).
      - ramp bench at the five corners (vce_q1_open_v); the faults check of ``signoff run signoff/lna.toml``; tests/test_post_ramp.py refuses an open run that carries a reference current.
    * - R35
      - The coil tolerance was stated for each coil within 30 % "in any combination", but the runs moved every coil by the same step in every sign combination, and 10 % one coil at a time. Several documents kept figures of earlier records.

@@ -103,9 +103,9 @@ Every port is labelled on metal in the top cell, in the schematic's order. The e
 
 ## Checks
 
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match of 83 devices and 10 ports, and the extraction (1114 fF of wiring). The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row is met at the five corners, from 14.83 dB at slow_hot to 18.59 dB at fast_cold. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's deck, an LVS match of 83 devices and 10 ports, and the extraction (1114 fF of wiring). The deck runs with its recommended rules (TM2.bR among them). Antenna rules were not run. Density rules run only on cells with density = true, and lna_core does not set it, so they were not run on the core either. The run's core_s21 row, on benches/sp_core.sp without the ESD cell, is met at the five corners, from 15.04 dB at slow_hot to 18.14 dB at fast_cold. The lef check passes on build/lef/lna_core.lef. The planted fault tests/faults/feed_via_dropped.patch starts the stack at Rfeed's base end on Metal2, so that end floats, and LVS reports the net.
 
-Two planted faults of signoff/lna.toml rebuild the core and are judged on its extraction. tests/faults/bleed_switch_polarity.patch puts the bleed switch's gate on en_b, so the bleed conducts in standby. The standby bench at tt reads 41.3 uA into the vdd pin with it, against the 10 uA limit, and 0.393 uA without it (`signoff sim signoff/lna.toml standby --corner tt --samples 0` on a copy with the patch applied and on the tree as it is). tests/faults/no_bleed.patch is not caught on this core. Without the bleed, the ramp bench's vce_peak reads 1.194 V at fast_hot, the highest of the five corners, against 1.054 V with it and the 1.3 V limit (`signoff sim signoff/lna.toml ramp` at each corner), so its row stays in signoff/pending. The bench has no run with the reference network open, which is the case that the bleed exists for.
+Two planted faults of signoff/lna.toml rebuild the core and are judged on its extraction. tests/faults/bleed_switch_polarity.patch puts the bleed switch's gate on en_b, so the bleed conducts in standby. The standby bench at tt reads 41.3 uA into the vdd pin with it, against the 10 uA limit, and 0.393 uA without it (`signoff sim signoff/lna.toml standby --corner tt --samples 0` on a copy with the patch applied and on the tree as it is). tests/faults/no_bleed.patch is not caught on this core. Without the bleed, the ramp bench's vce_peak reads 1.2116 V at fast_hot in its run with the reference network open, the highest of the five corners, against 1.054 V with it and the 1.3 V limit (the faults check of `signoff run signoff/lna.toml`), so its row stays in signoff/pending. The standby holder at mid, on in every mode, holds Q1 there in the bleed's place (doc/notes/ramp.md).
 
 The deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so it misses two wide lines too close to each other. On a small GDS, two 1 um Metal1 lines 0.20 um apart, two 12 um Metal1 lines 0.40 um apart and two 1 um Metal2 lines 0.22 um apart gave no error, while a 1 um line 0.20 um from a 0.2 um line gave M1.e. For LU.b the deck flags only an N+ area with no part within 20 um of a tie.
 

@@ -56,5 +56,5 @@ benches/selfheat_check.py runs the ramp bench at tt on two scratch copies of the
 - On the extracted core, `signoff run signoff/lna.toml --only faults` plants the same patch, which also removes Rbl from layout/lna_core.py, rebuilds the GDS with `make gds` and reruns the ramp bench. On the first drawn core the fault was caught by 3.7 mV, at 1.3037 V at fast_hot. The core redrawn to its wiring budget read 1.2969 V there (commit f250fde), and the core as built reads 1.2940 V, 6.0 mV under the 1.3 V limit, so it is no longer caught and signoff/pending lists it as lna:faults:no_bleed. The design is not weakened to win the margin back.
 - With the gain step, Rbl ends at its bleed switch, and the fault leaves that switch's drain on a node of its own. On the extracted core the fault then reads 1.596 V at fast_cold and 1.533 V at fast_hot, against 1.050 V at most with the bleed (fast_hot), and `signoff run signoff/lna.toml --only faults` catches it again, so signoff/pending no longer lists it.
 - On the core that carries a 20 ohm ballast at every Q2 and dump unit, NMOS ties on the switched bases and the holder's gates at vdd, the fault is no longer caught. It reads 1.194 V at fast_hot and 0.978 V at fast_cold, against 1.054 V and 0.893 V with the bleed, and at most 1.194 V over the five corners (`signoff sim signoff/lna.toml ramp` at each corner on a copy with the patch applied), so signoff/pending lists lna:faults:no_bleed again. A ramp run with the reference network open is the case that would catch it, and the design is not changed to win the margin.
-- The ramp bench then gained a fourth run, with the reference network disconnected (source at zero and the fixture's 200 kohm opened to 1 Tohm) and en high for the whole 50 us. With the bleed, Q1 reads 1.054 V at fast_hot there, the same as before the late reference. Without it, Q1 settles at 1.2115 V by 20 us and holds it to the end of the run, and the fault reads 1.2115 V at fast_hot, 0.979 V at fast_cold, 0.957 V at tt, 0.925 V at slow_hot and 0.873 V at slow_cold (`signoff sim signoff/lna.toml ramp --corner CORNER --samples 0 -j 1` on a copy with the patch applied). It is not caught. The standby holder, whose gates sit at vdd in every mode, sinks 0.2 to 0.7 uA from mid, so with Q1 off, Q2 follows cbase and mid settles a Vbe of that current below it. The core draws 0.98 uA into the vdd pin in that state at fast_hot. The holder does the bleed's job at the operating supplies, so the fault leaves every row met. Its margin shows in the supply rating instead, since the open run is now part of vce_peak in `make ratings`. The fault stays in as a listed miss, and the design is not changed to catch it.
+- The ramp bench then gained a fourth run, with the reference network disconnected (source at zero and the fixture's 200 kohm opened to 1 Tohm) and en high for the whole 50 us. With the bleed, Q1 reads 1.054 V at fast_hot there, the same as before the late reference. Without it, Q1 settles at 1.2116 V by 20 us and holds it to the end of the run, and the fault reads 1.2116 V at fast_hot, 0.979 V at fast_cold, 0.957 V at tt, 0.925 V at slow_hot and 0.873 V at slow_cold (`signoff sim signoff/lna.toml ramp --corner CORNER --samples 0 -j 1` on a copy with the patch applied). It is not caught. The standby holder, whose gates sit at vdd in every mode, sinks 0.2 to 0.7 uA from mid, so with Q1 off, Q2 follows cbase and mid settles a Vbe of that current below it. The core draws 0.98 uA into the vdd pin in that state at fast_hot. The holder does the bleed's job at the operating supplies, so the fault leaves every row met. Its margin shows in the supply rating instead, since the open run is now part of vce_peak in `make ratings`. The fault stays in as a listed miss, and the design is not changed to catch it.
 - The filter drop is 20.3 to 23.2 mV on both netlists. Rf is 4.35 ohm at typical and only the core current, about 5 mA, passes it, which gives an estimate of 21.8 mV. The extraction holds no wiring resistance, and `make leads` adds that of the supply path (above).
