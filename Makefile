@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 # Runs at a time in the records outside CI, each on one thread
 JOBS ?= 2
 
-.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep ratings twotone leads coil-tolerance touchstone supply-current clean
+.PHONY: setup results test pytest pending circles plots gds layout-plot model model-record rules schematic-record crossings tone-sweep ratings rfin-ratings twotone leads coil-tolerance touchstone supply-current clean
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -158,6 +158,23 @@ ratings: $(GDS) $(ESD_GDS)
 	$(PYTHON) benches/ratings.py collect $(RATINGS) runs/ratings.txt --supplies $(RATING_SUPPLIES) --corners $(CORNERS)
 	$(RATING_TABLE)
 	cat runs/ratings.txt
+
+# RFIN RATINGS
+# rfin swept beyond the rails with the supply on, at 0 V and floating, and a 5.2 GHz tone
+# into the powered-down core with vdd at 0 V and floating, at every corner. The tone runs go
+# first since they are the long ones. Each run keeps its log and exit status, which the
+# record refuses unless it is 0.
+RFIN_RATINGS := build/rfin_ratings
+rfin-ratings: $(GDS) $(ESD_GDS)
+	rm -rf $(RFIN_RATINGS)
+	mkdir -p $(RFIN_RATINGS)
+	{ for corner in $(CORNERS); do echo "$$corner.off rfin_tone"; echo "$$corner.float rfin_tone --at floating=1"; done; \
+	    for corner in $(CORNERS); do echo "$$corner.dc rfin_dc"; done; } | \
+	    OPENBLAS_NUM_THREADS=1 xargs -P $(JOBS) -L 1 sh -c \
+	    'signoff sim benches/ratings.toml $$1 --corner $${0%%.*} --samples 0 -j 1 $$2 $$3 --out $(RFIN_RATINGS)/$$0 \
+	        < /dev/null > $(RFIN_RATINGS)/$$0.log 2>&1; echo $$? > $(RFIN_RATINGS)/$$0.status'
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/rfin_ratings.py $(RFIN_RATINGS) runs/rfin_ratings.txt $(CORNERS)
+	cat runs/rfin_ratings.txt
 
 # TWO-TONE ON THE EXTRACTED CORE AND THE MODEL
 # Every corner and spacing runs at -30 and -40 dBm per tone, JOBS runs at a time, each

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ovafront import errors, post, wrdata
+from ovafront import errors, post, ratings, wrdata
 
 CASES = ["on", "off", "float"]
 NAMES = ["v-sweep", "pad", "vdd", "into_pad", "rail", "dvdd", "dvss",
@@ -14,22 +14,26 @@ WINDOW_A = 100e-6  # pad current that the range allows
 UNDER_GND_V = [1.0, 0.5, 0.3]
 OVER_RAIL_V = [0.3, 0.5, 1.0]
 
-# The kit's least breakdown voltages for npn13G2 and the datasheet's supply rating
-LIMITS = {"q1_vce": 1.4, "q2_vce": 1.4, "q1_vbe_rev": 1.0, "q2_vbe_rev": 1.0, "vdd": 1.95}
+# The kit's least breakdown voltages for npn13G2, and the supply's rating in doc/datasheet.md
+LIMITS = {"q1_vce": ratings.BVCEO_V, "q2_vce": ratings.BVCEO_V, "q1_vbe_rev": ratings.BVEBO_V,
+          "q2_vbe_rev": ratings.BVEBO_V, "vdd": 1.95}
 
-# The twins against the pad and rail currents
-TWIN_ABS_A = 1e-9
+# The twins against the pad and rail currents, which hold the 10 Gohm shunts of the deck
+TWIN_ABS_A = 2e-9
 TWIN_REL = 1e-3
 
 
-def sweep_file(folder, case):
-    return Path(folder) / f"dc_{case}.txt"
+def sweep_files(folder, case):
+    return [Path(folder) / f"dc_{case}_{way}.txt" for way in ("down", "up")]
 
 
-def load(path):
-    data = wrdata.read(path, names=NAMES)
-    if data["pad"].size < 3 or np.any(np.diff(data["pad"]) <= 0):
-        raise errors.InputError(f"{path}: the pad voltage does not rise from point to point")
+def load(paths):
+    """Both sweeps of a case, each from 0 V outward, as one sweep of rising pad voltage."""
+    down, up = (wrdata.read(path, names=NAMES) for path in paths)
+    for path, data, sign in ((paths[0], down, -1), (paths[1], up, 1)):
+        if data["v-sweep"][0] != 0 or data["pad"].size < 3 or np.any(sign * np.diff(data["pad"]) <= 0):
+            raise errors.InputError(f"{path}: not a sweep from 0 V on which the pad moves {'up' if sign > 0 else 'down'}")
+    data = {name: np.concatenate([down[name][:0:-1], up[name]]) for name in NAMES}
     data["q2_vbe_rev"] = np.maximum(data["q2_vbe_rev"], data["q2_vbe_rev_gq2"])
     return data
 
@@ -85,8 +89,9 @@ def bound(pad, start, step, found, name):
     return (f"{name}_v", found)
 
 
-def figures(path, case):
-    data = load(path)
+def figures(paths, case):
+    data = load(paths)
+    path = paths[1].with_name(f"dc_{case}_*.txt")
     check_twins(path, data)
     pad, current = data["pad"], data["into_pad"]
     start = rest_index(path, pad)
@@ -124,7 +129,7 @@ def figures(path, case):
 def main():
     folder = post.run_folder()
     for case in CASES:
-        post.print_figures(figures(sweep_file(folder, case), case), "%.6g")
+        post.print_figures(figures(sweep_files(folder, case), case), "%.6g")
 
 
 if __name__ == "__main__":

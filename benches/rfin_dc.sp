@@ -52,31 +52,44 @@ set wr_singlescale
 set wr_vecnames
 save v(pad) v(vddcore) v(emit) v(coll) v(xdut.base) v(xdut.cbase) v(xdut.xcascode.gq2) v(xdut.xcascode.mid) vdrive#branch vesd#branch vdvsstwin#branch vdvddtwin#branch
 
+* Each sweep starts afresh from the pad at 0 V and runs outward, because an operating
+* point taken from the supply on, or from the pad far past a rail, fails at the cold
+* corners. There the HBTs' self-heating stalls near zero current unless every node has
+* 10 Gohm to ground, which adds under 1 nA to the drive current.
 foreach case on off float
-  strcmp first $case on
-  if $first <> 0
-    alter vemf dc = 0
-    alter iref dc = 0
-    alter vlogic dc = 0
+  foreach way up down
+    reset
+    option rshunt=1e10
+    strcmp first $case on
+    if $first <> 0
+      alter vemf dc = 0
+      alter iref dc = 0
+      alter vlogic dc = 0
+    end
+    strcmp last $case float
+    if $last = 0
+      alter rsup = 1e12
+    end
+    strcmp rising $way up
+    if $rising = 0
+      dc vdrive 0 3.15 0.01
+    else
+      dc vdrive 0 -1.5 -0.01
+    end
+    let pad = v(pad)
+    let vdd = v(vddcore)
+    let into_pad = -i(vdrive)
+    let rail = -i(vesd)
+    let dvdd = i(vdvddtwin)
+    let dvss = i(vdvsstwin)
+    let q1_vbe_rev = v(emit) - v(xdut.base)
+    let q1_vce = v(xdut.xcascode.mid) - v(emit)
+    let q2_vbe_rev = v(xdut.xcascode.mid) - v(xdut.cbase)
+    let q2_vbe_rev_gq2 = v(xdut.xcascode.mid) - v(xdut.xcascode.gq2)
+    let q2_vce = v(coll) - v(xdut.xcascode.mid)
+    wrdata dc_{$case}_{$way}.txt pad vdd into_pad rail dvdd dvss q1_vbe_rev q1_vce q2_vbe_rev q2_vbe_rev_gq2 q2_vce
+    destroy all
   end
-  strcmp last $case float
-  if $last = 0
-    alter rsup = 1e12
-  end
-  dc vdrive -1.5 3.15 0.01
-  let pad = v(pad)
-  let vdd = v(vddcore)
-  let into_pad = -i(vdrive)
-  let rail = -i(vesd)
-  let dvdd = i(vdvddtwin)
-  let dvss = i(vdvsstwin)
-  let q1_vbe_rev = v(emit) - v(xdut.base)
-  let q1_vce = v(xdut.xcascode.mid) - v(emit)
-  let q2_vbe_rev = v(xdut.xcascode.mid) - v(xdut.cbase)
-  let q2_vbe_rev_gq2 = v(xdut.xcascode.mid) - v(xdut.xcascode.gq2)
-  let q2_vce = v(coll) - v(xdut.xcascode.mid)
-  wrdata dc_{$case}.txt pad vdd into_pad rail dvdd dvss q1_vbe_rev q1_vce q2_vbe_rev q2_vbe_rev_gq2 q2_vce
-  destroy all
 end
 .endc
 .end

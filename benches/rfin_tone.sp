@@ -1,12 +1,13 @@
-* ovafront-lna 5.2 GHz tone into a powered-down core, supply at 0 V and floating
+* ovafront-lna 5.2 GHz tone into a powered-down core, supply at 0 V or floating
 .include circuits/coils.spice
 .include circuits/lna.spice
 
 * FIXTURE
-* The supply, the reference and the logic are off. The floating case opens rsup, so vdd
-* floats on cfloat and on what the pad lifts it to through diodevdd.
+* The supply, the reference and the logic are off. A run with floating at 1 opens rsup, so
+* vdd floats on cfloat and on what the pad lifts it to through diodevdd.
+.param floating=0
 vemf emf 0 dc 0
-rsup emf sx 1
+rsup emf sx {1 + floating * 1e12}
 lsup sx vdd 1n
 cfloat vdd 0 100p
 vpin vdd vddcore dc 0                       ; core current meter
@@ -47,36 +48,34 @@ vdvddtwin twinvddd twinvdd dc 0             ; forward current of diodevdd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(pad) v(vddcore) v(emit) v(coll) v(xdut.base) v(xdut.cbase) v(xdut.xcascode.gq2) v(xdut.xcascode.mid) vsrc#branch vesd#branch vdvsstwin#branch vdvddtwin#branch
+save v(src) v(pad) v(vddcore) v(irefn) v(emit) v(coll) v(xdut.base) v(xdut.cbase) v(xdut.xcascode.gq2) v(xdut.xcascode.mid) vsrc#branch vesd#branch vdvsstwin#branch vdvddtwin#branch
 
 * Each step starts from the DC operating point and runs 200 ns, of which the last
-* 30 ns are kept. Q1's base and the floating vdd charge through junctions for the
-* first tens of nanoseconds.
-foreach case off float
-  strcmp last $case float
-  if $last = 0
-    alter rsup = 1e12
-  end
-  foreach pin -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10
-    let emf = sqrt(8 * 50 * 1e-3) * 10^($pin / 20)
-    alter @vsrc[sin] = [ 0 $&emf 5.2e9 ]
-    tran 1p 200n 170n 2p
-    let source = v(src)
-    let pad = v(pad)
-    let vdd = v(vddcore)
-    let into_pad = -i(vsrc)
-    let rail = -i(vesd)
-    let dvdd = i(vdvddtwin)
-    let dvss = i(vdvsstwin)
-    let emit = v(emit)
-    let base = v(xdut.base)
-    let mid = v(xdut.xcascode.mid)
-    let coll = v(coll)
-    let cbase = v(xdut.cbase)
-    let gq2 = v(xdut.xcascode.gq2)
-    wrdata tone_{$case}_{$pin}dbm.txt source pad vdd into_pad rail dvdd dvss emit base mid coll cbase gq2
-    destroy all
-  end
+* 41 ns are kept, since ngspice's first saved point falls a little after tstart.
+* Q1's base, the mirror node behind it and a floating vdd charge through junctions
+* for microseconds, and benches/post_rfin_tone.py reads how far they still move from
+* one 20 ns to the next.
+foreach pin -10 -8 -6 -4 -2 0 2 4 6 8 10
+  let emf = sqrt(8 * 50 * 1e-3) * 10^($pin / 20)
+  alter @vsrc[sin] = [ 0 $&emf 5.2e9 ]
+  tran 1p 200n 159n 2p
+  let source = v(src)
+  let pad = v(pad)
+  let vdd = v(vddcore)
+  let mirror = v(irefn)
+  let into_pad = -i(vsrc)
+  let rail = -i(vesd)
+  let dvdd = i(vdvddtwin)
+  let dvss = i(vdvsstwin)
+  let emit = v(emit)
+  let base = v(xdut.base)
+  let mid = v(xdut.xcascode.mid)
+  let coll = v(coll)
+  let cbase = v(xdut.cbase)
+  let gq2 = v(xdut.xcascode.gq2)
+  let supply = @rsup[resistance] + 0 * source
+  wrdata tone_{$pin}dbm.txt source pad vdd mirror into_pad rail dvdd dvss emit base mid coll cbase gq2 supply
+  destroy all
 end
 .endc
 .end

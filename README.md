@@ -75,7 +75,7 @@ The coils are the user's parts. `make coil-tolerance` moved Lg, Le and Ld togeth
 
 Outside CI, `make crossings` ran the sp, noise and ramp benches on the extraction at ten crossings of process, passives, supply and temperature that the five corners leave out. Every row that they run is met there, the stretch row S22 included (runs/crossings.txt, doc/notes/crossings.md, recorded on the core before the modes and not run again since). `make tone-sweep` puts the input 1 dB compression point in high gain at -14.05 dBm at tt and between -13.61 and -14.30 dBm over the five corners (fast_cold the lowest) on the extraction with the ESD cell, set by Q2 saturating at the bottom of the collector swing (runs/tone_sweep.txt, doc/notes/tone-sweep.md), and in low gain between -12.22 and -4.67 dBm (runs/tone_sweep_low.txt). The RF input is rated to -22 dBm in high gain and -10 dBm in low gain (doc/datasheet.md, Absolute maximum ratings). `make twotone` puts the transistors' IIP3 at -4.07 dBm at worst on the extraction of the core before the modes (slow_cold, tones 1 MHz apart, -30 dBm per tone, level check against -40 dBm held), with the lower IM3 product 2.5 to 4.9 dB above the upper one at a 10 MHz spacing (runs/twotone.txt, doc/notes/twotone.md). That misses the design's aim of -4 dBm by 0.07 dB, and doc/notes/base-feed.md gives the attempts on Rfeed that led there. On the core with the ESD cell, single two-tone runs give -3.63 dBm at slow_cold with tones 1 MHz apart (doc/notes/esd.md), and the record has not been run again.
 
-The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap, fault and aim with its reason: the kit's wide-metal space rules, the wire resistance that the extraction leaves out, the fault no_bleed, and the transistors' IIP3 aim at narrow tone spacing, which gates nothing.
+The corners are tt (1.5 V, 27 C), slow_cold and slow_hot (ss, wcs passives and HBTs, 1.35 V, -40 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.65 V, -40 and 85 C). signoff/pending lists every open row, tool gap, fault and aim with its reason: the kit's wide-metal space rules, the wire resistance that the extraction leaves out, the fault no_bleed, the ratings of rfin's DC range and of a powered-down core's input power, whose record is not complete, and the transistors' IIP3 aim at narrow tone spacing, which gates nothing.
 
 ## Running it
 
@@ -86,7 +86,7 @@ On a fresh machine, from the project's root:
     make results     # Python environment, the drawn core, every bench at every corner, and the result table
     make test        # the tests that CI runs: the GDS, pytest, the rule margins, signoff run on each configuration, the pending list
 
-`make gds` draws the core into build/gds/lna_core.gds and the ESD cell into build/gds/rf_esd.gds with its own extracted netlist beside it, and writes the LEF abstract of each into build/lef (layout/lef.py), `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on both GDS files and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep from -40 to 0 dBm at the five corners in each gain (runs/tone_sweep.txt and runs/tone_sweep_low.txt), `make ratings` runs the ramp bench at supplies up to 2.05 V and the reference-current and temperature sweeps at the five corners (runs/ratings.txt), and both rewrite the datasheet's absolute maximum ratings. `make twotone` records the transistor and model two-tone at every corner and spacing at -30 and -40 dBm per tone (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. `make tone-sweep`, `make ratings`, `make twotone`, `make leads` and `make coil-tolerance` run JOBS simulations at a time, each on one ngspice thread, two unless the command line sets it (`make twotone JOBS=1`). While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
+`make gds` draws the core into build/gds/lna_core.gds and the ESD cell into build/gds/rf_esd.gds with its own extracted netlist beside it, and writes the LEF abstract of each into build/lef (layout/lef.py), `make model` compiles the Verilog-A model with OpenVAF, `make model-record` records the model against the extracted core at every corner, with and without the Cdc fault (runs/model.txt), `make rules` prints the least margins of LU.b and of the spacing beside wide metal on both GDS files and fails on a negative one (`make test` runs it), and `make layout-plot` renders doc/plots/lna_core_layout.png. `make circles` draws the noise and available-gain circles at tt into doc/plots/circles_tt.png, and `make plots` redraws every picture of doc/datasheet.md on the extracted core (doc/plots.py, from its own sp, noise and noise-parameter runs in build/plots and from runs/tone_sweep.txt and runs/twotone.txt). `make crossings` runs the sp, noise and ramp benches at the ten crossings of process, passives, supply and temperature outside the five corners, `make tone-sweep` runs the single-tone sweep from -40 to 0 dBm at the five corners in each gain (runs/tone_sweep.txt and runs/tone_sweep_low.txt), `make ratings` runs the ramp bench at supplies up to 2.05 V and the reference-current and temperature sweeps at the five corners (runs/ratings.txt), and both rewrite the datasheet's absolute maximum ratings. `make rfin-ratings` sweeps rfin beyond the rails and drives a tone into the powered-down core at the five corners (runs/rfin_ratings.txt, not yet recorded). `make twotone` records the transistor and model two-tone at every corner and spacing at -30 and -40 dBm per tone (runs/twotone.txt), and `make leads` runs the sp, noise and ramp benches on the extraction with the path table's wiring resistance (runs/leads.txt). `make coil-tolerance` runs the sp and noise benches at tt and slow_hot with the three coils moved from their values and their Q changed (runs/coil_tolerance.txt), `make supply-current` records the supply current at every corner from the ramp bench (runs/supply_current.txt), and `make touchstone` writes the S-parameters and noise parameters of the five corners into build/touchstone (below). These stay outside `make test`, and all but the last write their records into runs/. `make tone-sweep`, `make ratings`, `make twotone`, `make leads` and `make coil-tolerance` run JOBS simulations at a time, each on one ngspice thread, two unless the command line sets it (`make twotone JOBS=1`). While designing, one bench runs at one corner on the extracted core with `signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, and `make schematic-record` writes every row on the schematic with estimated wire loads into runs/schematic_rows.txt.
 
 ## Touchstone files
 

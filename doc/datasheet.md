@@ -86,7 +86,10 @@ The table is written into this page by doc/ratings_table.py, which `make ratings
 - Reference current. The mirror sets about 20 times the reference current into Q1, and the drawn wiring is sized for 9.0 mA into the core and 0.5 mA in the mirror's paths (doc/layout.md). The ratings bench (benches/ratings.sp) sweeps the reference current from 0 to 1 mA at each corner's supply. The core current reaches 9.0 mA at 467.7 uA at slow_cold, the least of the five corners, and at 482.1 uA at slow_hot, the most, so the rating is 460 uA. At the rating every emitter of Q1 and Qref carries about 0.23 mA, far under the kit's 3.5 mA.
 - Junction temperature. The ratings bench sweeps the temperature from -40 to 150 C at 250 uA, and the mirror holds the core current near its value at 27 C, so the limit at 105 C is the wiring's life, not the bias. The transistors' self-heating is on in every run, and at tt it moves Vce by 1.3 mV (runs/selfheat_tt.txt, schematic).
 
-No ESD, latch-up or storage rating is given, since no run and no figure of the kit covers them here.
+- ESD. rfin is protected by rf_esd at the pad (Pins). The kit gives no ESD rating for diodevdd_2kv or diodevss_2kv in the documents on this machine. Its layout rules (SG13G2 Layout Rules, section 6.8, ESD Protection Devices) refer to the ESD documents for the protection level, and those are not part of the kit. The 2kv in the cells' names is not a rating, and no HBM pulse was simulated. Neither cell holds a supply clamp, so the chip's own clamp between vdd and gnd must complete the path of a zap that enters rfin through diodevdd or leaves through diodevss. The other pins reach no pad and have no ESD device.
+- rfin's DC range and the input power that a powered-down core carries are not rated yet. benches/rfin_dc.sp sweeps rfin beyond both rails with the supply at 1.65 V, at 0 V and floating, and benches/rfin_tone.sp drives a 5.2 GHz tone into the powered-down core, both at the five corners by `make rfin-ratings`, but the record runs/rfin_ratings.txt has not been completed (signoff/pending, rfin_ratings).
+
+No latch-up or storage rating is given, since no run and no figure of the kit covers them here.
 
 ## Results
 
@@ -328,9 +331,10 @@ The same sweep in low gain (`make tone-sweep` with `--at gain_pin=0`, runs/tone_
 
 ## Open items
 
-signoff/pending lists every open row, tool limit, fault and aim under its key, with its reason. It holds four rows:
+signoff/pending lists every open row, tool limit, fault and aim under its key, with its reason. It holds five rows:
 
 - kit_wide_space: the kit's DRC deck writes its wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) as a space between a metal and the wide part of the same metal, so two wide lines too close on Metal1 or Metal2 give no error. `make rules` (layout/rules.py, run by `make test`) stands in, printing the least margin of each rule on the drawn core and on rf_esd and failing on a negative one.
 - wire_resistance: Magic extracts no resistance in the wires to an npn13G2, even with parasitics = "rc" (doc/notes/rc-extraction.md), so the resistance of the base feed, the emitter legs and the collector path is in no signed-off figure. The path table that layout/lna_core.py writes beside the GDS, with its budgets and current densities gated by tests/test_layout.py, and `make leads` (runs/leads.txt) stand in.
 - lna:faults:no_bleed: the planted fault no_bleed is not caught on the drawn core. In the ramp's run with the reference network open, vce_peak reads 1.2116 V at fast_hot without the bleed, the highest of the five corners, against the 1.3 V limit, and 1.054 V with it (the faults check of `signoff run signoff/lna.toml`). The standby holder at mid, whose gates sit at vdd in every mode, sinks 0.2 to 0.7 uA and holds Q1 a Vbe under cbase in the bleed's place, so the fault leaves every row met. The design is not weakened to catch it.
+- rfin_ratings: the absolute-maximum rows for rfin's DC range and for the input power of a powered-down core are not given yet, since `make rfin-ratings` has not completed its record.
 - iip3_narrow_spacing: the transistors' worst IIP3 over the five corners and the three spacings is -4.07 dBm (slow_cold, tones 1 MHz apart, level check held; `make twotone`, runs/twotone.txt), against an aim of -4 dBm with the NF at slow_hot moving by at most 0.1 dB, on the core before the modes and the ESD cell. Rfeed went from 10 to 3.05 kohm over four attempts, which moved the NF at slow_hot from 2.35 to 2.44 dB (doc/notes/base-feed.md). On the core as it is now, single runs of the two-tone bench give -3.63 dBm at slow_cold with tones 1 MHz apart and -3.28 dBm with tones 10 MHz apart (doc/notes/esd.md), but the record has not been run again over every corner, spacing and level, so the aim stays open. It gates nothing.
