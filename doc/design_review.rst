@@ -165,7 +165,7 @@ Each row is a fault of the plan against the specification, shown with a failing 
    * - R30
      - A 1.2 V pin cannot switch a PMOS that passes cbase (1.62 V at fast_hot), and a tie from a base to mid gets 0.31 V of Vgs, so the dump units conduct in high gain.
      - locked S21 margin at the fast corners
-     - Every switch gate is driven by a vdd-powered thick-oxide inverter (xnhd, xphd, xnld, xpld) from a decoder whose input stages are ratioed to switch from 1.08 V at slow_cold. The pins see thick-oxide gates only. The current that each pin draws against its pull is printed (0.73 uA at most, fast_cold), and high-gain S21 is 14.83 dB at worst (slow_hot).
+     - Every switch gate is driven by a vdd-powered thick-oxide inverter (xnhd, xphd, xnld, xpld) from a decoder whose input stages are ratioed to switch from 1.08 V at slow_cold. The pins see thick-oxide gates only. The current that each pin draws against its pull is printed (0.73 uA at most, fast_cold), and high-gain S21 is 14.72 dB at worst (slow_hot) with the ESD cell.
      - pin_current and s21; the bad_inputs case with both pins at 1.32 V.
    * - R31
      - The kit spreads each unit's emitter area by 10 % at one sigma, so one unit against three spreads the step by about 0.64 dB one sigma, and with the step near 12.4 dB at the fast corners roughly a fifth of parts miss 13 dB.

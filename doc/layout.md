@@ -144,8 +144,8 @@ layout/lef.py writes a LEF abstract of each drawn cell from its GDS, build/lef/l
 
 ## Cost of the layout
 
-The extraction (`signoff extract signoff/lna_core.toml lna_core`, the netlist that the benches simulate) puts 102 fF of wiring on base, 91 fF on emit, 66 fF on coll and 84 fF on the middle node, with 13 to 14 fF on each unit's emitter net between its ballast and the unit. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex is drawn at 0.46 pF and the two together keep the 0.5 pF that the match and IIP3 were sized with. The 26 fF from coll to gnd and 17 fF from coll to Q2's four emitter nets tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them.
+The extraction (`signoff extract signoff/lna_core.toml lna_core`, the netlist that the benches simulate) puts 102 fF of wiring on base, 91 fF on emit, 66 fF on coll and 84 fF on the middle node, with 13 to 14 fF on each unit's emitter net between its ballast and the unit. The widened bars and their straps beside the emitter strips add 50 fF from base to emit, so Cex was drawn at 0.46 pF to keep the 0.5 pF that the match and IIP3 were sized with. With the ESD cell at the pad Cex is drawn at 0.36 pF, about 0.41 pF with the straps (doc/notes/esd.md). The 26 fF from coll to gnd and 17 fF from coll to Q2's four emitter nets tune the tank low, and the tap (C1 0.49 pF, C2 0.52 pF) is sized with them.
 
 The gain step adds to coll 5.8 fF to gdump and 5.9 fF to gq2, from the base straps and lanes beside Q2's collector straps, and 4.5 fF to vtank. S21 peaks at 5.04 GHz at tt (doc/notes/s22-stretch.md). en_v runs over the mid bar rather than beside the coll bus, which took coll from 67.7 to 65.5 fF and S22 at slow_hot from -10.20 to -10.44 dB on the core before the ballasts.
 
-On this core the worst NF is 2.54 dB and the least S21 14.83 dB, both at slow_hot, and S22 reads -10.43 dB at slow_hot against its stretch limit of -10 dB (`signoff sim signoff/lna.toml sp` and `noise` at each corner on the extracted core; the full `signoff run signoff/lna.toml` has not been repeated on this core). The ballasts and the wider column took S21 at slow_hot from 15.38 to 14.83 dB and the NF there from 2.47 to 2.54 dB, against the 0.45 to 0.6 dB of S21 and 0.03 to 0.05 dB of NF that the ballasts cost on the schematic (doc/notes/modes.md). Before the gain step the NF at slow_hot was 2.44 dB, 0.09 dB over the core of commit f250fde (2.35 dB), about 0.02 dB of it from the tank shunt and the rest from the lower Rfeed (doc/notes/base-feed.md).
+With the ESD cell and the input centred again, the worst NF is 2.38 dB and the least S21 14.72 dB, both at slow_hot, and S22 reads -10.49 dB at slow_hot against its stretch limit of -10 dB (`signoff run signoff/lna.toml`). On the core before the ESD cell the worst NF was 2.54 dB and the least S21 14.83 dB. The ballasts and the wider column took S21 at slow_hot from 15.38 to 14.83 dB and the NF there from 2.47 to 2.54 dB, against the 0.45 to 0.6 dB of S21 and 0.03 to 0.05 dB of NF that the ballasts cost on the schematic (doc/notes/modes.md). Before the gain step the NF at slow_hot was 2.44 dB, 0.09 dB over the core of commit f250fde (2.35 dB), about 0.02 dB of it from the tank shunt and the rest from the lower Rfeed (doc/notes/base-feed.md).
