@@ -212,3 +212,8 @@ Each row is a fault of the plan against the specification, shown with a failing 
      - untrue figures in the plan
      - Each diode is 20.7 fF behind 8.3 ohm (diodevdd, 1.5 V reverse) and 33.0 fF behind 5.7 ohm (diodevss, 0 V) at tt, and the cell's cost is detuning. At the design taken, the cell moves the NF from 1.51 to 1.66 dB at tt and from 2.17 to 2.38 dB at slow_hot (doc/notes/esd.md).
      - doc/notes/esd.md, from the sp and noise benches with and without the cell.
+   * - R40
+     - The rise time, standby supply rating and low-gain noise claimed more than their runs.
+     - claims beyond the runs
+     - The datasheet states a 1 us rise and rates vdd with en high; README says the NF rises.
+     - runs/ratings.txt via doc/ratings_table.py.

@@ -97,7 +97,7 @@ def table(ratings_path, sweep_path, low_path=None):
 
     rows = [
         ("Supply vdd", f"{supply.value:g} V",
-         f"Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it or absent, at most {bvceo}",
+         f"With en high, highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it or absent, at most {bvceo}",
          f"{supply.check.text(supply.worst[1])} ({supply.worst[0]}); {beyond(supply, 'V')}",
          f"`make ratings` (ramp bench at {supplies[0]:g} to {supplies[-1]:g} V, {', '.join(corners)})"),
         tone_row("RF input power at rfin, 5.2 GHz" + (", high gain" if "low" in sweeps else ""), sweeps["high"],

@@ -2,7 +2,7 @@
 
 ovafront-lna is a 5.2 GHz low-noise amplifier for the receiver of a wireless microcontroller, on IHP SG13G2. It is the inductively degenerated cascode LNA of 0.18 um RF CMOS designs carried to npn13G2 heterojunction bipolar transistors. Q1, four npn13G2 units of ten emitters at about 5 mA, works as a common-emitter stage with the emitter coil Le and the base coil Lg. Q2 stacks on it as a common-base stage and drives a coil load with a capacitive tap to 50 ohm, and a 1.5 kohm resistor across the coil lowers its Q. A mirror sets the collector current from a 250 uA reference, and an RC filter isolates the amplifier from the digital supply. The kit's ESD diodes protect the RF input in a leaf cell of their own, rf_esd, which the integrator places at the pad. The supply is 1.5 V (1.35 to 1.65 V), because npn13G2 breaks down near 1.6 V, and the collector-emitter voltage is split across the two transistors.
 
-Two 1.2 V logic pins switch the core between three modes. With en high and gain high the amplifier is as the specification describes it. With gain low, three of Q2's four units switch off and a dump group of three units takes their share of Q1's current into vtank, so the gain steps down by about 12 dB while Q1, the input match and the noise stay as they are. With en low the mirror node is pulled to ground and the core draws under 1 uA. A floating en gives standby and a floating gain high gain. The decoding is a few thick-oxide transistors drawn in the core (circuits/mode_control.spice).
+Two 1.2 V logic pins switch the core between three modes. With en high and gain high the amplifier is as the specification describes it. With gain low, three of Q2's four units switch off and a dump group of three units takes their share of Q1's current into vtank, so the gain steps down by about 12 dB while Q1 and the input match stay as they are and the noise figure rises (datasheet, Modes). With en low the mirror node is pulled to ground and the core draws under 1 uA. A floating en gives standby and a floating gain high gain. The decoding is a few thick-oxide transistors drawn in the core (circuits/mode_control.spice).
 
 The emitter length, the current density and about 0.41 pF across Q1's base and emitter are chosen together, so that the optimum source impedance for noise and the conjugate of the input impedance both lie near 50 ohm at 5.2 GHz, seen through Lg and the ESD cell's 85 fF at the pad (a simultaneous noise and power match). The 0.41 pF is the capacitor Cex, drawn at 0.36 pF, and about 50 fF of the drawn straps between base and emitter (doc/layout.md). doc/match.md gives the derivation, and doc/notes/esd.md how the match was centred again for the ESD cell. The three coils are lumped models with a Q of 8 at 5.2 GHz, kept outside the drawn core, and their loss counts in every figure.
 
@@ -35,7 +35,7 @@ The extracted figures are from `signoff run signoff/lna.toml`, where every bench
 | Supply rejection, 10 MHz to 1 GHz | at least 30 dB | 42.9 dB | 41.4 dB (slow_hot) | 42.1 dB (slow_hot) |
 | Supply power at tt | at most 12 mW | 7.66 mW | 7.66 mW | 7.66 mW |
 | Supply filter drop | at most 60 mV | 21.2 mV | 22.8 mV (slow_cold) | 22.8 mV (slow_cold) |
-| Highest Vce during the supply ramp | at most 1.3 V | 0.834 V | 1.054 V (fast_hot) | 1.054 V (fast_hot) |
+| Highest Vce during a 1 us supply ramp | at most 1.3 V | 0.834 V | 1.054 V (fast_hot) | 1.054 V (fast_hot) |
 | Bias settling after the ramp | at most 10 us | 0.0007 us | 0.0011 us (fast_cold) | 0.0008 us (tt) |
 | Gain of a -30 dBm tone at tt | at least 11 dB | 16.70 dB | 16.70 dB | 17.04 dB |
 | Gain of a -30 dBm tone | at least 11 dB | 16.70 dB | 14.93 dB (slow_hot) | 15.43 dB (slow_hot) |

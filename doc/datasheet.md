@@ -9,7 +9,7 @@ The input is designed for a simultaneous noise and power match at 5.2 GHz, seen 
 The design starts from the inductively degenerated cascode LNA of Design example of a 5.2 GHz LNA in a CMOS process (Institute of RF and Optoelectronic Integrated Circuits, Southeast University), Sections 1 and 3, a 0.18 um RF CMOS design. Its gate coil and source degeneration coil are kept as Lg and Le, with the base and emitter in place of gate and source. These parts were changed:
 
 - The MOS pair is replaced by npn13G2 transistors, because these HBTs reach 5.2 GHz with lower noise than the MOS devices of the SG13G2 PDK.
-- The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles.
+- The supply is 1.5 V (1.35 to 1.65 V), and the collector-emitter voltage is split across Q1 and Q2, because npn13G2 breaks down near 1.6 V. A supply-ramp testbench shows that neither transistor goes above 1.3 V while the bias settles, on a supply that rises over 1 us.
 - The CMOS design tunes its pad capacitors to reach its match (Section 3), and its authors note that these cannot be held to such precision on silicon. They are gone. Lg and Le set the input match around the fixed capacitance of the ESD cell, and Cex sets the linearity and, with Q1's size, the noise optimum.
 - Lg, Le and Ld are lumped models with a Q of 8 at 5.2 GHz, placed outside the drawn core. Their loss counts in every figure of this datasheet.
 - An RC supply filter (Rf of 4.35 ohm rppd, Cf of fifteen 6.35 pF cap_cmim units, 95 pF in all) is added, because the amplifier sits beside digital logic. Its drop is held under 60 mV, since the headroom at 1.35 V and -40 C is tight.
@@ -52,12 +52,15 @@ Each coil is modelled as its inductance in series with 2 pi 5.2 GHz L / 8 (circu
 | Condition | Range | Typical |
 |---|---|---|
 | Supply vdd | 1.35 to 1.65 V | 1.5 V |
+| Supply rise time from 0 V | 1 us or slower | 1 us |
 | Temperature | -40 to 85 C | 27 C |
 | Reference current into iref | 250 uA, constant over temperature | 250 uA |
 | Source and load | 50 ohm | 50 ohm |
 | Band | 5.1 to 5.3 GHz | 5.2 GHz |
 | Logic pins en and gain, high | 1.08 to 1.32 V | 1.2 V |
 | Logic pins en and gain, low | 0 V | 0 V |
+
+A supply that rises faster can take Q2 above 1.3 V, because its base follows the supply only through Rcb and Ccb. A 20 ns ramp fails the vce_peak row.
 
 In every testbench the supply is driven from its EMF through 1 ohm in series with 1 nH, and the reference source has 200 kohm and 0.2 pF across it. The noise figure is referred to a source at 290 K whatever the corner's temperature.
 
@@ -70,7 +73,7 @@ Beyond these limits the core may break down or its wiring may wear out early. Ea
 <!-- absolute maximum ratings: written by doc/ratings_table.py from runs/ratings.txt and the tone-sweep records -->
 | Parameter | Maximum | Criterion | Worst figure at the maximum; first miss above it | Run |
 |---|---|---|---|---|
-| Supply vdd | 1.95 V | Highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it or absent, at most BVCEO, 1.4 V | highest Vce 1.346 V (fast_hot); highest Vce 1.443 V at 2.05 V (fast_hot) | `make ratings` (ramp bench at 1.65 to 2.05 V, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
+| Supply vdd | 1.95 V | With en high, highest Vce of Q1 and Q2 over the supply ramp, with the reference current before, with or after it or absent, at most BVCEO, 1.4 V | highest Vce 1.346 V (fast_hot); highest Vce 1.443 V at 2.05 V (fast_hot) | `make ratings` (ramp bench at 1.65 to 2.05 V, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 | RF input power at rfin, 5.2 GHz, high gain | -22 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 9 mA | Q2 Vce 1.300 V (fast_cold); Q2 Vce 1.417 V at -20 dBm (fast_cold) | `make tone-sweep` (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 | RF input power at rfin, 5.2 GHz, low gain | -10 dBm | Vce of Q1 and Q2 at most BVCEO, 1.4 V, reverse Vbe of Q1 and Q2 at most BVEBO, 1.0 V, Q2's mean base current positive and the core current at most 9 mA | core current 8.833 mA (fast_cold); core current 10.639 mA at -8 dBm (fast_cold) | `make tone-sweep`, low gain (tt, slow_cold, slow_hot, fast_cold, fast_hot) |
 | Reference current into iref | 460 uA | Core current at most 9 mA, the current to which the drawn wiring is sized at the kit's current densities, and at most 500 uA in the mirror's paths | 9 mA at 467.7 uA (slow_cold) | `make ratings` (ratings bench, tt, slow_cold, slow_hot, fast_cold, fast_hot) |
@@ -79,7 +82,7 @@ Beyond these limits the core may break down or its wiring may wear out early. Ea
 
 The table is written into this page by doc/ratings_table.py, which `make ratings` and `make tone-sweep` run after their records, so a re-run refreshes it. Every figure in it is from the extracted core. The criteria are the least values that the kit rates for npn13G2 in its process specification (section 3.1, measured on a single emitter): BVCEO 1.4 V (1.6 V typical), BVCBO 3.8 V, BVEBO 1.0 V and at most 3.5 mA per emitter. The wiring's criterion is the kit's current density for metal and vias (section 2.15), which holds for 11 years at 105 C. The kit extracts its temperature coefficients from -40 to 125 C (section 1.2) and gives no other temperature rating.
 
-- Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current is late or absent and only the bleed and the standby holder hold the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak over its four runs, the one with the reference network open among them, against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only.
+- Supply. Q2's base follows vtank, so a higher supply lands on Q1, and its Vce is highest when the reference current is late or absent and only the bleed and the standby holder hold the middle node. The ramp bench of signoff/lna.toml, run at supplies from 1.65 to 2.05 V by `make ratings`, reads its vce_peak over its four runs, the one with the reference network open among them, against BVCEO at every corner. The specification's own row holds vce_peak to 1.3 V at the operating supplies only. In standby Q1's Vce passes BVCEO below 1.95 V at the hot corners, because the holder keeps mid a Vbe under cbase, which follows the supply, so the supply rating holds with en high only.
 - RF input power. `make tone-sweep` steps a 5.2 GHz tone from -40 to 0 dBm at the five corners, which span the operating supply and temperature. The rating is the highest step at which every criterion in the table holds at every corner, at that step and every step under it.
 - Q2's criterion. Q2's base is held by Rcb (1 kohm) to vtank and by Ccb (6 pF, about 5 ohm at 5.2 GHz) to ground, and its emitter is fed by Q1's collector, so its breakdown voltage lies between BVCEO and BVCBO. The kit rates breakdown only with the base open (BVCEO) or the emitter open (BVCBO), and we hold Q2 to BVCEO as we hold Q1, the lower bound. The sweep's mean base current is the only evidence, and it settles nothing. In high gain at fast_cold, the corner with the most gain and the highest Vce, Q2's base current rises by 1.5% between -22 and -20 dBm while the core current rises by 3.1%, as its peak Vce goes from 1.300 to 1.417 V (runs/tone_sweep.txt). It never falls, so the sweep shows no avalanche that it can tell apart from the bias moving with the drive. From -18 dBm the forward current of Q2's base-collector junction, saturated at the bottom of the swing, grows into the mean (up to 516 uA at 0 dBm, fast_hot) and hides any avalanche, so the sweep cannot show that Q2 survives the 1.7 to 2.4 V peaks of a -10 dBm tone in high gain. The mean never turns negative, so Rcb never carries a net reverse current that would lift Q2's base.
 - Low gain and a strong blocker. In high gain at -10 dBm Q2's peak Vce is 1.72 V (slow_hot) to 2.41 V (fast_cold), above BVCEO at every corner (runs/tone_sweep.txt). In low gain three of Q2's four units are off and the dump units carry their share of the current into vtank, so the collector swings about 11.5 dB less. At -10 dBm, the low-gain rating, Q2's peak Vce is at most 1.272 V and Q1's at most 0.961 V, and the core current at most 8.833 mA (fast_cold), under the 9.0 mA to which the wiring is sized. At -8 dBm the core current at fast_cold reaches 10.64 mA, so that step is not rated (runs/tone_sweep_low.txt). At 0 dBm the core current reaches 20.0 mA and Q2's Vce 1.850 V at fast_cold. Both ratings are read with the ESD cell at the pad.
@@ -107,7 +110,7 @@ Every figure in this table but the last row is from `signoff run signoff/lna.tom
 | Supply rejection, 10 MHz to 1 GHz (psrr) | at least 30 dB | 42.9 dB | 41.4 dB | slow_hot | extracted |
 | Supply power at tt (power) | at most 12 mW | 7.66 mW | | tt only | extracted |
 | Supply filter drop (filter_drop) | at most 60 mV | 21.2 mV | 22.8 mV | slow_cold | extracted |
-| Highest Vce during the supply ramp (vce_peak) | at most 1.3 V | 0.834 V | 1.054 V | fast_hot | extracted |
+| Highest Vce during a 1 us supply ramp (vce_peak) | at most 1.3 V | 0.834 V | 1.054 V | fast_hot | extracted |
 | Bias settling after the ramp (settle) | at most 10 us | 0.0007 us | 0.0011 us | fast_cold | extracted |
 | Gain of a -30 dBm tone at tt (function_typical) | at least 11 dB | 16.70 dB | | tt only | extracted |
 | Gain of a -30 dBm tone (function) | at least 11 dB | 16.70 dB | 14.93 dB | slow_hot | extracted |
